@@ -1,0 +1,56 @@
+# peak-range
+
+peak-range sizes subthreshold transconductance-C integrators on sky130A at a
+reduced supply (no rail above 1.0 V), for cochlea-style filter banks of
+hundreds of integrators tuned from audio-band corner frequencies. It is a
+Python 3.11 tool and one proving block, `gmc_integrator`: the self-biased
+two-transistor transconductor (an nfet_01v8_lvt and a pfet_01v8_lvt, gates as
+input, drains as output, no bias device) with its 1 pF cap_mim_m3_1
+integrating capacitor, tuned by its rail span VP - VN. The reference is the
+paper *Dynamic Range of Subthreshold Transconductance-C Integrators*.
+
+## Two commands
+
+    make        # the main job: build the block and sign it off
+    make test   # the tests (pytest); this is the project's test command
+
+Both install what they need (`pip install -e '.[test]'`). CI runs
+`.ci/run`: it installs, checks the tools, runs `make test`, `make all`, then
+`signoff run signoff/gmc_integrator.toml`, and prints signoff/pending.
+
+## Where things are
+
+| folder | holds |
+|---|---|
+| xschem/ | gmc_integrator.sch, the schematic, drawn; make writes its netlist to build/netlist/ |
+| design/ | gmc_integrator.json, the design record that the layout reads (first sizes, written by hand) |
+| peak_range/layout/ | the klayout.db primitives (`mos`, `mimcap`, `guard_ring`), the block generator, the guard-ring check |
+| signoff/ | gmc_integrator.toml (the project's sign-off configuration), the locked specification gmc_integrator.limits.toml, and pending (open items) |
+| tests/ | pytest tests; cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (deliberate test bugs, as patches) |
+| docs/ | review.md (the design review's findings and the test or run for each); attempts/ (design checks and study attempts) |
+| build/ | everything made; not committed |
+
+Make targets: `netlist` (xschem), `layout` (build/gds/gmc_integrator.gds),
+`check-layout` (each MOS inside a closed tap ring of its type, on its net),
+`all` (install, netlist, layout, check-layout), `signoff`.
+
+## Tools the project needs
+
+ngspice, xschem, Magic, netgen, KLayout (and its Python module), OpenVAF,
+and `signoff`, the machine's sign-off command. `signoff` runs DRC (the kit's
+KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction and
+the specification's benches on the extracted netlist. Its last line is the
+verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
+that failed is on signoff/pending. The sky130A kit is read from $PDK_ROOT.
+
+## Where each figure comes from
+
+| figure | made by |
+|---|---|
+| area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2` |
+| rows 1 to 5 | not measured yet: the ac, noise, dc and sine benches are not written (signoff/pending) |
+| first-size fc check | docs/attempts/first_sizes (a short ngspice run on the schematic) |
+
+The specification is signoff/gmc_integrator.limits.toml, a locked copy that
+the project never edits. Each open item is a row of signoff/pending, which CI
+prints after every run.
