@@ -39,7 +39,8 @@ $(NETLIST): xschem/$(CELL).sch
 
 layout: $(GDS)
 
-$(GDS): $(DESIGN) $(wildcard peak_range/layout/*.py) $(BUILD)/.installed
+# No install here: signoff remakes the layout in a fault copy, which must not reinstall.
+$(GDS): $(DESIGN) $(wildcard peak_range/layout/*.py)
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) -m peak_range.layout $(DESIGN) $@
 

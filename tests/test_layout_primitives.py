@@ -1,0 +1,223 @@
+"""Each layout primitive draws what it is asked, and refuses bad input.
+
+Hand calculations are in the comments; rule values are rules.py's.
+"""
+
+import json
+import math
+
+import klayout.db as db
+import pytest
+
+from peak_range.layout import gmc_integrator, layers, primitives as p
+from peak_range.layout.gmc_integrator import DesignError
+
+DESIGN = "design/gmc_integrator.json"
+
+
+def region(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = p.DBU_UM
+    return layout
+
+
+@pytest.mark.parametrize("kind", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+@pytest.mark.parametrize("w_um,l_um,fingers", [(1.0, 4.0, 1), (0.42, 8.0, 1), (0.5, 0.35, 3)])
+def test_mos_gates_have_the_asked_width_and_length(kind, w_um, l_um, fingers):
+    layout = new_layout()
+    drawn = p.mos(layout, kind, w_um, l_um, fingers)
+    gates = (region(layout, drawn.cell, layers.POLY) & region(layout, drawn.cell, layers.DIFF)).merged()
+    boxes = sorted((g.bbox() for g in gates.each()), key=lambda b: b.left)
+    assert len(boxes) == fingers
+    for gate in boxes:
+        assert gate.width() == round(l_um * 1000)   # channel length along x
+        assert gate.height() == round(w_um * 1000)  # finger width along y
+
+
+def test_mos_contact_counts_match_a_hand_count():
+    # W = 1 um: room 1 - 2*0.04 = 0.92 um; (0.92 - 0.17)/0.36 = 2.08, so 3 licons a column.
+    # One finger has a source and a drain column: 6 licons on diff.
+    # Gate bar 4 um: room 4 - 2*0.08 = 3.84 um; (3.84 - 0.17)/0.36 = 10.2, so 11 on poly.
+    layout = new_layout()
+    drawn = p.mos(layout, "nfet_01v8_lvt", 1.0, 4.0, 1)
+    licon = region(layout, drawn.cell, layers.LICON)
+    on_diff = licon & region(layout, drawn.cell, layers.DIFF)
+    on_poly = licon & region(layout, drawn.cell, layers.POLY)
+    assert on_diff.count() == 6
+    assert on_poly.count() == 11
+    assert region(layout, drawn.cell, layers.MCON).count() == 6 + 11
+    # W = 0.42 um: room 0.34 um, one licon a column; three fingers have four columns.
+    layout = new_layout()
+    drawn = p.mos(layout, "pfet_01v8_lvt", 0.42, 0.5, 3)
+    on_diff = region(layout, drawn.cell, layers.LICON) & region(layout, drawn.cell, layers.DIFF)
+    assert on_diff.count() == 4
+
+
+def test_pfet_has_its_well_and_nfet_has_none():
+    layout = new_layout()
+    nfet = p.mos(layout, "nfet_01v8_lvt", 1.0, 4.0, 1)
+    pfet = p.mos(layout, "pfet_01v8_lvt", 1.0, 4.0, 1)
+    assert region(layout, nfet.cell, layers.NWELL).is_empty()
+    well = region(layout, pfet.cell, layers.NWELL)
+    diff = region(layout, pfet.cell, layers.DIFF)
+    assert (diff - well).is_empty()
+    for cell, implant in ((nfet.cell, layers.NSDM), (pfet.cell, layers.PSDM)):
+        assert (region(layout, cell, layers.DIFF) - region(layout, cell, implant)).is_empty()
+        assert (region(layout, cell, layers.DIFF) - region(layout, cell, layers.LVTN)).is_empty()
+
+
+def test_mim_area_and_capacitance_against_a_hand_calculation():
+    # Kit expression at tt: wc = 22.2 - 0.025 = 22.175 um;
+    # 2.00 fF/um2 * 22.175^2 = 983.46 fF, 0.19 fF/um * 2 * 44.35 = 16.85 fF; 1000.31 fF.
+    # ngspice on the kit's model at tt gave 1.000314e-12 F for W = L = 22.20
+    # (the AC check of docs/attempts/first_sizes/README.md's MiM note).
+    layout = new_layout()
+    drawn = p.mimcap(layout, 22.2, 22.2)
+    capm = region(layout, drawn.cell, layers.CAPM)
+    assert capm.area() * 1e-6 == pytest.approx(22.2 * 22.2, rel=1e-9)
+    assert p.mim_capacitance_f(22.2, 22.2) == pytest.approx(1.00031e-12, rel=2e-5)
+    # A MiM of half the area has about half the capacitance: a factor of 2 shows.
+    half = p.mim_capacitance_f(22.2, 11.1)
+    assert half / p.mim_capacitance_f(22.2, 22.2) == pytest.approx(0.5, abs=0.01)
+    # Via3 array: room 22.2 - 2*0.14 = 21.92 um; (21.92 - 0.2)/0.4 = 54.3, so 55 a side.
+    via3 = region(layout, drawn.cell, layers.VIA3)
+    assert via3.count() == 55 * 55
+    assert (via3 - capm).is_empty()
+    # met3 encloses capm (capm.3), met4 covers the via3 array.
+    assert (capm - region(layout, drawn.cell, layers.MET3)).is_empty()
+    assert (via3 - region(layout, drawn.cell, layers.MET4)).is_empty()
+
+
+@pytest.mark.parametrize("kind", ["p+", "n+"])
+def test_guard_ring_is_closed_with_contacts_all_round(kind):
+    layout = new_layout()
+    inner = db.Box(0, 0, 5000, 3000)
+    drawn = p.guard_ring(layout, inner, kind)
+    tap = region(layout, drawn.cell, layers.TAP).merged()
+    assert tap.count() == 1
+    holes = tap.holes()
+    assert holes.count() == 1 and holes.bbox() == inner
+    for spec in (layers.LI, layers.MET1):
+        metal = region(layout, drawn.cell, spec).merged()
+        assert metal.count() == 1 and metal.holes().count() == 1
+    licon = region(layout, drawn.cell, layers.LICON)
+    assert (licon - tap).is_empty()
+    # Rows on all four sides: some licon near each side of the ring.
+    outer = tap.bbox()
+    for side in (db.Box(outer.left, outer.bottom, outer.right, 0),
+                 db.Box(outer.left, inner.top, outer.right, outer.top),
+                 db.Box(outer.left, outer.bottom, 0, outer.top),
+                 db.Box(inner.right, outer.bottom, outer.right, outer.top)):
+        assert not (licon & db.Region(side)).is_empty()
+    implant = layers.PSDM if kind == "p+" else layers.NSDM
+    assert (tap - region(layout, drawn.cell, implant)).is_empty()
+    well = region(layout, drawn.cell, layers.NWELL)
+    assert well.is_empty() == (kind == "p+")
+
+
+@pytest.mark.parametrize("call,message", [
+    (lambda l: p.mos(l, "nfet_01v8_lvt", 0, 4.0), "positive"),
+    (lambda l: p.mos(l, "nfet_01v8_lvt", -1.0, 4.0), "positive"),
+    (lambda l: p.mos(l, "nfet_01v8_lvt", 1.0, 0), "positive"),
+    (lambda l: p.mos(l, "nfet_01v8_lvt", 1.0, -4.0), "positive"),
+    (lambda l: p.mos(l, "nfet_01v8_lvt", float("nan"), 4.0), "positive"),
+    (lambda l: p.mos(l, "nfet_01v8_lvt", "wide", 4.0), "number"),
+    (lambda l: p.mos(l, "pfet_01v8_lvt", 0.42, 0.345), "model bins"),
+    (lambda l: p.mos(l, "pfet_01v8_lvt", 0.42, 0.30), "model bins"),
+    (lambda l: p.mos(l, "nfet_01v8_lvt", 0.415, 4.0), "model bins"),
+    (lambda l: p.mos(l, "nfet_01v8_lvt", 1.0, 4.0, 0), "fingers"),
+    (lambda l: p.mos(l, "nfet_01v8_lvt", 1.0, 4.0, 1.5), "fingers"),
+    (lambda l: p.mos(l, "nfet_01v8_lvt", 1.0001, 4.0), "grid"),
+    (lambda l: p.mos(l, "nfet_01v8", 1.0, 4.0), "unknown MOS kind"),
+    (lambda l: p.mos(l, "nfet_01v8_lvt", 1.0, 4.0, kit="nokit"), "unknown kit"),
+    (lambda l: p.mimcap(l, 0, 10.0), "positive"),
+    (lambda l: p.mimcap(l, 10.0, -1.0), "positive"),
+    (lambda l: p.mimcap(l, 0.995, 10.0), "capm.1"),
+    (lambda l: p.mimcap(l, 10.0, 10.0, kit="nokit"), "unknown kit"),
+    (lambda l: p.guard_ring(l, db.Box(0, 0, 1000, 1000), "x+"), "unknown ring kind"),
+    (lambda l: p.guard_ring(l, db.Box(), "p+"), "positive size"),
+    (lambda l: p.guard_ring(l, db.Box(0, 0, 1000, 1000), "p+", kit="nokit"), "unknown kit"),
+])
+def test_bad_input_is_refused_clearly(call, message):
+    with pytest.raises(ValueError, match=message):
+        call(new_layout())
+
+
+def test_smallest_legal_sizes_are_drawn():
+    # Just inside each bin edge: these must draw, so the refusals above are at the edge.
+    layout = new_layout()
+    p.mos(layout, "pfet_01v8_lvt", 0.42, 0.35)
+    p.mos(layout, "nfet_01v8_lvt", 0.42, 0.15)
+    p.mimcap(layout, 1.0, 1.0)
+
+
+def design():
+    with open(DESIGN, encoding="utf-8") as stream:
+        return json.load(stream)
+
+
+def test_block_has_six_port_labels_on_metal_in_the_top_cell():
+    layout = gmc_integrator.draw(design())
+    top = layout.cell("gmc_integrator")
+    assert [c.name for c in layout.top_cells()] == ["gmc_integrator"]
+    found = {}
+    for conductor, label_layer in layers.LABEL_OF.items():
+        index = layout.find_layer(*label_layer)
+        if index is None:
+            continue
+        metal = region(layout, top, conductor)
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            text = shape.text
+            point = db.Box(text.trans.disp, text.trans.disp).enlarged(1, 1)
+            assert not (metal & db.Region(point)).is_empty(), f"{text.string} is not on its metal"
+            found[text.string] = conductor
+    assert sorted(found) == sorted(gmc_integrator.PORTS)
+
+
+def test_block_area_is_the_bounding_box():
+    layout = gmc_integrator.draw(design())
+    box = layout.cell("gmc_integrator").dbbox()
+    assert gmc_integrator.area_um2(layout, "gmc_integrator") == pytest.approx(box.width() * box.height())
+    assert gmc_integrator.area_um2(layout, "gmc_integrator") < 3000.0
+
+
+@pytest.mark.parametrize("edit,message", [
+    (lambda d: d.update(body_tie="floating"), "unknown body tie"),
+    (lambda d: d.pop("mn"), "no 'mn'"),
+    (lambda d: d["mp"].pop("l_um"), "no 'l_um'"),
+    (lambda d: d["mn"].update(model="sky130_fd_pr__pfet_01v8_lvt"), "is not"),
+    (lambda d: d.update(kit="nokit"), "unknown kit"),
+    (lambda d: d["mp"].update(l_um=0.3), "model bins"),
+    (lambda d: d["ci"].update(model="ideal_capacitor"), "is not"),
+])
+def test_bad_design_record_is_refused(edit, message):
+    record = design()
+    edit(record)
+    with pytest.raises(ValueError, match=message):
+        gmc_integrator.draw(record)
+
+
+def test_missing_and_garbled_design_record_fail(tmp_path):
+    with pytest.raises(DesignError, match="no design record"):
+        gmc_integrator.read_design(str(tmp_path / "none.json"))
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "gmc_integrator", "mn": ')
+    with pytest.raises(DesignError, match="not JSON"):
+        gmc_integrator.read_design(str(garbled))
+
+
+def test_block_passes_the_guard_ring_check(tmp_path):
+    from peak_range.layout import check
+    path = str(tmp_path / "gmc_integrator.gds")
+    gmc_integrator.write(design(), path)
+    lines, passed = check.check(path)
+    assert passed, lines
+    assert sum(" in p+ ring " in line for line in lines) == 1
+    assert sum(" in n+ ring " in line for line in lines) == 1

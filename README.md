@@ -30,6 +30,21 @@ Both install what they need (`pip install -e '.[test]'`). CI runs
 | docs/ | review.md (the design review's findings and the test or run for each); attempts/ (design checks and study attempts) |
 | build/ | everything made; not committed |
 
+## Layout
+
+`make layout` draws build/gds/gmc_integrator.gds with the project's own
+klayout.db primitives from design/gmc_integrator.json: the MiM on the left,
+MP (mirrored, in its n-well and n+ ring on VNW) above MN (in its p+ ring on
+VSUB) on the right. IN joins the gates on met2 between the rings; OUT joins
+the drains on met2 and climbs to met4 to the MiM's top plate; VP and VN leave
+the sources on met2; the MiM's bottom plate (met3) is strapped to the p+ ring.
+Each port has a text label on its metal in the top cell. Rule values are cited
+by rule name in peak_range/layout/rules.py.
+
+The faults that need only layout are patches in tests/faults/ with a
+[[fault]] entry each: `guard_ring_removed` must fail `make check-layout`,
+`nfet_tenth_width` must fail signoff's lvs. signoff applies them to a copy.
+
 Make targets: `netlist` (xschem), `layout` (build/gds/gmc_integrator.gds),
 `check-layout` (each MOS inside a closed tap ring of its type, on its net),
 `all` (install, netlist, layout, check-layout), `signoff`.
@@ -47,9 +62,10 @@ that failed is on signoff/pending. The sky130A kit is read from $PDK_ROOT.
 
 | figure | made by |
 |---|---|
-| area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2` |
+| area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2`; 833.59 um2 against the specification's 3000 um2 in the run of 2026-12-23 (`signoff run signoff/gmc_integrator.toml`, SIGNOFF OPEN) |
 | rows 1 to 5 | not measured yet: the ac, noise, dc and sine benches are not written (signoff/pending) |
 | first-size fc check | docs/attempts/first_sizes (a short ngspice run on the schematic) |
+| MiM capacitance | peak_range.layout.primitives.mim_capacitance_f, the kit's cap_mim_m3_1 expression at tt: 1.0003 pF at 22.20 x 22.20 um; an ngspice AC run on the kit's model gave 1.000314e-12 F (tests/test_layout_primitives.py holds the hand calculation) |
 
 The specification is signoff/gmc_integrator.limits.toml, a locked copy that
 the project never edits. Each open item is a row of signoff/pending, which CI

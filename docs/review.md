@@ -13,7 +13,7 @@ issue where one is filed.
 | 3. One exponential fit per device fails its own 5% gate | device tables; fits in the saturated weak-inversion window only | not built yet: characterisation (issue 4) | open |
 | 4. Unequal kappas spend rows 3 and 4 | margins from the unequal-kappa law | not built yet: the laws (issue 3), the study (issue 5), the dc bench (step 5) | open |
 | 5. Flicker noise breaks the noise prediction | a flicker term fitted per corner | not built yet: characterisation (issue 4), the noise bench (step 4) | open |
-| 6. The tenth-width nfet fault crashes instead of failing row 5 | MN sized for the specification alone; the lvs entry catches | design/gmc_integrator.json keeps MN at one 1 um finger (not widened); the fault tests/faults/nfet_tenth_width.patch draws it at 0.1 um and its [[fault]] entry must fail signoff's lvs. Its row-5 entry cannot simulate (0.1 um is under the kit's 0.42 um bin) and comes with the row-5 bench as a listed miss | lvs entry built |
+| 6. The tenth-width nfet fault crashes instead of failing row 5 | MN sized for the specification alone; the lvs entry catches | design/gmc_integrator.json keeps MN at one 1 um finger (not widened); the fault tests/faults/nfet_tenth_width.patch draws it at 0.1 um and its [[fault]] entry fails signoff's lvs (run of 2026-12-23: caught by lvs, W=1 in the schematic against W=0.1 in the layout). Its row-5 entry cannot simulate (0.1 um is under the kit's 0.42 um bin) and comes with the row-5 bench as a listed miss | lvs entry built |
 | 7. A launch per search step takes CI past its bound | one launch a bench run; a test counts launches | not built yet: the benches (steps 4 and 5) | open |
 | 8. The kit's fs section is not what its header says | the characterisation table prints which way each corner moves each device | not built yet: characterisation (issue 4) | open |
 | 9. The bias point drifts across corners | headroom checked at every corner inside fc_floor_hz | docs/attempts/first_sizes prints the headroom at each span; the bench check is not built yet (ac bench, step 4; study, issue 5) | open |

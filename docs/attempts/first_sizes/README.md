@@ -4,7 +4,10 @@ This is not one of the body-tie study's attempts; it is the short check that
 the issue which drew the first layout asked for.
 
 Design: design/gmc_integrator.json as first written (MN 1/4 um, MP 0.42/8 um,
-one finger each, MiM 22.21 x 22.21 um, tie `fixed_well`).
+one finger each, MiM 22.21 x 22.21 um, tie `fixed_well`). The MiM was
+then set to 22.20 x 22.20 um, 1.0003 pF at tt by the kit's expression and by
+ngspice (22.21 um gave 1.0012 pF; the first record's 0.99994 pF used a wrong
+expression). The check was not rerun at 22.20 um; fc moves by 0.09%.
 
 Command, from the project's root after `make netlist`, once for each process
 (tt ss ff sf fs) and temperature (-20 27 85):
