@@ -1,0 +1,275 @@
+"""Mean-square distortion of the transconductor, referred to its input.
+
+Reference paper, Dynamic Range of Subthreshold Transconductance-C Integrators:
+Section III gives the three inputs (uniform, sine, normal, each of rms sigma);
+Section V the distortion, the mean square of Vin - g(Vin)/g'o over the input's
+density (Equation 8), and for the symmetric sinh law about 0 (Equation 9)
+
+    V^2_in,d = (Ut/kappa)^2 E[(u - sinh u)^2],   u = kappa Vin / Ut.
+
+The uniform input spans +-sqrt(3) sigma, the sine has amplitude sqrt(2) sigma
+and the arcsine density, the normal is Gaussian. SI units throughout.
+"""
+
+from __future__ import annotations
+
+import math
+import numbers
+
+import numpy as np
+from scipy import integrate, interpolate
+
+DISTRIBUTIONS = ("uniform", "sine", "normal")
+
+UNIFORM_HALF_SPAN_PER_SIGMA = math.sqrt(3.0)
+SINE_AMPLITUDE_PER_SIGMA = math.sqrt(2.0)
+# A table must reach this many sigma of a normal input each side of the bias point.
+NORMAL_TABLE_REACH_SIGMAS = 6.0
+# The sinh-law integral of a normal input runs to this many sigma (the tail
+# beyond carries less than 1e-30 of the weight), further when the sinh growth
+# moves the integrand's peak out (see _normal_limit_u).
+NORMAL_LIMIT_SIGMAS = 12.0
+# Below this |u| the series of sinh u - u is used: the direct difference loses
+# digits as u^2 falls, the series loses none.
+SERIES_BELOW_U = 0.1
+# Above this |u| the normal integrand is formed from logarithms, so that
+# sinh^2 u does not overflow before the Gaussian weight brings it back down.
+LOG_FORM_ABOVE_U = 30.0
+MIN_TABLE_POINTS = 5
+
+_QUAD_EPSREL = 1e-11
+_QUAD_LIMIT = 400
+
+
+def _real(name: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a real number, got {value!r}")
+    number = float(value)
+    if not math.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    return number
+
+
+def _positive(name: str, value) -> float:
+    number = _real(name, value)
+    if number <= 0.0:
+        raise ValueError(f"{name} must be above zero, got {value!r}")
+    return number
+
+
+def _kappa(value) -> float:
+    kappa = _real("kappa", value)
+    if not 0.0 < kappa <= 1.0:
+        raise ValueError(f"kappa must lie in (0, 1], got {value!r}")
+    return kappa
+
+
+def _kind(kind) -> str:
+    if not isinstance(kind, str) or kind not in DISTRIBUTIONS:
+        raise ValueError(f"unknown input distribution {kind!r}; known: {', '.join(DISTRIBUTIONS)}")
+    return kind
+
+
+def _reach_v(kind: str, sigma_v: float) -> float:
+    """How far the input goes each side of its mean (the table must cover this)."""
+    if kind == "uniform":
+        return UNIFORM_HALF_SPAN_PER_SIGMA * sigma_v
+    if kind == "sine":
+        return SINE_AMPLITUDE_PER_SIGMA * sigma_v
+    return NORMAL_TABLE_REACH_SIGMAS * sigma_v
+
+
+def density(kind: str, v_v, sigma_v: float):
+    """Probability density of the input at v_v (1/V), zero mean, rms sigma_v.
+
+    uniform: 1/(2a) on |v| <= a, a = sqrt(3) sigma.
+    sine: 1/(pi sqrt(A^2 - v^2)) on |v| < A, A = sqrt(2) sigma (zero at and beyond A).
+    normal: exp(-v^2/(2 sigma^2))/(sigma sqrt(2 pi)).
+    v_v may be a number or an array; the answer has the same shape.
+    """
+    kind = _kind(kind)
+    sigma = _positive("sigma_v", sigma_v)
+    scalar = isinstance(v_v, numbers.Real) and not isinstance(v_v, bool)
+    if isinstance(v_v, bool):
+        raise ValueError(f"v_v must be a real number or an array, got {v_v!r}")
+    try:
+        v = np.asarray(v_v, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"v_v must be a real number or an array, got {v_v!r}") from exc
+    if not np.all(np.isfinite(v)):
+        raise ValueError("v_v must be finite")
+    if kind == "uniform":
+        a = UNIFORM_HALF_SPAN_PER_SIGMA * sigma
+        f = np.where(np.abs(v) <= a, 0.5 / a, 0.0)
+    elif kind == "sine":
+        amp = SINE_AMPLITUDE_PER_SIGMA * sigma
+        inside = np.abs(v) < amp
+        f = np.zeros_like(v)
+        f[inside] = 1.0 / (math.pi * np.sqrt(amp**2 - v[inside] ** 2))
+    else:
+        f = np.exp(-0.5 * (v / sigma) ** 2) / (sigma * math.sqrt(2.0 * math.pi))
+    return float(f) if scalar else f
+
+
+def moment(kind: str, sigma_v: float, order: int) -> float:
+    """E[v^order] of the input in closed form (V^order); odd orders are 0.
+
+    uniform: a^n/(n+1); sine: A^n C(n, n/2)/2^n; normal: sigma^n (n-1)!!.
+    """
+    kind = _kind(kind)
+    sigma = _positive("sigma_v", sigma_v)
+    if isinstance(order, bool) or not isinstance(order, numbers.Integral) or order < 0:
+        raise ValueError(f"order must be a whole number >= 0, got {order!r}")
+    n = int(order)
+    if n % 2:
+        return 0.0
+    if kind == "uniform":
+        return (UNIFORM_HALF_SPAN_PER_SIGMA * sigma) ** n / (n + 1)
+    if kind == "sine":
+        return (SINE_AMPLITUDE_PER_SIGMA * sigma) ** n * math.comb(n, n // 2) / 2**n
+    double_factorial = math.prod(range(n - 1, 0, -2))
+    return sigma**n * double_factorial
+
+
+def _sinh_excess(u: float) -> float:
+    """sinh u - u, free of cancellation at small u."""
+    if abs(u) < SERIES_BELOW_U:
+        # sum of u^(2k+1)/(2k+1)! from k = 1, nested; the next term is below 1e-18 of the sum.
+        u2 = u * u
+        return u * u2 / 6.0 * (1.0 + u2 / 20.0 * (1.0 + u2 / 42.0 * (1.0 + u2 / 72.0
+                                * (1.0 + u2 / 110.0 * (1.0 + u2 / 156.0)))))
+    return math.sinh(u) - u
+
+
+def _excess_sq(u: float) -> float:
+    return _sinh_excess(u) ** 2
+
+
+def _normal_limit_u(s: float) -> float:
+    # e^(2u) times the Gaussian in u of rms s peaks at u = 2 s^2 and is Gaussian
+    # there with rms s; past 12 s beyond that peak nothing is left.
+    return s * (NORMAL_LIMIT_SIGMAS + 2.0 * s)
+
+
+def _normal_weighted_excess_sq(u: float, s: float) -> float:
+    """(sinh u - u)^2 times the normal density of rms s, for u >= 0."""
+    log_pdf = -0.5 * (u / s) ** 2 - math.log(s * math.sqrt(2.0 * math.pi))
+    if u <= LOG_FORM_ABOVE_U:
+        return _excess_sq(u) * math.exp(log_pdf)
+    # sinh u - u = (e^u / 2)(1 - e^(-2u) - 2 u e^(-u))
+    log_excess = u - math.log(2.0) + math.log1p(-math.exp(-2.0 * u) - 2.0 * u * math.exp(-u))
+    return math.exp(2.0 * log_excess + log_pdf)
+
+
+def _quad(func, lo: float, hi: float, points=None, epsabs: float = 0.0) -> float:
+    value, _ = integrate.quad(func, lo, hi, epsabs=epsabs, epsrel=_QUAD_EPSREL,
+                              limit=_QUAD_LIMIT, points=points)
+    return value
+
+
+def _mean_excess_sq(kind: str, s: float) -> float:
+    """E[(u - sinh u)^2] for an input of rms s in units of Ut/kappa."""
+    if kind == "uniform":
+        half_span = UNIFORM_HALF_SPAN_PER_SIGMA * s
+        return _quad(_excess_sq, 0.0, half_span) / half_span
+    if kind == "sine":
+        # u = A sin(theta): the arcsine density becomes uniform in theta, and
+        # its endpoint singularity goes.
+        amp = SINE_AMPLITUDE_PER_SIGMA * s
+        return 2.0 / math.pi * _quad(lambda theta: _excess_sq(amp * math.sin(theta)), 0.0, math.pi / 2.0)
+    limit_u = _normal_limit_u(s)
+    peak_u = 2.0 * s * s
+    points = [peak_u] if 0.0 < peak_u < limit_u else None
+    return 2.0 * _quad(lambda u: _normal_weighted_excess_sq(u, s), 0.0, limit_u, points=points)
+
+
+def mean_square_distortion_v2(sigma_v: float, kind: str, kappa: float, ut_v: float) -> float:
+    """Input-referred mean-square distortion of the sinh law about 0, in V^2 (Equation 9)."""
+    sigma = _positive("sigma_v", sigma_v)
+    kind = _kind(kind)
+    kappa = _kappa(kappa)
+    ut = _positive("ut_v", ut_v)
+    scale_v = ut / kappa
+    try:
+        mean_u2 = _mean_excess_sq(kind, sigma / scale_v)
+    except OverflowError as exc:
+        raise ValueError(f"sigma_v {sigma_v!r} is too large: sinh overflows "
+                         f"(kappa sigma/Ut = {sigma / scale_v:.3g})") from exc
+    distortion_v2 = scale_v**2 * mean_u2
+    if not math.isfinite(distortion_v2):
+        raise ValueError(f"sigma_v {sigma_v!r} is too large: the distortion overflows")
+    return distortion_v2
+
+
+def amplitude_distortion(sigma_v: float, kind: str, kappa: float, ut_v: float) -> float:
+    """rms distortion over rms input, sqrt(V^2_in,d)/sigma (2% is SDR 2500)."""
+    return math.sqrt(mean_square_distortion_v2(sigma_v, kind, kappa, ut_v)) / sigma_v
+
+
+def _table(vin_v, g_a) -> tuple[np.ndarray, np.ndarray]:
+    try:
+        vin = np.asarray(vin_v, dtype=float)
+        g = np.asarray(g_a, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError("vin_v and g_a must be arrays of numbers") from exc
+    if vin.ndim != 1 or g.ndim != 1:
+        raise ValueError(f"vin_v and g_a must be one-dimensional, got shapes {vin.shape} and {g.shape}")
+    if vin.size == 0 or g.size == 0:
+        raise ValueError("the transfer table is empty")
+    if vin.size != g.size:
+        raise ValueError(f"vin_v and g_a differ in length: {vin.size} against {g.size}")
+    if vin.size < MIN_TABLE_POINTS:
+        raise ValueError(f"the transfer table needs at least {MIN_TABLE_POINTS} points, got {vin.size}")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(g))):
+        raise ValueError("the transfer table holds a NaN or infinite value")
+    if not np.all(np.diff(vin) > 0.0):
+        raise ValueError("vin_v must be strictly increasing")
+    return vin, g
+
+
+def mean_square_distortion_table_v2(sigma_v: float, kind: str, vin_v, g_a,
+                                    vin_o_v: float = 0.0) -> float:
+    """Mean-square distortion in V^2 of a tabulated transfer g(Vin) (Equation 8).
+
+    The input is centred on the bias point vin_o_v; v is its excursion and
+    g is taken from its value at the bias point, as the dc bench does. A
+    not-a-knot cubic spline through the table gives g between its points and
+    g'o, its slope at the bias point. The integrand is (v - (g(vin_o + v) -
+    g(vin_o))/g'o)^2 over the input's density; a normal input is integrated
+    over what the table holds, up to 12 sigma each side.
+    """
+    sigma = _positive("sigma_v", sigma_v)
+    kind = _kind(kind)
+    vin, g = _table(vin_v, g_a)
+    vin_o = _real("vin_o_v", vin_o_v)
+    if not vin[0] <= vin_o <= vin[-1]:
+        raise ValueError(f"the bias point {vin_o!r} V is outside the table "
+                         f"[{vin[0]!r}, {vin[-1]!r}] V")
+    reach = _reach_v(kind, sigma)
+    if vin_o - reach < vin[0] or vin_o + reach > vin[-1]:
+        raise ValueError(f"a {kind} input of rms {sigma!r} V reaches {reach!r} V each side of "
+                         f"{vin_o!r} V, beyond the table [{vin[0]!r}, {vin[-1]!r}] V")
+    spline = interpolate.CubicSpline(vin, g)
+    slope = float(spline(vin_o, 1))
+    g_scale = (float(np.max(g)) - float(np.min(g))) / (vin[-1] - vin[0])
+    if not math.isfinite(slope) or slope == 0.0 or abs(slope) <= 1e-9 * g_scale:
+        raise ValueError(f"the slope g'o at the bias point {vin_o!r} V is zero")
+    g_o = float(spline(vin_o))
+
+    def residual_sq(v: float) -> float:
+        return (v - (float(spline(vin_o + v)) - g_o) / slope) ** 2
+
+    # The residual of a linear table is rounding alone; stop there.
+    epsabs = 1e-16 * sigma**2
+    if kind == "uniform":
+        half_span = UNIFORM_HALF_SPAN_PER_SIGMA * sigma
+        return _quad(residual_sq, -half_span, half_span, epsabs=epsabs) / (2.0 * half_span)
+    if kind == "sine":
+        amp = SINE_AMPLITUDE_PER_SIGMA * sigma
+        return _quad(lambda theta: residual_sq(amp * math.sin(theta)),
+                     -math.pi / 2.0, math.pi / 2.0, epsabs=epsabs) / math.pi
+    lo = max(-NORMAL_LIMIT_SIGMAS * sigma, vin[0] - vin_o)
+    hi = min(NORMAL_LIMIT_SIGMAS * sigma, vin[-1] - vin_o)
+    norm = 1.0 / (sigma * math.sqrt(2.0 * math.pi))
+    return _quad(lambda v: residual_sq(v) * norm * math.exp(-0.5 * (v / sigma) ** 2),
+                 lo, hi, points=[0.0], epsabs=epsabs)

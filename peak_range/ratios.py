@@ -1,0 +1,223 @@
+"""Performance ratios and the two dynamic ranges.
+
+Reference paper, Dynamic Range of Subthreshold Transconductance-C Integrators,
+Section VI: SNR, DNR and SDR (Equations 10 to 12), the distortion-free dynamic
+range, SNR where DNR = 1 (Equation 13), and the distortion-limited dynamic
+range, SNR where SDR = SDR_min (Equation 14). 2% amplitude distortion is
+SDR_min = 1/0.02^2 = 2500 (architecture, section 4).
+
+The noise is the sinh law's total, kT/(2 kappa C) with kT = q Ut; in unity
+feedback the output noise is the input-referred noise. SI units throughout.
+"""
+
+from __future__ import annotations
+
+import math
+import numbers
+from dataclasses import dataclass
+from typing import Callable
+
+from peak_range.distortion import (
+    DISTRIBUTIONS,
+    SINE_AMPLITUDE_PER_SIGMA,
+    UNIFORM_HALF_SPAN_PER_SIGMA,
+    mean_square_distortion_v2,
+)
+from peak_range.noise import total_output_noise_v2
+
+SDR_MIN_2PCT = 1.0 / 0.02**2
+
+# The search for sigma runs over kappa sigma/Ut from 1e-6 to 10, in log space.
+SEARCH_LO_UT_PER_KAPPA = 1e-6
+SEARCH_HI_UT_PER_KAPPA = 10.0
+
+
+class RootNotBracketed(ValueError):
+    """func(lo) and func(hi) have the same sign."""
+
+
+class RootNotConverged(RuntimeError):
+    """The bracket did not close to rel_tol within max_steps."""
+
+
+def _real(name: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a real number, got {value!r}")
+    number = float(value)
+    if not math.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    return number
+
+
+def _positive(name: str, value) -> float:
+    number = _real(name, value)
+    if number <= 0.0:
+        raise ValueError(f"{name} must be above zero, got {value!r}")
+    return number
+
+
+def _not_negative(name: str, value) -> float:
+    number = _real(name, value)
+    if number < 0.0:
+        raise ValueError(f"{name} must not be negative, got {value!r}")
+    return number
+
+
+def _steps(value) -> int:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise ValueError(f"max_steps must be a whole number >= 1, got {value!r}")
+    return int(value)
+
+
+def snr(sigma_v: float, noise_v2: float) -> float:
+    """Signal-to-noise ratio sigma^2 / V^2_in,n (Equation 10)."""
+    return _positive("sigma_v", sigma_v) ** 2 / _positive("noise_v2", noise_v2)
+
+
+def dnr(distortion_v2: float, noise_v2: float) -> float:
+    """Distortion-to-noise ratio V^2_in,d / V^2_in,n (Equation 11)."""
+    return _not_negative("distortion_v2", distortion_v2) / _positive("noise_v2", noise_v2)
+
+
+def sdr(sigma_v: float, distortion_v2: float) -> float:
+    """Signal-to-distortion ratio sigma^2 / V^2_in,d (Equation 12)."""
+    return _positive("sigma_v", sigma_v) ** 2 / _positive("distortion_v2", distortion_v2)
+
+
+def to_db(ratio: float) -> float:
+    """A power ratio in dB, 10 log10(ratio)."""
+    return 10.0 * math.log10(_positive("ratio", ratio))
+
+
+def _bisect(func: Callable[[float], float], lo: float, hi: float, max_steps: int,
+            rel_tol: float) -> tuple[float, int]:
+    """Bisection; returns the root and the number of midpoints evaluated."""
+    lo = _real("lo", lo)
+    hi = _real("hi", hi)
+    if not lo < hi:
+        raise ValueError(f"lo must be below hi, got lo {lo!r} and hi {hi!r}")
+    max_steps = _steps(max_steps)
+    rel_tol = _positive("rel_tol", rel_tol)
+
+    def value(x: float) -> float:
+        y = float(func(x))
+        if math.isnan(y):
+            raise ValueError(f"func({x!r}) is NaN")
+        return y
+
+    f_lo = value(lo)
+    f_hi = value(hi)
+    if f_lo == 0.0:
+        return lo, 0
+    if f_hi == 0.0:
+        return hi, 0
+    if (f_lo > 0.0) == (f_hi > 0.0):
+        raise RootNotBracketed(f"no sign change over [{lo!r}, {hi!r}]: "
+                               f"func is {f_lo!r} and {f_hi!r} at the ends")
+    for step in range(1, max_steps + 1):
+        mid = 0.5 * (lo + hi)
+        f_mid = value(mid)
+        if f_mid == 0.0:
+            return mid, step
+        if (f_mid > 0.0) == (f_lo > 0.0):
+            lo, f_lo = mid, f_mid
+        else:
+            hi = mid
+        # Converged, or the bracket can no longer be split in floating point.
+        if hi - lo <= rel_tol * max(abs(lo), abs(hi)) or not lo < 0.5 * (lo + hi) < hi:
+            return 0.5 * (lo + hi), step
+    raise RootNotConverged(f"bracket [{lo!r}, {hi!r}] still open after {max_steps} steps "
+                           f"(rel_tol {rel_tol!r})")
+
+
+def find_root(func: Callable[[float], float], lo: float, hi: float, max_steps: int = 200,
+              rel_tol: float = 1e-10) -> float:
+    """Root of func between lo and hi by bisection, at most max_steps midpoints.
+
+    Converged when the bracket is within rel_tol of |x|. A root at exactly 0
+    is found only if a midpoint lands on it: bracket such roots away from 0.
+    Raises RootNotBracketed when func(lo) and func(hi) have the same sign,
+    RootNotConverged when max_steps pass first.
+    """
+    root, _ = _bisect(func, lo, hi, max_steps, rel_tol)
+    return root
+
+
+@dataclass(frozen=True)
+class RangeResult:
+    """A dynamic range and the input that sets it.
+
+    sigma_v is the input's rms at the limit; amplitude_v its peak (sqrt(2)
+    sigma for the sine, sqrt(3) sigma for the uniform, None for the normal,
+    which has none); ratio the SNR there, db the same in dB; steps the
+    bisection steps taken.
+    """
+
+    kind: str
+    sigma_v: float
+    amplitude_v: float | None
+    ratio: float
+    db: float
+    steps: int
+
+
+def _amplitude_v(kind: str, sigma_v: float) -> float | None:
+    if kind == "sine":
+        return SINE_AMPLITUDE_PER_SIGMA * sigma_v
+    if kind == "uniform":
+        return UNIFORM_HALF_SPAN_PER_SIGMA * sigma_v
+    return None
+
+
+def _validated(kind, kappa, c_f, ut_v, max_steps) -> tuple[float, float, float, int]:
+    if not isinstance(kind, str) or kind not in DISTRIBUTIONS:
+        raise ValueError(f"unknown input distribution {kind!r}; known: {', '.join(DISTRIBUTIONS)}")
+    kappa = _real("kappa", kappa)
+    if not 0.0 < kappa <= 1.0:
+        raise ValueError(f"kappa must lie in (0, 1], got {kappa!r}")
+    return kappa, _positive("c_f", c_f), _positive("ut_v", ut_v), _steps(max_steps)
+
+
+def _range_at(kind: str, kappa: float, c_f: float, ut_v: float, max_steps: int,
+              log_gap: Callable[[float, float], float]) -> RangeResult:
+    """Solve log_gap(sigma, noise) = 0 for sigma, then SNR there.
+
+    The search variable is log(sigma / (0.1 of the bracket's bottom)), which
+    stays above 2.3 over the bracket, so that rel_tol is a relative step in
+    sigma wherever the root lies.
+    """
+    noise_v2 = total_output_noise_v2(kappa, c_f, ut_v=ut_v)
+    origin_v = 0.1 * SEARCH_LO_UT_PER_KAPPA * ut_v / kappa
+    x, steps = _bisect(
+        lambda x: log_gap(origin_v * math.exp(x), noise_v2),
+        math.log(SEARCH_LO_UT_PER_KAPPA * ut_v / kappa / origin_v),
+        math.log(SEARCH_HI_UT_PER_KAPPA * ut_v / kappa / origin_v),
+        max_steps, 1e-10,
+    )
+    sigma_v = origin_v * math.exp(x)
+    ratio = snr(sigma_v, noise_v2)
+    return RangeResult(kind=kind, sigma_v=sigma_v, amplitude_v=_amplitude_v(kind, sigma_v),
+                       ratio=ratio, db=to_db(ratio), steps=steps)
+
+
+def dfdr(kind: str, kappa: float, c_f: float, ut_v: float, max_steps: int = 200) -> RangeResult:
+    """Distortion-free dynamic range: SNR at the sigma where DNR = 1 (Equation 13)."""
+    kappa, c_f, ut_v, max_steps = _validated(kind, kappa, c_f, ut_v, max_steps)
+
+    def log_dnr(sigma_v: float, noise_v2: float) -> float:
+        return math.log(dnr(mean_square_distortion_v2(sigma_v, kind, kappa, ut_v), noise_v2))
+
+    return _range_at(kind, kappa, c_f, ut_v, max_steps, log_dnr)
+
+
+def dldr(kind: str, kappa: float, c_f: float, ut_v: float, sdr_min: float = SDR_MIN_2PCT,
+         max_steps: int = 200) -> RangeResult:
+    """Distortion-limited dynamic range: SNR at the sigma where SDR = sdr_min (Equation 14)."""
+    kappa, c_f, ut_v, max_steps = _validated(kind, kappa, c_f, ut_v, max_steps)
+    log_sdr_min = math.log(_positive("sdr_min", sdr_min))
+
+    def log_sdr_gap(sigma_v: float, noise_v2: float) -> float:
+        distortion_v2 = mean_square_distortion_v2(sigma_v, kind, kappa, ut_v)
+        return math.log(sdr(sigma_v, distortion_v2)) - log_sdr_min
+
+    return _range_at(kind, kappa, c_f, ut_v, max_steps, log_sdr_gap)

@@ -30,6 +30,23 @@ Both install what they need (`pip install -e '.[test]'`). CI runs
 | docs/ | review.md (the design review's findings and the test or run for each); attempts/ (design checks and study attempts) |
 | build/ | everything made; not committed |
 
+## The tool's equations (Release 1)
+
+peak_range implements the reference paper's laws and proves them:
+`laws` (Equations 2 and 3, and the weak-inversion law of each device with its
+body for the three body ties: self-bias point, Ib, g_out as the slope of the
+full law, the unequal-kappa output law), `noise` (Equations 4 to 6 and the
+band-limited integral), `distortion` (Equations 8 and 9 for uniform, sine and
+normal inputs, for the sinh law and a tabulated g(Vin)), `ratios` (Equations
+10 to 14, with a bounded root finder), `series` (the sympy series of Equation
+9, held against scipy quadrature in tests/test_series.py over kappa sigma/Ut
+from 0.01 to 0.5) and `paper`. `peak-range paper` prints the paper's
+documented figures (tests/fixtures/paper_figures.toml, Section VI) beside the
+recomputed ones; they are compared and printed, never pass marks. The pass
+marks are hand calculations and the series proof. The faults `sinh_to_tanh`
+and `kappa_in_noise_numerator` are patches in tests/faults/ that signoff's
+faults check applies to a copy.
+
 ## Layout
 
 `make layout` draws build/gds/gmc_integrator.gds with the project's own
@@ -63,6 +80,7 @@ that failed is on signoff/pending. The sky130A kit is read from $PDK_ROOT.
 | figure | made by |
 |---|---|
 | area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2`; 833.59 um2 against the specification's 3000 um2 in the run of 2026-12-23 (`signoff run signoff/gmc_integrator.toml`, SIGNOFF OPEN) |
+| DFDR, DLDR and slopes of the reference paper | `peak-range paper` (peak_range.paper) |
 | rows 1 to 5 | not measured yet: the ac, noise, dc and sine benches are not written (signoff/pending) |
 | first-size fc check | docs/attempts/first_sizes (a short ngspice run on the schematic) |
 | MiM capacitance | peak_range.layout.primitives.mim_capacitance_f, the kit's cap_mim_m3_1 expression at tt: 1.0003 pF at 22.20 x 22.20 um; an ngspice AC run on the kit's model gave 1.000314e-12 F (tests/test_layout_primitives.py holds the hand calculation) |
