@@ -12,11 +12,11 @@ NETLIST := $(BUILD)/netlist/$(CELL).spice
 GDS := $(BUILD)/gds/$(CELL).gds
 DESIGN := design/$(CELL).json
 
-.PHONY: main all install test netlist layout check-layout signoff clean
+.PHONY: main all install test characterise size pair-check check-generated netlist layout check-layout signoff clean
 
 main: all signoff
 
-all: install netlist layout check-layout
+all: install netlist layout check-layout check-generated
 
 install: $(BUILD)/.installed
 
@@ -27,6 +27,29 @@ $(BUILD)/.installed: pyproject.toml
 
 test: install
 	$(PYTHON) -m pytest -q
+
+# kappa and I0 of the lvt devices at the 15 corners (one ngspice launch a corner).
+CHAR_TABLES := kappa_i0.csv device_caps.csv flicker.csv drain.csv threshold_moves.csv
+JOBS ?= $(shell nproc)
+
+characterise: install
+	$(PYTHON) -m peak_range.characterise --out data --work $(BUILD)/characterise --jobs $(JOBS)
+
+# The sizing's default target. It rewrites design/gmc_integrator.json, which the
+# layout reads; the schematic follows it by hand (issue 5), so CI does not run it.
+size: install
+	test -d $(BUILD)/characterise/tt_27c || $(MAKE) characterise
+	$(PYTHON) -m peak_range.cli size --band 200:20k --c 1p --dr 38 --dr-kind dldr-sine --jobs $(JOBS)
+
+# Second simulation of the fits: the pair's Isum and gm against ngspice at tt 27 C.
+pair-check: install
+	$(PYTHON) -m peak_range.pair_check --work $(BUILD)/pair_check
+
+# Remake the committed tables in build/ and compare them with data/.
+check-generated: install
+	rm -rf $(BUILD)/generated
+	$(PYTHON) -m peak_range.characterise --out $(BUILD)/generated/data --work $(BUILD)/generated/work --jobs $(JOBS)
+	$(PYTHON) -m peak_range.generated data $(BUILD)/generated/data $(CHAR_TABLES)
 
 netlist: $(NETLIST)
 

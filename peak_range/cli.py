@@ -1,7 +1,8 @@
 """peak-range command line: `peak-range characterise | size | paper | datasheet`.
 
-Only `paper` is built: it prints the reference paper's Section VI figures
-beside the tool's own. The others are open items (signoff/pending) and exit 2.
+`paper` prints the reference paper's Section VI figures beside the tool's own;
+`characterise` and `size` run peak_range.characterise and peak_range.sizing.
+`datasheet` is an open item (signoff/pending) and exits 2.
 """
 
 from __future__ import annotations
@@ -9,7 +10,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-NOT_BUILT = ("characterise", "size", "datasheet")
+NOT_BUILT = ("datasheet",)
 EXIT_NOT_BUILT = 2
 
 
@@ -19,15 +20,23 @@ def _parser() -> argparse.ArgumentParser:
         description="Sizing of subthreshold transconductance-C integrators on sky130A.")
     commands = parser.add_subparsers(dest="command", required=True, metavar="command")
     commands.add_parser("paper", help="print the reference paper's figures beside the recomputed ones")
-    commands.add_parser("characterise", help="kappa and I0 per corner from ngspice sweeps (not built yet)")
-    commands.add_parser("size", help="size the integrator for a band, C and dynamic range (not built yet)")
+    commands.add_parser("characterise", help="kappa and I0 per corner from ngspice sweeps", add_help=False)
+    commands.add_parser("size", help="size the integrator for a band, C and dynamic range", add_help=False)
     commands.add_parser("datasheet", help="write the datasheet (not built yet)")
     return parser
 
 
 def main(argv: list[str] | None = None) -> int:
     """Run one subcommand; returns the exit status (argparse exits 2 on bad usage)."""
-    args = _parser().parse_args(argv)
+    args, rest = _parser().parse_known_args(argv)
+    if args.command == "characterise":
+        from peak_range import characterise
+        return characterise.main(rest)
+    if args.command == "size":
+        from peak_range import sizing
+        return sizing.main(rest)
+    if rest:
+        _parser().error(f"unrecognized arguments: {' '.join(rest)}")
     if args.command == "paper":
         from peak_range import paper
 

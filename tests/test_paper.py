@@ -123,10 +123,18 @@ def test_cli_paper_prints_both_columns(capsys):
     assert math.isfinite(float(recomputed))
 
 
-@pytest.mark.parametrize("name", ["characterise", "size", "datasheet"])
-def test_cli_commands_not_built_exit_2(capsys, name):
-    assert cli.main([name]) == 2
-    assert f"peak-range {name}: not built yet (signoff/pending)" in capsys.readouterr().err
+def test_cli_datasheet_not_built_exits_2(capsys):
+    assert cli.main(["datasheet"]) == 2
+    assert "peak-range datasheet: not built yet (signoff/pending)" in capsys.readouterr().err
+
+
+def test_cli_routes_size_and_characterise(tmp_path, capsys):
+    # Bad input reaches each command's own check: a clear error, exit 2.
+    assert cli.main(["size", "--c", "0", "--out", str(tmp_path / "d.json")]) == 2
+    assert "C must be positive" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as exit_info:
+        cli.main(["characterise", "--jobs", "many"])
+    assert exit_info.value.code == 2
 
 
 def test_cli_unknown_command_exits_2():

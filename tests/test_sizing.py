@@ -1,0 +1,156 @@
+"""The sizing: its choice of worst corner and best design, misses at the band's edge, bad input."""
+
+import json
+import math
+import os
+
+import pytest
+
+from peak_range import characterise, distortion, laws, ratios, sizing
+from peak_range.sizing import CornerFigures
+
+FIRST_SIZES = {"tie": "fixed_well", "ln": 4.0, "lp": 8.0, "wn": 1.0, "wp": 0.42}
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    # The sizing reads the characterisation's own sweeps: make them here (15 ngspice launches).
+    work = tmp_path_factory.mktemp("characterise")
+    characterise.characterise(str(work / "data"), str(work / "runs"), os.cpu_count() or 1)
+    return sizing.load_tables(str(work / "runs")), sizing.load_flicker()
+
+
+@pytest.fixture(scope="module")
+def first_figures(tables):
+    return sizing.evaluate(FIRST_SIZES, tables[0], tables[1], 22.2)
+
+
+def figure(corner, fc_top=30e3, fc_floor=100.0, a2=12e-3, dldr=40.0):
+    return CornerFigures(corner, fc_top, fc_floor, 0.3, 4.0, 0.5, 1e3, 1e-8, 1e-12, 1e-10, a2,
+                         2e-9, 1e-11, dldr, 1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_take_the_worst_corner_in_both_orders(order):
+    figures = [figure("a", fc_top=25e3), figure("b", fc_top=21e3)][::order]
+    m = sizing.margins(figures, (200.0, 20e3), 38.0, 1000.0)
+    assert m["fc_top"] == pytest.approx(math.log10(21e3 / 20e3))
+    figures = [figure("a", fc_floor=150.0), figure("b", fc_floor=250.0)][::order]
+    m = sizing.margins(figures, (200.0, 20e3), 38.0, 1000.0)
+    assert m["fc_floor"] == pytest.approx(math.log10(200.0 / 250.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_design_is_the_largest_worst_margin_in_both_orders(order):
+    scored = [({"name": "x"}, [], -0.2), ({"name": "y"}, [], 0.1)][::order]
+    assert sizing.pick_best(scored)[0]["name"] == "y"
+    with pytest.raises(sizing.SizingError):
+        sizing.pick_best([])
+
+
+def test_a_band_just_past_the_reach_is_a_miss_at_the_corners_that_miss(first_figures):
+    worst = min(first_figures, key=lambda f: f.fc_top_hz)
+    lines = sizing.report(first_figures, (200.0, worst.fc_top_hz * 1.001), 38.0, 900.0)
+    missed = [line.split()[0] for line in lines[1:-1] if line.split()[2] == "MISSED"]
+    assert missed == [worst.corner]
+    lines = sizing.report(first_figures, (200.0, worst.fc_top_hz * 0.999), 38.0, 900.0)
+    assert all(line.split()[2] == "met" for line in lines[1:-1])
+
+
+def test_first_sizes_meet_the_top_at_tt_and_the_floor_rises_with_temperature(first_figures):
+    by = {f.corner: f for f in first_figures}
+    assert by["tt_27c"].fc_top_hz > 20e3
+    assert by["tt_m20c"].fc_floor_hz < by["tt_27c"].fc_floor_hz < by["tt_85c"].fc_floor_hz
+    for f in first_figures:
+        assert f.floor_headroom_ut >= sizing.HEADROOM_UT
+
+
+def test_2pct_sine_input_against_a_second_calculation():
+    # Symmetric law: the quadrature of peak_range.ratios gives 14.26 mV at kappa 0.7, Ut 25.7 mV.
+    assert sizing.a2pct_unequal_v(0.7, 0.7, 0.0257) == pytest.approx(
+        ratios.dldr("sine", 0.7, 1e-12, 0.0257).amplitude_v, rel=1e-4)
+    # Unequal kappas: the table form of Equation 8 at the amplitude found gives SDR 2500.
+    import numpy as np
+    a = sizing.a2pct_unequal_v(0.72, 0.60, 0.02586)
+    v = np.arange(-0.2, 0.2 + 1e-12, 0.25e-3)
+    g = -laws.iout_unequal(v, 1e-10, 0.72, 0.60, 0.02586)
+    sdr = ratios.sdr(a / math.sqrt(2), distortion.mean_square_distortion_table_v2(a / math.sqrt(2), "sine", v, g))
+    assert sdr == pytest.approx(2500, rel=1e-4)
+    # The even-order term of unequal kappas costs linear range (design review, finding 4).
+    assert a < sizing.a2pct_unequal_v(0.66, 0.66, 0.02586)
+
+
+def test_mim_side_and_corner_capacitance_by_hand():
+    # 1 pF at tt: 22.20 um (1.0003 pF); the high corner: 2.231 fF/um2 * 22.175^2 + 0.35 fF/um * 88.7.
+    assert sizing.mim_side_for_um(1e-12) == pytest.approx(22.20)
+    assert sizing.mim_corner_capacitance_f(22.2, 22.2, "high") == pytest.approx(
+        2.231e-15 * 22.175 ** 2 + 0.35e-15 * 88.7, rel=1e-9)
+    assert sizing.mim_corner_capacitance_f(22.2, 22.2, "low") < sizing.mim_corner_capacitance_f(22.2, 22.2, "high")
+
+
+def test_c_needed_for_an_unreachable_dr():
+    # 3 dB short at 1 pF: 10 dB a decade asks 10^0.3 = 2.0 pF.
+    assert sizing.c_needed_f(1e-12, 38.0, 35.0) == pytest.approx(1.995e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("args,message", [
+    (["--band", "0:20k"], "positive"),
+    (["--band=-200:20k"], "positive"),
+    (["--band", "20k:200"], "upside down"),
+    (["--band", "200-20k"], "LOW:HIGH"),
+    (["--c", "0"], "C must be positive"),
+    (["--c=-1p"], "C must be positive"),
+    (["--c", "onepico"], "cannot read"),
+    (["--kit", "nokit"], "unknown kit"),
+    (["--dr-kind", "dfdr-triangle"], "unknown dynamic-range kind"),
+])
+def test_bad_input_fails_clearly_and_writes_nothing(tmp_path, capsys, args, message):
+    out = tmp_path / "design.json"
+    assert sizing.main(args + ["--out", str(out), "--work", str(tmp_path)]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_size_writes_the_best_design_even_when_it_misses(tables, tmp_path, monkeypatch):
+    # Two candidates only, one process: the written record names its generator and its prediction.
+    monkeypatch.setattr(sizing, "_WORKER", {"tables": tables[0], "flicker": tables[1]})
+    space = [FIRST_SIZES, dict(FIRST_SIZES, tie="source")]
+    scored = [sizing._score((c, 22.2, (200.0, 20e3), 38.0)) for c in space]
+    best = sizing.pick_best(scored)
+    assert best[0]["tie"] == "fixed_well"  # the source tie floors higher at 85 C (finding 1)
+    record = sizing.design_record(best[0], 22.2, 1e-12, "peak-range size (test)")
+    path = tmp_path / "d.json"
+    path.write_text(json.dumps(record))
+    from peak_range.layout import gmc_integrator
+    assert gmc_integrator.read_design(str(path))["body_tie"] == "fixed_well"
+
+
+def test_fc_top_against_a_second_simulation(first_figures, tmp_path):
+    # ngspice on the pair and the kit's MiM in unity feedback, tt 27 C, span 1.0 V, fixed well:
+    # fc where |v(OUT)| falls 3 dB. The sizing's table model must agree within 10%.
+    from peak_range import spice
+    models = spice.kit_models("tt", str(tmp_path))
+    deck = f"""* fc of the first sizes, tt 27 C, span 1.0 V
+.lib "{spice.kit_library()}" tt
+.temp 27
+vp vp 0 1.0
+vn vn 0 0
+vnw vnw 0 1.0
+xmn out out vn 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1
+xmp out out vp vnw sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1
+xci out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+iac 0 out dc 0 ac 1
+.control
+set num_threads=1
+ac dec 20 0.1 10meg
+let mag = abs(v(out))
+let ref = mag[0]
+meas ac fc_hz when mag = ref/sqrt(2) fall=1
+.endc
+.end
+"""
+    del models
+    run = spice.run(deck, str(tmp_path), "fc")
+    measured = run.value("fc_hz")
+    predicted = next(f for f in first_figures if f.corner == "tt_27c").fc_top_hz
+    assert predicted == pytest.approx(measured, rel=0.10), (predicted, measured)

@@ -47,6 +47,29 @@ marks are hand calculations and the series proof. The faults `sinh_to_tanh`
 and `kappa_in_noise_numerator` are patches in tests/faults/ that signoff's
 faults check applies to a copy.
 
+## Process data and sizing (Release 1)
+
+`make characterise` (`peak-range characterise`) runs one ngspice launch a
+corner at the specification's 15 corners, one thread each, spread over the
+cores: gate sweeps of nfet_01v8_lvt and pfet_01v8_lvt on a grid of finger W
+(0.42 to 4 um) and L (0.35 to 20 um) at four reverse body biases and two
+drain voltages, a drain sweep, an operating point and a flicker .noise run.
+It writes data/kappa_i0.csv (kappa and I0 fitted in the saturated
+weak-inversion window, with the window and the residual beside each),
+device_caps.csv, flicker.csv, drain.csv and threshold_moves.csv; CI remakes
+them and compares (`make check-generated`). The models are the kit's lvt
+files of each corner section, read from its corners/<process>.spice
+(peak_range.spice.kit_models), which load in a fraction of a second.
+
+`make size` (`peak-range size --band 200:20k --c 1p --dr 38 --dr-kind
+dldr-sine`) searches Ln, Lp, Wn, Wp and the body tie, predicts every row at
+every corner from the characterisation's tables, prints each figure as met
+or missed, and writes the design with the largest worst-corner margin. CI
+does not run it: it rewrites design/gmc_integrator.json, which the
+hand-drawn schematic must then follow (the body-tie study). The run for the
+default target is docs/attempts/sizing_default; docs/misses.md lists what
+misses.
+
 ## Layout
 
 `make layout` draws build/gds/gmc_integrator.gds with the project's own
@@ -64,7 +87,7 @@ The faults that need only layout are patches in tests/faults/ with a
 
 Make targets: `netlist` (xschem), `layout` (build/gds/gmc_integrator.gds),
 `check-layout` (each MOS inside a closed tap ring of its type, on its net),
-`all` (install, netlist, layout, check-layout), `signoff`.
+`all` (install, netlist, layout, check-layout, check-generated), `characterise`, `size`, `pair-check` (the fits against ngspice; exits 1 while it misses, docs/misses.md), `signoff`.
 
 ## Tools the project needs
 
@@ -81,6 +104,8 @@ that failed is on signoff/pending. The sky130A kit is read from $PDK_ROOT.
 |---|---|
 | area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2`; 833.59 um2 against the specification's 3000 um2 in the run of 2026-12-23 (`signoff run signoff/gmc_integrator.toml`, SIGNOFF OPEN) |
 | DFDR, DLDR and slopes of the reference paper | `peak-range paper` (peak_range.paper) |
+| kappa, I0, capacitances, flicker, threshold moves | `make characterise`, data/*.csv (each names its generator in its first lines) |
+| predicted rows at every corner | `make size`; the default target's run is docs/attempts/sizing_default |
 | rows 1 to 5 | not measured yet: the ac, noise, dc and sine benches are not written (signoff/pending) |
 | first-size fc check | docs/attempts/first_sizes (a short ngspice run on the schematic) |
 | MiM capacitance | peak_range.layout.primitives.mim_capacitance_f, the kit's cap_mim_m3_1 expression at tt: 1.0003 pF at 22.20 x 22.20 um; an ngspice AC run on the kit's model gave 1.000314e-12 F (tests/test_layout_primitives.py holds the hand calculation) |
