@@ -77,9 +77,11 @@ def parse_si(text: str, what: str) -> float:
 
 def mim_corner_capacitance_f(w_um: float, l_um: float, cap: str) -> float:
     """The kit's cap_mim_m3_1 at a capacitor corner (r+c/res_*__cap_*__lin.spice)."""
-    camimc, cpmimc = {"typical": (2.00e-15, 0.19e-15), "high": (2.231e-15, 0.35e-15),
-                      "low": (1.778e-15, 0.03e-15)}[cap]
-    wc, lc = w_um + rules.MIM_M3_DW_UM, l_um + rules.MIM_M3_DW_UM
+    # (camimc, cpmimc, tol_m3 in um) of res_typical__cap_typical, res_high__cap_high and
+    # res_low__cap_low: the specification pairs high resistors with high capacitors.
+    camimc, cpmimc, tol_m3_um = {"typical": (2.00e-15, 0.19e-15, 0.0), "high": (2.231e-15, 0.35e-15, -0.0455),
+                                 "low": (1.778e-15, 0.03e-15, 0.0455)}[cap]
+    wc, lc = w_um + rules.MIM_M3_DW_UM + tol_m3_um, l_um + rules.MIM_M3_DW_UM + tol_m3_um
     return camimc * wc * lc + cpmimc * 2 * (wc + lc)
 
 

@@ -41,11 +41,19 @@ def kit_library() -> str:
     return os.path.join(pdk_root(), "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
 
 
-def kit_models(process: str, folder: str) -> str:
-    """Write folder/models_<process>.spice with the kit's lvt devices of that section.
+CAP_CORNERS = {"typical": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
+
+
+def kit_models(process: str, folder: str, cap: str | None = None) -> str:
+    """Write folder/models_<process>[_<cap>].spice with the kit's lvt devices of that section.
 
     Returns its path. The lines come from the kit's corners/<process>.spice.
+    With cap ("typical", "high" or "low"), the MiM's model and the kit's r+c
+    values of that corner are added (the specification pairs resistor and
+    capacitor corners: res_high__cap_high and res_low__cap_low).
     """
+    if cap is not None and cap not in CAP_CORNERS:
+        raise SpiceError(f"unknown capacitor corner {cap!r}: one of {', '.join(CAP_CORNERS)}")
     if process not in PROCESSES:
         raise SpiceError(f"unknown process {process!r}: one of {', '.join(PROCESSES)}")
     ngspice = os.path.join(pdk_root(), "sky130A", "libs.tech", "ngspice")
@@ -59,7 +67,7 @@ def kit_models(process: str, folder: str) -> str:
     if len(includes) != 4:
         raise SpiceError(f"{corner}: expected 4 lvt includes (corner and mismatch of each), found {len(includes)}")
     os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"models_{process}.spice")
+    path = os.path.join(folder, f"models_{process}{'' if cap is None else '_' + cap}.spice")
     lines = [f"* lvt devices of the kit's {process} section, from {corner}",
              "* (written by peak_range.spice.kit_models; the parameters below are all.spice's)",
              ".option scale=1.0u",
@@ -68,6 +76,12 @@ def kit_models(process: str, folder: str) -> str:
              ".param lvt_dlc_rotweak=0 sky130_fd_pr__nfet_01v8_lvt__dlc_rotweak=0 "
              "sky130_fd_pr__pfet_01v8_lvt__dlc_rotweak=0"]
     lines += [f'.include "{include}"' for include in includes]
+    if cap is not None:
+        rc = os.path.join(ngspice, "r+c")
+        lines += [f'.include "{os.path.join(rc, CAP_CORNERS[cap] + ".spice")}"',
+                  f'.include "{os.path.join(rc, CAP_CORNERS[cap] + "__lin.spice")}"',
+                  f'.include "{os.path.join(ngspice, "sky130_fd_pr__model__r+c.model.spice")}"',
+                  f'.include "{os.path.join(ngspice, "capacitors", "sky130_fd_pr__model__cap_mim.model.spice")}"']
     with open(path, "w", encoding="utf-8") as stream:
         stream.write("\n".join(lines) + "\n")
     return path

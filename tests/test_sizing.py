@@ -81,10 +81,11 @@ def test_2pct_sine_input_against_a_second_calculation():
 
 
 def test_mim_side_and_corner_capacitance_by_hand():
-    # 1 pF at tt: 22.20 um (1.0003 pF); the high corner: 2.231 fF/um2 * 22.175^2 + 0.35 fF/um * 88.7.
+    # 1 pF at tt: 22.20 um (1.0003 pF); the high corner, tol_m3 -0.0455 um:
+    # 2.231 fF/um2 * 22.1295^2 + 0.35 fF/um * 4 * 22.1295.
     assert sizing.mim_side_for_um(1e-12) == pytest.approx(22.20)
     assert sizing.mim_corner_capacitance_f(22.2, 22.2, "high") == pytest.approx(
-        2.231e-15 * 22.175 ** 2 + 0.35e-15 * 88.7, rel=1e-9)
+        2.231e-15 * 22.1295 ** 2 + 0.35e-15 * 4 * 22.1295, rel=1e-9)
     assert sizing.mim_corner_capacitance_f(22.2, 22.2, "low") < sizing.mim_corner_capacitance_f(22.2, 22.2, "high")
 
 
@@ -129,9 +130,10 @@ def test_fc_top_against_a_second_simulation(first_figures, tmp_path):
     # ngspice on the pair and the kit's MiM in unity feedback, tt 27 C, span 1.0 V, fixed well:
     # fc where |v(OUT)| falls 3 dB. The sizing's table model must agree within 10%.
     from peak_range import spice
-    models = spice.kit_models("tt", str(tmp_path))
+    # The reduced model set is held equal to the kit's whole library in tests/test_spice.py.
+    models = spice.kit_models("tt", str(tmp_path), cap="typical")
     deck = f"""* fc of the first sizes, tt 27 C, span 1.0 V
-.lib "{spice.kit_library()}" tt
+.include "{models}"
 .temp 27
 vp vp 0 1.0
 vn vn 0 0
@@ -149,7 +151,6 @@ meas ac fc_hz when mag = ref/sqrt(2) fall=1
 .endc
 .end
 """
-    del models
     run = spice.run(deck, str(tmp_path), "fc")
     measured = run.value("fc_hz")
     predicted = next(f for f in first_figures if f.corner == "tt_27c").fc_top_hz

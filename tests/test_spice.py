@@ -23,16 +23,41 @@ print i(vmn) i(vmp)
 """
 
 
-@pytest.mark.parametrize("process", ["fs"])
-def test_reduced_models_equal_the_kits_whole_library(tmp_path, process):
-    # fs is the section whose header the design review doubts (finding 8): both loads must agree.
-    models = spice.kit_models(process, str(tmp_path))
-    reduced = spice.run(f"* reduced\n.include \"{models}\"\n.temp 85\n" + DEVICES, str(tmp_path / "a"))
-    whole = spice.run(f"* whole\n.lib \"{spice.kit_library()}\" {process}\n.temp 85\n" + DEVICES,
+MIM = """xc a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+va a 0 dc 0 ac 1
+"""
+CONTROL = """.control
+set num_threads=1
+op
+print i(vmn) i(vmp)
+ac lin 1 1k 1k
+let c_f = -imag(i(va))/(2*pi*1k)
+print c_f
+.endc
+.end
+"""
+
+
+def test_reduced_models_equal_the_kits_whole_library(tmp_path):
+    # fs is the section whose header the design review doubts (finding 8); its r+c are typical.
+    devices = DEVICES.split(".control")[0]
+    models = spice.kit_models("fs", str(tmp_path), cap="typical")
+    reduced = spice.run(f"* reduced\n.include \"{models}\"\n.temp 85\n" + devices + MIM + CONTROL,
+                        str(tmp_path / "a"))
+    whole = spice.run(f"* whole\n.lib \"{spice.kit_library()}\" fs\n.temp 85\n" + devices + MIM + CONTROL,
                       str(tmp_path / "b"))
-    for name in ("i(vmn)", "i(vmp)"):
+    for name in ("i(vmn)", "i(vmp)", "c_f"):
         assert reduced.value(name) == pytest.approx(whole.value(name), rel=1e-9)
         assert abs(reduced.value(name)) > 1e-15
+    assert reduced.value("c_f") == pytest.approx(1.000314e-12, rel=1e-5)
+
+
+def test_high_capacitor_corner_matches_the_sizings_expression(tmp_path):
+    models = spice.kit_models("ss", str(tmp_path), cap="high")
+    devices = DEVICES.split(".control")[0]
+    high = spice.run(f"* high\n.include \"{models}\"\n" + devices + MIM + CONTROL, str(tmp_path / "c"))
+    from peak_range import sizing
+    assert high.value("c_f") == pytest.approx(sizing.mim_corner_capacitance_f(22.2, 22.2, "high"), rel=1e-4)
 
 
 def test_unknown_process_is_refused(tmp_path):
@@ -53,3 +78,4 @@ def test_a_missing_or_non_finite_value_raises(tmp_path):
         run.value("x")
     with pytest.raises(spice.SpiceError, match="no value"):
         run.value("z")
+
