@@ -12,7 +12,7 @@ NETLIST := $(BUILD)/netlist/$(CELL).spice
 GDS := $(BUILD)/gds/$(CELL).gds
 DESIGN := design/$(CELL).json
 
-.PHONY: main all install test characterise size pair-check check-generated netlist layout check-layout signoff clean
+.PHONY: main all install test characterise size study study-runs pair-check check-generated netlist layout check-layout signoff clean
 
 main: all signoff
 
@@ -40,6 +40,17 @@ characterise: install
 size: install
 	test -d $(BUILD)/characterise/tt_27c || $(MAKE) characterise
 	$(PYTHON) -m peak_range.cli size --band 200:20k --c 1p --dr 38 --dr-kind dldr-sine --jobs $(JOBS)
+
+# The body-tie study: three attempts, one a tie (docs/attempts/tie_*).
+ATTEMPTS := docs/attempts/tie_source docs/attempts/tie_fixed_well docs/attempts/tie_centred
+
+# The study's table and each attempt's report, from the committed records and measurements.
+study: install
+	$(PYTHON) -m peak_range.study table $(ATTEMPTS) --out docs/study.md
+
+# Measure each attempt again with ngspice (writes each attempt's measured.csv).
+study-runs: install $(NETLIST)
+	$(PYTHON) -m peak_range.study run $(ATTEMPTS) --netlist $(NETLIST) --work $(BUILD)/study --jobs $(JOBS)
 
 # Second simulation of the fits: the pair's Isum and gm against ngspice at tt 27 C.
 pair-check: install

@@ -23,8 +23,9 @@ where fc is 1 kHz (or the floor span where the floor is above 1 kHz). At the
 kappas (peak_range.laws.iout_unequal through peak_range.distortion), the
 noise from 1 Hz to 100 kHz (shot, Equation 5 of the reference paper, and a
 flicker term from data/flicker.csv apart) and the DLDR. The area is the drawn
-layout's bounding box (peak_range.layout). The design written is the one with
-the largest worst-corner margin, met or not (design review, finding 1).
+layout's bounding box (peak_range.layout). The design written is the one that
+meets the most rows at every corner and, among those, has the largest
+worst-corner margin, met or not (design review, finding 1; score_of).
 """
 
 from __future__ import annotations
@@ -408,7 +409,17 @@ def _score(job):
     figures = evaluate(candidate, _WORKER["tables"], _WORKER["flicker"], c_mim_um)
     m = margins(figures, band, dr_db, area_um2=1.0)  # area judged after, on the drawn layout
     m.pop("area")
-    return candidate, figures, min(m.values())
+    return candidate, figures, score_of(m)
+
+
+def score_of(margins_by_row: dict) -> tuple:
+    """(rows met at every corner, then the rows' worst-corner margins least first).
+
+    Compared as a tuple: a design that meets more rows wins; among those, the
+    largest worst-corner margin, then the next. So where a row is out of reach
+    for every size, it does not buy its small gain with a row that can be met."""
+    values = [round(v, 6) for v in margins_by_row.values()]
+    return (sum(v >= 0 for v in values),) + tuple(sorted(values))
 
 
 def search_space(ties=laws.TIES) -> list[dict]:
@@ -418,7 +429,7 @@ def search_space(ties=laws.TIES) -> list[dict]:
 
 
 def pick_best(scored: list[tuple]) -> tuple:
-    """The candidate with the largest worst-corner margin; ties go to the first listed."""
+    """The candidate with the largest score (score_of); ties go to the first listed."""
     if not scored:
         raise SizingError("no candidate to choose from")
     best = scored[0]
@@ -472,17 +483,20 @@ def size(band, c_f: float, dr_db: float, dr_kind: str, out: str, work: str, jobs
                                                 initargs=(work,)) as pool:
         scored = list(pool.map(_score, jobs_list, chunksize=4))
     # Judge the area on the drawn layouts of the leaders, then pick.
-    scored.sort(key=lambda item: -item[2])
+    scored.sort(key=lambda item: item[2], reverse=True)
     final = []
-    for candidate, figures, margin in scored[:10]:
+    for candidate, figures, score in scored[:10]:
         record = design_record(candidate, c_mim_um, c_f, command)
         area = layout_area_um2(record)
-        final.append((candidate, figures, min(margin, math.log10(AREA_MAX_UM2 / area)), area, record))
+        area_margin = round(math.log10(AREA_MAX_UM2 / area), 6)
+        with_area = (score[0] + (area_margin >= 0),) + tuple(sorted(score[1:] + (area_margin,)))
+        final.append((candidate, figures, with_area, area, record))
     best = pick_best([(c, f, m) for c, f, m, _, _ in final])
-    _, figures, margin, area, record = next(item for item in final if item[0] is best[0])
+    _, figures, score, area, record = next(item for item in final if item[0] is best[0])
+    margin = score[1]
     record["prediction"] = {
         "band_hz": list(band), "c_f": c_f, "dr_db": dr_db, "dr_kind": dr_kind,
-        "worst_margin_decades": margin, "area_um2": area,
+        "worst_margin_decades": margin, "rows_met": score[0], "margins_least_first": list(score[1:]), "area_um2": area,
         "corners": {f.corner: {"fc_top_hz": f.fc_top_hz, "fc_floor_hz": f.fc_floor_hz, "floor_span_v": f.floor_span_v,
                                "span_1khz_v": f.span_1khz_v, "a2pct_mv": f.a2pct_v * 1e3,
                                "noise_shot_uv": math.sqrt(f.noise_shot_v2) * 1e6,

@@ -10,10 +10,10 @@ import pytest
 from peak_range import pair_check
 
 MISSES = {
-    0.25: "listed miss: at a 0.25 V span MN sits 60 mV above VN (under 4 Ut), in its linear region, "
-          "and the fixed well puts 0.75 V of body bias on MP; Isum is 65% low",
-    1.0: "listed miss: at a 1.0 V span Vgs is 0.42 V, out of weak inversion; the exponential "
-         "extrapolates Isum 6 times too high",
+    0.25: "listed miss: at a 0.25 V span MN sits 79 mV above VN (3 Ut), in its linear region, "
+          "and the fixed well puts 0.75 V of body bias on MP; Isum is 52% low (design MN 1/8, MP 2/8 um)",
+    1.0: "listed miss: at a 1.0 V span Vgs is 0.47 V, out of weak inversion; the exponential "
+         "extrapolates Isum 6.1 times too high (design MN 1/8, MP 2/8 um)",
 }
 
 

@@ -42,8 +42,18 @@ def test_margins_take_the_worst_corner_in_both_orders(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_best_design_is_the_largest_worst_margin_in_both_orders(order):
-    scored = [({"name": "x"}, [], -0.2), ({"name": "y"}, [], 0.1)][::order]
-    assert sizing.pick_best(scored)[0]["name"] == "y"
+    score = sizing.score_of
+    scored = [({"name": "x"}, [], score({"a": -0.2, "b": 0.5})), ({"name": "y"}, [], score({"a": 0.1, "b": 0.2}))]
+    assert sizing.pick_best(scored[::order])[0]["name"] == "y"
+    # Equal rows met and worst margins: the larger next margin wins.
+    scored = [({"name": "x"}, [], score({"a": -0.5, "b": -0.1, "c": 0.3})),
+              ({"name": "y"}, [], score({"a": -0.5, "b": -0.05, "c": 0.1}))]
+    assert sizing.pick_best(scored[::order])[0]["name"] == "y"
+    # More rows met wins over a slightly larger worst margin of a row out of reach.
+    scored = [({"name": "x"}, [], score({"floor": -0.48, "top": -0.07})),
+              ({"name": "y"}, [], score({"floor": -0.49, "top": 0.02}))]
+    assert sizing.pick_best(scored[::order])[0]["name"] == "y"
+    assert sizing.score_of({"a": 0.3, "b": -0.1, "c": 0.0}) == (2, -0.1, 0.0, 0.3)
     with pytest.raises(sizing.SizingError):
         sizing.pick_best([])
 

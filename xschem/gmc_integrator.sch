@@ -32,7 +32,7 @@ C {devices/iopin.sym} 400 120 1 0 {name=p6 lab=VSUB}
 C {devices/lab_pin.sym} 300 100 2 0 {name=l1 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=MP
 L=8
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -45,7 +45,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MN
-L=4
+L=8
 W=1
 nf=1
 mult=1

@@ -66,6 +66,17 @@ def check_design(design: dict) -> None:
                 raise DesignError(f"design record {name} has no {key!r}")
         if KIND_OF_MODEL.get(device["model"]) != want:
             raise DesignError(f"{name} model {device['model']!r} is not {MODEL_PREFIX}{want}")
+        bins = r.MODEL_BINS_UM[want]
+        for key, lo, hi in (("finger_w_um", bins["w_min"], bins["w_max"]), ("l_um", bins["l_min"], bins["l_max"])):
+            value = device[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DesignError(f"{name} {key} must be a number of um, got {value!r}")
+            if not lo - 1e-9 <= value <= hi + 1e-9:
+                raise DesignError(f"{name} {key} = {value} is outside the kit's model bins of {want} "
+                                  f"({lo} to {hi} um)")
+        fingers = device["fingers"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise DesignError(f"{name} fingers must be a whole number of at least 1, got {fingers!r}")
     for key in ("model", "w_um", "l_um"):
         if key not in design["ci"]:
             raise DesignError(f"design record ci has no {key!r}")

@@ -1,0 +1,392 @@
+"""The body-tie study: each attempt's design measured by ngspice at the 15 corners.
+
+    python3 -m peak_range.study run ATTEMPT_DIR ...   simulate each attempt, write its measured.csv
+    python3 -m peak_range.study table ATTEMPT_DIR ... print the study's table from the committed files
+
+Design review, findings 1, 4 and 9; architecture, sections 1, 3 and 4. An
+attempt is a folder of docs/attempts/ holding design.json (written by
+`peak-range size`, with its prediction at every corner). `run` takes the
+schematic's netlist (build/netlist/gmc_integrator.spice, written by xschem),
+gives MN, MP and CI the attempt's sizes, and runs two ngspice launches a
+corner, one thread each, with the kit's lvt models of the corner's process
+and the MiM at the specification's capacitor corner:
+
+1. unity feedback (IN and OUT one net), the bodies tied as the record says,
+   an AC current into OUT (0.1 Hz to 10 GHz), at every span of a 20 mV grid from 20 mV to 1.8 V:
+   Vo and fc (-3 dB from 0.1 Hz). fc_top is fc at 1.0 V; the floor span is
+   where the headroom min(Vo - VN, VP - Vo)/Ut first reaches 4, linear between
+   grid spans, and fc_floor is fc there (log-linear); the 1 kHz span likewise,
+   or the floor span where the floor is above 1 kHz.
+2. at the 1 kHz span: OUT held at Vo by a source, IN swept Vo +- 200 mV in
+   0.25 mV steps; g is the held source's current minus its value at Vo, and
+   a2pct the sine amplitude whose amplitude distortion through g is 2%
+   (Equation 8 of the reference paper, peak_range.distortion).
+
+A grid and interpolation stand in for the benches' bisection (section 4):
+this is the study's measurement, not signoff's.
+"""
+
+from __future__ import annotations
+
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from peak_range import characterise as ch
+from peak_range import distortion, physics, ratios, spice
+from peak_range.sizing import CAP_CORNER
+
+NETLIST = "build/netlist/gmc_integrator.spice"
+SPAN_GRID_V = tuple(round(0.02 * k, 2) for k in range(1, 91))
+VDD_V = 1.0
+HEADROOM_UT = 4.0
+FC_1KHZ = 1e3
+SWEEP_HALF_V = 0.2
+SWEEP_STEP_V = 0.25e-3
+MEASURED_COLUMNS = ("corner", "fc_top_hz", "fc_floor_hz", "floor_span_v", "span_1khz_v", "fc_used_hz",
+                    "isum_1khz_a", "vo_1khz_v", "a2pct_mv")
+
+RAILS = {  # VN, VP, VNW as ngspice expressions of span; VSUB is 0
+    "source": ("0", "{span}", "{span}"),
+    "fixed_well": ("0", "{span}", f"{VDD_V}"),
+    "centred": (f"{{({VDD_V} - span)/2}}", f"{{({VDD_V} + span)/2}}", f"{VDD_V}"),
+}
+
+
+class StudyError(RuntimeError):
+    """An attempt cannot be measured or read."""
+
+
+def sized_netlist(netlist_text: str, record: dict) -> str:
+    """The schematic's netlist with the record's sizes on MN, MP and CI."""
+    def resize(line: str, values: dict) -> str:
+        for key, value in values.items():
+            line, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", line)
+            if count != 1:
+                raise StudyError(f"netlist line has no single {key}=: {line}")
+        return line
+    out, seen = [], set()
+    for line in netlist_text.splitlines():
+        head = line.split()[0].upper() if line.split() else ""
+        if head == "XMN":
+            line = resize(line, {"W": record["mn"]["finger_w_um"], "L": record["mn"]["l_um"],
+                                 "nf": record["mn"]["fingers"]})
+        elif head == "XMP":
+            line = resize(line, {"W": record["mp"]["finger_w_um"], "L": record["mp"]["l_um"],
+                                 "nf": record["mp"]["fingers"]})
+        elif head == "XCI":
+            line = resize(line, {"W": record["ci"]["w_um"], "L": record["ci"]["l_um"]})
+        else:
+            out.append(line)
+            continue
+        seen.add(head)
+        out.append(line)
+    if seen != {"XMN", "XMP", "XCI"}:
+        raise StudyError(f"the netlist lacks {sorted({'XMN', 'XMP', 'XCI'} - seen)}")
+    return "\n".join(out) + "\n"
+
+
+def rails_lines(tie: str) -> str:
+    if tie not in RAILS:
+        raise StudyError(f"unknown body tie {tie!r}")
+    vn, vp, vnw = RAILS[tie]
+    return f"vvn vn 0 dc {vn}\nvvp vp 0 dc {vp}\nvvnw vnw 0 dc {vnw}\n"
+
+
+def span_deck(models: str, netlist: str, tie: str, temp_c: float) -> str:
+    spans = " ".join(f"{s:g}" for s in SPAN_GRID_V)
+    return f"""* body-tie study: unity feedback, fc and Vo against span
+.include "{models}"
+.include "{netlist}"
+.temp {temp_c}
+.param span=1.0
+{rails_lines(tie)}x1 out out vp vn vnw 0 gmc_integrator
+iac 0 out dc 0 ac 1
+.control
+set num_threads=1
+foreach s {spans}
+  alterparam span = $s
+  reset
+  op
+  let vo = v(out)
+  let vnv = v(vn)
+  let vpv = v(vp)
+  let isum = 2*abs(@m.x1.xmn.msky130_fd_pr__nfet_01v8_lvt[id])
+  set vo_s = "$&vo"
+  set vn_s = "$&vnv"
+  set vp_s = "$&vpv"
+  set is_s = "$&isum"
+  ac dec 20 0.1 10g
+  let mag = abs(v(out))
+  let ref = mag[0]
+  meas ac fc when mag = ref/sqrt(2) fall=1
+  echo "row span_v $s vo_v $vo_s vn_v $vn_s vp_v $vp_s isum_a $is_s fc_hz $&fc"
+  destroy all
+end
+.endc
+.end
+"""
+
+
+def transfer_deck(models: str, netlist: str, tie: str, temp_c: float, span_v: float) -> str:
+    return f"""* body-tie study: held-output transfer at span {span_v:.6g} V
+.include "{models}"
+.include "{netlist}"
+.temp {temp_c}
+.param span={span_v:.6g}
+{rails_lines(tie)}x1 out out vp vn vnw 0 gmc_integrator
+x2 in held vp vn vnw 0 gmc_integrator
+vin in 0 dc 0
+vhold held 0 dc 0
+.control
+set num_threads=1
+op
+let vo = v(out)
+echo "vo_v = $&vo"
+alter vhold dc = $&vo
+let lo = vo - {SWEEP_HALF_V}
+let hi = vo + {SWEEP_HALF_V}
+dc vin $&lo $&hi {SWEEP_STEP_V}
+set wr_singlescale
+wrdata transfer.txt i(vhold)
+.endc
+.end
+"""
+
+
+def parse_rows(log: str) -> list[dict]:
+    rows = []
+    for line in log.splitlines():
+        if line.startswith("row "):
+            parts = line.split()[1:]
+            rows.append({parts[k]: float(parts[k + 1]) for k in range(0, len(parts), 2)})
+    if len(rows) != len(SPAN_GRID_V):
+        raise StudyError(f"expected {len(SPAN_GRID_V)} span rows, read {len(rows)}")
+    return rows
+
+
+def crossing(xs, ys, target):
+    """First x where ys reaches target, linear between points; None if never."""
+    for k in range(len(xs)):
+        if ys[k] >= target:
+            if k == 0:
+                return xs[0]
+            t = (target - ys[k - 1]) / (ys[k] - ys[k - 1])
+            return xs[k - 1] + t * (xs[k] - xs[k - 1])
+    return None
+
+
+def log_interp(x, xs, ys):
+    return float(math.exp(np.interp(x, xs, np.log(ys))))
+
+
+def a2pct_from_transfer(vin_v: np.ndarray, g_a: np.ndarray, vo_v: float) -> float:
+    """The sine amplitude for 2% amplitude distortion through a measured transfer (Equation 8)."""
+    v = np.asarray(vin_v) - vo_v
+    g = np.asarray(g_a) - float(np.interp(0.0, v, g_a))
+    sigma = ratios.find_root(
+        lambda s: ratios.sdr(s, distortion.mean_square_distortion_table_v2(s, "sine", v, g)) - ratios.SDR_MIN_2PCT,
+        1e-4, 0.99 * min(-v[0], v[-1]) / math.sqrt(2), max_steps=80)
+    return math.sqrt(2) * sigma
+
+
+def measure_corner(record: dict, netlist_text: str, corner: str, process: str, temp_c: float, work: str) -> dict:
+    folder = os.path.abspath(os.path.join(work, corner))
+    os.makedirs(folder, exist_ok=True)
+    models = spice.kit_models(process, folder, cap=CAP_CORNER.get(process, "typical"))
+    netlist = os.path.join(folder, "gmc_integrator.spice")
+    with open(netlist, "w", encoding="utf-8") as stream:
+        stream.write(sized_netlist(netlist_text, record))
+    tie = record["body_tie"]
+    run = spice.run(span_deck(models, netlist, tie, temp_c), folder, "spans")
+    rows = parse_rows(run.log)
+    ut = physics.ut(physics.kelvin(temp_c))
+    spans = np.array([r["span_v"] for r in rows])
+    fc = np.array([r["fc_hz"] for r in rows])
+    headroom = np.array([min(r["vo_v"] - r["vn_v"], r["vp_v"] - r["vo_v"]) / ut for r in rows])
+    fc_top = log_interp(VDD_V, spans, fc)
+    floor_span = crossing(spans, headroom, HEADROOM_UT)
+    if floor_span is None:
+        floor_span = float(spans[-1])
+    fc_floor = log_interp(floor_span, spans, fc)
+    if fc_floor >= FC_1KHZ:
+        span_1k = floor_span
+    else:
+        span_1k = crossing(spans, fc, FC_1KHZ)
+        span_1k = float(spans[-1]) if span_1k is None else max(span_1k, floor_span)
+    fc_used = log_interp(span_1k, spans, fc)
+    isum_1k = log_interp(span_1k, spans, np.array([r["isum_a"] for r in rows]))
+    run2 = spice.run(transfer_deck(models, netlist, tie, temp_c, span_1k), folder, "transfer")
+    vo = run2.value("vo_v")
+    data = np.loadtxt(os.path.join(folder, "transfer.txt"), skiprows=1, ndmin=2)
+    if data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise StudyError(f"{folder}: transfer.txt is garbled")
+    a2 = a2pct_from_transfer(data[:, 0], data[:, 1], vo)
+    return {"corner": corner, "fc_top_hz": fc_top, "fc_floor_hz": fc_floor, "floor_span_v": floor_span,
+            "span_1khz_v": span_1k, "fc_used_hz": fc_used, "isum_1khz_a": isum_1k, "vo_1khz_v": vo,
+            "a2pct_mv": a2 * 1e3}
+
+
+def read_record(attempt: str) -> dict:
+    path = os.path.join(attempt, "design.json")
+    if not os.path.isfile(path):
+        raise StudyError(f"no design record at {path}")
+    with open(path, encoding="utf-8") as stream:
+        return json.load(stream)
+
+
+def run_attempt(attempt: str, netlist_path: str, work: str, jobs: int) -> list[dict]:
+    record = read_record(attempt)
+    with open(netlist_path, encoding="utf-8") as stream:
+        netlist_text = stream.read()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(measure_corner, record, netlist_text, c, p, t,
+                               os.path.join(work, os.path.basename(os.path.normpath(attempt))))
+                   for c, p, t in ch.CORNERS]
+        rows = [f.result() for f in futures]
+    ch.write_csv(os.path.join(attempt, "measured.csv"), rows,
+                 f"body-tie study, {os.path.basename(os.path.normpath(attempt))}: ngspice on the schematic with "
+                 "the attempt's sizes at the 15 corners (peak_range/study.py)")
+    return rows
+
+
+def read_measured(attempt: str) -> list[dict]:
+    path = os.path.join(attempt, "measured.csv")
+    if not os.path.isfile(path):
+        raise StudyError(f"no measured table at {path}: run `make study-runs`")
+    with open(path, encoding="utf-8") as stream:
+        lines = [line.strip().split(",") for line in stream if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0]) != MEASURED_COLUMNS:
+        raise StudyError(f"{path}: header is not {','.join(MEASURED_COLUMNS)}")
+    rows = []
+    for cells in lines[1:]:
+        if len(cells) != len(MEASURED_COLUMNS):
+            raise StudyError(f"{path}: a row has {len(cells)} cells")
+        row = {"corner": cells[0]}
+        try:
+            row.update({k: float(v) for k, v in zip(MEASURED_COLUMNS[1:], cells[1:])})
+        except ValueError:
+            raise StudyError(f"{path}: a cell is not a number") from None
+        rows.append(row)
+    if [r["corner"] for r in rows] != [c for c, _, _ in ch.CORNERS]:
+        raise StudyError(f"{path}: corners missing or out of order")
+    return rows
+
+
+LIMITS = {"fc_top_hz": ("min", 20e3), "fc_floor_hz": ("max", 200.0), "a2pct_mv": ("min", 10.0)}
+PREDICTED_KEY = {"fc_top_hz": "fc_top_hz", "fc_floor_hz": "fc_floor_hz", "a2pct_mv": "a2pct_mv"}
+
+
+def worst(rows: list[dict], key: str) -> tuple[float, str]:
+    """The worst figure against its limit and its corner: least for a min row, greatest for a max row."""
+    sense, _ = LIMITS[key]
+    pick = min if sense == "min" else max
+    row = pick(rows, key=lambda r: r[key])
+    return row[key], row["corner"]
+
+
+def met(key: str, value: float) -> bool:
+    sense, limit = LIMITS[key]
+    return value >= limit if sense == "min" else value <= limit
+
+
+def table(attempts: list[str]) -> str:
+    lines = ["Generated by `make study` (python3 -m peak_range.study table) from each attempt's committed",
+             "design.json (the prediction) and measured.csv (ngspice); do not edit.", ""]
+    summary = ["| attempt | tie | MN W/L um | MP W/L um | worst fc_top_hz | worst fc_floor_hz | worst a2pct_mv | "
+               "rows met |", "|---|---|---|---|---|---|---|---|"]
+    for attempt in attempts:
+        record = read_record(attempt)
+        rows = read_measured(attempt)
+        name = os.path.basename(os.path.normpath(attempt))
+        cells = []
+        n_met = 0
+        for key in LIMITS:
+            value, corner = worst(rows, key)
+            ok = met(key, value)
+            n_met += ok
+            cells.append(f"{value:.4g} ({corner}) {'met' if ok else 'MISSED'}")
+        summary.append(f"| {name} | {record['body_tie']} | {record['mn']['finger_w_um']}/{record['mn']['l_um']} | "
+                       f"{record['mp']['finger_w_um']}/{record['mp']['l_um']} | " + " | ".join(cells) +
+                       f" | {n_met} of 3 |")
+    lines += summary + [""]
+    for attempt in attempts:
+        record = read_record(attempt)
+        rows = read_measured(attempt)
+        predicted = record.get("prediction", {}).get("corners", {})
+        name = os.path.basename(os.path.normpath(attempt))
+        lines += [f"### {name} ({record['body_tie']})", "",
+                  "| corner | fc_top_hz sim / tool | fc_floor_hz sim / tool | floor span V | 1 kHz span V | "
+                  "a2pct_mv sim / tool |", "|---|---|---|---|---|---|"]
+        for r in rows:
+            p = predicted.get(r["corner"], {})
+            def pair(key):
+                tool = p.get(PREDICTED_KEY[key])
+                mark = "" if met(key, r[key]) else " MISSED"
+                return f"{r[key]:.4g} / {tool:.4g}{mark}" if tool is not None else f"{r[key]:.4g} / -{mark}"
+            lines.append(f"| {r['corner']} | {pair('fc_top_hz')} | {pair('fc_floor_hz')} | {r['floor_span_v']:.3f} | "
+                         f"{r['span_1khz_v']:.3f} | {pair('a2pct_mv')} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def attempt_report(attempt: str) -> str:
+    """One attempt's short report: its record, the commands that made and measured it, its table."""
+    record = read_record(attempt)
+    name = os.path.basename(os.path.normpath(attempt))
+    section = table([attempt]).split(f"### {name}", 1)[1]
+    return "\n".join([
+        f"# Body-tie study, attempt {name}",
+        "",
+        "Generated by `make study` (python3 -m peak_range.study table) from design.json and measured.csv",
+        "beside it; do not edit.",
+        "",
+        f"- design record: design.json, tie `{record['body_tie']}`, MN W/L {record['mn']['finger_w_um']}/"
+        f"{record['mn']['l_um']} um, MP W/L {record['mp']['finger_w_um']}/{record['mp']['l_um']} um, one finger each,"
+        f" MiM {record['ci']['w_um']} um a side",
+        f"- made by: `{record.get('generator', 'unknown')}` (its full output: size_output.txt)",
+        f"- measured by: `python3 -m peak_range.study run {attempt}` (ngspice on the schematic with these sizes, "
+        "15 corners; `make study-runs`)",
+        "",
+        f"### {name}" + section.rstrip(),
+    ])
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m peak_range.study", description="The body-tie study.")
+    parser.add_argument("verb", choices=("run", "table"))
+    parser.add_argument("attempts", nargs="+")
+    parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--work", default="build/study")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default=None, help="table: write here instead of printing")
+    args = parser.parse_args(argv)
+    try:
+        if args.verb == "run":
+            for attempt in args.attempts:
+                rows = run_attempt(attempt, args.netlist, args.work, max(1, args.jobs))
+                print(f"study: {attempt}: {len(rows)} corners measured")
+        else:
+            text = table(args.attempts)
+            if args.out:
+                with open(args.out, "w", encoding="utf-8") as stream:
+                    stream.write(text + "\n")
+                for attempt in args.attempts:
+                    with open(os.path.join(attempt, "report.md"), "w", encoding="utf-8") as stream:
+                        stream.write(attempt_report(attempt) + "\n")
+            else:
+                print(text)
+    except (StudyError, spice.SpiceError, ValueError, OSError) as error:
+        print(f"study: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,7 +23,7 @@ Both install what they need (`pip install -e '.[test]'`). CI runs
 | folder | holds |
 |---|---|
 | xschem/ | gmc_integrator.sch, the schematic, drawn; make writes its netlist to build/netlist/ |
-| design/ | gmc_integrator.json, the design record that the layout reads (first sizes, written by hand) |
+| design/ | gmc_integrator.json, the design record that the layout reads (the body-tie study's winner, written by `peak-range size`) |
 | peak_range/layout/ | the klayout.db primitives (`mos`, `mimcap`, `guard_ring`), the block generator, the guard-ring check |
 | signoff/ | gmc_integrator.toml (the project's sign-off configuration), the locked specification gmc_integrator.limits.toml, and pending (open items) |
 | tests/ | pytest tests; cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (deliberate test bugs, as patches) |
@@ -66,9 +66,19 @@ dldr-sine`) searches Ln, Lp, Wn, Wp and the body tie, predicts every row at
 every corner from the characterisation's tables, prints each figure as met
 or missed, and writes the design with the largest worst-corner margin. CI
 does not run it: it rewrites design/gmc_integrator.json, which the
-hand-drawn schematic must then follow (the body-tie study). The run for the
+hand-drawn schematic must then follow. The run for the
 default target is docs/attempts/sizing_default; docs/misses.md lists what
 misses.
+
+## The body-tie study and the block's design (Release 1)
+
+Each tie has one attempt in docs/attempts/tie_*/: the record `peak-range
+size --tie TIE` wrote, its output, and ngspice's figures at the 15 corners on
+the schematic with its sizes (`make study-runs`, peak_range.study). `make
+study` regenerates docs/study.md and each attempt's report.md from the
+committed files. The fixed well wins; design/gmc_integrator.json is its
+record and the schematic is drawn to it. docs/design.md gives the sizes, the
+reasons and the rows that no attempt meets (row 1's floor, row 3).
 
 ## Layout
 
@@ -105,6 +115,7 @@ that failed is on signoff/pending. The sky130A kit is read from $PDK_ROOT.
 | area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2`; 833.59 um2 against the specification's 3000 um2 in the run of 2026-12-23 (`signoff run signoff/gmc_integrator.toml`, SIGNOFF OPEN) |
 | DFDR, DLDR and slopes of the reference paper | `peak-range paper` (peak_range.paper) |
 | kappa, I0, capacitances, flicker, threshold moves | `make characterise`, data/*.csv (each names its generator in its first lines) |
+| body-tie study: fc_top, fc_floor and the 2% input at every corner, measured and predicted | `make study-runs` then `make study`: docs/study.md (run of 2026-12-23) |
 | predicted rows at every corner | `make size`; the default target's run is docs/attempts/sizing_default |
 | rows 1 to 5 | not measured yet: the ac, noise, dc and sine benches are not written (signoff/pending) |
 | first-size fc check | docs/attempts/first_sizes (a short ngspice run on the schematic) |

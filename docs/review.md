@@ -8,13 +8,13 @@ issue where one is filed.
 
 | finding | what it asks | covered by | state |
 |---|---|---|---|
-| 1. Row 1 out of reach with source-tied bodies | bodies on their own ports; the tie a sizing variable; attempts recorded | schematic xschem/gmc_integrator.sch and the layout carry VNW and VSUB as ports (signoff's lvs matches ports IN OUT VP VN VNW VSUB); the design record names the tie (`fixed_well`); docs/attempts/first_sizes (fc at 1.0 V and at the first span with 4 Ut, 15 corners, schematic) | ports built; the body-tie study is not built yet (issue 5) |
+| 1. Row 1 out of reach with source-tied bodies | bodies on their own ports; the tie a sizing variable; attempts recorded | the schematic and the layout carry VNW and VSUB as ports (signoff's lvs matches IN OUT VP VN VNW VSUB); the sizing searches the tie; the body-tie study (`make study-runs`, docs/study.md, docs/attempts/tie_*): three attempts measured by ngspice at 15 corners; the source tie floors at 83.6 kHz at fs 85 C, the fixed well at 1308 Hz, and the fixed well wins (docs/design.md) | built; the floor stays out of reach (docs/design.md) |
 | 2. The span search had no defined result at its bottom end | fc_top and fc_floor read apart; a miss is a printed figure | not built yet: the ac bench (order of work, step 4; no issue filed yet) | open |
 | 3. One exponential fit per device fails its own 5% gate | device tables; fits in the saturated weak-inversion window only | peak_range.characterise: 5400 fits (15 corners, 72 geometries, 5 drain and body conditions) each in its saturated window (Vds >= 4 Ut, slope within 5% of its median, trimmed until the fit holds 5% in current); worst residual 5.00% (data/kappa_i0.csv, `make characterise`); a fit past 5% is an error (tests/test_characterise.py). The sizing reads the simulated tables, not the fits; the pair check against ngspice misses at 0.25 and 1.0 V (docs/misses.md) | built; two listed misses |
-| 4. Unequal kappas spend rows 3 and 4 | margins from the unequal-kappa law | tests/test_laws.py::test_unequal_kappas_give_the_hand_derived_second_order_term (the v^2 term of the full law against -Ib (kappa_n^2 - kappa_p^2)/(2 Ut^2), within 1%) and test_equal_kappas_give_no_second_order_term; the study (issue 5) and the dc bench (step 5) are not built yet | law built; margins not yet stated from it |
+| 4. Unequal kappas spend rows 3 and 4 | margins from the unequal-kappa law | tests/test_laws.py::test_unequal_kappas_give_the_hand_derived_second_order_term (the v^2 term of the full law against -Ib (kappa_n^2 - kappa_p^2)/(2 Ut^2), within 1%) and test_equal_kappas_give_no_second_order_term; the sizing states row 3 from the unequal-kappa law with local kappas, and the study's held-output transfer measures it: tool and ngspice agree within 7% at every corner of the fixed-well attempt (docs/attempts/tie_fixed_well/report.md); the dc bench of signoff (step 5) is not built yet | built; row 3 out of reach (best 6.23 mV) |
 | 5. Flicker noise breaks the noise prediction | a flicker term fitted per corner | data/flicker.csv: a .noise run of one diode-connected device per kind and L at 0.1 nA, every corner, fitted to white + flicker/f^slope (tests/test_characterise.py holds the fit on a hand-made spectrum); the sizing prints the shot and flicker noise apart. The noise bench (step 4) is not built yet | term built; row 5 open |
 | 6. The tenth-width nfet fault crashes instead of failing row 5 | MN sized for the specification alone; the lvs entry catches | design/gmc_integrator.json keeps MN at one 1 um finger (not widened); the fault tests/faults/nfet_tenth_width.patch draws it at 0.1 um and its [[fault]] entry fails signoff's lvs (run of 2026-12-23: caught by lvs, W=1 in the schematic against W=0.1 in the layout). Its row-5 entry cannot simulate (0.1 um is under the kit's 0.42 um bin) and comes with the row-5 bench as a listed miss | lvs entry built |
 | 7. A launch per search step takes CI past its bound | one launch a bench run; a test counts launches | not built yet: the benches (steps 4 and 5) | open |
 | 8. The kit's fs section is not what its header says | the characterisation table prints which way each corner moves each device | data/threshold_moves.csv; tests/test_characterise.py::test_threshold_moves_name_the_sense_of_each_corner (fs: pfet faster by 160 mV, nfet slower by 25 mV; sf the reverse) | built |
-| 9. The bias point drifts across corners | headroom checked at every corner inside fc_floor_hz | docs/attempts/first_sizes prints the headroom at each span; the bench check is not built yet (ac bench, step 4; study, issue 5) | open |
+| 9. The bias point drifts across corners | headroom checked at every corner inside fc_floor_hz | the sizing and the study read the floor at every corner as the first span with 4 Ut of headroom on each device (peak_range.sizing.evaluate, peak_range.study.measure_corner; floor spans 0.21 to 0.45 V for the block, docs/study.md); the ac bench of signoff (step 4) is not built yet | built in the tool and the study; bench open |
 | 10. The tool's fc left out the leakage conductance | g_out as the slope of the full law | tests/test_laws.py::test_g_out_matches_a_central_difference (the analytic slope of the full law, body terms and (1 - exp(-Vds/Ut)) in it, against a finite difference), test_g_out_of_equal_saturated_source_tied_pair_is_kappa_isum_over_ut, test_g_out_at_a_span_of_2_ut_shows_the_linear_region_term (hand factor 1 + 1/(kappa (e - 1))); the sizing's fc_top at tt 27 C against ngspice within 10% (tests/test_sizing.py::test_fc_top_against_a_second_simulation: 153454 against 153341 Hz); the fc prediction of row 5 is not built yet | law built; row 5 open |
