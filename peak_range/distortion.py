@@ -18,6 +18,9 @@ import numbers
 
 import numpy as np
 from scipy import integrate, interpolate
+from peak_range.inputs import kappa as _kappa
+from peak_range.inputs import positive as _positive
+from peak_range.inputs import real as _real
 
 DISTRIBUTIONS = ("uniform", "sine", "normal")
 
@@ -39,29 +42,6 @@ MIN_TABLE_POINTS = 5
 
 _QUAD_EPSREL = 1e-11
 _QUAD_LIMIT = 400
-
-
-def _real(name: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a real number, got {value!r}")
-    number = float(value)
-    if not math.isfinite(number):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    return number
-
-
-def _positive(name: str, value) -> float:
-    number = _real(name, value)
-    if number <= 0.0:
-        raise ValueError(f"{name} must be above zero, got {value!r}")
-    return number
-
-
-def _kappa(value) -> float:
-    kappa = _real("kappa", value)
-    if not 0.0 < kappa <= 1.0:
-        raise ValueError(f"kappa must lie in (0, 1], got {value!r}")
-    return kappa
 
 
 def _kind(kind) -> str:

@@ -15,29 +15,9 @@ import math
 import numbers
 
 from peak_range.physics import BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C
-
-
-def _real(name: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a real number, got {value!r}")
-    number = float(value)
-    if not math.isfinite(number):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    return number
-
-
-def _positive(name: str, value) -> float:
-    number = _real(name, value)
-    if number <= 0.0:
-        raise ValueError(f"{name} must be above zero, got {value!r}")
-    return number
-
-
-def _kappa(value) -> float:
-    kappa = _real("kappa", value)
-    if not 0.0 < kappa <= 1.0:
-        raise ValueError(f"kappa must lie in (0, 1], got {value!r}")
-    return kappa
+from peak_range.inputs import kappa as _kappa
+from peak_range.inputs import positive as _positive
+from peak_range.inputs import real as _real
 
 
 def _thermal_energy_j(temp_k, ut_v) -> float:

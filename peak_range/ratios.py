@@ -24,6 +24,9 @@ from peak_range.distortion import (
     mean_square_distortion_v2,
 )
 from peak_range.noise import total_output_noise_v2
+from peak_range.inputs import kappa as _kappa
+from peak_range.inputs import positive as _positive
+from peak_range.inputs import real as _real
 
 SDR_MIN_2PCT = 1.0 / 0.02**2
 
@@ -38,22 +41,6 @@ class RootNotBracketed(ValueError):
 
 class RootNotConverged(RuntimeError):
     """The bracket did not close to rel_tol within max_steps."""
-
-
-def _real(name: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a real number, got {value!r}")
-    number = float(value)
-    if not math.isfinite(number):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    return number
-
-
-def _positive(name: str, value) -> float:
-    number = _real(name, value)
-    if number <= 0.0:
-        raise ValueError(f"{name} must be above zero, got {value!r}")
-    return number
 
 
 def _not_negative(name: str, value) -> float:

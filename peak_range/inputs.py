@@ -1,0 +1,29 @@
+"""Input checks shared by the equation modules: a clear ValueError for bad input."""
+
+from __future__ import annotations
+
+import math
+import numbers
+
+
+def real(name: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a real number, got {value!r}")
+    number = float(value)
+    if not math.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    return number
+
+
+def positive(name: str, value) -> float:
+    number = real(name, value)
+    if number <= 0.0:
+        raise ValueError(f"{name} must be above zero, got {value!r}")
+    return number
+
+
+def kappa(value) -> float:
+    number = real("kappa", value)
+    if not 0.0 < number <= 1.0:
+        raise ValueError(f"kappa must lie in (0, 1], got {value!r}")
+    return number
