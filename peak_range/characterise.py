@@ -129,12 +129,10 @@ def fit_weak_inversion(vgs_v: np.ndarray, id_a: np.ndarray, ut_v: float, w_um: f
     kappa = b * ut_v
     if not 0 < kappa <= 1:
         raise FitError(f"fitted kappa {kappa:.3f} is outside (0, 1]")
-    best_lo, best_len = lo, hi - lo
-    window = slice(lo, hi)
     ratio = w_um / l_um
     # ln I = ln(I0 S (1 - e^-Vds/Ut)) + (kappa (Vgs + Vsb) - Vsb)/Ut
     i0 = math.exp(a - (kappa - 1) * vsb_v / ut_v) / (ratio * (1 - math.exp(-vds_v / ut_v)))
-    return Fit(kappa, i0, float(vgs[window][0]), float(vgs[window][-1]), best_len, residual)
+    return Fit(kappa, i0, float(vgs[lo]), float(vgs[hi - 1]), hi - lo, residual)
 
 
 def fit_flicker(freq_hz: np.ndarray, si_a2_hz: np.ndarray) -> tuple[float, float, float]:

@@ -15,7 +15,7 @@ each, and the body tie) and each of the 15 corners, the unity-feedback point
 is solved on a grid of spans: Vo, Isum, g_out (the slope of the net current
 at OUT with IN tied to OUT), the headroom min(Vo - VN, VP - Vo)/Ut. Then
 fc = g_out/(2 pi Ctot) with Ctot the MiM at the corner's capacitor corner
-(the kit's cap_mim_m3_1 expression and r+c values) plus the devices' cgg and
+(primitives.mim_capacitance_f: the kit's cap_mim_m3_1 expression and r+c values) plus the devices' cgg and
 cdd at their operating point (data/device_caps.csv). fc_top is fc at 1.0 V;
 the floor is fc at the smallest span with 4 Ut of headroom; the 1 kHz span is
 where fc is 1 kHz (or the floor span where the floor is above 1 kHz). At the
@@ -74,16 +74,6 @@ def parse_si(text: str, what: str) -> float:
     if not math.isfinite(value):
         raise SizingError(f"{what}: {text!r} is not finite")
     return value
-
-
-def mim_corner_capacitance_f(w_um: float, l_um: float, cap: str) -> float:
-    """The kit's cap_mim_m3_1 at a capacitor corner (r+c/res_*__cap_*__lin.spice)."""
-    # (camimc, cpmimc, tol_m3 in um) of res_typical__cap_typical, res_high__cap_high and
-    # res_low__cap_low: the specification pairs high resistors with high capacitors.
-    camimc, cpmimc, tol_m3_um = {"typical": (2.00e-15, 0.19e-15, 0.0), "high": (2.231e-15, 0.35e-15, -0.0455),
-                                 "low": (1.778e-15, 0.03e-15, 0.0455)}[cap]
-    wc, lc = w_um + rules.MIM_M3_DW_UM + tol_m3_um, l_um + rules.MIM_M3_DW_UM + tol_m3_um
-    return camimc * wc * lc + cpmimc * 2 * (wc + lc)
 
 
 def mim_side_for_um(c_f: float) -> float:
@@ -187,15 +177,9 @@ class CornerFigures:
 
 
 def rails_arrays(tie: str, spans: np.ndarray):
-    """VN, VP, VNW, VSUB of a tie at each span (laws.rails, vectorised)."""
-    for span in (spans[0], spans[-1]):
-        laws.rails(tie, float(span), VDD_V)  # refuses a bad tie or span
-    zero = np.zeros_like(spans)
-    if tie == "source":
-        return zero, spans, spans, zero
-    if tie == "fixed_well":
-        return zero, spans, zero + VDD_V, zero
-    return (VDD_V - spans) / 2, (VDD_V + spans) / 2, zero + VDD_V, zero
+    """VN, VP, VNW, VSUB of a tie at each span, from laws.rails (which refuses a bad tie or span)."""
+    rails = [laws.rails(tie, float(span), VDD_V) for span in spans]
+    return tuple(np.array([getattr(r, name) for r in rails]) for name in ("vn", "vp", "vnw", "vsub"))
 
 
 def solve_spans(n: DeviceTable, p: DeviceTable, tie: str, spans: np.ndarray, ut_v: float):
@@ -294,7 +278,7 @@ def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float) -> l
         ut = physics.ut(physics.kelvin(temp_c))
         n = tables[(corner, "nfet", candidate["wn"], candidate["ln"])]
         p = tables[(corner, "pfet", candidate["wp"], candidate["lp"])]
-        ctot = mim_corner_capacitance_f(c_mim_um, c_mim_um, CAP_CORNER.get(process, "typical")) + \
+        ctot = primitives.mim_capacitance_f(c_mim_um, c_mim_um, CAP_CORNER.get(process, "typical")) + \
             n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
         vo, i_n, g = solve_spans(n, p, candidate["tie"], spans, ut)
         fc = g / (2 * math.pi * ctot)
@@ -359,12 +343,6 @@ def margins(figures: list[CornerFigures], band: tuple[float, float], dr_db: floa
         "dr": worst([(f.dldr_db - dr_db) / 10 for f in figures]),
         "area": math.log10(AREA_MAX_UM2 / area_um2),
     }
-
-
-def candidates(ties=laws.TIES) -> list[dict]:
-    return [{"tie": tie, "ln": ln, "lp": lp, "wn": wn, "wp": wp}
-            for tie in ties for ln in ch.L_GRID_UM for lp in ch.L_GRID_UM
-            for wn in ch.W_GRID_UM for wp in ch.W_GRID_UM]
 
 
 def design_record(candidate: dict, c_mim_um: float, c_f: float, command: str) -> dict:

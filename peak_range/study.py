@@ -39,7 +39,7 @@ import sys
 import numpy as np
 
 from peak_range import characterise as ch
-from peak_range import distortion, physics, ratios, spice
+from peak_range import distortion, laws, physics, ratios, spice
 from peak_range.sizing import CAP_CORNER
 
 NETLIST = "build/netlist/gmc_integrator.spice"
@@ -51,13 +51,6 @@ SWEEP_HALF_V = 0.2
 SWEEP_STEP_V = 0.25e-3
 MEASURED_COLUMNS = ("corner", "fc_top_hz", "fc_floor_hz", "floor_span_v", "span_1khz_v", "fc_used_hz",
                     "isum_1khz_a", "vo_1khz_v", "a2pct_mv")
-
-RAILS = {  # VN, VP, VNW as ngspice expressions of span; VSUB is 0
-    "source": ("0", "{span}", "{span}"),
-    "fixed_well": ("0", "{span}", f"{VDD_V}"),
-    "centred": (f"{{({VDD_V} - span)/2}}", f"{{({VDD_V} + span)/2}}", f"{VDD_V}"),
-}
-
 
 class StudyError(RuntimeError):
     """An attempt cannot be measured or read."""
@@ -92,43 +85,50 @@ def sized_netlist(netlist_text: str, record: dict) -> str:
     return "\n".join(out) + "\n"
 
 
-def rails_lines(tie: str) -> str:
-    if tie not in RAILS:
-        raise StudyError(f"unknown body tie {tie!r}")
-    vn, vp, vnw = RAILS[tie]
-    return f"vvn vn 0 dc {vn}\nvvp vp 0 dc {vp}\nvvnw vnw 0 dc {vnw}\n"
+def rails_at(tie: str, span_v: float) -> laws.Rails:
+    """The tie's rails from laws.rails; the netlist ties VSUB to ground, so VSUB must be 0."""
+    try:
+        rails = laws.rails(tie, span_v, VDD_V)
+    except ValueError as error:
+        raise StudyError(str(error)) from None
+    if rails.vsub != 0.0:
+        raise StudyError(f"tie {tie!r} puts VSUB at {rails.vsub} V; the study grounds it")
+    return rails
+
+
+def rails_lines(tie: str, span_v: float) -> str:
+    r = rails_at(tie, span_v)
+    return f"vvn vn 0 dc {r.vn:.6g}\nvvp vp 0 dc {r.vp:.6g}\nvvnw vnw 0 dc {r.vnw:.6g}\n"
 
 
 def span_deck(models: str, netlist: str, tie: str, temp_c: float) -> str:
-    spans = " ".join(f"{s:g}" for s in SPAN_GRID_V)
+    blocks = []
+    for span in SPAN_GRID_V:
+        r = rails_at(tie, span)
+        blocks.append(f"""alter vvn dc = {r.vn:.6g}
+alter vvp dc = {r.vp:.6g}
+alter vvnw dc = {r.vnw:.6g}
+op
+let vo = v(out)
+let isum = 2*abs(@m.x1.xmn.msky130_fd_pr__nfet_01v8_lvt[id])
+set vo_s = "$&vo"
+set is_s = "$&isum"
+ac dec 20 0.1 10g
+let mag = abs(v(out))
+let ref = mag[0]
+meas ac fc when mag = ref/sqrt(2) fall=1
+echo "row span_v {span:g} vo_v $vo_s vn_v {r.vn:.6g} vp_v {r.vp:.6g} isum_a $is_s fc_hz $&fc"
+destroy all""")
+    body = "\n".join(blocks)
     return f"""* body-tie study: unity feedback, fc and Vo against span
 .include "{models}"
 .include "{netlist}"
 .temp {temp_c}
-.param span=1.0
-{rails_lines(tie)}x1 out out vp vn vnw 0 gmc_integrator
+{rails_lines(tie, SPAN_GRID_V[0])}x1 out out vp vn vnw 0 gmc_integrator
 iac 0 out dc 0 ac 1
 .control
 set num_threads=1
-foreach s {spans}
-  alterparam span = $s
-  reset
-  op
-  let vo = v(out)
-  let vnv = v(vn)
-  let vpv = v(vp)
-  let isum = 2*abs(@m.x1.xmn.msky130_fd_pr__nfet_01v8_lvt[id])
-  set vo_s = "$&vo"
-  set vn_s = "$&vnv"
-  set vp_s = "$&vpv"
-  set is_s = "$&isum"
-  ac dec 20 0.1 10g
-  let mag = abs(v(out))
-  let ref = mag[0]
-  meas ac fc when mag = ref/sqrt(2) fall=1
-  echo "row span_v $s vo_v $vo_s vn_v $vn_s vp_v $vp_s isum_a $is_s fc_hz $&fc"
-  destroy all
-end
+{body}
 .endc
 .end
 """
@@ -139,8 +139,7 @@ def transfer_deck(models: str, netlist: str, tie: str, temp_c: float, span_v: fl
 .include "{models}"
 .include "{netlist}"
 .temp {temp_c}
-.param span={span_v:.6g}
-{rails_lines(tie)}x1 out out vp vn vnw 0 gmc_integrator
+{rails_lines(tie, span_v)}x1 out out vp vn vnw 0 gmc_integrator
 x2 in held vp vn vnw 0 gmc_integrator
 vin in 0 dc 0
 vhold held 0 dc 0

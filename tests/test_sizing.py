@@ -6,6 +6,8 @@ import os
 
 import pytest
 
+from peak_range.layout import primitives
+
 from peak_range import characterise, distortion, laws, ratios, sizing
 from peak_range.sizing import CornerFigures
 
@@ -94,9 +96,9 @@ def test_mim_side_and_corner_capacitance_by_hand():
     # 1 pF at tt: 22.20 um (1.0003 pF); the high corner, tol_m3 -0.0455 um:
     # 2.231 fF/um2 * 22.1295^2 + 0.35 fF/um * 4 * 22.1295.
     assert sizing.mim_side_for_um(1e-12) == pytest.approx(22.20)
-    assert sizing.mim_corner_capacitance_f(22.2, 22.2, "high") == pytest.approx(
+    assert primitives.mim_capacitance_f(22.2, 22.2, "high") == pytest.approx(
         2.231e-15 * 22.1295 ** 2 + 0.35e-15 * 4 * 22.1295, rel=1e-9)
-    assert sizing.mim_corner_capacitance_f(22.2, 22.2, "low") < sizing.mim_corner_capacitance_f(22.2, 22.2, "high")
+    assert primitives.mim_capacitance_f(22.2, 22.2, "low") < primitives.mim_capacitance_f(22.2, 22.2, "high")
 
 
 def test_c_needed_for_an_unreachable_dr():

@@ -2,6 +2,8 @@
 
 import pytest
 
+from peak_range.layout import primitives
+
 from peak_range import spice
 
 DEVICES = """vg g 0 0.25
@@ -56,8 +58,7 @@ def test_high_capacitor_corner_matches_the_sizings_expression(tmp_path):
     models = spice.kit_models("ss", str(tmp_path), cap="high")
     devices = DEVICES.split(".control")[0]
     high = spice.run(f"* high\n.include \"{models}\"\n" + devices + MIM + CONTROL, str(tmp_path / "c"))
-    from peak_range import sizing
-    assert high.value("c_f") == pytest.approx(sizing.mim_corner_capacitance_f(22.2, 22.2, "high"), rel=1e-4)
+    assert high.value("c_f") == pytest.approx(primitives.mim_capacitance_f(22.2, 22.2, "high"), rel=1e-4)
 
 
 def test_unknown_process_is_refused(tmp_path):

@@ -109,4 +109,4 @@ def test_sized_netlist_needs_each_device():
     with pytest.raises(study.StudyError, match="lacks"):
         study.sized_netlist(netlist, record())
     with pytest.raises(study.StudyError, match="unknown body tie"):
-        study.rails_lines("floating")
+        study.rails_lines("floating", 0.5)

@@ -201,6 +201,3 @@ def area_um2(layout: db.Layout, cell_name: str) -> float:
     bbox = layout.cell(cell_name).dbbox()
     return bbox.width() * bbox.height()
 
-
-def finite(value) -> bool:
-    return isinstance(value, (int, float)) and math.isfinite(value)

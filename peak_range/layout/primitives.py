@@ -194,10 +194,10 @@ def mos(layout: db.Layout, kind: str, w_um, l_um, fingers=1, kit: str = r.KIT,
     licon_bottom_nm = w_nm + nm(0.30)  # licon.14 asks 0.19 to diff; 0.30 keeps li.3 to the source/drain li
     # The bar is at least wide enough for one licon with licon.8a enclosure (a short single gate).
     bar_lo, bar_hi = sd_nm, diff.right - sd_nm
-    short_nm = licon_nm + 2 * nm(r.LICON_8A) - (bar_hi - bar_lo)
-    if short_nm > 0:
-        bar_lo -= snap_nm(short_nm / 2 + GRID_NM - 1) if short_nm % (2 * GRID_NM) else short_nm // 2
-        bar_hi = bar_lo + licon_nm + 2 * nm(r.LICON_8A)
+    bar_min_nm = licon_nm + 2 * nm(r.LICON_8A)
+    if bar_hi - bar_lo < bar_min_nm:
+        centre_nm = snap_nm((bar_lo + bar_hi) / 2)
+        bar_lo, bar_hi = centre_nm - bar_min_nm // 2, centre_nm - bar_min_nm // 2 + bar_min_nm
     bar = db.Box(bar_lo, licon_bottom_nm - nm(r.LICON_8A), bar_hi,
                  licon_bottom_nm + licon_nm + nm(r.LICON_8A))
     box(layout, cell, layers.POLY, bar)
@@ -210,7 +210,7 @@ def mos(layout: db.Layout, kind: str, w_um, l_um, fingers=1, kit: str = r.KIT,
         raise ValueError(f"gate length {l} um leaves no room for a gate contact")
     gate_row = db.Box(gate_cuts[0].left, gate_cuts[0].bottom, gate_cuts[-1].right, gate_cuts[-1].top)
     box(layout, cell, layers.NPC, gate_row.enlarged(nm(r.LICON_15), nm(r.LICON_15)))
-    gate_li = box(layout, cell, layers.LI, gate_row.enlarged(nm(r.LI_5), nm(r.LI_5)))
+    box(layout, cell, layers.LI, gate_row.enlarged(nm(r.LI_5), nm(r.LI_5)))
     for cut in gate_cuts:
         box(layout, cell, layers.MCON, cut)
     gate_m1 = box(layout, cell, layers.MET1, gate_row.enlarged(nm(r.LI_5), nm(r.M1_5)))
@@ -259,7 +259,6 @@ def mos(layout: db.Layout, kind: str, w_um, l_um, fingers=1, kit: str = r.KIT,
     for spec in (layers.DIFF, layers.POLY, layers.NPC, layers.LI, layers.MET1, layers.MET2,
                  implant, layers.LVTN):
         core += cell.bbox_per_layer(layout.layer(*spec))
-    del gate_li
     return Drawn(cell, {"G": Terminal(gate_m2, layers.MET2), "S": Terminal(source_m2, layers.MET2),
                         "D": Terminal(drain_m2, layers.MET2)}, core)
 
@@ -293,11 +292,14 @@ def mimcap(layout: db.Layout, w_um, l_um, kit: str = r.KIT, name: str | None = N
                  bottom)
 
 
-def mim_capacitance_f(w_um: float, l_um: float) -> float:
-    """The kit's cap_mim_m3_1 capacitance at the typical corner (rules.py)."""
-    wc = w_um + r.MIM_M3_DW_UM
-    lc = l_um + r.MIM_M3_DW_UM
-    return r.MIM_CAMIMC_F_PER_UM2 * wc * lc + r.MIM_CPMIMC_F_PER_UM * 2 * (wc + lc)
+def mim_capacitance_f(w_um: float, l_um: float, cap: str = "typical") -> float:
+    """The kit's cap_mim_m3_1 capacitance at a capacitor corner (rules.MIM_CORNERS)."""
+    if cap not in r.MIM_CORNERS:
+        raise ValueError(f"unknown capacitor corner {cap!r}: one of {', '.join(r.MIM_CORNERS)}")
+    camimc, cpmimc, tol_m3_um = r.MIM_CORNERS[cap]
+    wc = w_um + r.MIM_M3_DW_UM + tol_m3_um
+    lc = l_um + r.MIM_M3_DW_UM + tol_m3_um
+    return camimc * wc * lc + cpmimc * 2 * (wc + lc)
 
 
 def guard_ring(layout: db.Layout, inner: db.Box, kind: str, kit: str = r.KIT,
