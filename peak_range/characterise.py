@@ -9,8 +9,19 @@ bias and two drain voltages, against drain voltage, takes an operating point
 for the capacitances and threshold, and runs a .noise of one diode-connected
 device per kind and length for the flicker term. The fits use the saturated
 weak-inversion window only: Vds >= 4 Ut, and the local slope Ut dln(I)/dVgs
-within 5% of its median there. A fit worse than 5% in current inside its
-window is an error.
+within 5% of its median. The median is taken over the plateau: the points
+above the current floor (10 fA) whose slope is at least 0.8 of the sweep's
+greatest. The longest run of points inside the 5% band is the window, trimmed
+at the end that misses most until one exponential holds 5% in current; a
+fit that cannot hold 5% with 8 points is an error.
+
+Device capacitances (cgg, cgd, cdd) and the threshold come from one
+operating point of each device: Vgs 0.3 V, Vds 0.5 V, Vsb 0 (VG_OP_V,
+VDS_SAT_V), not from each design's bias point.
+
+Models: the kit's combined library, the section of each corner's process with
+the specification's passive corner swapped in, as signoff loads it
+(peak_range.spice.write_models); gmin 1e-16 S.
 
 The law fitted (architecture, section 1), with voltages to the body:
     I = I0 (W/L) exp((kappa Vgb - Vsb)/Ut) (1 - exp(-Vds/Ut)).
@@ -28,13 +39,14 @@ from dataclasses import dataclass
 import numpy as np
 
 from peak_range import physics, spice
+from peak_range import spec
 
 TEMPLATE = os.path.join(os.path.dirname(__file__), "templates", "characterise.sp.j2")
 
-# The specification's 15 corners: processes at three temperatures.
-TEMPS_C = (-20, 27, 85)
-CORNERS = tuple((f"{process}_{'m20' if t < 0 else t}c", process, t)
-                for process in spice.PROCESSES for t in TEMPS_C)
+# The specification's 15 corners (name, process, temperature), in its order.
+SPEC_CORNERS = spec.corners()
+CORNERS = tuple(c.key for c in SPEC_CORNERS)
+PASSIVE = {c.name: c.passive for c in SPEC_CORNERS}
 
 # The geometry grid: finger W from the kit's 0.42 um bin floor, L from the
 # specification's 0.35 um to the pfet bin ceiling of 20 um (architecture, section 3).
@@ -43,11 +55,12 @@ L_GRID_UM = (0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 16.0, 20.0)
 NOISE_W_UM = 1.0
 KINDS = ("nfet", "pfet")
 
-VSB_V = (0.0, 0.3, 0.6, 0.9)      # reverse body biases (fixed_well reaches 0.9 V on MP)
+VSB_V = (0.0, 0.25, 0.5, 0.75, 1.0)  # reverse body biases (fixed_well puts 1.0 V - span on MP)
 VDS_SAT_V = 0.5
 VDS_LOW_V = 0.15                  # 4 Ut at 85 C is 0.123 V
-VG = (-0.3, 0.9, 0.005)           # start, stop, step (below 0 V for the deep weak inversion of short pfets)
-VD = (0.0, 1.0, 0.01)
+# Gate and drain sweeps reach the devices' 1.8 V rating, where the searches may go.
+VG = (-0.3, 1.8, 0.005)           # start, stop, step (below 0 V for the deep weak inversion of short pfets)
+VD = (0.0, 1.8, 0.01)
 VG_DRAIN_SWEEP_V = 0.15
 VG_OP_V = 0.3
 NOISE_CURRENT_A = 1e-10           # the pair's Ib near a 1 kHz corner with 1 pF
@@ -171,7 +184,7 @@ def noise_devices() -> list[dict]:
 
 def deck(corner: str, process: str, temp_c: float, models: str) -> str:
     return spice.render(
-        TEMPLATE, corner=corner, process=process, temp_c=temp_c, models=models,
+        TEMPLATE, corner=corner, process=process, temp_c=temp_c, models=models, gmin_s=spice.GMIN_S,
         devices=devices(), noise_devices=noise_devices(), vsb_v=VSB_V, vds_sat_v=VDS_SAT_V,
         vds_low_v=VDS_LOW_V, vg_start_v=VG[0], vg_stop_v=VG[1], vg_step_v=VG[2],
         vd_start_v=VD[0], vd_stop_v=VD[1], vd_step_v=VD[2], vg_drain_sweep_v=VG_DRAIN_SWEEP_V,
@@ -193,7 +206,7 @@ def read_sweep(run: spice.Run, name: str, count: int) -> tuple[np.ndarray, np.nd
 def characterise_corner(corner: str, process: str, temp_c: float, work: str) -> dict[str, list[dict]]:
     """One ngspice launch for one corner; returns rows for each output table."""
     folder = os.path.abspath(os.path.join(work, corner))
-    models = spice.kit_models(process, folder)
+    models = spice.write_models(folder, process, PASSIVE[corner])
     run = spice.run(deck(corner, process, temp_c, models), folder, "characterise")
     ut = physics.ut(physics.kelvin(temp_c))
     grid = devices()
@@ -218,7 +231,7 @@ def characterise_corner(corner: str, process: str, temp_c: float, work: str) -> 
     for dev in grid:
         current = np.abs(currents[:, dev["index"]])
         sat = current[np.argmin(np.abs(vd - VDS_SAT_V))]
-        at_1v = current[-1]
+        at_1v = float(np.interp(1.0, vd, current))
         rows["drain"].append({**head, "device": dev["kind"], "w_um": dev["w_um"], "l_um": dev["l_um"],
                               "vgs_v": VG_DRAIN_SWEEP_V,
                               "id_4ut_over_id_sat": float(np.interp(4 * ut, vd, current) / sat),

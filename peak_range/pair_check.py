@@ -54,10 +54,11 @@ def predict(rows, design: dict, span_v: float) -> laws.BiasPoint:
 def simulate(design: dict, span_v: float, folder: str) -> dict[str, float]:
     r = laws.rails(design["body_tie"], span_v)
     mn, mp = design["mn"], design["mp"]
-    models = spice.kit_models(PROCESS, folder)
+    models = spice.write_models(folder, PROCESS, characterise.PASSIVE[CORNER])
     deck = f"""* self-biased pair in unity feedback, {CORNER}, span {span_v} V, tie {design['body_tie']}
 .include "{models}"
 .temp {TEMP_C}
+.option gmin={spice.GMIN_S:g}
 vn vn 0 {r.vn}
 vp vp 0 {r.vp}
 vnw vnw 0 {r.vnw}

@@ -15,7 +15,7 @@ each, and the body tie) and each of the 15 corners, the unity-feedback point
 is solved on a grid of spans: Vo, Isum, g_out (the slope of the net current
 at OUT with IN tied to OUT), the headroom min(Vo - VN, VP - Vo)/Ut. Then
 fc = g_out/(2 pi Ctot) with Ctot the MiM at the corner's capacitor corner
-(primitives.mim_capacitance_f: the kit's cap_mim_m3_1 expression and r+c values) plus the devices' cgg and
+(primitives.mim_capacitance_f: the combined library's cap_mim_m3_1 expression at the corner's passive corner) plus the devices' cgg and
 cdd at their operating point (data/device_caps.csv). fc_top is fc at 1.0 V;
 the floor is fc at the smallest span with 4 Ut of headroom; the 1 kHz span is
 where fc is 1 kHz (or the floor span where the floor is above 1 kHz). At the
@@ -56,7 +56,6 @@ A2PCT_MIN_V = 10e-3
 AREA_MAX_UM2 = 3000.0
 FC_1KHZ = 1e3
 DR_KINDS = ("dldr-sine",)
-CAP_CORNER = {"ss": "high", "ff": "low"}  # the specification's pairing; others typical
 
 
 class SizingError(ValueError):
@@ -278,7 +277,7 @@ def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float) -> l
         ut = physics.ut(physics.kelvin(temp_c))
         n = tables[(corner, "nfet", candidate["wn"], candidate["ln"])]
         p = tables[(corner, "pfet", candidate["wp"], candidate["lp"])]
-        ctot = primitives.mim_capacitance_f(c_mim_um, c_mim_um, CAP_CORNER.get(process, "typical")) + \
+        ctot = primitives.mim_capacitance_f(c_mim_um, c_mim_um, ch.PASSIVE[corner]) + \
             n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
         vo, i_n, g = solve_spans(n, p, candidate["tie"], spans, ut)
         fc = g / (2 * math.pi * ctot)

@@ -8,12 +8,13 @@ attempt is a folder of docs/attempts/ holding design.json (written by
 `peak-range size`, with its prediction at every corner). `run` takes the
 schematic's netlist (build/netlist/gmc_integrator.spice, written by xschem),
 gives MN, MP and CI the attempt's sizes, and runs two ngspice launches a
-corner, one thread each, with the kit's lvt models of the corner's process
-and the MiM at the specification's capacitor corner:
+corner, one thread each, on the kit's combined library as signoff loads it
+(the process's section, the specification's passive corner swapped in) with
+gmin 1e-16 S:
 
 1. unity feedback (IN and OUT one net), the bodies tied as the record says,
-   an AC current into OUT (0.1 Hz to 10 GHz), at every span of a 20 mV grid from 20 mV to 1.8 V:
-   Vo and fc (-3 dB from 0.1 Hz). fc_top is fc at 1.0 V; the floor span is
+   an AC current into OUT (1 mHz to 10 MHz, 20 points a decade), at every
+   span of a 20 mV grid from 20 mV to 1.8 V: Vo and fc (-3 dB from 1 mHz). fc_top is fc at 1.0 V; the floor span is
    where the headroom min(Vo - VN, VP - Vo)/Ut first reaches 4, linear between
    grid spans, and fc_floor is fc there (log-linear); the 1 kHz span likewise,
    or the floor span where the floor is above 1 kHz.
@@ -40,7 +41,6 @@ import numpy as np
 
 from peak_range import characterise as ch
 from peak_range import distortion, laws, physics, ratios, spice
-from peak_range.sizing import CAP_CORNER
 
 NETLIST = "build/netlist/gmc_integrator.spice"
 SPAN_GRID_V = tuple(round(0.02 * k, 2) for k in range(1, 91))
@@ -113,7 +113,7 @@ let vo = v(out)
 let isum = 2*abs(@m.x1.xmn.msky130_fd_pr__nfet_01v8_lvt[id])
 set vo_s = "$&vo"
 set is_s = "$&isum"
-ac dec 20 0.1 10g
+ac dec 20 1m 10meg
 let mag = abs(v(out))
 let ref = mag[0]
 meas ac fc when mag = ref/sqrt(2) fall=1
@@ -124,6 +124,7 @@ destroy all""")
 .include "{models}"
 .include "{netlist}"
 .temp {temp_c}
+.option gmin={spice.GMIN_S:g}
 {rails_lines(tie, SPAN_GRID_V[0])}x1 out out vp vn vnw 0 gmc_integrator
 iac 0 out dc 0 ac 1
 .control
@@ -139,6 +140,7 @@ def transfer_deck(models: str, netlist: str, tie: str, temp_c: float, span_v: fl
 .include "{models}"
 .include "{netlist}"
 .temp {temp_c}
+.option gmin={spice.GMIN_S:g}
 {rails_lines(tie, span_v)}x1 out out vp vn vnw 0 gmc_integrator
 x2 in held vp vn vnw 0 gmc_integrator
 vin in 0 dc 0
@@ -198,7 +200,7 @@ def a2pct_from_transfer(vin_v: np.ndarray, g_a: np.ndarray, vo_v: float) -> floa
 def measure_corner(record: dict, netlist_text: str, corner: str, process: str, temp_c: float, work: str) -> dict:
     folder = os.path.abspath(os.path.join(work, corner))
     os.makedirs(folder, exist_ok=True)
-    models = spice.kit_models(process, folder, cap=CAP_CORNER.get(process, "typical"))
+    models = spice.write_models(folder, process, ch.PASSIVE[corner])
     netlist = os.path.join(folder, "gmc_integrator.spice")
     with open(netlist, "w", encoding="utf-8") as stream:
         stream.write(sized_netlist(netlist_text, record))

@@ -74,15 +74,13 @@ def test_pfet_has_its_well_and_nfet_has_none():
 
 
 def test_mim_area_and_capacitance_against_a_hand_calculation():
-    # Kit expression at tt: wc = 22.2 - 0.025 = 22.175 um;
-    # 2.00 fF/um2 * 22.175^2 = 983.46 fF, 0.19 fF/um * 2 * 44.35 = 16.85 fF; 1000.31 fF.
-    # ngspice on the kit's model at tt gave 1.000314e-12 F for W = L = 22.20
-    # (the AC check of docs/attempts/first_sizes/README.md's MiM note).
+    # The combined library's expression at tt: wc = 22.2 + 0.15 = 22.35 um (sw_cap_mim_dw 0.15 um);
+    # 2.00 fF/um2 * 22.35^2 = 999.045 fF, no edge term (tests/test_spice.py holds it against ngspice).
     layout = new_layout()
     drawn = p.mimcap(layout, 22.2, 22.2)
     capm = region(layout, drawn.cell, layers.CAPM)
     assert capm.area() * 1e-6 == pytest.approx(22.2 * 22.2, rel=1e-9)
-    assert p.mim_capacitance_f(22.2, 22.2) == pytest.approx(1.00031e-12, rel=2e-5)
+    assert p.mim_capacitance_f(22.2, 22.2) == pytest.approx(999.045e-15, rel=1e-6)
     # A MiM of half the area has about half the capacitance: a factor of 2 shows.
     half = p.mim_capacitance_f(22.2, 11.1)
     assert half / p.mim_capacitance_f(22.2, 22.2) == pytest.approx(0.5, abs=0.01)

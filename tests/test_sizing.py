@@ -93,11 +93,12 @@ def test_2pct_sine_input_against_a_second_calculation():
 
 
 def test_mim_side_and_corner_capacitance_by_hand():
-    # 1 pF at tt: 22.20 um (1.0003 pF); the high corner, tol_m3 -0.0455 um:
-    # 2.231 fF/um2 * 22.1295^2 + 0.35 fF/um * 4 * 22.1295.
-    assert sizing.mim_side_for_um(1e-12) == pytest.approx(22.20)
-    assert primitives.mim_capacitance_f(22.2, 22.2, "high") == pytest.approx(
-        2.231e-15 * 22.1295 ** 2 + 0.35e-15 * 4 * 22.1295, rel=1e-9)
+    # 1 pF at tt: 2 fF/um2 (W + 0.15 um)^2 >= 1 pF needs W >= 22.2107 um, 22.215 on the 5 nm grid
+    # (1.00039 pF); 22.210 would give 0.99994 pF. The high corner (parameters_cap_high.spice):
+    # ca 2.23 fF/um2, dw 0.245 um.
+    assert sizing.mim_side_for_um(1e-12) == pytest.approx(22.215)
+    assert primitives.mim_capacitance_f(22.21, 22.21) < 1e-12 < primitives.mim_capacitance_f(22.215, 22.215)
+    assert primitives.mim_capacitance_f(22.2, 22.2, "high") == pytest.approx(2.23e-15 * 22.445 ** 2, rel=1e-9)
     assert primitives.mim_capacitance_f(22.2, 22.2, "low") < primitives.mim_capacitance_f(22.2, 22.2, "high")
 
 
@@ -142,11 +143,11 @@ def test_fc_top_against_a_second_simulation(first_figures, tmp_path):
     # ngspice on the pair and the kit's MiM in unity feedback, tt 27 C, span 1.0 V, fixed well:
     # fc where |v(OUT)| falls 3 dB. The sizing's table model must agree within 10%.
     from peak_range import spice
-    # The reduced model set is held equal to the kit's whole library in tests/test_spice.py.
-    models = spice.kit_models("tt", str(tmp_path), cap="typical")
+    models = spice.write_models(str(tmp_path), "tt")
     deck = f"""* fc of the first sizes, tt 27 C, span 1.0 V
 .include "{models}"
 .temp 27
+.option gmin=1e-16
 vp vp 0 1.0
 vn vn 0 0
 vnw vnw 0 1.0
@@ -156,7 +157,7 @@ xci out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 iac 0 out dc 0 ac 1
 .control
 set num_threads=1
-ac dec 20 0.1 10meg
+ac dec 20 1m 10meg
 let mag = abs(v(out))
 let ref = mag[0]
 meas ac fc_hz when mag = ref/sqrt(2) fall=1

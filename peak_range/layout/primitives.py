@@ -292,14 +292,19 @@ def mimcap(layout: db.Layout, w_um, l_um, kit: str = r.KIT, name: str | None = N
                  bottom)
 
 
-def mim_capacitance_f(w_um: float, l_um: float, cap: str = "typical") -> float:
-    """The kit's cap_mim_m3_1 capacitance at a capacitor corner (rules.MIM_CORNERS)."""
-    if cap not in r.MIM_CORNERS:
-        raise ValueError(f"unknown capacitor corner {cap!r}: one of {', '.join(r.MIM_CORNERS)}")
-    camimc, cpmimc, tol_m3_um = r.MIM_CORNERS[cap]
-    wc = w_um + r.MIM_M3_DW_UM + tol_m3_um
-    lc = l_um + r.MIM_M3_DW_UM + tol_m3_um
-    return camimc * wc * lc + cpmimc * 2 * (wc + lc)
+def mim_capacitance_f(w_um: float, l_um: float, passive: str = "typ") -> float:
+    """The kit's cap_mim_m3_1 capacitance at a passive corner, in F.
+
+    The combined library's expression (continuous/models_capacitors.spice):
+    C = ca (W + dw) (L + dw), with ca and dw of that corner read from the
+    kit's own parameter files (peak_range.spice.mim_constants).
+    """
+    from peak_range import spice
+    try:
+        ca_f_um2, dw_um = spice.mim_constants(passive)
+    except spice.SpiceError as error:
+        raise ValueError(str(error)) from None
+    return ca_f_um2 * (w_um + dw_um) * (l_um + dw_um)
 
 
 def guard_ring(layout: db.Layout, inner: db.Box, kind: str, kit: str = r.KIT,

@@ -12,10 +12,11 @@ from __future__ import annotations
 KIT = "sky130A"
 GRID_UM = 0.005  # manufacturing grid of the kit
 
-# Model bins of the kit's lvt devices (sky130_fd_pr ..._tt.pm3.spice, lmin/wmin).
+# Model bins of the kit's lvt devices in the combined library
+# (libs.tech/combined/continuous/models_fet.spice, lmin/lmax/wmin of their bins).
 MODEL_BINS_UM = {
-    "nfet_01v8_lvt": {"l_min": 0.15, "l_max": 100.0, "w_min": 0.42, "w_max": 100.0},
-    "pfet_01v8_lvt": {"l_min": 0.35, "l_max": 100.0, "w_min": 0.42, "w_max": 100.0},
+    "nfet_01v8_lvt": {"l_min": 0.15, "l_max": 20.2, "w_min": 0.42, "w_max": 1010.0},
+    "pfet_01v8_lvt": {"l_min": 0.35, "l_max": 20.2, "w_min": 0.42, "w_max": 1010.0},
 }
 
 # diffusion and tap
@@ -100,14 +101,3 @@ LVTN_4B = 0.18         # lvtn.4b: lvtn enclosure of gate (Magic)
 NWELL_1 = 0.84         # nwell.1: n-well width
 NWELL_2A = 1.27        # nwell.2a: n-well spacing
 
-# The MiM model's own capacitance (sky130_fd_pr__cap_mim_m3_1.model.spice, with
-# m3_dw of sky130_fd_pr__model__r+c.model.spice and, at each capacitor corner,
-# camimc, cpmimc and tol_m3 of r+c/res_*__cap_*.spice and __lin.spice):
-# wc = w + m3_dw + tol_m3, lc likewise, C = camimc * wc * lc + cpmimc * 2 * (wc + lc).
-# The specification pairs high resistors with high capacitors (res_high__cap_high).
-MIM_M3_DW_UM = -0.025
-MIM_CORNERS = {  # cap corner: (camimc F/um2, cpmimc F/um, tol_m3 um)
-    "typical": (2.00e-15, 0.19e-15, 0.0),
-    "high": (2.231e-15, 0.35e-15, -0.0455),
-    "low": (1.778e-15, 0.03e-15, 0.0455),
-}

@@ -4,7 +4,7 @@
 * pfets: the same with every voltage mirrored (gp = -g, dp = -d, bp = -b).
 .include "{{ models }}"
 .temp {{ temp_c }}
-.option gmin=1e-15
+.option gmin={{ gmin_s }}
 vg g 0 0
 vd d 0 {{ vds_sat_v }}
 vb b 0 0
