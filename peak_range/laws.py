@@ -167,6 +167,15 @@ def rails(tie: str, span_v, vdd_v=1.0) -> Rails:
     return Rails(vn=(vdd_v - span_v) / 2.0, vp=(vdd_v + span_v) / 2.0, vnw=vdd_v, vsub=0.0)
 
 
+def forward_biased(r: Rails) -> bool:
+    """Whether a tie's rails forward-bias a body junction: VN below VSUB, or VP above VNW.
+
+    fixed_well above a span of vdd puts VP over the well, and centred puts VN
+    under the substrate; neither is a legal operating point of the block.
+    """
+    return r.vn < r.vsub or r.vp > r.vnw
+
+
 # ---- The pair and its self-bias point -------------------------------------
 
 @dataclass(frozen=True)

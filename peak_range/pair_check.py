@@ -20,7 +20,7 @@ import sys
 
 import numpy as np
 
-from peak_range import characterise, laws, physics, spice
+from peak_range import characterise, laws, physics, spice, tables
 
 SPANS_V = (0.25, 0.5, 1.0)
 LIMIT_PCT = 10.0
@@ -33,10 +33,10 @@ def fitted(rows: list[dict], corner: str, device: str, w_um: float, l_um: float,
                     if r["corner"] == corner and r["device"] == device and r["w_um"] == w_um
                     and r["l_um"] == l_um and r["vds_v"] == characterise.VDS_SAT_V)
     if not points:
-        raise characterise.TableError(f"no fit for {corner} {device} W {w_um} L {l_um}")
+        raise tables.TableError(f"no fit for {corner} {device} W {w_um} L {l_um}")
     vsb, kappa, log_i0 = (np.array(column) for column in zip(*points))
     if not vsb[0] <= vsb_v <= vsb[-1]:
-        raise characterise.TableError(f"Vsb {vsb_v} V is outside the table's {vsb[0]}..{vsb[-1]} V")
+        raise tables.TableError(f"Vsb {vsb_v} V is outside the table's {vsb[0]}..{vsb[-1]} V")
     return float(np.interp(vsb_v, vsb, kappa)), float(math.exp(np.interp(vsb_v, vsb, log_i0)))
 
 
@@ -81,7 +81,7 @@ print v(out) i(vmn) @m.xmn.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xmp.msky130_fd_pr
 
 
 def compare(table: str, design_path: str, work: str) -> list[dict]:
-    rows = characterise.load_kappa_i0(table)
+    rows = tables.load_kappa_i0(table)
     with open(design_path, encoding="utf-8") as stream:
         design = json.load(stream)
     results = []
@@ -106,7 +106,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         results = compare(args.table, args.design, args.work)
-    except (characterise.TableError, spice.SpiceError, ValueError, OSError) as error:
+    except (tables.TableError, spice.SpiceError, ValueError, OSError) as error:
         print(f"pair_check: error: {error}", file=sys.stderr)
         return 2
     print("span_v  Vo_pred  Vo_sim   Isum_pred   Isum_sim    err%    gm_pred     gm_sim      err%   met")

@@ -4,28 +4,41 @@
 
 Architecture, section 3 (Sizing) and section 4 (measurement definitions).
 The devices are the characterisation's own ngspice sweeps (make characterise
-leaves them in build/characterise/<corner>/), read as tables: ln I against
-Vgs at each reverse body bias (saturated, Vds 0.5 V), linear in Vsb between
-the sweeps, times the drain factor I(Vds)/I(0.5 V) of the drain sweep. No
-exponential is extrapolated, so the 1.0 V span, out of weak inversion, reads
-the simulated current (the fits of data/kappa_i0.csv miss there: docs/misses.md).
+leaves them in build/characterise/<corner>/), read as tables through the
+checked readers of peak_range.tables: ln I against Vgs at each reverse body
+bias (saturated, Vds 0.5 V), linear in Vsb between the sweeps, times the drain
+factor I(Vds)/I(0.5 V) of the drain sweep. No exponential is extrapolated, so
+the 1.0 V span, out of weak inversion, reads the simulated current (the fits
+of data/kappa_i0.csv miss there: docs/misses.md). A query outside a table's
+axes (Vgs or Vds past the sweeps, a forward-biased body, Vsb past 1.0 V) is
+refused, never read at the table's edge; so a span whose rails would ask for
+one (fixed_well or centred above 1.0 V) is not evaluated, and each corner's
+notes say so.
 
 For each candidate (Ln, Lp, Wn, Wp on the characterisation grid, one finger
 each, and the body tie) and each of the 15 corners, the unity-feedback point
 is solved on a grid of spans: Vo, Isum, g_out (the slope of the net current
 at OUT with IN tied to OUT), the headroom min(Vo - VN, VP - Vo)/Ut. Then
 fc = g_out/(2 pi Ctot) with Ctot the MiM at the corner's capacitor corner
-(primitives.mim_capacitance_f: the combined library's cap_mim_m3_1 expression at the corner's passive corner) plus the devices' cgg and
-cdd at their operating point (data/device_caps.csv). fc_top is fc at 1.0 V;
-the floor is fc at the smallest span with 4 Ut of headroom; the 1 kHz span is
-where fc is 1 kHz (or the floor span where the floor is above 1 kHz). At the
+(primitives.mim_capacitance_f: the combined library's cap_mim_m3_1 expression
+at the corner's passive corner) plus the devices' cgg and cdd at their
+operating point (data/device_caps.csv). fc_top is fc at 1.0 V. The floor span
+is the first span with 4 Ut of headroom (peak_range.spans, then bisection on
+headroom, at most 40 steps, keeping the end that has 4 Ut); the floor is fc
+there. The 1 kHz span is found from the floor span upward (peak_range.spans:
+the first crossing, log fc between grid spans), then the pair is solved again
+there and the span refined by bisection, at most 40 steps, until fc is within
+0.5% of 1 kHz; where the floor is above 1 kHz it is the floor span. At the
 1 kHz span: the 2% sine input from the unequal-kappa law with the local
 kappas (peak_range.laws.iout_unequal through peak_range.distortion), the
 noise from 1 Hz to 100 kHz (shot, Equation 5 of the reference paper, and a
-flicker term from data/flicker.csv apart) and the DLDR. The area is the drawn
-layout's bounding box (peak_range.layout). The design written is the one that
-meets the most rows at every corner and, among those, has the largest
-worst-corner margin, met or not (design review, finding 1; score_of).
+flicker term from data/flicker.csv apart) and the DLDR. A figure that cannot
+be computed is written as the bound the sizing has, or left out (None) and
+its row marked missed, with a note naming the corner; never a NaN. The area
+is the drawn layout's bounding box (peak_range.layout). The design written is
+the one that meets the most rows at every corner and, among those, has the
+largest worst-corner margin, met or not (design review, finding 1; score_of).
+Every least or greatest pick goes through peak_range.picks.
 """
 
 from __future__ import annotations
@@ -42,7 +55,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from peak_range import characterise as ch
-from peak_range import distortion, laws, physics, ratios
+from peak_range import laws, physics, picks, ratios, spans, tables
 from peak_range.layout import gmc_integrator as block
 from peak_range.layout import primitives
 from peak_range.layout import rules
@@ -50,11 +63,16 @@ from peak_range.layout import rules
 VDD_V = 1.0
 SPAN_STEP_V = 0.01
 SPAN_MAX_V = laws.SPAN_MAX_V
-HEADROOM_UT = 4.0
+HEADROOM_UT = spans.HEADROOM_UT
+BISECTION_STEPS = 40       # architecture, section 4: at most 40 steps for either span
+FLOOR_SPAN_TOL_V = 1e-4    # the floor span's bracket; fc moves about 0.2% over 0.1 mV of span
+FC_1KHZ_TOL = 0.005        # the 1 kHz span: fc within 0.5% of 1 kHz
+LOCAL_KAPPA_STEP_V = 2e-3
+MISSED_MARGIN_DECADES = -10.0  # the margin of a figure that could not be computed: ranks below any figure
 NOISE_BAND_HZ = (1.0, 1e5)
 A2PCT_MIN_V = 10e-3
 AREA_MAX_UM2 = 3000.0
-FC_1KHZ = 1e3
+FC_1KHZ = spans.FC_1KHZ_HZ
 DR_KINDS = ("dldr-sine",)
 
 
@@ -91,7 +109,12 @@ def mim_side_for_um(c_f: float) -> float:
 
 @dataclass
 class DeviceTable:
-    """ln I(Vgs) at each Vsb (saturated) and the drain factor, for one corner, kind and geometry."""
+    """ln I(Vgs) at each Vsb (saturated) and the drain factor, for one corner, kind and geometry.
+
+    Its axes are the sweeps': Vgs (gate sweeps), Vsb (their reverse body biases)
+    and Vds (drain sweep). A query outside any of them raises
+    tables.OutsideAxes: the table does not know the device there.
+    """
     vgs: np.ndarray
     vsb: np.ndarray
     log_i: np.ndarray          # [vsb, vgs]
@@ -99,79 +122,90 @@ class DeviceTable:
     drain_factor: np.ndarray   # I(Vds)/I(0.5 V)
     cgg_f: float
     cdd_f: float
+    name: str = "device table"
+
+    def _inside(self, what: str, values, axis: np.ndarray) -> np.ndarray:
+        values = np.asarray(values, dtype=float)
+        lo, hi = float(axis[0]), float(axis[-1])
+        if not np.all(np.isfinite(values)):
+            raise tables.OutsideAxes(f"{self.name}: a {what} query is not a finite number")
+        below, above = values < lo, values > hi
+        if below.any() or above.any():
+            bad = float(values[below].min()) if below.any() else float(values[above].max())
+            why = " (a forward-biased body)" if what == "Vsb" and bad < 0 else ""
+            raise tables.OutsideAxes(f"{self.name}: {what} {bad:.6g} V is outside the table's {lo:g} to {hi:g} V"
+                                     f"{why}; the table is not read past its sweeps")
+        return values
 
     def current(self, vgs, vds, vsb):
-        vgs = np.asarray(vgs, dtype=float)
-        vsb_c = np.broadcast_to(np.clip(vsb, self.vsb[0], self.vsb[-1]), np.broadcast(vgs, vsb).shape)
+        vgs = self._inside("Vgs", vgs, self.vgs)
+        vds = self._inside("Vds", vds, self.vds)
+        vsb = np.broadcast_to(self._inside("Vsb", vsb, self.vsb), np.broadcast(vgs, vsb).shape)
         # Linear in Vsb between the sweeps: interpolate every sweep at vgs, then blend.
         curves = [np.interp(vgs, self.vgs, row) for row in self.log_i]
-        k = np.clip(np.searchsorted(self.vsb, vsb_c, side="right") - 1, 0, len(self.vsb) - 2)
-        t = (vsb_c - self.vsb[k]) / (self.vsb[k + 1] - self.vsb[k])
+        k = np.clip(np.searchsorted(self.vsb, vsb, side="right") - 1, 0, len(self.vsb) - 2)
+        t = (vsb - self.vsb[k]) / (self.vsb[k + 1] - self.vsb[k])
         stack = np.stack(np.broadcast_arrays(*curves))
         lo = np.take_along_axis(stack, k[None, ...], 0)[0]
         hi = np.take_along_axis(stack, (k + 1)[None, ...], 0)[0]
-        factor = np.interp(np.clip(vds, 0, self.vds[-1]), self.vds, self.drain_factor)
+        factor = np.interp(vds, self.vds, self.drain_factor)
         return np.exp(lo + t * (hi - lo)) * factor
 
     def local_kappa(self, vgs: float, vsb: float, ut_v: float) -> float:
-        step = 2e-3
-        up = self.current(vgs + step, 0.5, vsb)
-        down = self.current(vgs - step, 0.5, vsb)
+        step = LOCAL_KAPPA_STEP_V
+        self._inside("Vgs (local kappa, 2 mV either side)", [vgs - step, vgs + step], self.vgs)
+        up = self.current(vgs + step, ch.VDS_SAT_V, vsb)
+        down = self.current(vgs - step, ch.VDS_SAT_V, vsb)
         return float(ut_v * (math.log(up) - math.log(down)) / (2 * step))
 
 
 def load_tables(work: str, caps_csv: str = "data/device_caps.csv") -> dict:
-    """Device tables of every corner from the characterisation's run folders."""
-    caps = {}
-    with open(caps_csv, encoding="utf-8") as stream:
-        lines = [line.strip().split(",") for line in stream if line.strip() and not line.startswith("#")]
-    head = lines[0]
-    for cells in lines[1:]:
-        row = dict(zip(head, cells))
-        caps[(row["corner"], row["device"], float(row["w_um"]), float(row["l_um"]))] = (
-            float(row["cgg_f"]), float(row["cdd_f"]))
+    """Device tables of every corner from the characterisation's run folders (peak_range.tables checks them)."""
+    caps = tables.load_device_caps(caps_csv)
+    sweeps = tables.load_device_sweeps(work)
     grid = ch.devices()
-    tables = {}
+    out = {}
     for corner, _process, _temp in ch.CORNERS:
-        folder = os.path.join(work, corner)
-        run = ch.spice.Run(folder, "", {})
-        sweeps = []
-        for k in range(len(ch.VSB_V)):
-            vgs, currents = ch.read_sweep(run, f"gate_vds{k}_sat.txt", len(grid))
-            sweeps.append(np.log(np.maximum(np.abs(currents), 1e-30)))
-        vd, drain = ch.read_sweep(run, "drain.txt", len(grid))
-        at_sat = np.argmin(np.abs(vd - ch.VDS_SAT_V))
+        run = sweeps[corner]
+        vgs, vd = run["vgs_v"], run["vds_v"]
+        at_sat = int(np.argmin(np.abs(vd - ch.VDS_SAT_V)))
         for dev in grid:
             j = dev["index"]
-            d = np.abs(drain[:, j])
-            cgg, cdd = caps[(corner, dev["kind"], dev["w_um"], dev["l_um"])]
-            tables[(corner, dev["kind"], dev["w_um"], dev["l_um"])] = DeviceTable(
-                vgs, np.array(ch.VSB_V), np.array([s[:, j] for s in sweeps]), vd,
-                np.maximum(d / d[at_sat], 0.0), abs(cgg), abs(cdd))
-    return tables
+            key = (corner, dev["kind"], dev["w_um"], dev["l_um"])
+            d = run["drain_a"][:, j]
+            # cdd above -1 aF is the model's zero (tables.CDD_ZERO_F): read as 0.
+            out[key] = DeviceTable(
+                vgs, np.array(ch.VSB_V), np.log(np.array([g[:, j] for g in run["gate_a"]])), vd,
+                d / d[at_sat], caps[key]["cgg_f"], max(caps[key]["cdd_f"], 0.0),
+                f"{corner} {dev['kind']} W {dev['w_um']:g} L {dev['l_um']:g}")
+    return out
 
 
 @dataclass
 class CornerFigures:
+    """One corner's figures. A figure the sizing could not compute is None and named in missed."""
     corner: str
-    fc_top_hz: float
-    fc_floor_hz: float
+    fc_top_hz: float | None
+    fc_floor_hz: float | None
     floor_span_v: float
-    floor_headroom_ut: float
-    span_1khz_v: float
-    fc_used_hz: float
-    isum_top_a: float
-    isum_floor_a: float
-    isum_1khz_a: float
-    a2pct_v: float
-    noise_shot_v2: float
-    noise_flicker_v2: float
-    dldr_db: float
+    floor_headroom_ut: float | None
+    span_1khz_v: float | None
+    fc_used_hz: float | None
+    isum_top_a: float | None
+    isum_floor_a: float | None
+    isum_1khz_a: float | None
+    a2pct_v: float | None
+    noise_shot_v2: float | None
+    noise_flicker_v2: float | None
+    dldr_db: float | None
     ctot_f: float
     notes: list[str] = field(default_factory=list)
+    missed: list[str] = field(default_factory=list)  # figures written as None or as a bound that misses
 
     @property
-    def noise_v2(self) -> float:
+    def noise_v2(self) -> float | None:
+        if self.noise_shot_v2 is None or self.noise_flicker_v2 is None:
+            return None
         return self.noise_shot_v2 + self.noise_flicker_v2
 
 
@@ -179,6 +213,39 @@ def rails_arrays(tie: str, spans: np.ndarray):
     """VN, VP, VNW, VSUB of a tie at each span, from laws.rails (which refuses a bad tie or span)."""
     rails = [laws.rails(tie, float(span), VDD_V) for span in spans]
     return tuple(np.array([getattr(r, name) for r in rails]) for name in ("vn", "vp", "vnw", "vsub"))
+
+
+def span_grid() -> np.ndarray:
+    """The sizing's spans: 10 mV to 1.8 V in 10 mV steps (rounded, so that 1.0 and 1.8 V are exact)."""
+    count = int(round(SPAN_MAX_V / SPAN_STEP_V))
+    return np.round(SPAN_STEP_V * np.arange(1, count + 1), 9)
+
+
+def spans_inside(tie: str, spans_v: np.ndarray, n: DeviceTable, p: DeviceTable) -> tuple[np.ndarray, str]:
+    """Which spans keep every query of the solve inside both tables' axes, and a note on those left out.
+
+    At a span the solve asks each device for Vgs and Vds between 0 and the span,
+    at its body's Vsb (MN: VN - VSUB; MP: VNW - VP).
+    """
+    vn, vp, vnw, vsub = rails_arrays(tie, spans_v)
+    reasons = []
+    for label, table, vsb in (("MN", n, vn - vsub), ("MP", p, vnw - vp)):
+        reasons.append((vsb < table.vsb[0], f"forward-biases {label}'s body (Vsb below {table.vsb[0]:g} V)"))
+        reasons.append((vsb > table.vsb[-1], f"takes {label}'s Vsb past the sweeps' {table.vsb[-1]:g} V"))
+        top = min(table.vgs[-1], table.vds[-1])
+        reasons.append((spans_v > top, f"takes {label}'s Vgs or Vds past the sweeps' {top:g} V"))
+    outside = np.zeros(len(spans_v), dtype=bool)
+    why = []
+    for mask, text in reasons:
+        if mask.any():
+            outside |= mask
+            why.append(text)
+    if not outside.any():
+        return ~outside, ""
+    left = spans_v[outside]
+    note = (f"{len(left)} spans from {left[0]:.3g} to {left[-1]:.3g} V not evaluated: there tie {tie} "
+            f"{' and '.join(why)}, outside the device tables")
+    return ~outside, note
 
 
 def solve_spans(n: DeviceTable, p: DeviceTable, tie: str, spans: np.ndarray, ut_v: float):
@@ -198,13 +265,12 @@ def solve_spans(n: DeviceTable, p: DeviceTable, tie: str, spans: np.ndarray, ut_
     good = (k > 0) & (d[:, 0] < 0)
     k = np.where(good, k, 1)
     lo, hi = vo[rows, k - 1], vo[rows, k]
-    d_lo, d_hi = d[rows, k - 1], d[rows, k]
     for _ in range(30):  # bisection on the bracket, a fixed count
         mid = (lo + hi) / 2
         d_mid = net(mid[:, None])[:, 0]
         up = d_mid > 0
-        hi, d_hi = np.where(up, mid, hi), np.where(up, d_mid, d_hi)
-        lo, d_lo = np.where(up, lo, mid), np.where(up, d_lo, d_mid)
+        hi = np.where(up, mid, hi)
+        lo = np.where(up, lo, mid)
     v0 = (lo + hi) / 2
     step = 1e-4 * spans
     vn1, vp1, vnw1, vsub1 = (a[:, 0] for a in (vn, vp, vnw, vsub))
@@ -228,15 +294,9 @@ def flicker_a2_hz_1hz(flicker: dict, corner: str, kind: str, l_um: float, w_um: 
 
 
 def load_flicker(path: str = "data/flicker.csv") -> dict:
-    with open(path, encoding="utf-8") as stream:
-        lines = [line.strip().split(",") for line in stream if line.strip() and not line.startswith("#")]
-    head = lines[0]
-    out = {}
-    for cells in lines[1:]:
-        row = dict(zip(head, cells))
-        out[(row["corner"], row["device"], float(row["l_um"]))] = (float(row["flicker_a2_hz_at_1hz"]),
-                                                                   float(row["flicker_slope"]))
-    return out
+    """(flicker at 1 Hz, slope) by (corner, device, l_um), from the checked reader of peak_range.tables."""
+    return {key: (row["flicker_a2_hz_at_1hz"], row["flicker_slope"])
+            for key, row in tables.load_flicker(path).items()}
 
 
 SINE_PHASES = 256  # uniform phases: exact for the mean of a smooth periodic function
@@ -254,10 +314,13 @@ def sine_amplitude_distortion(amplitude_v: float, kappa_n: float, kappa_p: float
     return float(np.sqrt(np.mean((v - shaped) ** 2)) / (amplitude_v / math.sqrt(2)))
 
 
+A2PCT_SEARCH_V = (1e-5, 0.2)
+
+
 def a2pct_unequal_v(kappa_n: float, kappa_p: float, ut_v: float, max_steps: int = 60) -> float:
     """The sine amplitude whose amplitude distortion is 2% (SDR 2500), by bisection in log amplitude."""
     target = 1 / math.sqrt(ratios.SDR_MIN_2PCT)
-    lo, hi = 1e-5, 0.2
+    lo, hi = A2PCT_SEARCH_V
     if not sine_amplitude_distortion(lo, kappa_n, kappa_p, ut_v) < target < \
             sine_amplitude_distortion(hi, kappa_n, kappa_p, ut_v):
         raise ValueError("2% distortion is not bracketed between 10 uV and 200 mV")
@@ -270,76 +333,208 @@ def a2pct_unequal_v(kappa_n: float, kappa_p: float, ut_v: float, max_steps: int 
     return math.sqrt(lo * hi)
 
 
+def a2pct_or_bound(kappa_n: float, kappa_p: float, ut_v: float) -> tuple[float, str, bool]:
+    """(the 2% sine input or the bound the search has, a note, whether the row is missed for want of a figure).
+
+    Above 200 mV: 200 mV, a lower bound, which meets row 3. Below 10 uV: 10 uV,
+    an upper bound, and the row is missed.
+    """
+    target = 1 / math.sqrt(ratios.SDR_MIN_2PCT)
+    lo, hi = A2PCT_SEARCH_V
+    if sine_amplitude_distortion(hi, kappa_n, kappa_p, ut_v) <= target:
+        return hi, f"2% input above {hi * 1e3:g} mV: {hi * 1e3:g} mV written, a lower bound", False
+    if sine_amplitude_distortion(lo, kappa_n, kappa_p, ut_v) >= target:
+        return lo, f"2% input below {lo * 1e6:g} uV: {lo * 1e6:g} uV written, an upper bound; row 3 missed", True
+    return a2pct_unequal_v(kappa_n, kappa_p, ut_v), "", False
+
+
+@dataclass
+class SpanPoint:
+    """The unity-feedback point at one span; fc and headroom None where there is no bias point."""
+    span_v: float
+    vo_v: float | None
+    i_n_a: float | None
+    g_out_s: float | None
+    fc_hz: float | None
+    headroom_ut: float | None
+
+
+def solve_at(n: DeviceTable, p: DeviceTable, tie: str, span_v: float, ut_v: float, ctot_f: float) -> SpanPoint:
+    """solve_spans on one span."""
+    vo, i_n, g = (float(a[0]) for a in solve_spans(n, p, tie, np.array([span_v]), ut_v))
+    fc = g / (2 * math.pi * ctot_f)
+    if not (math.isfinite(vo) and math.isfinite(fc) and fc > 0 and i_n > 0):
+        return SpanPoint(span_v, None, None, None, None, None)
+    r = laws.rails(tie, span_v, VDD_V)
+    return SpanPoint(span_v, vo, i_n, g, fc, min(vo - r.vn, r.vp - vo) / ut_v)
+
+
+def refine_floor(solve, crossing: spans.Crossing) -> SpanPoint:
+    """Bisection on headroom inside the grid's bracket, keeping the end with 4 Ut (at most 40 steps)."""
+    lo, hi = crossing.bracket_v
+    if lo == hi:
+        return solve(crossing.span_v)
+    best = solve(hi)
+    for _ in range(BISECTION_STEPS):
+        if best.span_v - lo <= FLOOR_SPAN_TOL_V:
+            break
+        mid = (lo + best.span_v) / 2
+        point = solve(mid)
+        if point.headroom_ut is not None and point.headroom_ut >= HEADROOM_UT:
+            best = point
+        else:
+            lo = mid
+    return best
+
+
+def refine_1khz(solve, crossing: spans.Crossing, floor: SpanPoint) -> tuple[SpanPoint, str]:
+    """The pair solved again at the 1 kHz span, then bisection until fc is within 0.5% (at most 40 steps)."""
+    lo, hi = crossing.bracket_v
+    point = floor if crossing.span_v == floor.span_v else solve(crossing.span_v)
+    if lo == hi:
+        return point, ""
+    for _ in range(BISECTION_STEPS):
+        if point.fc_hz is None:
+            return point, f"no bias point at {point.span_v:.4g} V inside the 1 kHz bracket"
+        if abs(point.fc_hz / FC_1KHZ - 1) <= FC_1KHZ_TOL:
+            return point, ""
+        if point.fc_hz < FC_1KHZ:
+            lo = point.span_v
+        else:
+            hi = point.span_v
+        point = solve((lo + hi) / 2)
+    if point.fc_hz is not None and abs(point.fc_hz / FC_1KHZ - 1) <= FC_1KHZ_TOL:
+        return point, ""
+    return point, f"fc not within 0.5% of 1 kHz after {BISECTION_STEPS} bisection steps"
+
+
+def _kappa_in_range(value: float, what: str, notes: list[str]) -> float:
+    """kappa must lie in (0, 1]; one outside is read at 1e-3 or 1, and the note says so."""
+    if 0.0 < value <= 1.0:
+        return value
+    bounded = 1.0 if value > 1.0 else 1e-3
+    notes.append(f"{what} {value:.3g} outside (0, 1]: read as {bounded:g}")
+    return bounded
+
+
 def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float) -> list[CornerFigures]:
     out = []
-    spans = np.arange(SPAN_STEP_V, SPAN_MAX_V + 1e-9, SPAN_STEP_V)
+    grid = span_grid()
+    tie = candidate["tie"]
     for corner, process, temp_c in ch.CORNERS:
         ut = physics.ut(physics.kelvin(temp_c))
         n = tables[(corner, "nfet", candidate["wn"], candidate["ln"])]
         p = tables[(corner, "pfet", candidate["wp"], candidate["lp"])]
         ctot = primitives.mim_capacitance_f(c_mim_um, c_mim_um, ch.PASSIVE[corner]) + \
             n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
-        vo, i_n, g = solve_spans(n, p, candidate["tie"], spans, ut)
+        notes, missed = [], []
+        inside, left_out = spans_inside(tie, grid, n, p)
+        if not inside.any():
+            raise SizingError(f"{corner}: tie {tie} leaves no span inside the device tables ({left_out})")
+        if left_out:
+            notes.append(left_out)
+        span_v = grid[inside]
+        vo, i_n, g = solve_spans(n, p, tie, span_v, ut)
         fc = g / (2 * math.pi * ctot)
-        notes = []
-        vn_a, vp_a, _, _ = rails_arrays(candidate["tie"], spans)
+        vn_a, vp_a, _, _ = rails_arrays(tie, span_v)
         headroom = np.minimum(vo - vn_a, vp_a - vo) / ut
-        top = int(round(VDD_V / SPAN_STEP_V)) - 1
-        ok = np.where(np.isfinite(headroom) & (headroom >= HEADROOM_UT))[0]
-        if len(ok):
-            kf = int(ok[0])
+
+        def solve(span, n=n, p=p, ut=ut, ctot=ctot):
+            return solve_at(n, p, tie, span, ut, ctot)
+
+        # Row 1's top: fc at the corner's vdd, a grid span.
+        top = np.flatnonzero(span_v == VDD_V)
+        fc_top = isum_top = None
+        if len(top) and math.isfinite(fc[top[0]]) and fc[top[0]] > 0:
+            fc_top, isum_top = float(fc[top[0]]), 2 * float(i_n[top[0]])
         else:
-            kf = len(spans) - 1
-            notes.append("no span up to 1.8 V gives 4 Ut: floor read at 1.8 V")
-        valid = np.isfinite(fc)
-        k1 = kf
-        above = np.where(valid & (np.arange(len(spans)) >= kf) & (fc >= FC_1KHZ))[0]
-        if fc[kf] > FC_1KHZ:
-            notes.append("floor above 1 kHz: rows 2 to 4 read at the floor span")
-        elif len(above):
-            k1 = int(above[0])
-        else:
-            k1 = len(spans) - 1
-            notes.append("1 kHz not reached by 1.8 V")
+            missed.append("fc_top_hz")
+            notes.append(f"{corner}: no bias point at {VDD_V:g} V: fc_top missed")
+
+        # Row 1's floor: the first span with 4 Ut, refined by bisection on headroom.
+        crossing = spans.headroom_floor(span_v, headroom, HEADROOM_UT)
+        if crossing.note:
+            notes.append(crossing.note)
+        floor = refine_floor(solve, crossing)
+        figures = dict(fc_floor_hz=floor.fc_hz, floor_span_v=floor.span_v, floor_headroom_ut=floor.headroom_ut,
+                       isum_floor_a=None if floor.i_n_a is None else 2 * floor.i_n_a, span_1khz_v=None,
+                       fc_used_hz=None, isum_1khz_a=None, a2pct_v=None, noise_shot_v2=None, noise_flicker_v2=None,
+                       dldr_db=None)
+        if floor.fc_hz is None:
+            missed += ["fc_floor_hz", "a2pct_v", "dldr_db"]
+            notes.append(f"{corner}: no bias point at the floor span {floor.span_v:.4g} V: the floor and rows 2 "
+                         "to 4 missed")
+            out.append(CornerFigures(corner, fc_top, ctot_f=ctot, notes=notes, missed=missed, isum_top_a=isum_top,
+                                     **figures))
+            continue
+
+        # Rows 2 to 4 at the 1 kHz span: from the floor upward, then bisection on fc.
+        crossing = spans.span_for_fc(span_v, fc, floor.span_v, floor.fc_hz, FC_1KHZ)
+        if crossing.note:
+            notes.append(crossing.note)
+        point, note = refine_1khz(solve, crossing, floor)
+        if note:
+            notes.append(note)
+        figures.update(span_1khz_v=point.span_v, fc_used_hz=point.fc_hz)
+        if point.fc_hz is None:
+            missed += ["a2pct_v", "dldr_db"]
+            notes.append(f"{corner}: no bias point at the 1 kHz span {point.span_v:.4g} V: rows 2 to 4 missed")
+            out.append(CornerFigures(corner, fc_top, ctot_f=ctot, notes=notes, missed=missed, isum_top_a=isum_top,
+                                     **figures))
+            continue
         # 2% input from the unequal-kappa law with the local kappas at the 1 kHz span.
-        r1 = laws.rails(candidate["tie"], float(spans[k1]), VDD_V)
-        kn = n.local_kappa(vo[k1] - r1.vn, r1.vn - r1.vsub, ut)
-        kp = p.local_kappa(r1.vp - vo[k1], r1.vnw - r1.vp, ut)
-        kn, kp = min(max(kn, 1e-3), 1.0), min(max(kp, 1e-3), 1.0)
-        ib = float(i_n[k1])
-        try:
-            a2 = a2pct_unequal_v(kn, kp, ut)
-        except ValueError:
-            a2 = float("nan")
-            notes.append("2% input outside +-200 mV")
-        kappa_eff = g[k1] * ut / (2 * ib)
-        kappa_eff = min(max(kappa_eff, 1e-3), 1.0)
-        fc1 = float(fc[k1])
+        r1 = laws.rails(tie, point.span_v, VDD_V)
+        kn = _kappa_in_range(n.local_kappa(point.vo_v - r1.vn, r1.vn - r1.vsub, ut), "local kappa_n", notes)
+        kp = _kappa_in_range(p.local_kappa(r1.vp - point.vo_v, r1.vnw - r1.vp, ut), "local kappa_p", notes)
+        ib = point.i_n_a
+        a2, note, a2_missed = a2pct_or_bound(kn, kp, ut)
+        if note:
+            notes.append(f"{corner}: {note}")
+        kappa_eff = _kappa_in_range(point.g_out_s * ut / (2 * ib), "kappa from g_out and Isum", notes)
+        fc1 = point.fc_hz
         band = (2 / math.pi) * (math.atan(NOISE_BAND_HZ[1] / fc1) - math.atan(NOISE_BAND_HZ[0] / fc1))
         shot = physics.BOLTZMANN_J_PER_K * physics.kelvin(temp_c) / (2 * kappa_eff * ctot) * band
         # Flicker: both devices' 1/f current noise through the same transfer as the shot noise.
         fl_n, sl_n = flicker_a2_hz_1hz(flicker, corner, "nfet", candidate["ln"], candidate["wn"], ib)
         fl_p, sl_p = flicker_a2_hz_1hz(flicker, corner, "pfet", candidate["lp"], candidate["wp"], ib)
         freq = np.logspace(0, 5, 501)
-        transfer = 1 / (g[k1] ** 2 * (1 + (freq / fc1) ** 2))
-        flick = np.trapezoid((fl_n / freq ** sl_n + fl_p / freq ** sl_p) * transfer, freq)
-        dldr = 10 * math.log10((a2 ** 2 / 2) / (shot + flick)) if math.isfinite(a2) else float("nan")
-        out.append(CornerFigures(corner, float(fc[top]), float(fc[kf]), float(spans[kf]), float(headroom[kf]),
-                                 float(spans[k1]), fc1, 2 * float(i_n[top]), 2 * float(i_n[kf]), 2 * ib, a2,
-                                 shot, float(flick), dldr, ctot, notes))
+        transfer = 1 / (point.g_out_s ** 2 * (1 + (freq / fc1) ** 2))
+        flick = float(np.trapezoid((fl_n / freq ** sl_n + fl_p / freq ** sl_p) * transfer, freq))
+        dldr = 10 * math.log10((a2 ** 2 / 2) / (shot + flick))
+        if a2_missed:
+            missed += ["a2pct_v", "dldr_db"]
+        figures.update(isum_1khz_a=2 * ib, a2pct_v=a2, noise_shot_v2=shot, noise_flicker_v2=flick, dldr_db=dldr)
+        out.append(CornerFigures(corner, fc_top, ctot_f=ctot, notes=notes, missed=missed, isum_top_a=isum_top,
+                                 **figures))
     return out
 
 
 def margins(figures: list[CornerFigures], band: tuple[float, float], dr_db: float, area_um2: float) -> dict:
-    """Each constraint's worst-corner margin in decades (dB/10 for the DR); negative is a miss."""
-    def worst(values):
-        values = [v if math.isfinite(v) else -10.0 for v in values]
-        return min(values)
+    """Each constraint's worst-corner margin in decades (dB/10 for the DR); negative is a miss.
+
+    A figure that is missed for want of a number (None, or named in missed) has
+    the margin MISSED_MARGIN_DECADES; a NaN raises (peak_range.picks).
+    """
+    def log_margin(f, key, ratio):
+        value = getattr(f, key)
+        if key in f.missed or value is None or value <= 0:
+            return MISSED_MARGIN_DECADES
+        return math.log10(ratio(value))
+
+    def worst(row, margin_of):
+        pick = picks.least(figures, key=margin_of, name=lambda f: f.corner, what=f"the {row} margin")
+        return margin_of(pick)
+
+    def dr_margin(f):
+        if "dldr_db" in f.missed or f.dldr_db is None:
+            return MISSED_MARGIN_DECADES
+        return (f.dldr_db - dr_db) / 10
+
     return {
-        "fc_top": worst([math.log10(f.fc_top_hz / band[1]) if f.fc_top_hz > 0 else -10 for f in figures]),
-        "fc_floor": worst([math.log10(band[0] / f.fc_floor_hz) if f.fc_floor_hz > 0 else -10 for f in figures]),
-        "a2pct": worst([math.log10(f.a2pct_v / A2PCT_MIN_V) if f.a2pct_v > 0 else -10 for f in figures]),
-        "dr": worst([(f.dldr_db - dr_db) / 10 for f in figures]),
+        "fc_top": worst("fc_top", lambda f: log_margin(f, "fc_top_hz", lambda v: v / band[1])),
+        "fc_floor": worst("fc_floor", lambda f: log_margin(f, "fc_floor_hz", lambda v: band[0] / v)),
+        "a2pct": worst("a2pct", lambda f: log_margin(f, "a2pct_v", lambda v: v / A2PCT_MIN_V)),
+        "dr": worst("dr", dr_margin),
         "area": math.log10(AREA_MAX_UM2 / area_um2),
     }
 
@@ -377,8 +572,9 @@ _WORKER: dict = {}
 
 
 def _init_worker(work: str) -> None:
-    _WORKER["tables"] = load_tables(work)
-    _WORKER["flicker"] = load_flicker()
+    if "tables" not in _WORKER:
+        _WORKER["tables"] = load_tables(work)
+        _WORKER["flicker"] = load_flicker()
 
 
 def _score(job):
@@ -409,11 +605,7 @@ def pick_best(scored: list[tuple]) -> tuple:
     """The candidate with the largest score (score_of); ties go to the first listed."""
     if not scored:
         raise SizingError("no candidate to choose from")
-    best = scored[0]
-    for item in scored[1:]:
-        if item[2] > best[2]:
-            best = item
-    return best
+    return picks.greatest(scored, key=lambda item: item[2], name=lambda item: item[0], what="the score")
 
 
 def check_inputs(band: tuple[float, float], c_f: float, dr_db: float, dr_kind: str, kit: str) -> None:
@@ -431,23 +623,41 @@ def check_inputs(band: tuple[float, float], c_f: float, dr_db: float, dr_kind: s
         raise SizingError(f"unknown dynamic-range kind {dr_kind!r}: one of {', '.join(DR_KINDS)}")
 
 
+def _shown(value: float | None, scale: float, spec: str, width: int) -> str:
+    """A figure for the report; one the sizing could not compute reads 'missing'."""
+    return f"{'missing':>{width}s}" if value is None else f"{value * scale:{width}{spec}}"
+
+
 def report(figures: list[CornerFigures], band, dr_db: float, area_um2: float) -> list[str]:
     def mark(ok):
         return "met" if ok else "MISSED"
+
+    def ok(f, key, test):
+        value = getattr(f, key)
+        return key not in f.missed and value is not None and test(value)
     lines = [f"{'corner':8s} {'fc_top_hz':>10s}      {'fc_floor_hz':>11s} {'span_v':>6s} {'head_ut':>7s}      "
              f"{'span1k_v':>8s} {'Isum_top_a':>10s} {'Isum_floor_a':>12s} {'Isum_1k_a':>10s} {'a2pct_mv':>8s}      "
              f"{'shot_uv':>7s} {'flick_uv':>8s} {'dldr_db':>7s}"]
     for f in figures:
+        shot_uv = None if f.noise_shot_v2 is None else math.sqrt(f.noise_shot_v2)
+        flick_uv = None if f.noise_flicker_v2 is None else math.sqrt(f.noise_flicker_v2)
         lines.append(
-            f"{f.corner:8s} {f.fc_top_hz:10.0f} {mark(f.fc_top_hz >= band[1]):6s} {f.fc_floor_hz:11.1f} "
-            f"{f.floor_span_v:6.3f} {f.floor_headroom_ut:7.2f} {mark(f.fc_floor_hz <= band[0]):6s} "
-            f"{f.span_1khz_v:8.3f} {f.isum_top_a:10.3e} {f.isum_floor_a:12.3e} {f.isum_1khz_a:10.3e} "
-            f"{f.a2pct_v * 1e3:8.2f} {mark(f.a2pct_v >= A2PCT_MIN_V):6s} {math.sqrt(f.noise_shot_v2) * 1e6:7.1f} "
-            f"{math.sqrt(f.noise_flicker_v2) * 1e6:8.1f} {f.dldr_db:7.2f} {mark(f.dldr_db >= dr_db)}"
+            f"{f.corner:8s} {_shown(f.fc_top_hz, 1, '.0f', 10)} {mark(ok(f, 'fc_top_hz', lambda v: v >= band[1])):6s} "
+            f"{_shown(f.fc_floor_hz, 1, '.1f', 11)} {f.floor_span_v:6.3f} {_shown(f.floor_headroom_ut, 1, '.2f', 7)} "
+            f"{mark(ok(f, 'fc_floor_hz', lambda v: v <= band[0])):6s} "
+            f"{_shown(f.span_1khz_v, 1, '.3f', 8)} {_shown(f.isum_top_a, 1, '.3e', 10)} "
+            f"{_shown(f.isum_floor_a, 1, '.3e', 12)} {_shown(f.isum_1khz_a, 1, '.3e', 10)} "
+            f"{_shown(f.a2pct_v, 1e3, '.2f', 8)} {mark(ok(f, 'a2pct_v', lambda v: v >= A2PCT_MIN_V)):6s} "
+            f"{_shown(shot_uv, 1e6, '.1f', 7)} {_shown(flick_uv, 1e6, '.1f', 8)} {_shown(f.dldr_db, 1, '.2f', 7)} "
+            f"{mark(ok(f, 'dldr_db', lambda v: v >= dr_db))}"
             + (f"  ({'; '.join(f.notes)})" if f.notes else ""))
     lines.append(f"area_um2 = {area_um2:.1f} {mark(area_um2 <= AREA_MAX_UM2)} (drawn layout's bounding box; "
                  f"limit {AREA_MAX_UM2:g})")
     return lines
+
+
+def _scaled(value: float | None, scale: float, through=lambda v: v) -> float | None:
+    return None if value is None else through(value) * scale
 
 
 def size(band, c_f: float, dr_db: float, dr_kind: str, out: str, work: str, jobs: int, kit: str = "sky130A",
@@ -456,6 +666,10 @@ def size(band, c_f: float, dr_db: float, dr_kind: str, out: str, work: str, jobs
     c_mim_um = mim_side_for_um(c_f)
     space = space if space is not None else search_space(ties)
     jobs_list = [(cand, c_mim_um, band, dr_db) for cand in space]
+    # Read (and check) the tables here, so that a bad table stops the sizing before any work; the
+    # workers inherit them (fork) or read them again (spawn).
+    _WORKER.clear()
+    _WORKER.update(tables=load_tables(work), flicker=load_flicker())
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_init_worker,
                                                 initargs=(work,)) as pool:
         scored = list(pool.map(_score, jobs_list, chunksize=4))
@@ -475,9 +689,10 @@ def size(band, c_f: float, dr_db: float, dr_kind: str, out: str, work: str, jobs
         "band_hz": list(band), "c_f": c_f, "dr_db": dr_db, "dr_kind": dr_kind,
         "worst_margin_decades": margin, "rows_met": score[0], "margins_least_first": list(score[1:]), "area_um2": area,
         "corners": {f.corner: {"fc_top_hz": f.fc_top_hz, "fc_floor_hz": f.fc_floor_hz, "floor_span_v": f.floor_span_v,
-                               "span_1khz_v": f.span_1khz_v, "a2pct_mv": f.a2pct_v * 1e3,
-                               "noise_shot_uv": math.sqrt(f.noise_shot_v2) * 1e6,
-                               "noise_flicker_uv": math.sqrt(f.noise_flicker_v2) * 1e6, "dldr_db": f.dldr_db}
+                               "span_1khz_v": f.span_1khz_v, "a2pct_mv": _scaled(f.a2pct_v, 1e3),
+                               "noise_shot_uv": _scaled(f.noise_shot_v2, 1e6, math.sqrt),
+                               "noise_flicker_uv": _scaled(f.noise_flicker_v2, 1e6, math.sqrt), "dldr_db": f.dldr_db,
+                               "missed": list(f.missed)}
                     for f in figures},
     }
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
@@ -492,6 +707,22 @@ def c_needed_f(c_f: float, dr_db: float, dldr_db: float) -> float:
     return c_f * 10 ** ((dr_db - dldr_db) / 10)
 
 
+def candidate_of(path: str) -> dict:
+    """The tie and device sizes of a design record, as one candidate of the search."""
+    try:
+        record = block.read_design(path)
+    except (OSError, ValueError) as error:
+        raise SizingError(f"--candidate {path}: {error}") from None
+    if record["mn"]["fingers"] != 1 or record["mp"]["fingers"] != 1:
+        raise SizingError(f"--candidate {path}: the search holds one finger a device")
+    candidate = {"tie": record["body_tie"], "ln": float(record["mn"]["l_um"]), "lp": float(record["mp"]["l_um"]),
+                 "wn": float(record["mn"]["finger_w_um"]), "wp": float(record["mp"]["finger_w_um"])}
+    for key, grid in (("ln", ch.L_GRID_UM), ("lp", ch.L_GRID_UM), ("wn", ch.W_GRID_UM), ("wp", ch.W_GRID_UM)):
+        if candidate[key] not in grid:
+            raise SizingError(f"--candidate {path}: {key} {candidate[key]:g} um is not on the characterisation grid")
+    return candidate
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="peak-range size", description="Size gmc_integrator at every corner.")
     parser.add_argument("--band", default="200:20k", help="lowest:highest corner frequency, Hz")
@@ -503,6 +734,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--work", default="build/characterise", help="the characterisation's run folders")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--tie", choices=laws.TIES, action="append", help="search only these ties")
+    parser.add_argument("--candidate", metavar="RECORD",
+                        help="evaluate only the tie and device sizes of this design record (an attempt's design.json)")
     args = parser.parse_args(argv)
     try:
         if ":" not in args.band:
@@ -512,11 +745,12 @@ def main(argv: list[str] | None = None) -> int:
         c_f = parse_si(args.c, "--c")
         dr_db = parse_si(args.dr, "--dr")
         check_inputs(band, c_f, dr_db, args.dr_kind, args.kit)
+        space = [candidate_of(args.candidate)] if args.candidate else None
         if not os.path.isdir(os.path.join(args.work, ch.CORNERS[0][0])):
             raise SizingError(f"no characterisation runs in {args.work}: run `make characterise` first")
         command = "peak-range size " + " ".join(argv if argv is not None else sys.argv[1:])
         result = size(band, c_f, dr_db, args.dr_kind, args.out, args.work, args.jobs, args.kit,
-                      tuple(args.tie) if args.tie else laws.TIES, command=command.strip())
+                      tuple(args.tie) if args.tie else laws.TIES, space=space, command=command.strip())
     except (SizingError, ValueError) as error:
         print(f"peak-range size: error: {error}", file=sys.stderr)
         return 2
@@ -526,10 +760,16 @@ def main(argv: list[str] | None = None) -> int:
           f"MP W/L {record['mp']['finger_w_um']}/{record['mp']['l_um']} um, MiM {record['ci']['w_um']} um a side")
     for line in report(result["figures"], band, dr_db, result["area_um2"]):
         print(line)
-    worst_dldr = min(f.dldr_db for f in result["figures"])
-    if worst_dldr < dr_db:
-        needed = c_needed_f(c_f, dr_db, worst_dldr)
-        print(f"DR {dr_db:g} dB is not reached at C = {c_f:g} F (worst corner {worst_dldr:.2f} dB); "
-              f"C = {needed:.3g} F would reach it at these sizes")
+    figures = result["figures"]
+    without = [f.corner for f in figures if f.dldr_db is None or "dldr_db" in f.missed]
+    if without:
+        print(f"DLDR not computed at {', '.join(without)}: row 4 missed there")
+    computed = [f for f in figures if f.corner not in without]
+    if computed:
+        worst = picks.least(computed, key=lambda f: f.dldr_db, name=lambda f: f.corner, what="dldr_db")
+        if worst.dldr_db < dr_db:
+            needed = c_needed_f(c_f, dr_db, worst.dldr_db)
+            print(f"DR {dr_db:g} dB is not reached at C = {c_f:g} F (worst corner {worst.corner}, "
+                  f"{worst.dldr_db:.2f} dB); C = {needed:.3g} F would reach it at these sizes")
     print(f"worst-corner margin {result['margin']:+.3f} decades; wrote {args.out}")
     return 0

@@ -14,14 +14,19 @@ gmin 1e-16 S:
 
 1. unity feedback (IN and OUT one net), the bodies tied as the record says,
    an AC current into OUT (1 mHz to 10 MHz, 20 points a decade), at every
-   span of a 20 mV grid from 20 mV to 1.8 V: Vo and fc (-3 dB from 1 mHz). fc_top is fc at 1.0 V; the floor span is
+   span of a 20 mV grid from 20 mV to 1.8 V where the tie forward-biases no
+   body junction (fixed_well and centred stop at 1.0 V): Vo and fc (-3 dB
+   from 1 mHz). fc_top is fc at 1.0 V; the floor span is
    where the headroom min(Vo - VN, VP - Vo)/Ut first reaches 4, linear between
-   grid spans, and fc_floor is fc there (log-linear); the 1 kHz span likewise,
-   or the floor span where the floor is above 1 kHz.
-2. at the 1 kHz span: OUT held at Vo by a source, IN swept Vo +- 200 mV in
-   0.25 mV steps; g is the held source's current minus its value at Vo, and
-   a2pct the sine amplitude whose amplitude distortion through g is 2%
-   (Equation 8 of the reference paper, peak_range.distortion).
+   grid spans, and fc_floor is fc there (log-linear); the 1 kHz span is, from
+   the floor span upward, the first crossing of 1 kHz, log fc between grid
+   spans, or the floor span where the floor is above 1 kHz (peak_range.spans,
+   the sizing's own functions; their notes are printed).
+2. at the 1 kHz span: fc again by the same .ac, which is fc_used_hz; then OUT
+   held at Vo by a source, IN swept Vo +- 200 mV in 0.25 mV steps; g is the
+   held source's current minus its value at Vo, and a2pct the sine amplitude
+   whose amplitude distortion through g is 2% (Equation 8 of the reference
+   paper, peak_range.distortion).
 
 A grid and interpolation stand in for the benches' bisection (section 4):
 this is the study's measurement, not signoff's.
@@ -40,17 +45,16 @@ import sys
 import numpy as np
 
 from peak_range import characterise as ch
-from peak_range import distortion, laws, physics, ratios, spice
+from peak_range import distortion, laws, physics, picks, ratios, spans, spice, tables
 
 NETLIST = "build/netlist/gmc_integrator.spice"
 SPAN_GRID_V = tuple(round(0.02 * k, 2) for k in range(1, 91))
 VDD_V = 1.0
-HEADROOM_UT = 4.0
-FC_1KHZ = 1e3
+HEADROOM_UT = spans.HEADROOM_UT
+FC_1KHZ = spans.FC_1KHZ_HZ
 SWEEP_HALF_V = 0.2
 SWEEP_STEP_V = 0.25e-3
-MEASURED_COLUMNS = ("corner", "fc_top_hz", "fc_floor_hz", "floor_span_v", "span_1khz_v", "fc_used_hz",
-                    "isum_1khz_a", "vo_1khz_v", "a2pct_mv")
+MEASURED_COLUMNS = tables.MEASURED_COLUMNS
 
 class StudyError(RuntimeError):
     """An attempt cannot be measured or read."""
@@ -101,9 +105,14 @@ def rails_lines(tie: str, span_v: float) -> str:
     return f"vvn vn 0 dc {r.vn:.6g}\nvvp vp 0 dc {r.vp:.6g}\nvvnw vnw 0 dc {r.vnw:.6g}\n"
 
 
+def spans_of(tie: str) -> tuple[float, ...]:
+    """The grid's spans at which the tie forward-biases no body junction (laws.forward_biased)."""
+    return tuple(span for span in SPAN_GRID_V if not laws.forward_biased(rails_at(tie, span)))
+
+
 def span_deck(models: str, netlist: str, tie: str, temp_c: float) -> str:
     blocks = []
-    for span in SPAN_GRID_V:
+    for span in spans_of(tie):
         r = rails_at(tie, span)
         blocks.append(f"""alter vvn dc = {r.vn:.6g}
 alter vvp dc = {r.vp:.6g}
@@ -136,7 +145,8 @@ set num_threads=1
 
 
 def transfer_deck(models: str, netlist: str, tie: str, temp_c: float, span_v: float) -> str:
-    return f"""* body-tie study: held-output transfer at span {span_v:.6g} V
+    """At one span: fc of the unity-feedback integrator (.ac, -3 dB from 1 mHz), then the held-output transfer."""
+    return f"""* body-tie study: fc and the held-output transfer at span {span_v:.6g} V
 .include "{models}"
 .include "{netlist}"
 .temp {temp_c}
@@ -145,15 +155,22 @@ def transfer_deck(models: str, netlist: str, tie: str, temp_c: float, span_v: fl
 x2 in held vp vn vnw 0 gmc_integrator
 vin in 0 dc 0
 vhold held 0 dc 0
+iac 0 out dc 0 ac 1
 .control
 set num_threads=1
 op
 let vo = v(out)
 echo "vo_v = $&vo"
-alter vhold dc = $&vo
 let lo = vo - {SWEEP_HALF_V}
 let hi = vo + {SWEEP_HALF_V}
-dc vin $&lo $&hi {SWEEP_STEP_V}
+set lo_s = "$&lo"
+set hi_s = "$&hi"
+alter vhold dc = $&vo
+ac dec 20 1m 10meg
+let mag = abs(v(out))
+let ref = mag[0]
+meas ac fc_used_hz when mag = ref/sqrt(2) fall=1
+dc vin $lo_s $hi_s {SWEEP_STEP_V}
 set wr_singlescale
 wrdata transfer.txt i(vhold)
 .endc
@@ -161,26 +178,15 @@ wrdata transfer.txt i(vhold)
 """
 
 
-def parse_rows(log: str) -> list[dict]:
+def parse_rows(log: str, count: int = len(SPAN_GRID_V)) -> list[dict]:
     rows = []
     for line in log.splitlines():
         if line.startswith("row "):
             parts = line.split()[1:]
             rows.append({parts[k]: float(parts[k + 1]) for k in range(0, len(parts), 2)})
-    if len(rows) != len(SPAN_GRID_V):
-        raise StudyError(f"expected {len(SPAN_GRID_V)} span rows, read {len(rows)}")
+    if len(rows) != count:
+        raise StudyError(f"expected {count} span rows, read {len(rows)}")
     return rows
-
-
-def crossing(xs, ys, target):
-    """First x where ys reaches target, linear between points; None if never."""
-    for k in range(len(xs)):
-        if ys[k] >= target:
-            if k == 0:
-                return xs[0]
-            t = (target - ys[k - 1]) / (ys[k] - ys[k - 1])
-            return xs[k - 1] + t * (xs[k] - xs[k - 1])
-    return None
 
 
 def log_interp(x, xs, ys):
@@ -206,25 +212,25 @@ def measure_corner(record: dict, netlist_text: str, corner: str, process: str, t
         stream.write(sized_netlist(netlist_text, record))
     tie = record["body_tie"]
     run = spice.run(span_deck(models, netlist, tie, temp_c), folder, "spans")
-    rows = parse_rows(run.log)
+    rows = parse_rows(run.log, len(spans_of(tie)))
     ut = physics.ut(physics.kelvin(temp_c))
-    spans = np.array([r["span_v"] for r in rows])
+    span_v = np.array([r["span_v"] for r in rows])
     fc = np.array([r["fc_hz"] for r in rows])
-    headroom = np.array([min(r["vo_v"] - r["vn_v"], r["vp_v"] - r["vo_v"]) / ut for r in rows])
-    fc_top = log_interp(VDD_V, spans, fc)
-    floor_span = crossing(spans, headroom, HEADROOM_UT)
-    if floor_span is None:
-        floor_span = float(spans[-1])
-    fc_floor = log_interp(floor_span, spans, fc)
-    if fc_floor >= FC_1KHZ:
-        span_1k = floor_span
-    else:
-        span_1k = crossing(spans, fc, FC_1KHZ)
-        span_1k = float(spans[-1]) if span_1k is None else max(span_1k, floor_span)
-    fc_used = log_interp(span_1k, spans, fc)
-    isum_1k = log_interp(span_1k, spans, np.array([r["isum_a"] for r in rows]))
+    vo_v, vn_v, vp_v = (np.array([r[key] for r in rows]) for key in ("vo_v", "vn_v", "vp_v"))
+    headroom = np.minimum(vo_v - vn_v, vp_v - vo_v) / ut  # a NaN Vo stays NaN: never a crossing
+    fc_top = log_interp(VDD_V, span_v, fc)
+    floor = spans.headroom_floor(span_v, headroom, HEADROOM_UT)
+    floor_span = floor.span_v
+    fc_floor = log_interp(floor_span, span_v, fc)
+    one_khz = spans.span_for_fc(span_v, fc, floor_span, fc_floor, FC_1KHZ)
+    for note in (floor.note, one_khz.note):
+        if note:
+            print(f"study: {corner}: {note}")
+    span_1k = one_khz.span_v
+    isum_1k = log_interp(span_1k, span_v, np.array([r["isum_a"] for r in rows]))
     run2 = spice.run(transfer_deck(models, netlist, tie, temp_c, span_1k), folder, "transfer")
     vo = run2.value("vo_v")
+    fc_used = run2.value("fc_used_hz")
     data = np.loadtxt(os.path.join(folder, "transfer.txt"), skiprows=1, ndmin=2)
     if data.shape[1] != 2 or not np.all(np.isfinite(data)):
         raise StudyError(f"{folder}: transfer.txt is garbled")
@@ -251,33 +257,23 @@ def run_attempt(attempt: str, netlist_path: str, work: str, jobs: int) -> list[d
                                os.path.join(work, os.path.basename(os.path.normpath(attempt))))
                    for c, p, t in ch.CORNERS]
         rows = [f.result() for f in futures]
+    name = os.path.basename(os.path.normpath(attempt))
     ch.write_csv(os.path.join(attempt, "measured.csv"), rows,
-                 f"body-tie study, {os.path.basename(os.path.normpath(attempt))}: ngspice on the schematic with "
-                 "the attempt's sizes at the 15 corners (peak_range/study.py)")
+                 f"body-tie study, {name}: ngspice on the schematic with the attempt's sizes at the 15 corners",
+                 generator=f"# Generated by `python3 -m peak_range.study run {attempt}` (peak_range/study.py, "
+                           "`make study-runs`); do not edit.")
     return rows
 
 
 def read_measured(attempt: str) -> list[dict]:
+    """The attempt's measured.csv through the checked reader of peak_range.tables."""
     path = os.path.join(attempt, "measured.csv")
     if not os.path.isfile(path):
         raise StudyError(f"no measured table at {path}: run `make study-runs`")
-    with open(path, encoding="utf-8") as stream:
-        lines = [line.strip().split(",") for line in stream if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0]) != MEASURED_COLUMNS:
-        raise StudyError(f"{path}: header is not {','.join(MEASURED_COLUMNS)}")
-    rows = []
-    for cells in lines[1:]:
-        if len(cells) != len(MEASURED_COLUMNS):
-            raise StudyError(f"{path}: a row has {len(cells)} cells")
-        row = {"corner": cells[0]}
-        try:
-            row.update({k: float(v) for k, v in zip(MEASURED_COLUMNS[1:], cells[1:])})
-        except ValueError:
-            raise StudyError(f"{path}: a cell is not a number") from None
-        rows.append(row)
-    if [r["corner"] for r in rows] != [c for c, _, _ in ch.CORNERS]:
-        raise StudyError(f"{path}: corners missing or out of order")
-    return rows
+    try:
+        return tables.read_measured(path)
+    except tables.TableError as error:
+        raise StudyError(str(error)) from None
 
 
 LIMITS = {"fc_top_hz": ("min", 20e3), "fc_floor_hz": ("max", 200.0), "a2pct_mv": ("min", 10.0)}
@@ -287,8 +283,8 @@ PREDICTED_KEY = {"fc_top_hz": "fc_top_hz", "fc_floor_hz": "fc_floor_hz", "a2pct_
 def worst(rows: list[dict], key: str) -> tuple[float, str]:
     """The worst figure against its limit and its corner: least for a min row, greatest for a max row."""
     sense, _ = LIMITS[key]
-    pick = min if sense == "min" else max
-    row = pick(rows, key=lambda r: r[key])
+    pick = picks.least if sense == "min" else picks.greatest
+    row = pick(rows, key=lambda r: r[key], name=lambda r: r["corner"], what=key)
     return row[key], row["corner"]
 
 

@@ -37,7 +37,7 @@ TABLE_SINH_A = 2.0 * IB_A * np.sinh(TABLE_VIN_V / SCALE_V)
 ])
 def test_moments_by_hand(kind, order, per_sigma):
     sigma_v = 0.01
-    assert d.moment(kind, sigma_v, order) == pytest.approx(per_sigma * sigma_v**order, rel=1e-12)
+    assert d.moment(kind, sigma_v, order) == pytest.approx(per_sigma * sigma_v**order, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("kind", d.DISTRIBUTIONS)
@@ -69,7 +69,7 @@ def test_density_integrates_to_the_moments(kind):
                                   epsabs=0.0, epsrel=1e-11)[0]
     assert mean(0) == pytest.approx(1.0, rel=1e-9)
     for order in (2, 4, 6):
-        assert mean(order) == pytest.approx(d.moment(kind, sigma_v, order), rel=1e-9)
+        assert mean(order) == pytest.approx(d.moment(kind, sigma_v, order), rel=1e-9, abs=0)
 
 
 def test_density_outside_the_range_is_zero():
@@ -108,7 +108,17 @@ def test_sinh_form_matches_the_closed_form(kind, s):
     # A second calculation, by Bessel functions and exponentials instead of quadrature.
     sigma_v = s * SCALE_V
     expected = SCALE_V**2 * _closed_form_mean_excess_sq(kind, s)
-    assert d.mean_square_distortion_v2(sigma_v, kind, KAPPA, UT_V) == pytest.approx(expected, rel=1e-9)
+    assert d.mean_square_distortion_v2(sigma_v, kind, KAPPA, UT_V) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("u", [d.LOG_FORM_ABOVE_U * (1 + 1e-9), 31.0, 40.0])
+def test_normal_integrand_joins_its_log_form_at_u_30(u):
+    # Past |u| = 30 the normal input's integrand is built from logarithms, so that sinh^2 u does not
+    # overflow first; just past the join, and beyond, it must be the direct form:
+    # (sinh u - u)^2 exp(-u^2/(2 s^2))/(s sqrt(2 pi)), here s = 6 (the Gaussian's peak weight at 2 s^2 = 72).
+    s = 6.0
+    direct = (math.sinh(u) - u) ** 2 * math.exp(-0.5 * (u / s) ** 2) / (s * math.sqrt(2.0 * math.pi))
+    assert d._normal_weighted_excess_sq(u, s) == pytest.approx(direct, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("kind", d.DISTRIBUTIONS)
@@ -122,7 +132,7 @@ def test_sinh_form_is_accurate_where_the_integrand_is_tiny(kind):
         return d.moment(kind, s, order)
 
     expected = SCALE_V**2 * (m(6) / 36.0 + m(8) / 360.0 + m(10) * (1.0 / 14400 + 1.0 / 15120))
-    assert d.mean_square_distortion_v2(sigma_v, kind, KAPPA, UT_V) == pytest.approx(expected, rel=1e-8)
+    assert d.mean_square_distortion_v2(sigma_v, kind, KAPPA, UT_V) == pytest.approx(expected, rel=1e-8, abs=0)
 
 
 @pytest.mark.parametrize("kind", d.DISTRIBUTIONS)
@@ -131,7 +141,7 @@ def test_leading_term_at_small_sigma(kind):
     s = 0.02
     sigma_v = s * SCALE_V
     leading = SCALE_V**2 * d.moment(kind, s, 6) / 36.0
-    assert d.mean_square_distortion_v2(sigma_v, kind, KAPPA, UT_V) == pytest.approx(leading, rel=0.01)
+    assert d.mean_square_distortion_v2(sigma_v, kind, KAPPA, UT_V) == pytest.approx(leading, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("kind", d.DISTRIBUTIONS)
@@ -149,24 +159,23 @@ def test_normal_input_distorts_more_than_uniform(sigma_v):
     normal = d.mean_square_distortion_v2(sigma_v, "normal", KAPPA, UT_V)
     uniform = d.mean_square_distortion_v2(sigma_v, "uniform", KAPPA, UT_V)
     assert normal > uniform
-    assert uniform < normal
     # and the sine, held inside sqrt(2) sigma, least (E[u^6] = 5/2 s^6).
     sine = d.mean_square_distortion_v2(sigma_v, "sine", KAPPA, UT_V)
     assert sine < uniform
-    assert uniform > sine
 
 
 def test_amplitude_distortion_is_rms_over_rms():
     sigma_v = 10e-3
     v2 = d.mean_square_distortion_v2(sigma_v, "sine", KAPPA, UT_V)
-    assert d.amplitude_distortion(sigma_v, "sine", KAPPA, UT_V) == pytest.approx(math.sqrt(v2) / sigma_v, rel=1e-14)
+    assert d.amplitude_distortion(sigma_v, "sine", KAPPA, UT_V) == pytest.approx(math.sqrt(v2) / sigma_v,
+                                                                         rel=1e-14, abs=0)
 
 
 def test_distortion_scales_with_ut_over_kappa():
     # Equation 9 depends on sigma only through kappa sigma/Ut, times (Ut/kappa)^2.
     a = d.mean_square_distortion_v2(10e-3, "normal", 0.7, 0.0257)
     b = d.mean_square_distortion_v2(5e-3, "normal", 0.7, 0.0257 / 2)
-    assert b == pytest.approx(a / 4, rel=1e-10)
+    assert b == pytest.approx(a / 4, rel=1e-10, abs=0)
 
 
 # Equation 8, a tabulated transfer.
@@ -187,7 +196,7 @@ def test_table_is_indifferent_to_sign_offset_and_bias_point():
     g_a = 3e-9 - 2.0 * IB_A * np.sinh((vin_v - vin_o_v) / SCALE_V)
     shifted = d.mean_square_distortion_table_v2(10e-3, "sine", vin_v, g_a, vin_o_v=vin_o_v)
     centred = d.mean_square_distortion_table_v2(10e-3, "sine", TABLE_VIN_V, TABLE_SINH_A)
-    assert shifted == pytest.approx(centred, rel=1e-6)
+    assert shifted == pytest.approx(centred, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("kind", d.DISTRIBUTIONS)

@@ -43,7 +43,7 @@ def test_iout_and_isum_at_kappa_vin_of_one_ut():
 
 def test_inverting_sign_and_zero_at_bias():
     assert laws.iout_symmetric(0.0, IB_A, KAPPA, UT_V) == 0.0
-    assert laws.isum_symmetric(0.0, IB_A, KAPPA, UT_V) == pytest.approx(2 * IB_A, rel=1e-15)
+    assert laws.isum_symmetric(0.0, IB_A, KAPPA, UT_V) == pytest.approx(2 * IB_A, rel=1e-15, abs=0)
     # A rising IN turns MN on and pulls OUT down.
     assert laws.iout_symmetric(0.01, IB_A, KAPPA, UT_V) < 0
     assert laws.iout_symmetric(-0.01, IB_A, KAPPA, UT_V) > 0
@@ -79,21 +79,21 @@ def test_nfet_law_by_hand():
     dev = device(kappa=0.5)
     # kappa Vgb = Ut, Vsb = 0, Vds = Ut ln 2: I = I0 (W/L) e (1 - 1/2).
     i_a = laws.nfet_current_a(dev, vg=2 * UT_V, vd=UT_V * math.log(2), vs=0.0, vb=0.0, ut_v=UT_V)
-    assert i_a == pytest.approx(I0_A * (W_M / L_M) * math.e / 2, rel=1e-12)
+    assert i_a == pytest.approx(I0_A * (W_M / L_M) * math.e / 2, rel=1e-12, abs=0)
 
 
 def test_nfet_body_term_by_hand():
     dev = device(kappa=0.5)
     # Source and gate raised by Ut over the body: exp((0.5 Ut - Ut)/Ut) = e^-0.5, saturated.
     i_a = laws.nfet_current_a(dev, vg=UT_V, vd=1.0, vs=UT_V, vb=0.0, ut_v=UT_V)
-    assert i_a == pytest.approx(I0_A * (W_M / L_M) * math.exp(-0.5), rel=1e-12)
+    assert i_a == pytest.approx(I0_A * (W_M / L_M) * math.exp(-0.5), rel=1e-12, abs=0)
 
 
 def test_source_tied_saturated_nfet_is_equation_1():
     dev = device()
     vgs_v = 0.2
     i_a = laws.nfet_current_a(dev, vg=0.3 + vgs_v, vd=1.3, vs=0.3, vb=0.3, ut_v=UT_V)
-    assert i_a == pytest.approx(I0_A * (W_M / L_M) * math.exp(KAPPA * vgs_v / UT_V), rel=1e-12)
+    assert i_a == pytest.approx(I0_A * (W_M / L_M) * math.exp(KAPPA * vgs_v / UT_V), rel=1e-12, abs=0)
 
 
 def test_reverse_vds_keeps_its_sign():
@@ -110,10 +110,10 @@ def test_pfet_is_the_nfet_on_mirrored_voltages():
     v = dict(vg=0.35, vd=0.5, vs=1.0, vb=1.1)
     p_a = laws.pfet_current_a(dev, ut_v=UT_V, **v)
     n_a = laws.nfet_current_a(dev, ut_v=UT_V, **{k: -x for k, x in v.items()})
-    assert p_a == pytest.approx(n_a, rel=1e-15)
+    assert p_a == pytest.approx(n_a, rel=1e-15, abs=0)
     # By hand: Vbg 0.75, Vbs 0.1, Vsd 0.5.
     hand = I0_A * (W_M / L_M) * math.exp((KAPPA * 0.75 - 0.1) / UT_V) * (1 - math.exp(-0.5 / UT_V))
-    assert p_a == pytest.approx(hand, rel=1e-12)
+    assert p_a == pytest.approx(hand, rel=1e-12, abs=0)
 
 
 # ---- The symmetric law is the special case of the general one ---------------
@@ -163,7 +163,7 @@ def test_unequal_kappas_give_the_hand_derived_second_order_term():
     assert c2 == pytest.approx(-0.07 * bias.ib_a / UT_V ** 2, rel=0.01)
     # Ratio to the first order: (0.75 - 0.65)/(2 Ut) = 0.05/Ut.
     assert c2 / c1 == pytest.approx(0.05 / UT_V, rel=0.01)
-    assert c1 == pytest.approx(-bias.gm_s, rel=1e-6)
+    assert c1 == pytest.approx(-bias.gm_s, rel=1e-6, abs=0)
 
 
 def test_equal_kappas_give_no_second_order_term():
@@ -190,7 +190,7 @@ def test_g_out_matches_a_central_difference(tie, span_v, pair):
     h_v = 1e-5
     slope = (laws.net_current_leaving_out_a(bias.vo_v + h_v, pair, r, UT_V)
              - laws.net_current_leaving_out_a(bias.vo_v - h_v, pair, r, UT_V)) / (2 * h_v)
-    assert bias.g_out_s == pytest.approx(slope, rel=1e-6)
+    assert bias.g_out_s == pytest.approx(slope, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("tie, span_v, pair", CASES)
@@ -201,9 +201,9 @@ def test_gm_matches_a_central_difference(tie, span_v, pair):
     slope = (laws.iout_about_bias(h_v, pair, r, UT_V, bias)
              - laws.iout_about_bias(-h_v, pair, r, UT_V, bias)) / (2 * h_v)
     # The transconductor is inverting: gm_s = -dIout/dV(IN).
-    assert bias.gm_s == pytest.approx(-slope, rel=1e-6)
+    assert bias.gm_s == pytest.approx(-slope, rel=1e-6, abs=0)
     # gm = Ib (kappa_n + kappa_p)/Ut at any Vds, since the drain factor holds still.
-    assert bias.gm_s == pytest.approx(bias.ib_a * (pair.mn.kappa + pair.mp.kappa) / UT_V, rel=1e-12)
+    assert bias.gm_s == pytest.approx(bias.ib_a * (pair.mn.kappa + pair.mp.kappa) / UT_V, rel=1e-12, abs=0)
 
 
 def test_g_out_of_equal_saturated_source_tied_pair_is_kappa_isum_over_ut():
@@ -225,13 +225,20 @@ def test_g_out_at_a_span_of_2_ut_shows_the_linear_region_term():
 
 # ---- The self-bias point ------------------------------------------------------
 
-def test_bias_point_of_equal_devices_is_mid_span():
-    for tie in ("source", "centred"):
-        r = laws.rails(tie, 0.4)
-        bias = laws.self_bias_point(equal_pair(), r, UT_V)
-        assert bias.vo_v == pytest.approx((r.vn + r.vp) / 2, abs=1e-12)
-        assert bias.isum_a == 2 * bias.ib_a
-        assert (bias.kappa_n, bias.kappa_p) == (KAPPA, KAPPA)
+@pytest.mark.parametrize("tie, vo_v, vsb_v", [("source", 0.2, 0.0), ("centred", 0.5, 0.3)])
+def test_bias_point_of_equal_devices_is_mid_span(tie, vo_v, vsb_v):
+    # Span 0.4 V. Each device at Vo mid span has Vds 0.2 V and its body Vsb below its source:
+    # Ib = I0 (W/L) exp((kappa Vgs + (kappa - 1) Vsb)/Ut) (1 - exp(-0.2/Ut)), Vgs 0.2 V.
+    # Source tie: 0.25 fA e^5.4154 (1 - e^-7.7364) = 56.18 fA; centred: VN 0.3 V, so
+    # 0.25 fA e^(0.05/Ut) (1 - e^-7.7364) = 1.729 fA.
+    r = laws.rails(tie, 0.4)
+    bias = laws.self_bias_point(equal_pair(), r, UT_V)
+    assert bias.vo_v == pytest.approx(vo_v, rel=0, abs=1e-12)
+    ib_a = I0_A * (W_M / L_M) * math.exp((KAPPA * 0.2 - (1 - KAPPA) * vsb_v) / UT_V) * -math.expm1(-0.2 / UT_V)
+    assert ib_a == pytest.approx({"source": 56.18e-15, "centred": 1.729e-15}[tie], rel=1e-3, abs=0)
+    assert bias.ib_a == pytest.approx(ib_a, rel=1e-9, abs=0)
+    assert bias.isum_a == pytest.approx(2 * ib_a, rel=1e-9, abs=0)
+    assert (bias.kappa_n, bias.kappa_p) == (KAPPA, KAPPA)
 
 
 def test_stronger_nfet_moves_vo_toward_vn():
@@ -278,10 +285,37 @@ def test_bias_point_rejects_bad_ut(ut_v):
 
 
 def test_iout_about_bias_finds_its_own_bias_point():
+    # Centred tie, span 0.4 V: VN 0.3, VP 0.7, VNW 1.0, both bodies at Vsb 0.3 V; equal I0.
+    # Saturated: kn Vo - 0.3 = kp (1 - Vo) - 0.3, so Vo = kp/(kn + kp) = 0.65/1.4 = 0.4642857 V.
+    # MN's drain term (1 - e^-6.355) outweighs MP's (1 - e^-9.118): Vo rises by
+    # Ut (e^-6.355 - e^-9.118)/(kn + kp) = 25.852 mV * 1.628e-3/1.4 = 3.01e-5 V, to 0.4643158 V.
     pair = Pair(mn=device(kappa=0.75), mp=device(kappa=0.65))
     r = laws.rails("centred", 0.4)
     bias = laws.self_bias_point(pair, r, UT_V)
-    assert laws.iout_about_bias(0.01, pair, r, UT_V) == laws.iout_about_bias(0.01, pair, r, UT_V, bias)
+    assert bias.vo_v == pytest.approx(0.4643158, rel=0, abs=1e-6)
+    # Called without a bias point, it finds this one: no output current at v = 0, and
+    # the inverting sign either side.
+    assert abs(laws.iout_about_bias(0.0, pair, r, UT_V)) < 1e-9 * bias.ib_a
+    assert laws.iout_about_bias(0.01, pair, r, UT_V) < 0 < laws.iout_about_bias(-0.01, pair, r, UT_V)
+    # Held at another point (mid span, 0.5 V) the same call gives Ip - In far from 0: the bias
+    # point it is given is the one it uses.
+    mid = laws.BiasPoint(vo_v=0.5, ib_a=bias.ib_a, isum_a=bias.isum_a, g_out_s=bias.g_out_s, gm_s=bias.gm_s,
+                         kappa_n=0.75, kappa_p=0.65)
+    assert laws.iout_about_bias(0.0, pair, r, UT_V, mid) < -bias.ib_a
+
+
+def test_net_current_of_the_centred_tie_by_hand():
+    # Centred tie, span 0.1 V: VN 0.45, VP 0.55, VNW 1.0, VSUB 0. IN = OUT = 0.47 V, equal devices.
+    # MN: Vgb 0.47, Vsb 0.45, Vds 0.02: exp((0.7 * 0.47 - 0.45)/Ut) (1 - exp(-0.02/Ut)).
+    # MP: Vbg 0.53, Vbs 0.45, Vsd 0.08: exp((0.7 * 0.53 - 0.45)/Ut) (1 - exp(-0.08/Ut)).
+    # MN's Vds is measured from VN, not from ground: at Vds 0.02 V = 0.77 Ut its drain term is 0.54.
+    r = laws.rails("centred", 0.1)
+    i0_w_over_l_a = I0_A * W_M / L_M
+    i_n = i0_w_over_l_a * math.exp((KAPPA * 0.47 - 0.45) / UT_V) * -math.expm1(-0.02 / UT_V)
+    i_p = i0_w_over_l_a * math.exp((KAPPA * 0.53 - 0.45) / UT_V) * -math.expm1(-0.08 / UT_V)
+    net_a = laws.net_current_leaving_out_a(0.47, equal_pair(), r, UT_V)
+    assert net_a == pytest.approx(i_n - i_p, rel=1e-12, abs=0)
+    assert net_a < 0  # OUT below mid span: MP wins and pulls it up
 
 
 # ---- Rails of the three ties ------------------------------------------------

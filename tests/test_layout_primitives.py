@@ -80,7 +80,7 @@ def test_mim_area_and_capacitance_against_a_hand_calculation():
     drawn = p.mimcap(layout, 22.2, 22.2)
     capm = region(layout, drawn.cell, layers.CAPM)
     assert capm.area() * 1e-6 == pytest.approx(22.2 * 22.2, rel=1e-9)
-    assert p.mim_capacitance_f(22.2, 22.2) == pytest.approx(999.045e-15, rel=1e-6)
+    assert p.mim_capacitance_f(22.2, 22.2) == pytest.approx(999.045e-15, rel=1e-6, abs=0)
     # A MiM of half the area has about half the capacitance: a factor of 2 shows.
     half = p.mim_capacitance_f(22.2, 11.1)
     assert half / p.mim_capacitance_f(22.2, 22.2) == pytest.approx(0.5, abs=0.01)
@@ -179,11 +179,34 @@ def test_block_has_six_port_labels_on_metal_in_the_top_cell():
     assert sorted(found) == sorted(gmc_integrator.PORTS)
 
 
-def test_block_area_is_the_bounding_box():
-    layout = gmc_integrator.draw(design())
+def test_area_is_the_bounding_box_by_hand():
+    # Two boxes, 10 x 5 um at the origin and 5 x 20 um at (20, 10) um: the bounding box is
+    # 25 x 30 = 750 um2; the shapes themselves cover 150 um2, so a sum of shapes would show.
+    layout = new_layout()
+    cell = layout.create_cell("TWO_BOXES")
+    met1 = layout.layer(*layers.MET1)
+    cell.shapes(met1).insert(db.DBox(0.0, 0.0, 10.0, 5.0))
+    cell.shapes(met1).insert(db.DBox(20.0, 10.0, 25.0, 30.0))
+    assert gmc_integrator.area_um2(layout, "TWO_BOXES") == pytest.approx(750.0, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("side", ["w_um", "l_um"])
+def test_block_area_grows_with_the_mim_by_a_strip_of_the_block(side):
+    # The MiM sits at the block's left edge and sets its height: 10 um more MiM width (x) adds a
+    # 10 um strip the block's height tall; 10 um more MiM length (y), a strip the block's width wide.
+    record = design()
+    layout = gmc_integrator.draw(record)
     box = layout.cell("gmc_integrator").dbbox()
-    assert gmc_integrator.area_um2(layout, "gmc_integrator") == pytest.approx(box.width() * box.height())
-    assert gmc_integrator.area_um2(layout, "gmc_integrator") < 3000.0
+    area = gmc_integrator.area_um2(layout, "gmc_integrator")
+    record["ci"][side] += 10.0
+    grown = gmc_integrator.area_um2(gmc_integrator.draw(record), "gmc_integrator")
+    strip = 10.0 * (box.height() if side == "w_um" else box.width())
+    assert grown - area == pytest.approx(strip, rel=1e-9, abs=0)
+
+
+def test_block_area_is_under_the_specifications_limit():
+    area = gmc_integrator.area_um2(gmc_integrator.draw(design()), "gmc_integrator")
+    assert 0 < area < 3000.0
 
 
 @pytest.mark.parametrize("edit,message", [

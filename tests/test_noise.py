@@ -26,12 +26,12 @@ def test_total_noise_from_ut_equals_from_temperature():
     # kT = q Ut, so the two ways in give one answer.
     by_temp = noise.total_output_noise_v2(KAPPA, C_F, temp_k=TEMP_K)
     by_ut = noise.total_output_noise_v2(KAPPA, C_F, ut_v=ut(TEMP_K))
-    assert by_ut == pytest.approx(by_temp, rel=1e-12)
+    assert by_ut == pytest.approx(by_temp, rel=1e-12, abs=0)
 
 
 def test_shot_noise_hand_value():
     # 2 q I = 2 * 1.602e-19 * 1e-9 = 3.204e-28 A^2/Hz
-    assert noise.shot_noise_a2_hz(1e-9) == pytest.approx(3.204e-28, rel=5e-4)
+    assert noise.shot_noise_a2_hz(1e-9) == pytest.approx(3.204e-28, rel=5e-4, abs=0)
     assert noise.shot_noise_a2_hz(0.0) == 0.0
 
 
@@ -58,23 +58,24 @@ def test_integral_of_the_spectrum_is_the_total(isum_a):
     ut_v = ut(TEMP_K)
     by_quad = _integrated_psd_v2(isum_a, KAPPA, C_F, ut_v)
     closed = noise.total_output_noise_v2(KAPPA, C_F, ut_v=ut_v)
-    assert by_quad == pytest.approx(closed, rel=1e-4)
+    assert by_quad == pytest.approx(closed, rel=1e-4, abs=0)
 
 
 def test_spectrum_at_low_frequency_is_shot_noise_over_gout_squared():
     # At f = 0: 2 q Isum / (kappa Isum/Ut)^2 = 2 q Ut^2/(kappa^2 Isum).
     isum_a, ut_v = 2e-9, 0.0257
     expected = 2.0 * ELECTRON_CHARGE_C * ut_v**2 / (KAPPA**2 * isum_a)
-    assert noise.output_noise_psd_v2_hz(0.0, isum_a, KAPPA, C_F, ut_v) == pytest.approx(expected, rel=1e-12)
+    assert noise.output_noise_psd_v2_hz(0.0, isum_a, KAPPA, C_F, ut_v) == pytest.approx(expected, rel=1e-12, abs=0)
     # and half of it at the corner frequency Gout/(2 pi C).
     fc_hz = KAPPA * isum_a / ut_v / (2.0 * math.pi * C_F)
-    assert noise.output_noise_psd_v2_hz(fc_hz, isum_a, KAPPA, C_F, ut_v) == pytest.approx(expected / 2, rel=1e-12)
+    assert noise.output_noise_psd_v2_hz(fc_hz, isum_a, KAPPA, C_F, ut_v) == pytest.approx(expected / 2, rel=1e-12,
+                                                                                          abs=0)
 
 
 def test_band_over_everything_is_the_total():
     total = noise.total_output_noise_v2(KAPPA, C_F, temp_k=TEMP_K)
     band = noise.band_noise_v2(0.0, math.inf, 1e3, KAPPA, C_F, temp_k=TEMP_K)
-    assert band == pytest.approx(total, rel=1e-12)
+    assert band == pytest.approx(total, rel=1e-12, abs=0)
 
 
 def test_band_six_decades_each_side_of_fc_is_nearly_the_total():
@@ -83,13 +84,13 @@ def test_band_six_decades_each_side_of_fc_is_nearly_the_total():
     total = noise.total_output_noise_v2(KAPPA, C_F, temp_k=TEMP_K)
     band = noise.band_noise_v2(fc_hz / 1e6, fc_hz * 1e6, fc_hz, KAPPA, C_F, temp_k=TEMP_K)
     assert band < total
-    assert band == pytest.approx(total, rel=1e-5)
+    assert band == pytest.approx(total, rel=1e-5, abs=0)
 
 
 def test_band_below_fc_is_half_the_total():
     # (2/pi) atan(1) = 1/2
     total = noise.total_output_noise_v2(KAPPA, C_F, temp_k=TEMP_K)
-    assert noise.band_noise_v2(0.0, 1e3, 1e3, KAPPA, C_F, temp_k=TEMP_K) == pytest.approx(total / 2, rel=1e-12)
+    assert noise.band_noise_v2(0.0, 1e3, 1e3, KAPPA, C_F, temp_k=TEMP_K) == pytest.approx(total / 2, rel=1e-12, abs=0)
 
 
 def test_band_matches_the_spectrum_integrated_over_the_band():
@@ -98,7 +99,7 @@ def test_band_matches_the_spectrum_integrated_over_the_band():
     fc_hz = KAPPA * isum_a / ut_v / (2.0 * math.pi * C_F)
     by_quad, _ = integrate.quad(lambda f: noise.output_noise_psd_v2_hz(f, isum_a, KAPPA, C_F, ut_v),
                                 1.0, 1e5, points=[fc_hz], epsabs=0.0, epsrel=1e-10, limit=200)
-    assert noise.band_noise_v2(1.0, 1e5, fc_hz, KAPPA, C_F, ut_v=ut_v) == pytest.approx(by_quad, rel=1e-8)
+    assert noise.band_noise_v2(1.0, 1e5, fc_hz, KAPPA, C_F, ut_v=ut_v) == pytest.approx(by_quad, rel=1e-8, abs=0)
 
 
 # Designer's checks.
@@ -108,14 +109,13 @@ def test_noise_falls_as_kappa_rises():
     at_half = noise.total_output_noise_v2(0.5, C_F, temp_k=TEMP_K)
     at_point_eight = noise.total_output_noise_v2(0.8, C_F, temp_k=TEMP_K)
     assert at_point_eight < at_half
-    assert at_half > at_point_eight
     assert at_half / at_point_eight == pytest.approx(0.8 / 0.5, rel=1e-12)
 
 
 def test_kappa_one_half_is_equipartition():
     # Section IV: at kappa = 0.5, kT/(2 kappa C) is the resistor network's kT/C.
     kt_over_c = BOLTZMANN_J_PER_K * TEMP_K / C_F
-    assert noise.total_output_noise_v2(0.5, C_F, temp_k=TEMP_K) == pytest.approx(kt_over_c, rel=1e-12)
+    assert noise.total_output_noise_v2(0.5, C_F, temp_k=TEMP_K) == pytest.approx(kt_over_c, rel=1e-12, abs=0)
     # above 0.5 the integrator is quieter than kT/C, below it noisier.
     assert noise.total_output_noise_v2(0.7, C_F, temp_k=TEMP_K) < kt_over_c
     assert noise.total_output_noise_v2(0.3, C_F, temp_k=TEMP_K) > kt_over_c
@@ -124,7 +124,7 @@ def test_kappa_one_half_is_equipartition():
 def test_doubling_c_halves_the_noise():
     single = noise.total_output_noise_v2(KAPPA, 1e-12, temp_k=TEMP_K)
     double = noise.total_output_noise_v2(KAPPA, 2e-12, temp_k=TEMP_K)
-    assert double == pytest.approx(single / 2, rel=1e-12)
+    assert double == pytest.approx(single / 2, rel=1e-12, abs=0)
 
 
 def test_noise_does_not_depend_on_isum():
@@ -132,11 +132,11 @@ def test_noise_does_not_depend_on_isum():
     ut_v = ut(TEMP_K)
     at_1na = _integrated_psd_v2(1e-9, KAPPA, C_F, ut_v)
     at_10na = _integrated_psd_v2(10e-9, KAPPA, C_F, ut_v)
-    assert at_10na == pytest.approx(at_1na, rel=1e-6)
+    assert at_10na == pytest.approx(at_1na, rel=1e-6, abs=0)
     # while the density below fc falls tenfold.
     low_1na = noise.output_noise_psd_v2_hz(1.0, 1e-9, KAPPA, C_F, ut_v)
     low_10na = noise.output_noise_psd_v2_hz(1.0, 10e-9, KAPPA, C_F, ut_v)
-    assert low_10na == pytest.approx(low_1na / 10, rel=1e-3)
+    assert low_10na == pytest.approx(low_1na / 10, rel=1e-3, abs=0)
 
 
 # Bad input, each just past its limit.

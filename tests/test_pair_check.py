@@ -6,9 +6,14 @@ as a listed miss (docs/misses.md), not swapped for a passing span. The
 0.25 V span missed too until gmin was set to 1e-16 S in the check's deck.
 """
 
+import json
+import math
+
 import pytest
 
-from peak_range import pair_check
+from peak_range import pair_check, physics, tables
+
+pytestmark = pytest.mark.ngspice
 
 MISSES = {
     1.0: "listed miss: at a 1.0 V span Vgs is 0.47 V, out of weak inversion; the exponential "
@@ -32,7 +37,26 @@ def test_isum_and_gm_within_10_percent(results, span_v):
     assert abs(r["gm_error_pct"]) <= pair_check.LIMIT_PCT, r
 
 
-def test_the_check_is_sharp_enough_to_catch_a_factor_of_2(results):
-    # A factor of 2 in I0 moves Isum by far more than 10%: the bar would catch it.
+def test_a_doubled_i0_fails_the_check(results):
+    # The check's prediction at 0.5 V (within 10% of ngspice above), made again from the table with
+    # I0 doubled. Both devices doubled: Vo stays and both currents double, so Isum doubles exactly and
+    # misses ngspice by at least 2 * 0.9 - 1 = 80%. MN's alone doubled: Vo falls by
+    # Ut ln 2/(kn + kp) and Ib rises by 2^(kp/(kn + kp)) = 1.3999 at kn 0.7708, kp 0.7268 (saturated
+    # law), a miss of at least 1.3999 * 0.9 - 1 = 26%.
+    rows = tables.load_kappa_i0("data/kappa_i0.csv")
+    with open("design/gmc_integrator.json", encoding="utf-8") as stream:
+        design = json.load(stream)
     r = results[0.5]
-    assert abs(2 * r["isum_pred_a"] / r["isum_sim_a"] - 1) * 100 > pair_check.LIMIT_PCT
+    bias = pair_check.predict(rows, design, 0.5)
+    assert bias.isum_a == pytest.approx(r["isum_pred_a"], rel=1e-12, abs=0)
+    both = pair_check.predict([dict(row, i0_a=2 * row["i0_a"]) for row in rows], design, 0.5)
+    assert both.isum_a == pytest.approx(2 * bias.isum_a, rel=1e-9, abs=0)
+    assert both.vo_v == pytest.approx(bias.vo_v, rel=0, abs=1e-12)
+    assert abs(both.isum_a / r["isum_sim_a"] - 1) * 100 > pair_check.LIMIT_PCT
+    mn_only = pair_check.predict([dict(row, i0_a=2 * row["i0_a"]) if row["device"] == "nfet" else row
+                                  for row in rows], design, 0.5)
+    kn, kp = bias.kappa_n, bias.kappa_p
+    assert mn_only.isum_a / bias.isum_a == pytest.approx(2 ** (kp / (kn + kp)), rel=1e-3, abs=0)
+    ut_v = physics.ut(physics.kelvin(pair_check.TEMP_C))
+    assert mn_only.vo_v - bias.vo_v == pytest.approx(-ut_v * math.log(2) / (kn + kp), rel=1e-3, abs=0)
+    assert abs(mn_only.isum_a / r["isum_sim_a"] - 1) * 100 > pair_check.LIMIT_PCT

@@ -11,6 +11,7 @@ import math
 import pytest
 
 from peak_range import distortion, noise, ratios
+from peak_range.physics import kelvin, ut
 from peak_range.ratios import RootNotBracketed, RootNotConverged
 
 KAPPA = 0.7
@@ -82,6 +83,19 @@ def test_two_percent_sine_amplitude_by_the_leading_term():
     assert limited.amplitude_v < hand_amplitude_v
 
 
+def test_the_search_takes_the_hand_counted_steps_at_every_temperature():
+    # The search bisects x = ln(sigma/origin), origin a tenth of the bracket's bottom: 1e-7 Ut/kappa.
+    # The bracket in x is ln(1e7) = 16.118 wide at any Ut and kappa. The sine's 2% root is
+    # kappa sigma/Ut = 0.27458 (A = 14.26 mV at Ut 25.7 mV, kappa 0.7), where x = ln(2.7458e6) = 14.826;
+    # the bracket closes to 1e-10 of x once 16.118/2^n <= 1.4826e-9, at n = 34 (2^33.34).
+    # The same count and the same kappa sigma/Ut at each of the specification's temperatures.
+    for temp_c in (-20.0, 27.0, 85.0):
+        ut_v = ut(kelvin(temp_c))
+        limited = ratios.dldr("sine", KAPPA, C_F, ut_v)
+        assert limited.steps == 34, temp_c
+        assert KAPPA * limited.sigma_v / ut_v == pytest.approx(0.27458, rel=0, abs=1e-5), temp_c
+
+
 @pytest.mark.parametrize("kind", distortion.DISTRIBUTIONS)
 def test_dldr_sits_at_two_percent(kind):
     limited = ratios.dldr(kind, KAPPA, C_F, UT_V)
@@ -104,8 +118,8 @@ def test_amplitude_follows_the_input():
     sine = ratios.dldr("sine", KAPPA, C_F, UT_V)
     uniform = ratios.dldr("uniform", KAPPA, C_F, UT_V)
     normal = ratios.dldr("normal", KAPPA, C_F, UT_V)
-    assert sine.amplitude_v == pytest.approx(math.sqrt(2.0) * sine.sigma_v, rel=1e-14)
-    assert uniform.amplitude_v == pytest.approx(math.sqrt(3.0) * uniform.sigma_v, rel=1e-14)
+    assert sine.amplitude_v == pytest.approx(math.sqrt(2.0) * sine.sigma_v, rel=1e-14, abs=0)
+    assert uniform.amplitude_v == pytest.approx(math.sqrt(3.0) * uniform.sigma_v, rel=1e-14, abs=0)
     assert normal.amplitude_v is None
     assert (sine.kind, uniform.kind, normal.kind) == ("sine", "uniform", "normal")
 
@@ -130,7 +144,6 @@ def test_dldr_falls_ten_db_per_decade_of_kappa(kind, kappa_low, kappa_high):
     high = ratios.dldr(kind, kappa_high, C_F, UT_V)
     assert _slope_db_per_decade(low, high, kappa_low, kappa_high) == pytest.approx(-10.0, abs=0.1)
     assert low.db > high.db
-    assert high.db < low.db
 
 
 @pytest.mark.parametrize("kind", distortion.DISTRIBUTIONS)
@@ -154,7 +167,6 @@ def test_sine_ranges_highest_normal_lowest():
     for measure in (ratios.dfdr, ratios.dldr):
         sine, uniform, normal = (measure(k, KAPPA, C_F, UT_V).db for k in ("sine", "uniform", "normal"))
         assert sine > uniform > normal
-        assert normal < uniform < sine
 
 
 # find_root.

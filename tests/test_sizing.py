@@ -15,11 +15,16 @@ FIRST_SIZES = {"tie": "fixed_well", "ln": 4.0, "lp": 8.0, "wn": 1.0, "wp": 0.42}
 
 
 @pytest.fixture(scope="module")
-def tables(tmp_path_factory):
+def characterised(tmp_path_factory):
     # The sizing reads the characterisation's own sweeps: make them here (15 ngspice launches).
     work = tmp_path_factory.mktemp("characterise")
     characterise.characterise(str(work / "data"), str(work / "runs"), os.cpu_count() or 1)
-    return sizing.load_tables(str(work / "runs")), sizing.load_flicker()
+    return str(work / "runs")
+
+
+@pytest.fixture(scope="module")
+def tables(characterised):
+    return sizing.load_tables(characterised), sizing.load_flicker()
 
 
 @pytest.fixture(scope="module")
@@ -60,6 +65,7 @@ def test_best_design_is_the_largest_worst_margin_in_both_orders(order):
         sizing.pick_best([])
 
 
+@pytest.mark.ngspice
 def test_a_band_just_past_the_reach_is_a_miss_at_the_corners_that_miss(first_figures):
     worst = min(first_figures, key=lambda f: f.fc_top_hz)
     lines = sizing.report(first_figures, (200.0, worst.fc_top_hz * 1.001), 38.0, 900.0)
@@ -69,6 +75,7 @@ def test_a_band_just_past_the_reach_is_a_miss_at_the_corners_that_miss(first_fig
     assert all(line.split()[2] == "met" for line in lines[1:-1])
 
 
+@pytest.mark.ngspice
 def test_first_sizes_meet_the_top_at_tt_and_the_floor_rises_with_temperature(first_figures):
     by = {f.corner: f for f in first_figures}
     assert by["tt_27c"].fc_top_hz > 20e3
@@ -98,13 +105,13 @@ def test_mim_side_and_corner_capacitance_by_hand():
     # ca 2.23 fF/um2, dw 0.245 um.
     assert sizing.mim_side_for_um(1e-12) == pytest.approx(22.215)
     assert primitives.mim_capacitance_f(22.21, 22.21) < 1e-12 < primitives.mim_capacitance_f(22.215, 22.215)
-    assert primitives.mim_capacitance_f(22.2, 22.2, "high") == pytest.approx(2.23e-15 * 22.445 ** 2, rel=1e-9)
+    assert primitives.mim_capacitance_f(22.2, 22.2, "high") == pytest.approx(2.23e-15 * 22.445 ** 2, rel=1e-9, abs=0)
     assert primitives.mim_capacitance_f(22.2, 22.2, "low") < primitives.mim_capacitance_f(22.2, 22.2, "high")
 
 
 def test_c_needed_for_an_unreachable_dr():
     # 3 dB short at 1 pF: 10 dB a decade asks 10^0.3 = 2.0 pF.
-    assert sizing.c_needed_f(1e-12, 38.0, 35.0) == pytest.approx(1.995e-12, rel=1e-3)
+    assert sizing.c_needed_f(1e-12, 38.0, 35.0) == pytest.approx(1.995e-12, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("args,message", [
@@ -125,20 +132,40 @@ def test_bad_input_fails_clearly_and_writes_nothing(tmp_path, capsys, args, mess
     assert not out.exists()
 
 
-def test_size_writes_the_best_design_even_when_it_misses(tables, tmp_path, monkeypatch):
-    # Two candidates only, one process: the written record names its generator and its prediction.
-    monkeypatch.setattr(sizing, "_WORKER", {"tables": tables[0], "flicker": tables[1]})
-    space = [FIRST_SIZES, dict(FIRST_SIZES, tie="source")]
-    scored = [sizing._score((c, 22.2, (200.0, 20e3), 38.0)) for c in space]
-    best = sizing.pick_best(scored)
-    assert best[0]["tie"] == "fixed_well"  # the source tie floors higher at 85 C (finding 1)
-    record = sizing.design_record(best[0], 22.2, 1e-12, "peak-range size (test)")
-    path = tmp_path / "d.json"
-    path.write_text(json.dumps(record))
-    from peak_range.layout import gmc_integrator
-    assert gmc_integrator.read_design(str(path))["body_tie"] == "fixed_well"
+@pytest.mark.ngspice
+@pytest.mark.parametrize("order", [1, -1])
+def test_size_writes_the_best_design_even_when_it_misses(characterised, tmp_path, order):
+    # Two candidates, the first sizes with the fixed well and with the source tie, and a band whose top,
+    # 1 MHz, neither reaches (their fc_top is near 30 kHz at tt 27 C): both miss that row at every
+    # corner. size() must still write the better one: the fixed well, whose floor the source tie
+    # cannot match at 85 C (design review, finding 1), whichever is listed first.
+    band = (200.0, 1e6)
+    space = [FIRST_SIZES, dict(FIRST_SIZES, tie="source")][::order]
+    out = tmp_path / "design" / "gmc_integrator.json"
+    result = sizing.size(band, 1e-12, 38.0, "dldr-sine", str(out), characterised, 2, space=space,
+                         command="peak-range size (test)")
+    record = json.loads(out.read_text())
+    assert record["body_tie"] == "fixed_well"
+    assert (record["mn"]["finger_w_um"], record["mn"]["l_um"]) == (FIRST_SIZES["wn"], FIRST_SIZES["ln"])
+    assert (record["mp"]["finger_w_um"], record["mp"]["l_um"]) == (FIRST_SIZES["wp"], FIRST_SIZES["lp"])
+    assert record["generator"] == "peak-range size (test)"
+    assert record["prediction"]["band_hz"] == [200.0, 1e6]
+    assert record["prediction"]["worst_margin_decades"] < 0
+    assert result["searched"] == 2
+    # The report names the miss: fc_top MISSED at every corner.
+    lines = sizing.report(result["figures"], band, 38.0, result["area_um2"])
+    assert [line.split()[2] for line in lines[1:-1]] == ["MISSED"] * len(characterise.CORNERS)
 
 
+@pytest.mark.ngspice
+def test_size_with_no_candidate_fails_and_writes_nothing(characterised, tmp_path):
+    out = tmp_path / "design.json"
+    with pytest.raises(sizing.SizingError, match="no candidate"):
+        sizing.size((200.0, 20e3), 1e-12, 38.0, "dldr-sine", str(out), characterised, 1, space=[])
+    assert not out.exists()
+
+
+@pytest.mark.ngspice
 def test_fc_top_against_a_second_simulation(first_figures, tmp_path):
     # ngspice on the pair and the kit's MiM in unity feedback, tt 27 C, span 1.0 V, fixed well:
     # fc where |v(OUT)| falls 3 dB. The sizing's table model must agree within 10%.
@@ -147,7 +174,7 @@ def test_fc_top_against_a_second_simulation(first_figures, tmp_path):
     deck = f"""* fc of the first sizes, tt 27 C, span 1.0 V
 .include "{models}"
 .temp 27
-.option gmin=1e-16
+.option gmin={spice.GMIN_S:g}
 vp vp 0 1.0
 vn vn 0 0
 vnw vnw 0 1.0
@@ -168,3 +195,24 @@ meas ac fc_hz when mag = ref/sqrt(2) fall=1
     measured = run.value("fc_hz")
     predicted = next(f for f in first_figures if f.corner == "tt_27c").fc_top_hz
     assert predicted == pytest.approx(measured, rel=0.10), (predicted, measured)
+
+
+@pytest.mark.parametrize("edit,message", [
+    (lambda d: d["mp"].update(l_um=3.0), "not on the characterisation grid"),
+    (lambda d: d["mn"].update(fingers=2), "one finger"),
+    (lambda d: d.update(body_tie="floating"), "unknown body tie"),
+])
+def test_a_candidate_record_off_the_search_fails_and_writes_nothing(tmp_path, capsys, edit, message):
+    record = json.loads(open("docs/attempts/tie_fixed_well/design.json", encoding="utf-8").read())
+    edit(record)
+    path = tmp_path / "candidate.json"
+    path.write_text(json.dumps(record))
+    out = tmp_path / "design.json"
+    assert sizing.main(["--candidate", str(path), "--out", str(out), "--work", str(tmp_path)]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_a_candidate_record_is_one_candidate_of_its_own_sizes():
+    assert sizing.candidate_of("docs/attempts/tie_centred/design.json") == {
+        "tie": "centred", "ln": 1.0, "lp": 4.0, "wn": 2.0, "wp": 2.0}

@@ -49,7 +49,7 @@ def test_written_section_equals_the_kits_lib_call(tmp_path, process, temp_c):
     called = spice.run(f"* lib\n.lib \"{spice.combined_library()}\" {process}\n.temp {temp_c}\n" + DEVICES,
                        str(tmp_path / "b"))
     for name in POINTS:
-        assert written.value(name) == pytest.approx(called.value(name), rel=1e-3), name
+        assert written.value(name) == pytest.approx(called.value(name), rel=1e-3, abs=0), name
         assert written.value(name) > 1e-15
     # Strong inversion carries far more than weak: the points are not all one.
     assert written.value("in_0.9") > 100 * written.value("in_0.15")
@@ -62,8 +62,8 @@ def test_passive_corner_is_swapped_in_and_matches_the_mim_expression(tmp_path, p
                         + DEVICES, str(tmp_path / "a"))
     typical = spice.run("* typical\n.include \"{}\"\n".format(spice.write_models(str(tmp_path), process))
                         + DEVICES, str(tmp_path / "b"))
-    assert swapped.value("c_f") == pytest.approx(primitives.mim_capacitance_f(22.2, 22.2, passive), rel=1e-4)
-    assert typical.value("c_f") == pytest.approx(primitives.mim_capacitance_f(22.2, 22.2), rel=1e-4)
+    assert swapped.value("c_f") == pytest.approx(primitives.mim_capacitance_f(22.2, 22.2, passive), rel=1e-4, abs=0)
+    assert typical.value("c_f") == pytest.approx(primitives.mim_capacitance_f(22.2, 22.2), rel=1e-4, abs=0)
     # About 12% apart (parameters_cap_high/low.spice): a swap that did not happen would show.
     assert abs(swapped.value("c_f") / typical.value("c_f") - 1) > 0.10
 
@@ -71,9 +71,9 @@ def test_passive_corner_is_swapped_in_and_matches_the_mim_expression(tmp_path, p
 def test_mim_expression_by_hand():
     # parameters_cap_high.spice: ca 2e-15 + 2.3e-16, dw 1.5e-7 + 9.5e-8 m.
     ca, dw = spice.mim_constants("high")
-    assert ca == pytest.approx(2.23e-15, rel=1e-9)
+    assert ca == pytest.approx(2.23e-15, rel=1e-9, abs=0)
     assert dw == pytest.approx(0.245, rel=1e-9)
-    assert primitives.mim_capacitance_f(10.0, 20.0, "high") == pytest.approx(2.23e-15 * 10.245 * 20.245)
+    assert primitives.mim_capacitance_f(10.0, 20.0, "high") == pytest.approx(2.23e-15 * 10.245 * 20.245, abs=0)
 
 
 def test_section_lines_write_out_called_sections_with_whole_paths():

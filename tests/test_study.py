@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from peak_range import characterise, pair_check, physics, study
+from peak_range import pair_check, physics, spans, study, tables
 from peak_range.layout import gmc_integrator
 
 ATTEMPTS = ["docs/attempts/tie_source", "docs/attempts/tie_fixed_well", "docs/attempts/tie_centred"]
@@ -26,7 +26,7 @@ def test_isum_at_the_1khz_span_against_a_hand_calculation():
     # attempt's MN 1/8 um at Vsb 0 and MP 2/8 um at Vsb = 1.0 V - span. Ctot: the MiM at tt
     # (1.000314 pF, ngspice) and the devices' cgg + cdd of data/device_caps.csv.
     row = next(r for r in study.read_measured("docs/attempts/tie_fixed_well") if r["corner"] == "tt_27c")
-    table = characterise.load_kappa_i0("data/kappa_i0.csv")
+    table = tables.load_kappa_i0("data/kappa_i0.csv")
     kn, _ = pair_check.fitted(table, "tt_27c", "nfet", 1.0, 8.0, 0.0)
     kp, _ = pair_check.fitted(table, "tt_27c", "pfet", 2.0, 8.0, 1.0 - row["span_1khz_v"])
     caps = {}
@@ -37,12 +37,45 @@ def test_isum_at_the_1khz_span_against_a_hand_calculation():
         r = dict(zip(head, cells))
         if r["corner"] == "tt_27c":
             caps[(r["device"], float(r["w_um"]), float(r["l_um"]))] = float(r["cgg_f"]) + float(r["cdd_f"])
-    ctot = 1.000314e-12 + caps[("nfet", 1.0, 8.0)] + caps[("pfet", 2.0, 8.0)]
-    gm = 2 * math.pi * row["fc_used_hz"] * ctot
-    isum = 2 * gm * physics.ut(physics.kelvin(27)) / (kn + kp)
-    assert isum == pytest.approx(row["isum_1khz_a"], rel=0.10)
-    # A factor of 2 would show: the bar is sharp enough.
-    assert abs(2 * isum / row["isum_1khz_a"] - 1) > 0.10
+    mim_f = 1.000314e-12
+    devices_f = caps[("nfet", 1.0, 8.0)] + caps[("pfet", 2.0, 8.0)]
+    ut_v = physics.ut(physics.kelvin(27))
+
+    def within_the_bar(ctot_f, kappa_sum):
+        isum_a = 2 * (2 * math.pi * row["fc_used_hz"] * ctot_f) * ut_v / kappa_sum
+        return abs(isum_a / row["isum_1khz_a"] - 1) <= 0.10
+
+    assert within_the_bar(mim_f + devices_f, kn + kp)
+    # The same calculation on a perturbed input must fail the bar: the MiM doubled or halved
+    # (a factor of 2 in C), or the kappas' sum taken as a difference (a swapped sign).
+    assert not within_the_bar(2 * mim_f + devices_f, kn + kp)
+    assert not within_the_bar(mim_f / 2 + devices_f, kn + kp)
+    assert not within_the_bar(mim_f + devices_f, kn - kp)
+
+
+# The study reads its floor span and 1 kHz span from its grid of measured spans through
+# peak_range.spans (study.crossing until issue 9 moved it there). Neighbours of unequal height
+# either side of each crossing, so that reading the wrong neighbour, or a sum for a difference, shows.
+
+def test_the_studys_floor_span_is_linear_between_its_two_grid_neighbours():
+    # Headroom 1, 3, 6, 10 Ut at 0.1 to 0.4 V: 4 Ut is first reached between 0.2 V (3 Ut) and
+    # 0.3 V (6 Ut), at 0.2 + 0.1 (4 - 3)/(6 - 3) = 0.233333 V.
+    found = spans.headroom_floor([0.1, 0.2, 0.3, 0.4], [1.0, 3.0, 6.0, 10.0])
+    assert found.span_v == pytest.approx(0.233333, rel=0, abs=1e-6)
+    assert found.bracket_v == (0.2, 0.3)
+    # Exactly 4 Ut at a grid span is that span; a hair under it moves the crossing past it.
+    assert spans.headroom_floor([0.1, 0.2, 0.3, 0.4], [1.0, 3.0, 4.0, 10.0]).span_v == pytest.approx(0.3, abs=1e-12)
+    past = spans.headroom_floor([0.1, 0.2, 0.3, 0.4], [1.0, 3.0, 3.999, 10.0])
+    assert past.bracket_v == (0.3, 0.4)
+    assert past.span_v == pytest.approx(0.3 + 0.1 * 0.001 / 6.001, rel=1e-12, abs=0)
+
+
+def test_the_studys_1khz_span_is_log_fc_between_its_two_grid_neighbours():
+    # fc 300, 600, 1500, 4000 Hz at 0.2 to 0.5 V, the floor at 0.2 V: 1 kHz lies between 0.3 V and
+    # 0.4 V, at 0.3 + 0.1 ln(1000/600)/ln(1500/600) = 0.3 + 0.1 * 0.510826/0.916291 = 0.355749 V.
+    found = spans.span_for_fc([0.2, 0.3, 0.4, 0.5], [300.0, 600.0, 1500.0, 4000.0], 0.2, 300.0)
+    assert found.span_v == pytest.approx(0.355749, rel=0, abs=1e-6)
+    assert found.bracket_v == (0.3, 0.4)
 
 
 def record():

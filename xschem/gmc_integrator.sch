@@ -58,4 +58,4 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 30 0 0 {name=CI model=cap_mim_m3_1 W=22.20 L=22.20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 30 0 0 {name=CI model=cap_mim_m3_1 W=22.215 L=22.215 MF=1 spiceprefix=X}

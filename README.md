@@ -52,14 +52,16 @@ faults check applies to a copy.
 `make characterise` (`peak-range characterise`) runs one ngspice launch a
 corner at the specification's 15 corners, one thread each, spread over the
 cores: gate sweeps of nfet_01v8_lvt and pfet_01v8_lvt on a grid of finger W
-(0.42 to 4 um) and L (0.35 to 20 um) at four reverse body biases and two
+(0.42 to 4 um) and L (0.35 to 20 um) at five reverse body biases (0 to 1.0 V) and two
 drain voltages, a drain sweep, an operating point and a flicker .noise run.
 It writes data/kappa_i0.csv (kappa and I0 fitted in the saturated
 weak-inversion window, with the window and the residual beside each),
 device_caps.csv, flicker.csv, drain.csv and threshold_moves.csv; CI remakes
-them and compares (`make check-generated`). The models are the kit's lvt
-files of each corner section, read from its corners/<process>.spice
-(peak_range.spice.kit_models), which load in a fraction of a second.
+them and compares (`make check-generated`). Every ngspice run of the tool
+loads the kit's combined library as signoff does: the process's section of
+libs.tech/combined/sky130.lib.spice with the sections it calls written out and
+the specification's passive corner swapped in (peak_range.spice.write_models),
+with gmin 1e-16 S in every deck.
 
 `make size` (`peak-range size --band 200:20k --c 1p --dr 38 --dr-kind
 dldr-sine`) searches Ln, Lp, Wn, Wp and the body tie, predicts every row at
@@ -112,14 +114,14 @@ that failed is on signoff/pending. The sky130A kit is read from $PDK_ROOT.
 
 | figure | made by |
 |---|---|
-| area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2`; 833.59 um2 against the specification's 3000 um2 in the run of 2026-12-23 (`signoff run signoff/gmc_integrator.toml`, SIGNOFF OPEN) |
+| area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2`; 834.48 um2 against the specification's 3000 um2 in the run of 2026-12-23 (after issue 9, MiM 22.215 um) (`signoff run signoff/gmc_integrator.toml`, SIGNOFF OPEN) |
 | DFDR, DLDR and slopes of the reference paper | `peak-range paper` (peak_range.paper) |
 | kappa, I0, capacitances, flicker, threshold moves | `make characterise`, data/*.csv (each names its generator in its first lines) |
 | body-tie study: fc_top, fc_floor and the 2% input at every corner, measured and predicted | `make study-runs` then `make study`: docs/study.md (run of 2026-12-23) |
 | predicted rows at every corner | `make size`; the default target's run is docs/attempts/sizing_default |
 | rows 1 to 5 | not measured yet: the ac, noise, dc and sine benches are not written (signoff/pending) |
 | first-size fc check | docs/attempts/first_sizes (a short ngspice run on the schematic) |
-| MiM capacitance | peak_range.layout.primitives.mim_capacitance_f, the kit's cap_mim_m3_1 expression at tt: 1.0003 pF at 22.20 x 22.20 um; an ngspice AC run on the kit's model gave 1.000314e-12 F (tests/test_layout_primitives.py holds the hand calculation) |
+| MiM capacitance | peak_range.layout.primitives.mim_capacitance_f, the combined library's cap_mim_m3_1 expression, 2 fF/um2 (W + 0.15 um)^2 at the typical corner, constants read from the kit's parameters_cap_*.spice: 1.0004 pF at 22.215 x 22.215 um; tests/test_spice.py holds it against ngspice at the typical, high and low corners |
 
 The specification is signoff/gmc_integrator.limits.toml, a locked copy that
 the project never edits. Each open item is a row of signoff/pending, which CI

@@ -1,7 +1,7 @@
 # Design-review findings and what covers each
 
-The findings are those of *Design review of the plan, round 1* (ten
-findings, cited by number). A second review's cases, filed as an issue, are
+The findings are those of *Design review of the plan* (round 1, findings 1
+to 10; round 2, findings 11 to 15, cited by number). A second review's cases, filed as an issue, are
 in doc/design_review.rst. "Not built yet" names the part of the plan
 (architecture, section 13, order of work) that will build the cover, and the
 issue where one is filed.
@@ -17,4 +17,9 @@ issue where one is filed.
 | 7. A launch per search step takes CI past its bound | one launch a bench run; a test counts launches | not built yet: the benches (steps 4 and 5) | open |
 | 8. The kit's fs section is not what its header says | the characterisation table prints which way each corner moves each device | data/threshold_moves.csv; tests/test_characterise.py::test_threshold_moves_name_the_sense_of_each_corner (fs: pfet faster by 160 mV, nfet slower by 25 mV; sf the reverse) | built |
 | 9. The bias point drifts across corners | headroom checked at every corner inside fc_floor_hz | the sizing and the study read the floor at every corner as the first span with 4 Ut of headroom on each device (peak_range.sizing.evaluate, peak_range.study.measure_corner; floor spans 0.21 to 0.45 V for the block, docs/study.md); the ac bench of signoff (step 4) is not built yet | built in the tool and the study; bench open |
-| 10. The tool's fc left out the leakage conductance | g_out as the slope of the full law | tests/test_laws.py::test_g_out_matches_a_central_difference (the analytic slope of the full law, body terms and (1 - exp(-Vds/Ut)) in it, against a finite difference), test_g_out_of_equal_saturated_source_tied_pair_is_kappa_isum_over_ut, test_g_out_at_a_span_of_2_ut_shows_the_linear_region_term (hand factor 1 + 1/(kappa (e - 1))); the sizing's fc_top at tt 27 C against ngspice within 10% (tests/test_sizing.py::test_fc_top_against_a_second_simulation: 153454 against 153341 Hz); the fc prediction of row 5 is not built yet | law built; row 5 open |
+| 10. The tool's fc left out the leakage conductance | g_out as the slope of the full law | tests/test_laws.py::test_g_out_matches_a_central_difference (the analytic slope of the full law, body terms and (1 - exp(-Vds/Ut)) in it, against a finite difference), test_g_out_of_equal_saturated_source_tied_pair_is_kappa_isum_over_ut, test_g_out_at_a_span_of_2_ut_shows_the_linear_region_term (hand factor 1 + 1/(kappa (e - 1))); the sizing's fc_top at tt 27 C against ngspice within 10% (tests/test_sizing.py::test_fc_top_against_a_second_simulation: 153595 against 153482 Hz on the combined set); the fc prediction of row 5 is not built yet | law built; row 5 open |
+| 11. The tool's process data came from another model set than signoff's | one model set: the combined library's section as signoff loads it | peak_range.spice.write_models writes the process's section of libs.tech/combined/sky130.lib.spice with the sections it calls written out and the specification's passive corner swapped in (`_mm` for mismatch); the characterisation, the study and the pair check load it; the MiM's constants come from the kit's parameters_cap_*.spice (spice.mim_constants). tests/test_spice.py: the written section against ngspice's own `.lib` call (each lvt device at three bias points to 0.1%, tt 27 C and fs 85 C) and the MiM at ss (high) and ff (low) against the expression. No reduced include is kept | built (issue 9) |
+| 12. ngspice's default gmin sets the cold floor | gmin 1e-16 S in every deck; AC reference at 1 mHz | `.option gmin=1e-16` in the characterisation template, the study's and the pair check's decks; `[spice] options = "gmin=1e-16"` in signoff/gmc_integrator.toml; the study's AC runs from 1 mHz. tests/test_gmin.py (one launch): the fixed-well floor at tt -20 C within 1% between gmin 1e-16 and 1e-18 S, and V(OUT) moving with the span | built (issue 9) |
+| 13. The tenth-width nfet's row-5 entry can only crash | the row-5 entry written all the same, a listed miss while MN has fewer than ten fingers | not built yet: the ac bench and the fault's row-5 entry (issue 12) | open |
+| 14. The sine bench's distortion formula read 141% | G X_in, DC as X_0/N, `linearize` before `wrdata`, a synthetic test | not built yet: the sine bench (issue 13) | open |
+| 15. Row 3 was named out of reach on a search too narrow | the search covers fingers, MP of 32 um and more, L to 20 um; attempts measured | not built yet: the widened sizing and the redesign (issue 10) | open |
