@@ -41,8 +41,10 @@ size: install
 	test -d $(BUILD)/characterise/tt_27c || $(MAKE) characterise
 	$(PYTHON) -m peak_range.cli size --band 200:20k --c 1p --dr 38 --dr-kind dldr-sine --jobs $(JOBS)
 
-# The body-tie study: three attempts, one a tie (docs/attempts/tie_*).
-ATTEMPTS := docs/attempts/tie_source docs/attempts/tie_fixed_well docs/attempts/tie_centred
+# The study: the body-tie attempts (docs/attempts/tie_*) and the row-3 attempts (docs/attempts/row3_*).
+ATTEMPTS := docs/attempts/sizing_default docs/attempts/tie_source docs/attempts/tie_fixed_well docs/attempts/tie_centred \
+  docs/attempts/row3_equal_inversion docs/attempts/row3_long_mn_short_mp docs/attempts/row3_wide_mp \
+  docs/attempts/row3_centred
 
 # The study's table and each attempt's report, from the committed records and measurements.
 study: install

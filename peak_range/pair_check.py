@@ -64,8 +64,8 @@ vp vp 0 {r.vp}
 vnw vnw 0 {r.vnw}
 vsub vsub 0 {r.vsub}
 vmn out outn 0
-xmn outn out vn vsub sky130_fd_pr__nfet_01v8_lvt W={mn['finger_w_um']} L={mn['l_um']} nf={mn['fingers']} m=1
-xmp out out vp vnw sky130_fd_pr__pfet_01v8_lvt W={mp['finger_w_um']} L={mp['l_um']} nf={mp['fingers']} m=1
+xmn outn out vn vsub sky130_fd_pr__nfet_01v8_lvt W={mn['finger_w_um']} L={mn['l_um']} nf=1 m={mn['fingers']}
+xmp out out vp vnw sky130_fd_pr__pfet_01v8_lvt W={mp['finger_w_um']} L={mp['l_um']} nf=1 m={mp['fingers']}
 .control
 set num_threads=1
 op

@@ -15,8 +15,10 @@ refused, never read at the table's edge; so a span whose rails would ask for
 one (fixed_well or centred above 1.0 V) is not evaluated, and each corner's
 notes say so.
 
-For each candidate (Ln, Lp, Wn, Wp on the characterisation grid, one finger
-each, and the body tie) and each of the 15 corners, the unity-feedback point
+For each candidate (Ln, Lp and each device's finger width on the
+characterisation grid, its finger count, and the body tie; a device of F
+fingers is F characterised fingers in parallel, DeviceTable.fingers) and each
+of the specification's 15 corners, the unity-feedback point
 is solved on a grid of spans: Vo, Isum, g_out (the slope of the net current
 at OUT with IN tied to OUT), the headroom min(Vo - VN, VP - Vo)/Ut. Then
 fc = g_out/(2 pi Ctot) with Ctot the MiM at the corner's capacitor corner
@@ -38,6 +40,9 @@ its row marked missed, with a note naming the corner; never a NaN. The area
 is the drawn layout's bounding box (peak_range.layout). The design written is
 the one that meets the most rows at every corner and, among those, has the
 largest worst-corner margin, met or not (design review, finding 1; score_of).
+The rows' limits and the corners are the specification's
+(peak_range.spec). At the 1 kHz span each device's inversion coefficient
+I/I_spec and local kappa are printed (design review, round 2, finding 15).
 Every least or greatest pick goes through peak_range.picks.
 """
 
@@ -55,7 +60,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from peak_range import characterise as ch
-from peak_range import laws, physics, picks, ratios, spans, tables
+from peak_range import laws, physics, picks, ratios, spans, spec, tables
 from peak_range.layout import gmc_integrator as block
 from peak_range.layout import primitives
 from peak_range.layout import rules
@@ -70,8 +75,12 @@ FC_1KHZ_TOL = 0.005        # the 1 kHz span: fc within 0.5% of 1 kHz
 LOCAL_KAPPA_STEP_V = 2e-3
 MISSED_MARGIN_DECADES = -10.0  # the margin of a figure that could not be computed: ranks below any figure
 NOISE_BAND_HZ = (1.0, 1e5)
-A2PCT_MIN_V = 10e-3
-AREA_MAX_UM2 = 3000.0
+# The specification's rows (signoff/gmc_integrator.limits.toml), read, never written again here.
+SPEC_ROWS = spec.rows()
+BAND_HZ = (SPEC_ROWS["tuning_floor"].limit, SPEC_ROWS["tuning_top"].limit)
+A2PCT_MIN_V = SPEC_ROWS["linear_input"].limit * 1e-3   # the row is in mV peak
+DR_DB = SPEC_ROWS["dldr_sine"].limit
+AREA_MAX_UM2 = SPEC_ROWS["area"].limit
 FC_1KHZ = spans.FC_1KHZ_HZ
 DR_KINDS = ("dldr-sine",)
 
@@ -127,6 +136,8 @@ class DeviceTable:
     def _inside(self, what: str, values, axis: np.ndarray) -> np.ndarray:
         values = np.asarray(values, dtype=float)
         lo, hi = float(axis[0]), float(axis[-1])
+        if values.size and lo <= values.min() and values.max() <= hi:  # a NaN fails both comparisons
+            return values
         if not np.all(np.isfinite(values)):
             raise tables.OutsideAxes(f"{self.name}: a {what} query is not a finite number")
         below, above = values < lo, values > hi
@@ -138,25 +149,57 @@ class DeviceTable:
         return values
 
     def current(self, vgs, vds, vsb):
+        """The drain current: ln I bilinear in Vgs and Vsb between the sweeps, times the drain factor."""
         vgs = self._inside("Vgs", vgs, self.vgs)
         vds = self._inside("Vds", vds, self.vds)
-        vsb = np.broadcast_to(self._inside("Vsb", vsb, self.vsb), np.broadcast(vgs, vsb).shape)
-        # Linear in Vsb between the sweeps: interpolate every sweep at vgs, then blend.
-        curves = [np.interp(vgs, self.vgs, row) for row in self.log_i]
+        vsb = self._inside("Vsb", vsb, self.vsb)
+        vgs, vsb = np.broadcast_arrays(vgs, vsb)
+        i = np.clip(np.searchsorted(self.vgs, vgs, side="right") - 1, 0, len(self.vgs) - 2)
+        u = (vgs - self.vgs[i]) / (self.vgs[i + 1] - self.vgs[i])
         k = np.clip(np.searchsorted(self.vsb, vsb, side="right") - 1, 0, len(self.vsb) - 2)
         t = (vsb - self.vsb[k]) / (self.vsb[k + 1] - self.vsb[k])
-        stack = np.stack(np.broadcast_arrays(*curves))
-        lo = np.take_along_axis(stack, k[None, ...], 0)[0]
-        hi = np.take_along_axis(stack, (k + 1)[None, ...], 0)[0]
+        rows = self.log_i
+        lo = rows[k, i] + u * (rows[k, i + 1] - rows[k, i])
+        hi = rows[k + 1, i] + u * (rows[k + 1, i + 1] - rows[k + 1, i])
         factor = np.interp(vds, self.vds, self.drain_factor)
         return np.exp(lo + t * (hi - lo)) * factor
 
     def local_kappa(self, vgs: float, vsb: float, ut_v: float) -> float:
+        """Ut dln(I)/dVgs at a bias point, saturated (a central difference of 2 mV either side)."""
         step = LOCAL_KAPPA_STEP_V
         self._inside("Vgs (local kappa, 2 mV either side)", [vgs - step, vgs + step], self.vgs)
         up = self.current(vgs + step, ch.VDS_SAT_V, vsb)
         down = self.current(vgs - step, ch.VDS_SAT_V, vsb)
         return float(ut_v * (math.log(up) - math.log(down)) / (2 * step))
+
+    def fingers(self, count: int) -> "DeviceTable":
+        """count fingers of this one in parallel: current and capacitances times count.
+
+        What Magic's extraction of a fingered layout gives (one device a finger),
+        and what the schematic draws (W of one finger, m = count). The kit's nf
+        form is not this: its delvto reads the total W, which moves the
+        threshold by up to 35 mV at fs (tests/test_fingers.py lists it).
+        """
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"fingers must be a whole number of at least 1, got {count!r}")
+        if count == 1:
+            return self
+        return DeviceTable(self.vgs, self.vsb, self.log_i + math.log(count), self.vds, self.drain_factor,
+                           self.cgg_f * count, self.cdd_f * count, f"{self.name} x{count} fingers")
+
+    def specific_current_a(self, ut_v: float) -> float:
+        """I_spec = 2 n beta Ut^2 at Vsb 0, saturated, from the table itself.
+
+        n = 1/kappa with kappa the largest weak-inversion slope Ut dln(I)/dVgs,
+        and beta/(2 n) the square of the largest slope of sqrt(I) against Vgs
+        (strong inversion, I = beta/(2 n) (Vgs - Vt)^2); so I_spec =
+        4 n^2 Ut^2 max(dsqrt(I)/dVgs)^2. The inversion coefficient is I/I_spec.
+        """
+        current = np.exp(self.log_i[0])
+        kappa = float(np.max(ut_v * np.gradient(self.log_i[0], self.vgs)))
+        slope = float(np.max(np.gradient(np.sqrt(current), self.vgs)))
+        n = 1.0 / kappa
+        return 4 * n ** 2 * ut_v ** 2 * slope ** 2
 
 
 def load_tables(work: str, caps_csv: str = "data/device_caps.csv") -> dict:
@@ -201,6 +244,11 @@ class CornerFigures:
     ctot_f: float
     notes: list[str] = field(default_factory=list)
     missed: list[str] = field(default_factory=list)  # figures written as None or as a bound that misses
+    # At the 1 kHz span: each device's inversion coefficient I/I_spec and local kappa (finding 15).
+    ic_n: float | None = None
+    ic_p: float | None = None
+    kappa_n: float | None = None
+    kappa_p: float | None = None
 
     @property
     def noise_v2(self) -> float | None:
@@ -251,7 +299,7 @@ def spans_inside(tie: str, spans_v: np.ndarray, n: DeviceTable, p: DeviceTable) 
 def solve_spans(n: DeviceTable, p: DeviceTable, tie: str, spans: np.ndarray, ut_v: float):
     """Vo, In and g_out at each span: the zero of In - Ip with IN = OUT, on a grid of Vo, then refined."""
     vn, vp, vnw, vsub = (a[:, None] for a in rails_arrays(tie, spans))
-    fractions = np.linspace(0.0, 1.0, 401)[1:-1][None, :]
+    fractions = np.linspace(0.0, 1.0, 201)[1:-1][None, :]
     span = spans[:, None]
 
     def net(vo):
@@ -369,11 +417,39 @@ def solve_at(n: DeviceTable, p: DeviceTable, tie: str, span_v: float, ut_v: floa
     return SpanPoint(span_v, vo, i_n, g, fc, min(vo - r.vn, r.vp - vo) / ut_v)
 
 
-def refine_floor(solve, crossing: spans.Crossing) -> SpanPoint:
-    """Bisection on headroom inside the grid's bracket, keeping the end with 4 Ut (at most 40 steps)."""
+def solve_many(n: DeviceTable, p: DeviceTable, tie: str, spans_v: np.ndarray, ut_v: float,
+               ctot_f: float) -> list[SpanPoint]:
+    """solve_spans on many spans in one vectorised call, as SpanPoints."""
+    vo, i_n, g = solve_spans(n, p, tie, np.asarray(spans_v, dtype=float), ut_v)
+    out = []
+    for span, v, i, gg in zip(spans_v, vo, i_n, g):
+        fc = gg / (2 * math.pi * ctot_f)
+        if not (math.isfinite(v) and math.isfinite(fc) and fc > 0 and i > 0):
+            out.append(SpanPoint(float(span), None, None, None, None, None))
+            continue
+        r = laws.rails(tie, float(span), VDD_V)
+        out.append(SpanPoint(float(span), float(v), float(i), float(gg), float(fc), min(v - r.vn, r.vp - v) / ut_v))
+    return out
+
+
+FINE_POINTS = 101  # the floor's bracket (one 10 mV grid step) in 0.1 mV steps, FLOOR_SPAN_TOL_V
+
+
+def refine_floor(solve, crossing: spans.Crossing, solve_many=None) -> SpanPoint:
+    """The floor span inside the grid's bracket, keeping the end with 4 Ut.
+
+    With solve_many (one vectorised call on many spans): the first of FINE_POINTS
+    spans across the bracket with 4 Ut. Without it: bisection, at most 40 steps.
+    """
     lo, hi = crossing.bracket_v
     if lo == hi:
         return solve(crossing.span_v)
+    if solve_many is not None:
+        points = solve_many(np.linspace(lo, hi, FINE_POINTS))
+        for point in points:
+            if point.headroom_ut is not None and point.headroom_ut >= HEADROOM_UT:
+                return point
+        return points[-1]
     best = solve(hi)
     for _ in range(BISECTION_STEPS):
         if best.span_v - lo <= FLOOR_SPAN_TOL_V:
@@ -423,8 +499,8 @@ def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float) -> l
     tie = candidate["tie"]
     for corner, process, temp_c in ch.CORNERS:
         ut = physics.ut(physics.kelvin(temp_c))
-        n = tables[(corner, "nfet", candidate["wn"], candidate["ln"])]
-        p = tables[(corner, "pfet", candidate["wp"], candidate["lp"])]
+        n = tables[(corner, "nfet", candidate["wn"], candidate["ln"])].fingers(candidate.get("fn", 1))
+        p = tables[(corner, "pfet", candidate["wp"], candidate["lp"])].fingers(candidate.get("fp", 1))
         ctot = primitives.mim_capacitance_f(c_mim_um, c_mim_um, ch.PASSIVE[corner]) + \
             n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
         notes, missed = [], []
@@ -455,7 +531,8 @@ def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float) -> l
         crossing = spans.headroom_floor(span_v, headroom, HEADROOM_UT)
         if crossing.note:
             notes.append(crossing.note)
-        floor = refine_floor(solve, crossing)
+        floor = refine_floor(solve, crossing,
+                             lambda spans_v, n=n, p=p, ut=ut, ctot=ctot: solve_many(n, p, tie, spans_v, ut, ctot))
         figures = dict(fc_floor_hz=floor.fc_hz, floor_span_v=floor.span_v, floor_headroom_ut=floor.headroom_ut,
                        isum_floor_a=None if floor.i_n_a is None else 2 * floor.i_n_a, span_1khz_v=None,
                        fc_used_hz=None, isum_1khz_a=None, a2pct_v=None, noise_shot_v2=None, noise_flicker_v2=None,
@@ -495,15 +572,18 @@ def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float) -> l
         band = (2 / math.pi) * (math.atan(NOISE_BAND_HZ[1] / fc1) - math.atan(NOISE_BAND_HZ[0] / fc1))
         shot = physics.BOLTZMANN_J_PER_K * physics.kelvin(temp_c) / (2 * kappa_eff * ctot) * band
         # Flicker: both devices' 1/f current noise through the same transfer as the shot noise.
-        fl_n, sl_n = flicker_a2_hz_1hz(flicker, corner, "nfet", candidate["ln"], candidate["wn"], ib)
-        fl_p, sl_p = flicker_a2_hz_1hz(flicker, corner, "pfet", candidate["lp"], candidate["wp"], ib)
+        fl_n, sl_n = flicker_a2_hz_1hz(flicker, corner, "nfet", candidate["ln"],
+                                       candidate["wn"] * candidate.get("fn", 1), ib)
+        fl_p, sl_p = flicker_a2_hz_1hz(flicker, corner, "pfet", candidate["lp"],
+                                       candidate["wp"] * candidate.get("fp", 1), ib)
         freq = np.logspace(0, 5, 501)
         transfer = 1 / (point.g_out_s ** 2 * (1 + (freq / fc1) ** 2))
         flick = float(np.trapezoid((fl_n / freq ** sl_n + fl_p / freq ** sl_p) * transfer, freq))
         dldr = 10 * math.log10((a2 ** 2 / 2) / (shot + flick))
         if a2_missed:
             missed += ["a2pct_v", "dldr_db"]
-        figures.update(isum_1khz_a=2 * ib, a2pct_v=a2, noise_shot_v2=shot, noise_flicker_v2=flick, dldr_db=dldr)
+        figures.update(isum_1khz_a=2 * ib, a2pct_v=a2, noise_shot_v2=shot, noise_flicker_v2=flick, dldr_db=dldr,
+                       ic_n=ib / n.specific_current_a(ut), ic_p=ib / p.specific_current_a(ut), kappa_n=kn, kappa_p=kp)
         out.append(CornerFigures(corner, fc_top, ctot_f=ctot, notes=notes, missed=missed, isum_top_a=isum_top,
                                  **figures))
     return out
@@ -541,17 +621,17 @@ def margins(figures: list[CornerFigures], band: tuple[float, float], dr_db: floa
 
 def design_record(candidate: dict, c_mim_um: float, c_f: float, command: str) -> dict:
     return {
-        "about": "Design of gmc_integrator written by the sizing tool (peak_range.sizing). Sizes are on the "
-                 "characterisation grid, one finger each.",
+        "about": "Design of gmc_integrator written by the sizing tool (peak_range.sizing). Finger widths and "
+                 "lengths are on the characterisation grid; a device of F fingers is F characterised fingers.",
         "generator": command,
         "cell": "gmc_integrator",
         "kit": "sky130A",
         "ports": list(block.PORTS),
         "body_tie": candidate["tie"],
         "mn": {"model": "sky130_fd_pr__nfet_01v8_lvt", "finger_w_um": candidate["wn"], "l_um": candidate["ln"],
-               "fingers": 1},
+               "fingers": candidate.get("fn", 1)},
         "mp": {"model": "sky130_fd_pr__pfet_01v8_lvt", "finger_w_um": candidate["wp"], "l_um": candidate["lp"],
-               "fingers": 1},
+               "fingers": candidate.get("fp", 1)},
         "ci": {"model": "sky130_fd_pr__cap_mim_m3_1", "w_um": c_mim_um, "l_um": c_mim_um,
                "c_typ_f": float(f"{primitives.mim_capacitance_f(c_mim_um, c_mim_um):.5g}")},
     }
@@ -564,9 +644,13 @@ def layout_area_um2(record: dict) -> float:
 
 # ---- The command ----------------------------------------------------------
 
-SEARCH_LN_UM = (1.0, 2.0, 4.0, 8.0)
-SEARCH_LP_UM = (2.0, 4.0, 8.0, 16.0, 20.0)
-SEARCH_W_UM = (0.42, 1.0, 2.0)
+# The search (design review, round 2, finding 15): every characterised length, and each device's total
+# width as (finger width, fingers) with fingers of the grid's widest finger past 4 um. MN reaches 16 um
+# and MP 32 um: the kit's pfet is 10 to 30 times weaker than its nfet at the cold corners.
+SEARCH_LN_UM = ch.L_GRID_UM
+SEARCH_LP_UM = ch.L_GRID_UM
+SEARCH_WN = ((0.42, 1), (1.0, 1), (2.0, 1), (4.0, 1), (4.0, 2), (4.0, 4))
+SEARCH_WP = ((0.42, 1), (1.0, 1), (2.0, 1), (4.0, 1), (4.0, 2), (4.0, 4), (4.0, 8))
 
 _WORKER: dict = {}
 
@@ -578,11 +662,20 @@ def _init_worker(work: str) -> None:
 
 
 def _score(job):
-    candidate, c_mim_um, band, dr_db = job
+    candidate, c_mim_um, band, dr_db, area_um2 = job
     figures = evaluate(candidate, _WORKER["tables"], _WORKER["flicker"], c_mim_um)
-    m = margins(figures, band, dr_db, area_um2=1.0)  # area judged after, on the drawn layout
-    m.pop("area")
-    return candidate, figures, score_of(m)
+    return candidate, figures, score_of(margins(figures, band, dr_db, area_um2))
+
+
+def geometry(candidate: dict) -> tuple:
+    """What the drawn area depends on: each device's finger width, fingers and length (not the tie)."""
+    return (candidate["wn"], candidate.get("fn", 1), candidate["ln"], candidate["wp"], candidate.get("fp", 1),
+            candidate["lp"])
+
+
+def _area(job) -> float:
+    candidate, c_mim_um = job
+    return layout_area_um2(design_record(candidate, c_mim_um, 0.0, ""))
 
 
 def score_of(margins_by_row: dict) -> tuple:
@@ -596,9 +689,9 @@ def score_of(margins_by_row: dict) -> tuple:
 
 
 def search_space(ties=laws.TIES) -> list[dict]:
-    return [{"tie": tie, "ln": ln, "lp": lp, "wn": wn, "wp": wp}
+    return [{"tie": tie, "ln": ln, "lp": lp, "wn": wn, "fn": fn, "wp": wp, "fp": fp}
             for tie in ties for ln in SEARCH_LN_UM for lp in SEARCH_LP_UM
-            for wn in SEARCH_W_UM for wp in SEARCH_W_UM]
+            for wn, fn in SEARCH_WN for wp, fp in SEARCH_WP]
 
 
 def pick_best(scored: list[tuple]) -> tuple:
@@ -637,7 +730,8 @@ def report(figures: list[CornerFigures], band, dr_db: float, area_um2: float) ->
         return key not in f.missed and value is not None and test(value)
     lines = [f"{'corner':8s} {'fc_top_hz':>10s}      {'fc_floor_hz':>11s} {'span_v':>6s} {'head_ut':>7s}      "
              f"{'span1k_v':>8s} {'Isum_top_a':>10s} {'Isum_floor_a':>12s} {'Isum_1k_a':>10s} {'a2pct_mv':>8s}      "
-             f"{'shot_uv':>7s} {'flick_uv':>8s} {'dldr_db':>7s}"]
+             f"{'shot_uv':>7s} {'flick_uv':>8s} {'dldr_db':>7s}        {'ic_n':>7s} {'ic_p':>7s} {'kappa_n':>7s} "
+             f"{'kappa_p':>7s}"]
     for f in figures:
         shot_uv = None if f.noise_shot_v2 is None else math.sqrt(f.noise_shot_v2)
         flick_uv = None if f.noise_flicker_v2 is None else math.sqrt(f.noise_flicker_v2)
@@ -649,7 +743,8 @@ def report(figures: list[CornerFigures], band, dr_db: float, area_um2: float) ->
             f"{_shown(f.isum_floor_a, 1, '.3e', 12)} {_shown(f.isum_1khz_a, 1, '.3e', 10)} "
             f"{_shown(f.a2pct_v, 1e3, '.2f', 8)} {mark(ok(f, 'a2pct_v', lambda v: v >= A2PCT_MIN_V)):6s} "
             f"{_shown(shot_uv, 1e6, '.1f', 7)} {_shown(flick_uv, 1e6, '.1f', 8)} {_shown(f.dldr_db, 1, '.2f', 7)} "
-            f"{mark(ok(f, 'dldr_db', lambda v: v >= dr_db))}"
+            f"{mark(ok(f, 'dldr_db', lambda v: v >= dr_db)):6s} {_shown(f.ic_n, 1, '.3f', 7)} "
+            f"{_shown(f.ic_p, 1, '.3f', 7)} {_shown(f.kappa_n, 1, '.3f', 7)} {_shown(f.kappa_p, 1, '.3f', 7)}"
             + (f"  ({'; '.join(f.notes)})" if f.notes else ""))
     lines.append(f"area_um2 = {area_um2:.1f} {mark(area_um2 <= AREA_MAX_UM2)} (drawn layout's bounding box; "
                  f"limit {AREA_MAX_UM2:g})")
@@ -660,38 +755,55 @@ def _scaled(value: float | None, scale: float, through=lambda v: v) -> float | N
     return None if value is None else through(value) * scale
 
 
+def write_all(path: str, scored: list[tuple], areas: dict, band, dr_db: float, command: str) -> None:
+    """Every candidate's rows met and worst-corner margins (decades), best first, as CSV."""
+    rows = []
+    for candidate, figures, score in sorted(scored, key=lambda item: item[2], reverse=True):
+        m = margins(figures, band, dr_db, areas[geometry(candidate)])
+        rows.append({**{k: candidate.get(k, 1) for k in ("tie", "wn", "fn", "ln", "wp", "fp", "lp")},
+                     "rows_met": score[0], "least_margin": score[1], **{f"margin_{k}": v for k, v in m.items()},
+                     "area_um2": areas[geometry(candidate)]})
+    keys = list(rows[0])
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.write(f"# Every candidate of `{command}`, best first; margins in decades (sizing.margins).\n")
+        stream.write(",".join(keys) + "\n")
+        for row in rows:
+            stream.write(",".join(f"{row[k]:.6g}" if isinstance(row[k], float) else str(row[k]) for k in keys) + "\n")
+
+
 def size(band, c_f: float, dr_db: float, dr_kind: str, out: str, work: str, jobs: int, kit: str = "sky130A",
-         ties=laws.TIES, space: list[dict] | None = None, command: str = "") -> dict:
+         ties=laws.TIES, space: list[dict] | None = None, command: str = "", all_csv: str | None = None) -> dict:
     check_inputs(band, c_f, dr_db, dr_kind, kit)
     c_mim_um = mim_side_for_um(c_f)
     space = space if space is not None else search_space(ties)
-    jobs_list = [(cand, c_mim_um, band, dr_db) for cand in space]
     # Read (and check) the tables here, so that a bad table stops the sizing before any work; the
     # workers inherit them (fork) or read them again (spawn).
     _WORKER.clear()
     _WORKER.update(tables=load_tables(work), flicker=load_flicker())
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_init_worker,
                                                 initargs=(work,)) as pool:
-        scored = list(pool.map(_score, jobs_list, chunksize=4))
-    # Judge the area on the drawn layouts of the leaders, then pick.
-    scored.sort(key=lambda item: item[2], reverse=True)
-    final = []
-    for candidate, figures, score in scored[:10]:
-        record = design_record(candidate, c_mim_um, c_f, command)
-        area = layout_area_um2(record)
-        area_margin = round(math.log10(AREA_MAX_UM2 / area), 6)
-        with_area = (score[0] + (area_margin >= 0),) + tuple(sorted(score[1:] + (area_margin,)))
-        final.append((candidate, figures, with_area, area, record))
-    best = pick_best([(c, f, m) for c, f, m, _, _ in final])
-    _, figures, score, area, record = next(item for item in final if item[0] is best[0])
+        # The area of every drawn geometry first (the tie does not change it), then every candidate's rows.
+        shapes = {}
+        for cand in space:
+            shapes.setdefault(geometry(cand), cand)
+        areas = dict(zip(shapes, pool.map(_area, [(cand, c_mim_um) for cand in shapes.values()], chunksize=8)))
+        jobs_list = [(cand, c_mim_um, band, dr_db, areas[geometry(cand)]) for cand in space]
+        scored = list(pool.map(_score, jobs_list, chunksize=8))
+    candidate, figures, score = pick_best(scored)
+    if all_csv:
+        write_all(all_csv, scored, areas, band, dr_db, command)
+    area = areas[geometry(candidate)]
+    record = design_record(candidate, c_mim_um, c_f, command)
     margin = score[1]
+    by_row = margins(figures, band, dr_db, area)
     record["prediction"] = {
         "band_hz": list(band), "c_f": c_f, "dr_db": dr_db, "dr_kind": dr_kind,
-        "worst_margin_decades": margin, "rows_met": score[0], "margins_least_first": list(score[1:]), "area_um2": area,
+        "worst_margin_decades": margin, "rows_met": score[0], "rows": len(by_row), "margins_by_row": by_row, "margins_least_first": list(score[1:]), "area_um2": area,
         "corners": {f.corner: {"fc_top_hz": f.fc_top_hz, "fc_floor_hz": f.fc_floor_hz, "floor_span_v": f.floor_span_v,
                                "span_1khz_v": f.span_1khz_v, "a2pct_mv": _scaled(f.a2pct_v, 1e3),
                                "noise_shot_uv": _scaled(f.noise_shot_v2, 1e6, math.sqrt),
                                "noise_flicker_uv": _scaled(f.noise_flicker_v2, 1e6, math.sqrt), "dldr_db": f.dldr_db,
+                               "ic_n": f.ic_n, "ic_p": f.ic_p, "kappa_n": f.kappa_n, "kappa_p": f.kappa_p,
                                "missed": list(f.missed)}
                     for f in figures},
     }
@@ -699,7 +811,22 @@ def size(band, c_f: float, dr_db: float, dr_kind: str, out: str, work: str, jobs
     with open(out, "w", encoding="utf-8") as stream:
         json.dump(record, stream, indent=2)
         stream.write("\n")
-    return {"record": record, "figures": figures, "area_um2": area, "margin": margin, "searched": len(space)}
+    return {"record": record, "figures": figures, "area_um2": area, "margin": margin, "searched": len(space),
+            "rows_met": score[0], "margins": by_row, "drawn": len(areas)}
+
+
+def margin_lines(by_row: dict) -> list[str]:
+    """Each row's worst-corner margin in its own unit: decades for fc, dB for the 2% input and the DR, a
+    ratio for the area; the decades that the search compares beside it."""
+    units = {"fc_top": (1, "decades"), "fc_floor": (1, "decades"), "a2pct": (20, "dB"), "dr": (10, "dB")}
+    lines = []
+    for row, decades in by_row.items():
+        if row == "area":
+            lines.append(f"  margin {row:8s} x{10 ** decades:.3f} (limit over figure)   [{decades:+.3f} decades]")
+        else:
+            scale, unit = units[row]
+            lines.append(f"  margin {row:8s} {decades * scale:+.3f} {unit:8s}        [{decades:+.3f} decades]")
+    return lines
 
 
 def c_needed_f(c_f: float, dr_db: float, dldr_db: float) -> float:
@@ -713,10 +840,9 @@ def candidate_of(path: str) -> dict:
         record = block.read_design(path)
     except (OSError, ValueError) as error:
         raise SizingError(f"--candidate {path}: {error}") from None
-    if record["mn"]["fingers"] != 1 or record["mp"]["fingers"] != 1:
-        raise SizingError(f"--candidate {path}: the search holds one finger a device")
     candidate = {"tie": record["body_tie"], "ln": float(record["mn"]["l_um"]), "lp": float(record["mp"]["l_um"]),
-                 "wn": float(record["mn"]["finger_w_um"]), "wp": float(record["mp"]["finger_w_um"])}
+                 "wn": float(record["mn"]["finger_w_um"]), "wp": float(record["mp"]["finger_w_um"]),
+                 "fn": int(record["mn"]["fingers"]), "fp": int(record["mp"]["fingers"])}
     for key, grid in (("ln", ch.L_GRID_UM), ("lp", ch.L_GRID_UM), ("wn", ch.W_GRID_UM), ("wp", ch.W_GRID_UM)):
         if candidate[key] not in grid:
             raise SizingError(f"--candidate {path}: {key} {candidate[key]:g} um is not on the characterisation grid")
@@ -725,15 +851,17 @@ def candidate_of(path: str) -> dict:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="peak-range size", description="Size gmc_integrator at every corner.")
-    parser.add_argument("--band", default="200:20k", help="lowest:highest corner frequency, Hz")
+    parser.add_argument("--band", default=f"{BAND_HZ[0]:g}:{BAND_HZ[1]:g}",
+                        help="lowest:highest corner frequency, Hz (default: the specification's row 1)")
     parser.add_argument("--c", default="1p", help="integrating capacitance, F")
-    parser.add_argument("--dr", default="38", help="dynamic range target, dB")
+    parser.add_argument("--dr", default=f"{DR_DB:g}", help="dynamic range target, dB (default: the specification's row 4)")
     parser.add_argument("--dr-kind", default="dldr-sine", help="kind of dynamic range: dldr-sine")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--out", default="design/gmc_integrator.json")
     parser.add_argument("--work", default="build/characterise", help="the characterisation's run folders")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--tie", choices=laws.TIES, action="append", help="search only these ties")
+    parser.add_argument("--all", metavar="CSV", help="also write every candidate's rows met and margins here")
     parser.add_argument("--candidate", metavar="RECORD",
                         help="evaluate only the tie and device sizes of this design record (an attempt's design.json)")
     args = parser.parse_args(argv)
@@ -750,14 +878,17 @@ def main(argv: list[str] | None = None) -> int:
             raise SizingError(f"no characterisation runs in {args.work}: run `make characterise` first")
         command = "peak-range size " + " ".join(argv if argv is not None else sys.argv[1:])
         result = size(band, c_f, dr_db, args.dr_kind, args.out, args.work, args.jobs, args.kit,
-                      tuple(args.tie) if args.tie else laws.TIES, space=space, command=command.strip())
+                      tuple(args.tie) if args.tie else laws.TIES, space=space, command=command.strip(),
+                      all_csv=args.all)
     except (SizingError, ValueError) as error:
         print(f"peak-range size: error: {error}", file=sys.stderr)
         return 2
     record = result["record"]
-    print(f"peak-range size: {result['searched']} candidates; chosen tie {record['body_tie']}, "
-          f"MN W/L {record['mn']['finger_w_um']}/{record['mn']['l_um']} um, "
-          f"MP W/L {record['mp']['finger_w_um']}/{record['mp']['l_um']} um, MiM {record['ci']['w_um']} um a side")
+    print(f"peak-range size: {result['searched']} candidates evaluated at {len(ch.CORNERS)} corners, "
+          f"{result['drawn']} layouts drawn; chosen tie {record['body_tie']}, "
+          f"MN W/L {record['mn']['finger_w_um']}/{record['mn']['l_um']} um x {record['mn']['fingers']} fingers, "
+          f"MP W/L {record['mp']['finger_w_um']}/{record['mp']['l_um']} um x {record['mp']['fingers']} fingers, "
+          f"MiM {record['ci']['w_um']} um a side")
     for line in report(result["figures"], band, dr_db, result["area_um2"]):
         print(line)
     figures = result["figures"]
@@ -771,5 +902,9 @@ def main(argv: list[str] | None = None) -> int:
             needed = c_needed_f(c_f, dr_db, worst.dldr_db)
             print(f"DR {dr_db:g} dB is not reached at C = {c_f:g} F (worst corner {worst.corner}, "
                   f"{worst.dldr_db:.2f} dB); C = {needed:.3g} F would reach it at these sizes")
-    print(f"worst-corner margin {result['margin']:+.3f} decades; wrote {args.out}")
+    print(f"rows met at every corner: {result['rows_met']} of {len(result['margins'])}; least margin "
+          f"{result['margin']:+.3f} decades")
+    for line in margin_lines(result["margins"]):
+        print(line)
+    print(f"wrote {args.out}")
     return 0

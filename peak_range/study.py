@@ -13,7 +13,7 @@ corner, one thread each, on the kit's combined library as signoff loads it
 gmin 1e-16 S:
 
 1. unity feedback (IN and OUT one net), the bodies tied as the record says,
-   an AC current into OUT (1 mHz to 10 MHz, 20 points a decade), at every
+   an AC current into OUT (1 mHz to 10 GHz, 20 points a decade: short devices pass 10 MHz at 1.0 V), at every
    span of a 20 mV grid from 20 mV to 1.8 V where the tie forward-biases no
    body junction (fixed_well and centred stop at 1.0 V): Vo and fc (-3 dB
    from 1 mHz). fc_top is fc at 1.0 V; the floor span is
@@ -45,7 +45,7 @@ import sys
 import numpy as np
 
 from peak_range import characterise as ch
-from peak_range import distortion, laws, physics, picks, ratios, spans, spice, tables
+from peak_range import distortion, laws, physics, picks, ratios, spans, spec, spice, tables
 
 NETLIST = "build/netlist/gmc_integrator.spice"
 SPAN_GRID_V = tuple(round(0.02 * k, 2) for k in range(1, 91))
@@ -61,7 +61,13 @@ class StudyError(RuntimeError):
 
 
 def sized_netlist(netlist_text: str, record: dict) -> str:
-    """The schematic's netlist with the record's sizes on MN, MP and CI."""
+    """The schematic's netlist with the record's sizes on MN, MP and CI.
+
+    A device of F fingers is drawn as F fingers of one width in parallel (W of
+    one finger, nf 1, m = F): what Magic extracts from the fingered layout.
+    The kit's nf form would differ at fs, where its delvto reads the total W
+    (tests/test_fingers.py).
+    """
     def resize(line: str, values: dict) -> str:
         for key, value in values.items():
             line, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", line)
@@ -72,11 +78,11 @@ def sized_netlist(netlist_text: str, record: dict) -> str:
     for line in netlist_text.splitlines():
         head = line.split()[0].upper() if line.split() else ""
         if head == "XMN":
-            line = resize(line, {"W": record["mn"]["finger_w_um"], "L": record["mn"]["l_um"],
-                                 "nf": record["mn"]["fingers"]})
+            line = resize(line, {"W": record["mn"]["finger_w_um"], "L": record["mn"]["l_um"], "nf": 1,
+                                 "m": record["mn"]["fingers"]})
         elif head == "XMP":
-            line = resize(line, {"W": record["mp"]["finger_w_um"], "L": record["mp"]["l_um"],
-                                 "nf": record["mp"]["fingers"]})
+            line = resize(line, {"W": record["mp"]["finger_w_um"], "L": record["mp"]["l_um"], "nf": 1,
+                                 "m": record["mp"]["fingers"]})
         elif head == "XCI":
             line = resize(line, {"W": record["ci"]["w_um"], "L": record["ci"]["l_um"]})
         else:
@@ -122,7 +128,7 @@ let vo = v(out)
 let isum = 2*abs(@m.x1.xmn.msky130_fd_pr__nfet_01v8_lvt[id])
 set vo_s = "$&vo"
 set is_s = "$&isum"
-ac dec 20 1m 10meg
+ac dec 20 1m 10g
 let mag = abs(v(out))
 let ref = mag[0]
 meas ac fc when mag = ref/sqrt(2) fall=1
@@ -145,7 +151,7 @@ set num_threads=1
 
 
 def transfer_deck(models: str, netlist: str, tie: str, temp_c: float, span_v: float) -> str:
-    """At one span: fc of the unity-feedback integrator (.ac, -3 dB from 1 mHz), then the held-output transfer."""
+    """At one span: fc of the unity-feedback integrator (.ac, 1 mHz to 10 GHz, -3 dB from 1 mHz), then the held-output transfer."""
     return f"""* body-tie study: fc and the held-output transfer at span {span_v:.6g} V
 .include "{models}"
 .include "{netlist}"
@@ -166,7 +172,7 @@ let hi = vo + {SWEEP_HALF_V}
 set lo_s = "$&lo"
 set hi_s = "$&hi"
 alter vhold dc = $&vo
-ac dec 20 1m 10meg
+ac dec 20 1m 10g
 let mag = abs(v(out))
 let ref = mag[0]
 meas ac fc_used_hz when mag = ref/sqrt(2) fall=1
@@ -276,8 +282,22 @@ def read_measured(attempt: str) -> list[dict]:
         raise StudyError(str(error)) from None
 
 
-LIMITS = {"fc_top_hz": ("min", 20e3), "fc_floor_hz": ("max", 200.0), "a2pct_mv": ("min", 10.0)}
+# The specification's rows that the study measures (signoff/gmc_integrator.limits.toml).
+_ROWS = spec.rows()
+LIMITS = {key: (_ROWS[row].sense, _ROWS[row].limit)
+          for key, row in (("fc_top_hz", "tuning_top"), ("fc_floor_hz", "tuning_floor"), ("a2pct_mv", "linear_input"))}
 PREDICTED_KEY = {"fc_top_hz": "fc_top_hz", "fc_floor_hz": "fc_floor_hz", "a2pct_mv": "a2pct_mv"}
+# The tool's error that docs/misses.md lists (issue 10): past 20% on fc (row 5's bar), past 7% on a2pct.
+TOOL_ERROR_PCT = {"fc_top_hz": 20.0, "fc_floor_hz": 20.0, "a2pct_mv": 7.0}
+
+
+def tool_error_pct(measured: float, predicted: float | None) -> float | None:
+    """(tool / ngspice - 1) in percent; None where the tool gave no figure."""
+    if predicted is None:
+        return None
+    if not (measured > 0 and math.isfinite(measured) and math.isfinite(predicted)):
+        raise StudyError(f"cannot compare the tool's {predicted} with ngspice's {measured}")
+    return (predicted / measured - 1) * 100
 
 
 def worst(rows: list[dict], key: str) -> tuple[float, str]:
@@ -293,11 +313,31 @@ def met(key: str, value: float) -> bool:
     return value >= limit if sense == "min" else value <= limit
 
 
+def measured_score(rows: list[dict]) -> tuple:
+    """(rows met at every corner, then the worst-corner margins in decades, least first), as the sizing's score_of."""
+    margins = []
+    for key, (sense, limit) in LIMITS.items():
+        value, _ = worst(rows, key)
+        margins.append(round(math.log10(value / limit) if sense == "min" else math.log10(limit / value), 6))
+    return (sum(m >= 0 for m in margins),) + tuple(sorted(margins))
+
+
+def best_attempt(attempts: list[str]) -> str:
+    """The attempt whose measurement meets the most rows, then has the largest least margin: the block."""
+    scored = [(attempt, measured_score(read_measured(attempt))) for attempt in attempts]
+    return picks.greatest(scored, key=lambda item: item[1], name=lambda item: item[0], what="the measured score")[0]
+
+
+def device_text(device: dict) -> str:
+    return f"{device['finger_w_um']:g}/{device['l_um']:g} x{device['fingers']}"
+
+
 def table(attempts: list[str]) -> str:
     lines = ["Generated by `make study` (python3 -m peak_range.study table) from each attempt's committed",
-             "design.json (the prediction) and measured.csv (ngspice); do not edit.", ""]
-    summary = ["| attempt | tie | MN W/L um | MP W/L um | worst fc_top_hz | worst fc_floor_hz | worst a2pct_mv | "
-               "rows met |", "|---|---|---|---|---|---|---|---|"]
+             "design.json (the prediction) and measured.csv (ngspice); do not edit. Sizes are finger W/L in um",
+             "times fingers. err is the tool's figure against ngspice's, in percent.", ""]
+    summary = ["| attempt | tie | MN | MP | worst fc_top_hz | worst fc_floor_hz | worst a2pct_mv | rows met |",
+               "|---|---|---|---|---|---|---|---|"]
     for attempt in attempts:
         record = read_record(attempt)
         rows = read_measured(attempt)
@@ -309,27 +349,39 @@ def table(attempts: list[str]) -> str:
             ok = met(key, value)
             n_met += ok
             cells.append(f"{value:.4g} ({corner}) {'met' if ok else 'MISSED'}")
-        summary.append(f"| {name} | {record['body_tie']} | {record['mn']['finger_w_um']}/{record['mn']['l_um']} | "
-                       f"{record['mp']['finger_w_um']}/{record['mp']['l_um']} | " + " | ".join(cells) +
-                       f" | {n_met} of 3 |")
+        summary.append(f"| {name} | {record['body_tie']} | {device_text(record['mn'])} | {device_text(record['mp'])} | "
+                       + " | ".join(cells) + f" | {n_met} of {len(LIMITS)} |")
     lines += summary + [""]
     for attempt in attempts:
         record = read_record(attempt)
         rows = read_measured(attempt)
         predicted = record.get("prediction", {}).get("corners", {})
         name = os.path.basename(os.path.normpath(attempt))
-        lines += [f"### {name} ({record['body_tie']})", "",
-                  "| corner | fc_top_hz sim / tool | fc_floor_hz sim / tool | floor span V | 1 kHz span V | "
-                  "a2pct_mv sim / tool |", "|---|---|---|---|---|---|"]
+        lines += [f"### {name} ({record['body_tie']}, MN {device_text(record['mn'])}, MP {device_text(record['mp'])})",
+                  "",
+                  "| corner | fc_top_hz sim / tool / err | fc_floor_hz sim / tool / err | floor span V | 1 kHz span V | "
+                  "a2pct_mv sim / tool / err |", "|---|---|---|---|---|---|"]
+        past = {key: [] for key in LIMITS}
         for r in rows:
             p = predicted.get(r["corner"], {})
-            def pair(key):
+
+            def cell(key, r=r, p=p):
                 tool = p.get(PREDICTED_KEY[key])
                 mark = "" if met(key, r[key]) else " MISSED"
-                return f"{r[key]:.4g} / {tool:.4g}{mark}" if tool is not None else f"{r[key]:.4g} / -{mark}"
-            lines.append(f"| {r['corner']} | {pair('fc_top_hz')} | {pair('fc_floor_hz')} | {r['floor_span_v']:.3f} | "
-                         f"{r['span_1khz_v']:.3f} | {pair('a2pct_mv')} |")
+                error = tool_error_pct(r[key], tool)
+                if error is None:
+                    return f"{r[key]:.4g} / - / -{mark}"
+                if abs(error) > TOOL_ERROR_PCT[key]:
+                    past[key].append(f"{r['corner']} ({error:+.1f}%)")
+                return f"{r[key]:.4g} / {tool:.4g} / {error:+.1f}%{mark}"
+            lines.append(f"| {r['corner']} | {cell('fc_top_hz')} | {cell('fc_floor_hz')} | {r['floor_span_v']:.3f} | "
+                         f"{r['span_1khz_v']:.3f} | {cell('a2pct_mv')} |")
         lines.append("")
+        for key, corners in past.items():
+            if corners:
+                lines.append(f"Tool error past {TOOL_ERROR_PCT[key]:g}% on {key}: {', '.join(corners)} "
+                             "(docs/misses.md).")
+                lines.append("")
     return "\n".join(lines)
 
 
@@ -337,21 +389,22 @@ def attempt_report(attempt: str) -> str:
     """One attempt's short report: its record, the commands that made and measured it, its table."""
     record = read_record(attempt)
     name = os.path.basename(os.path.normpath(attempt))
-    section = table([attempt]).split(f"### {name}", 1)[1]
+    section = table([attempt]).split(f"### {name} ", 1)[1]
     return "\n".join([
-        f"# Body-tie study, attempt {name}",
+        f"# Study, attempt {name}",
         "",
         "Generated by `make study` (python3 -m peak_range.study table) from design.json and measured.csv",
         "beside it; do not edit.",
         "",
         f"- design record: design.json, tie `{record['body_tie']}`, MN W/L {record['mn']['finger_w_um']}/"
-        f"{record['mn']['l_um']} um, MP W/L {record['mp']['finger_w_um']}/{record['mp']['l_um']} um, one finger each,"
+        f"{record['mn']['l_um']} um x {record['mn']['fingers']} fingers, MP W/L {record['mp']['finger_w_um']}/"
+        f"{record['mp']['l_um']} um x {record['mp']['fingers']} fingers,"
         f" MiM {record['ci']['w_um']} um a side",
         f"- made by: `{record.get('generator', 'unknown')}` (its full output: size_output.txt)",
         f"- measured by: `python3 -m peak_range.study run {attempt}` (ngspice on the schematic with these sizes, "
         "15 corners; `make study-runs`)",
         "",
-        f"### {name}" + section.rstrip(),
+        f"### {name} " + section.rstrip(),
     ])
 
 

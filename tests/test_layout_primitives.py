@@ -242,3 +242,69 @@ def test_block_passes_the_guard_ring_check(tmp_path):
     assert passed, lines
     assert sum(" in p+ ring " in line for line in lines) == 1
     assert sum(" in n+ ring " in line for line in lines) == 1
+
+
+@pytest.mark.parametrize("kind", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+@pytest.mark.parametrize("w_um,l_um,fingers", [(0.42, 0.35, 1), (0.42, 0.35, 2), (4.0, 20.0, 8)])
+def test_gate_bar_starts_at_the_diffusions_left_edge(kind, w_um, l_um, fingers):
+    # Devices placed with their diffusions left-aligned then share a column for IN's straight wire
+    # (0.32 um), whatever their fingers and L.
+    layout = new_layout()
+    drawn = p.mos(layout, kind, w_um, l_um, fingers)
+    gate = drawn.terminals["G"].box
+    assert gate.left == region(layout, drawn.cell, layers.DIFF).bbox().left
+    assert gate.width() >= round(gmc_integrator.WIRE_UM * 1000)
+
+
+def with_devices(mn, mp):
+    record = design()
+    for name, (w_um, fingers, l_um) in (("mn", mn), ("mp", mp)):
+        record[name].update(finger_w_um=w_um, fingers=fingers, l_um=l_um)
+    return record
+
+
+def gate_via_count(kind, w_um, fingers, l_um):
+    layout = new_layout()
+    drawn = p.mos(layout, kind, w_um, l_um, fingers)
+    return region(layout, drawn.cell, layers.VIA).inside(db.Region(drawn.terminals["G"].box)).count()
+
+
+@pytest.mark.parametrize("mn,mp", [
+    ((0.42, 2, 0.35), (0.42, 1, 0.35)),  # refused before: the gate bars overlapped 0.19 um
+    ((4.0, 4, 20.0), (0.42, 1, 0.35)),
+    ((0.42, 1, 0.35), (4.0, 8, 2.0)),
+])
+def test_in_joins_both_gates_whatever_the_fingers(tmp_path, mn, mp):
+    # IN's met2 piece (the one under its label) holds every gate via of both devices, and no other.
+    from peak_range.layout import check
+    record = with_devices(mn, mp)
+    path = str(tmp_path / "gmc_integrator.gds")
+    layout = gmc_integrator.write(record, path)
+    top = layout.cell("gmc_integrator")
+    label_index = layout.find_layer(*layers.LABEL_OF[layers.MET2])
+    at = next(s.text.trans.disp for s in top.shapes(label_index).each(db.Shapes.STexts) if s.text.string == "IN")
+    met2 = region(layout, top, layers.MET2).merged()
+    piece = met2.interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
+    vias = region(layout, top, layers.VIA).inside(piece).count()
+    assert vias == gate_via_count("nfet_01v8_lvt", *mn) + gate_via_count("pfet_01v8_lvt", *mp)
+    lines, passed = check.check(path)
+    assert passed, lines
+
+
+def block_box(mn, mp):
+    layout = gmc_integrator.draw(with_devices(mn, mp))
+    return layout.cell("gmc_integrator").dbbox()
+
+
+def test_block_width_grows_by_each_mp_finger_and_its_length():
+    # With MP the longer device, one more finger adds its L and one source or drain (0.29 um) to the
+    # block's width; 1 um more L adds 1 um a finger. The height stays the MiM's: fingers up to 4 um
+    # wide fit beside it.
+    small_mn = (0.42, 1, 0.35)
+    base = block_box(small_mn, (4.0, 4, 2.0))
+    one_more = block_box(small_mn, (4.0, 5, 2.0))
+    longer = block_box(small_mn, (4.0, 4, 3.0))
+    assert one_more.width() - base.width() == pytest.approx(2.0 + p.SD_LEN_UM, abs=1e-9)
+    assert longer.width() - base.width() == pytest.approx(4 * 1.0, abs=1e-9)
+    assert one_more.height() == pytest.approx(base.height(), abs=1e-9)
+    assert longer.height() == pytest.approx(base.height(), abs=1e-9)

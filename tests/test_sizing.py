@@ -199,7 +199,7 @@ meas ac fc_hz when mag = ref/sqrt(2) fall=1
 
 @pytest.mark.parametrize("edit,message", [
     (lambda d: d["mp"].update(l_um=3.0), "not on the characterisation grid"),
-    (lambda d: d["mn"].update(fingers=2), "one finger"),
+    (lambda d: d["mn"].update(fingers=0), "fingers"),
     (lambda d: d.update(body_tie="floating"), "unknown body tie"),
 ])
 def test_a_candidate_record_off_the_search_fails_and_writes_nothing(tmp_path, capsys, edit, message):
@@ -215,4 +215,4 @@ def test_a_candidate_record_off_the_search_fails_and_writes_nothing(tmp_path, ca
 
 def test_a_candidate_record_is_one_candidate_of_its_own_sizes():
     assert sizing.candidate_of("docs/attempts/tie_centred/design.json") == {
-        "tie": "centred", "ln": 1.0, "lp": 4.0, "wn": 2.0, "wp": 2.0}
+        "tie": "centred", "ln": 1.0, "lp": 4.0, "wn": 2.0, "wp": 2.0, "fn": 1, "fp": 1}

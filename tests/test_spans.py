@@ -112,7 +112,7 @@ def test_the_study_measures_fc_used_at_its_1khz_span():
     deck = study.transfer_deck("models.spice", "netlist.spice", "fixed_well", 27.0, 0.55)
     assert "set num_threads=1" in deck and ".option gmin=1e-16" in deck
     assert "iac 0 out dc 0 ac 1" in deck
-    assert "ac dec 20 1m 10meg" in deck
+    assert "ac dec 20 1m 10g" in deck
     assert "meas ac fc_used_hz when mag = ref/sqrt(2) fall=1" in deck
     assert "error" not in deck.lower()
 

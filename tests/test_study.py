@@ -9,7 +9,14 @@ import pytest
 from peak_range import pair_check, physics, spans, study, tables
 from peak_range.layout import gmc_integrator
 
-ATTEMPTS = ["docs/attempts/tie_source", "docs/attempts/tie_fixed_well", "docs/attempts/tie_centred"]
+def makefile_attempts() -> list[str]:
+    """The study's attempts as the Makefile lists them (its ATTEMPTS), the one list `make study` uses."""
+    text = open("Makefile", encoding="utf-8").read().replace("\\\n", " ")
+    line = next(line for line in text.splitlines() if line.startswith("ATTEMPTS :="))
+    return line.split(":=", 1)[1].split()
+
+
+ATTEMPTS = makefile_attempts()
 
 
 def test_make_study_regenerates_the_committed_table():
@@ -101,7 +108,9 @@ def test_bad_design_record_fails_clearly(edit, message):
 
 def test_the_block_is_the_studys_winner():
     d = record()
-    winner = study.read_record("docs/attempts/tie_fixed_well")
+    best = study.best_attempt(ATTEMPTS)
+    assert best == "docs/attempts/row3_long_mn_short_mp"
+    winner = study.read_record(best)
     for key in ("body_tie", "mn", "mp", "ci", "generator"):
         assert d[key] == winner[key]
 
@@ -143,3 +152,18 @@ def test_sized_netlist_needs_each_device():
         study.sized_netlist(netlist, record())
     with pytest.raises(study.StudyError, match="unknown body tie"):
         study.rails_lines("floating", 0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_measured_score_ranks_rows_met_then_the_least_margin(order):
+    def rows(top, floor, a2):
+        return [{"corner": "a", "fc_top_hz": top, "fc_floor_hz": floor, "a2pct_mv": a2}]
+    # Meets row 3 by a hair and misses the floor by a decade, against meeting neither row 3 nor the floor
+    # but missing the floor by less: more rows met wins.
+    x, y = study.measured_score(rows(30e3, 2000.0, 10.01)), study.measured_score(rows(30e3, 400.0, 9.0))
+    assert x[0] == 2 and y[0] == 1
+    assert sorted([x, y][::order])[-1] == x
+    # Equal rows met: the smaller miss of the floor wins.
+    a, b = study.measured_score(rows(30e3, 2000.0, 12.0)), study.measured_score(rows(30e3, 20000.0, 15.0))
+    assert sorted([a, b][::order])[-1] == a
+    assert a[1] == pytest.approx(-1.0, rel=1e-9, abs=0)

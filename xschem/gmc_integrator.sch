@@ -8,7 +8,7 @@ E {}
 T {gmc_integrator: self-biased two-transistor transconductor with its integrating MiM capacitor.
 Reference paper, Section II, Fig. 1. The rail span VP - VN sets the bias current; there is no bias device.
 Bodies have their own ports (VNW, VSUB): the level above ties them as the design record says.
-Sizes are those of design/gmc_integrator.json; LVS holds the layout to them.} -120 -330 0 0 0.3 0.3 {}
+Sizes are those of design/gmc_integrator.json; LVS holds the layout to them. A device of F fingers is drawn as W of one finger, nf=1, mult=F: what Magic extracts from the layout's F fingers (the kit's nf form reads the total W in its delvto and moves the threshold at fs).} -120 -330 0 0 0.3 0.3 {}
 N 180 -100 120 -100 {lab=IN}
 N 120 -100 120 0 {lab=IN}
 N 120 0 120 100 {lab=IN}
@@ -31,10 +31,10 @@ C {devices/iopin.sym} 300 -100 0 0 {name=p5 lab=VNW}
 C {devices/iopin.sym} 400 120 1 0 {name=p6 lab=VSUB}
 C {devices/lab_pin.sym} 300 100 2 0 {name=l1 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=MP
-L=8
-W=2
+L=4
+W=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -45,8 +45,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MN
-L=8
-W=1
+L=20
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

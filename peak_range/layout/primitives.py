@@ -145,7 +145,8 @@ def mos(layout: db.Layout, kind: str, w_um, l_um, fingers=1, kit: str = r.KIT,
     Fingers alternate source, gate, drain, gate, source... along x; the channel
     length runs along x and the finger width along y. Contacts: licon, li,
     mcon and met1 on each source and drain; the gates join in a poly bar above
-    the diffusion with licon, li, mcon, met1, via and a met2 bar (terminal G).
+    the diffusion with licon, li, mcon, met1, via and a met2 bar (terminal G)
+    that starts at the diffusion's left edge.
     Sources join in a met1 bar below with vias to a met2 bar (terminal S);
     drains reach a met2 bar across the middle of the diffusion (terminal D).
     Implant nsdm (nfet) or psdm (pfet), lvtn, and the pfet's n-well. The well
@@ -217,8 +218,10 @@ def mos(layout: db.Layout, kind: str, w_um, l_um, fingers=1, kit: str = r.KIT,
     gate_vias = cut_row(layout, cell, layers.VIA, gate_m1.left, gate_m1.right,
                         gate_m1.center().y - nm(r.VIA_SIZE) // 2, nm(r.VIA_SIZE),
                         nm(r.VIA_SIZE + r.VIA_2), nm(r.VIA_5A), horizontal=True)
+    # The met2 bar reaches back to the diffusion's left edge: two devices placed with their
+    # diffusions left-aligned then share a column for one straight gate wire, whatever their fingers.
     gate_m2 = box(layout, cell, layers.MET2,
-                  db.Box(gate_m1.left, gate_vias[0].bottom - nm(r.M2_5),
+                  db.Box(min(diff.left, gate_m1.left), gate_vias[0].bottom - nm(r.M2_5),
                          gate_m1.right, gate_vias[0].top + nm(r.M2_5)))
 
     # Sources: met1 down to a bar below the poly end caps; vias to a met2 bar.

@@ -23,7 +23,7 @@ Both install what they need (`pip install -e '.[test]'`). CI runs
 | folder | holds |
 |---|---|
 | xschem/ | gmc_integrator.sch, the schematic, drawn; make writes its netlist to build/netlist/ |
-| design/ | gmc_integrator.json, the design record that the layout reads (the body-tie study's winner, written by `peak-range size`) |
+| design/ | gmc_integrator.json, the design record that the layout reads (the study's winner, written by `peak-range size`) |
 | peak_range/layout/ | the klayout.db primitives (`mos`, `mimcap`, `guard_ring`), the block generator, the guard-ring check |
 | signoff/ | gmc_integrator.toml (the project's sign-off configuration), the locked specification gmc_integrator.limits.toml, and pending (open items) |
 | tests/ | pytest tests; cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (deliberate test bugs, as patches) |
@@ -63,24 +63,35 @@ libs.tech/combined/sky130.lib.spice with the sections it calls written out and
 the specification's passive corner swapped in (peak_range.spice.write_models),
 with gmin 1e-16 S in every deck.
 
-`make size` (`peak-range size --band 200:20k --c 1p --dr 38 --dr-kind
-dldr-sine`) searches Ln, Lp, Wn, Wp and the body tie, predicts every row at
-every corner from the characterisation's tables, prints each figure as met
-or missed, and writes the design with the largest worst-corner margin. CI
-does not run it: it rewrites design/gmc_integrator.json, which the
-hand-drawn schematic must then follow. The run for the
-default target is docs/attempts/sizing_default; docs/misses.md lists what
-misses.
+`make size` (`peak-range size`, whose defaults are the specification's rows:
+band 200 Hz to 20 kHz, DLDR 38 dB, 1 pF) searches 10206 candidates: the three
+body ties, Ln and Lp from 0.35 to 20 um, MN to 16 um and MP to 32 um in
+fingers of the characterised widths (a device of F fingers is F
+characterised fingers). It predicts every row at every corner from the
+characterisation's tables, prints each figure as met or missed with each
+device's inversion coefficient and local kappa at the 1 kHz span, and writes
+the design that meets the most rows at every corner, then has the largest
+least margin; it prints both, and each row's margin in its unit. The rows'
+limits and the corners are read from the specification (peak_range.spec).
+`--candidate RECORD` evaluates one design record's sizes; `--all CSV` writes
+every candidate's margins. It takes about 80 CPU-minutes (10 minutes on 8
+cores). CI does not run it: it rewrites design/gmc_integrator.json, which
+the hand-drawn schematic must then follow. Its run for the default target is
+docs/attempts/sizing_default; docs/misses.md lists what misses.
 
-## The body-tie study and the block's design (Release 1)
+## The study and the block's design (Release 1)
 
-Each tie has one attempt in docs/attempts/tie_*/: the record `peak-range
-size --tie TIE` wrote, its output, and ngspice's figures at the 15 corners on
-the schematic with its sizes (`make study-runs`, peak_range.study). `make
-study` regenerates docs/study.md and each attempt's report.md from the
-committed files. The fixed well wins; design/gmc_integrator.json is its
-record and the schematic is drawn to it. docs/design.md gives the sizes, the
-reasons and the rows that no attempt meets (row 1's floor, row 3).
+Each attempt is a folder of docs/attempts/: the design record that `peak-range
+size` wrote, its output, and ngspice's figures at the 15 corners on the
+schematic with its sizes (`make study-runs`, peak_range.study). `make study`
+regenerates docs/study.md and each attempt's report.md from the committed
+files, each corner measured beside predicted with the tool's error. The
+attempts: the sizing's own pick (sizing_default), one for each body tie
+(tie_*), and four chosen by analysis for row 3 (row3_*, each with a README
+that gives its reason and a candidate.json of its sizes). The block is the
+attempt whose measurement meets the most rows, then misses least
+(study.best_attempt): row3_long_mn_short_mp. docs/design.md gives the sizes,
+the reasons, and for each row missed its best figure over all attempts.
 
 ## Layout
 
@@ -114,10 +125,10 @@ that failed is on signoff/pending. The sky130A kit is read from $PDK_ROOT.
 
 | figure | made by |
 |---|---|
-| area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2`; 834.48 um2 against the specification's 3000 um2 in the run of 2026-12-23 (after issue 9, MiM 22.215 um) (`signoff run signoff/gmc_integrator.toml`, SIGNOFF OPEN) |
+| area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2`; 1109.9 um2 against the specification's 3000 um2 in the run of 2026-12-23 (the block of issue 10) (`signoff run signoff/gmc_integrator.toml`, SIGNOFF OPEN) |
 | DFDR, DLDR and slopes of the reference paper | `peak-range paper` (peak_range.paper) |
 | kappa, I0, capacitances, flicker, threshold moves | `make characterise`, data/*.csv (each names its generator in its first lines) |
-| body-tie study: fc_top, fc_floor and the 2% input at every corner, measured and predicted | `make study-runs` then `make study`: docs/study.md (run of 2026-12-23) |
+| the study: fc_top, fc_floor and the 2% input at every corner, measured and predicted | `make study-runs` then `make study`: docs/study.md (run of 2026-12-23) |
 | predicted rows at every corner | `make size`; the default target's run is docs/attempts/sizing_default |
 | rows 1 to 5 | not measured yet: the ac, noise, dc and sine benches are not written (signoff/pending) |
 | first-size fc check | docs/attempts/first_sizes (a short ngspice run on the schematic) |

@@ -5,8 +5,12 @@ CI. Each names the test or run that shows it.
 
 | where | what misses | shown by |
 |---|---|---|
-| kappa and I0 against a second simulation, span 1.0 V | Isum 511% high and gm 937% high against ngspice's operating point of the pair (tt 27 C, the block's design MN 1/8 um, MP 2/8 um, fixed well; `make pair-check` of 2026-12-23 on the combined set): Vgs is 0.47 V, out of weak inversion, where one exponential does not hold. The sizing reads the simulated tables instead. The 0.25 V span, a miss of 52% before issue 9, now agrees within 6.5% (Isum) and 5.6% (gm): ngspice's default gmin had held Vo there | tests/test_pair_check.py (xfail, strict) |
-| sizing and the body-tie study | no measured attempt meets row 1's floor or row 3 at every corner: on the combined set (study run of 2026-12-23) the three attempts' best worst-corner figures are 1879 Hz (floor, fixed well, fs 85 C, against 200 Hz) and 7.19 mV (2% input, source tie, fs -20 C, against 10 mV). The sizing's search now predicts one design that meets row 3 (fixed well, MN 0.42/8, MP 2/2 um, 10.2 mV) at a floor of 22.9 kHz; it is not measured yet (issue 10) | docs/design.md, docs/study.md, docs/attempts/sizing_default |
+| kappa and I0 against a second simulation, spans 1.0 V and 0.25 V | on the block of issue 10 (MN 0.42/20 um, MP 4/4 um x 2, fixed well; `make pair-check` of 2026-12-23): at 1.0 V Isum from the fitted kappa and I0 is 631% high and gm 1312% high, the devices out of weak inversion, where one exponential does not hold; at 0.25 V Isum is 10.7% and gm 10.3% high, just past the 10% bar (MP carries 0.75 V of body bias, between the fits at 0.5 and 0.75 V). 0.5 V is met (5.0%, 7.6%). The sizing reads the simulated tables, not these fits. With the old block (MN 1/8, MP 2/8 um) 0.25 V was met once gmin was 1e-16 S | tests/test_pair_check.py (xfail, strict) |
+| sizing and the study, row 1 | no searched size meets row 1's floor: the sizing's 10206 candidates predict none under 798 Hz, and the sizes that meet row 3 none under 3.4 kHz; eight attempts measured by the study all miss it, best 1879 Hz (tie_fixed_well, fs 85 C), the block 35.1 kHz (study run of 2026-12-23) | docs/design.md, docs/study.md |
+| sizing, row 3 by prediction | the sizing's own pick (docs/attempts/sizing_default) meets row 3 by prediction by 0.13 dB (10.15 mV, fs -20 C) and misses it measured (9.72 mV, the tool 4.4% high there); the tool reads the 2% input up to 9% high at the cold corners of some sizes (tie_centred), so a pick with a thin margin lands on either side. The block was chosen from measured attempts instead | docs/study.md |
+| the tool against the study, fc past 20% | fc_floor_hz: sizing_default at ff 85 C (-22.7%) and fs 85 C (-26.4%); row3_wide_mp at ff 85 C (-21.2%) and fs 85 C (-23.9%). The tool reads the hot floors of wide pfets low: the leakage that sets them is not in the tables' drain factor taken at one Vgs. fc_top is within 3% everywhere | docs/study.md (each attempt's "Tool error past" line) |
+| the tool against the study, a2pct past 7% | tie_centred: tt, ff and fs -20 C (+8.0 to +8.7%, the tool high); tie_source: fs 85 C (-15.0%); row3_long_mn_short_mp (the block): tt, ss, ff, sf and fs -20 C (-7.3 to -8.2%, the tool low, on the safe side); row3_wide_mp: fs 85 C (+18.4%); row3_centred: every -20 C corner, ff 85 C and fs 27 C (-8.3 to -13.1%) and fs 85 C (+29.9%). At 85 C these corners read rows 2 to 4 at the floor span, out of weak inversion | docs/study.md |
+| the kit's nf form | a device drawn W = F w, nf = F simulates up to 48% away from F fingers of w at fs 85 C (the narrowest pfet, 0.42 um x 2 at 0.35 um; 34% for the nfet; 3.6% for the widest pfet): the kit's delvto reads the total W. The schematic draws fingers as W = w, nf = 1, mult = F instead, which ngspice holds within 0.004% of the layout's extraction; eleven points stay as listed misses (xfail, strict) | tests/test_fingers.py |
 | characterisation, white noise | the kit's model gives a diode-connected nfet a white current noise near 2 times 2qI, and a pfet near 0.65 times, at 0.1 nA (data/flicker.csv): the shot-noise law of the reference paper, Equation 4, is not what ngspice simulates. The noise prediction of row 5 uses Equation 5 with kappa from g_out and Isum, so it inherits this | data/flicker.csv |
 | reference paper figures | the sine input's DLDR recomputes to 45.39 dB against the documented 45.5 dB (Section VI); the other seven figures agree within 0.02 dB. Compared and printed only | `peak-range paper` |
 | first design record | its MiM capacitance, 0.99994 pF at 22.21 um, came from a wrong expression. On the combined library, which signoff loads, the MiM is 2 fF/um2 (W + 0.15 um)^2 with no edge term: 22.20 um gives 0.99905 pF, so the MiM is now 22.215 um, 1.0004 pF. The old test of the expression could not fail (pytest.approx's absolute 1e-12 swamped a pF); it now has abs=0 | tests/test_layout_primitives.py, tests/test_spice.py |

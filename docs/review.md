@@ -13,7 +13,7 @@ issue where one is filed.
 | 3. One exponential fit per device fails its own 5% gate | device tables; fits in the saturated weak-inversion window only | peak_range.characterise: 5400 fits (15 corners, 72 geometries, 5 drain and body conditions) each in its saturated window (Vds >= 4 Ut, slope within 5% of its median, trimmed until the fit holds 5% in current); worst residual 5.00% (data/kappa_i0.csv, `make characterise`); a fit past 5% is an error (tests/test_characterise.py). The sizing reads the simulated tables, not the fits; the pair check against ngspice misses at 0.25 and 1.0 V (docs/misses.md) | built; two listed misses |
 | 4. Unequal kappas spend rows 3 and 4 | margins from the unequal-kappa law | tests/test_laws.py::test_unequal_kappas_give_the_hand_derived_second_order_term (the v^2 term of the full law against -Ib (kappa_n^2 - kappa_p^2)/(2 Ut^2), within 1%) and test_equal_kappas_give_no_second_order_term; the sizing states row 3 from the unequal-kappa law with local kappas, and the study's held-output transfer measures it: tool and ngspice agree within 7% at every corner of the fixed-well attempt (docs/attempts/tie_fixed_well/report.md); the dc bench of signoff (step 5) is not built yet | built; row 3 out of reach (best 6.23 mV) |
 | 5. Flicker noise breaks the noise prediction | a flicker term fitted per corner | data/flicker.csv: a .noise run of one diode-connected device per kind and L at 0.1 nA, every corner, fitted to white + flicker/f^slope (tests/test_characterise.py holds the fit on a hand-made spectrum); the sizing prints the shot and flicker noise apart. The noise bench (step 4) is not built yet | term built; row 5 open |
-| 6. The tenth-width nfet fault crashes instead of failing row 5 | MN sized for the specification alone; the lvs entry catches | design/gmc_integrator.json keeps MN at one 1 um finger (not widened); the fault tests/faults/nfet_tenth_width.patch draws it at 0.1 um and its [[fault]] entry fails signoff's lvs (run of 2026-12-23: caught by lvs, W=1 in the schematic against W=0.1 in the layout). Its row-5 entry cannot simulate (0.1 um is under the kit's 0.42 um bin) and comes with the row-5 bench as a listed miss | lvs entry built |
+| 6. The tenth-width nfet fault crashes instead of failing row 5 | MN sized for the specification alone; the lvs entry catches | design/gmc_integrator.json gives MN one 0.42 um finger, the study's winner (issue 10; not widened for the fault); the fault tests/faults/nfet_tenth_width.patch draws its diffusion at a tenth of that and its [[fault]] entry fails signoff's lvs (`signoff run --only faults`, 2026-12-23: caught). Its row-5 entry cannot simulate (a tenth of 0.42 um is under the kit's 0.42 um bin) and comes with the row-5 bench as a listed miss | lvs entry built |
 | 7. A launch per search step takes CI past its bound | one launch a bench run; a test counts launches | not built yet: the benches (steps 4 and 5) | open |
 | 8. The kit's fs section is not what its header says | the characterisation table prints which way each corner moves each device | data/threshold_moves.csv; tests/test_characterise.py::test_threshold_moves_name_the_sense_of_each_corner (fs: pfet faster by 160 mV, nfet slower by 25 mV; sf the reverse) | built |
 | 9. The bias point drifts across corners | headroom checked at every corner inside fc_floor_hz | the sizing and the study read the floor at every corner as the first span with 4 Ut of headroom on each device (peak_range.sizing.evaluate, peak_range.study.measure_corner; floor spans 0.21 to 0.45 V for the block, docs/study.md); the ac bench of signoff (step 4) is not built yet | built in the tool and the study; bench open |
@@ -22,4 +22,4 @@ issue where one is filed.
 | 12. ngspice's default gmin sets the cold floor | gmin 1e-16 S in every deck; AC reference at 1 mHz | `.option gmin=1e-16` in the characterisation template, the study's and the pair check's decks; `[spice] options = "gmin=1e-16"` in signoff/gmc_integrator.toml; the study's AC runs from 1 mHz. tests/test_gmin.py (one launch): the fixed-well floor at tt -20 C within 1% between gmin 1e-16 and 1e-18 S, and V(OUT) moving with the span | built (issue 9) |
 | 13. The tenth-width nfet's row-5 entry can only crash | the row-5 entry written all the same, a listed miss while MN has fewer than ten fingers | not built yet: the ac bench and the fault's row-5 entry (issue 12) | open |
 | 14. The sine bench's distortion formula read 141% | G X_in, DC as X_0/N, `linearize` before `wrdata`, a synthetic test | not built yet: the sine bench (issue 13) | open |
-| 15. Row 3 was named out of reach on a search too narrow | the search covers fingers, MP of 32 um and more, L to 20 um; attempts measured | not built yet: the widened sizing and the redesign (issue 10) | open |
+| 15. Row 3 was named out of reach on a search too narrow | the search covers fingers, MP of 32 um and more, L to 20 um; attempts measured | the sizing searches 10206 candidates (three ties; Ln, Lp 0.35 to 20 um; MN to 16 um and MP to 32 um in fingers of 4 um; peak_range.sizing.search_space, tests/test_search.py::test_the_search_reaches_the_widths_and_lengths_the_issue_asks) and prints each device's I/I_spec and local kappa at the 1 kHz span (test_local_kappa_against_the_tables_own_finite_difference, test_specific_current_of_an_ekv_table_by_hand); finger scaling held against ngspice (tests/test_fingers.py). Four row-3 attempts measured by the study at 15 corners (docs/attempts/row3_equal_inversion, row3_long_mn_short_mp, row3_wide_mp, row3_centred): all meet row 3, best worst figure 12.94 mV (row3_long_mn_short_mp, now the block); the sizing's own winner (docs/attempts/sizing_default) measures 9.72 mV | built (issue 10); row 3 met by the study's measurement, signoff's dc bench not written yet |
