@@ -12,7 +12,7 @@ NETLIST := $(BUILD)/netlist/$(CELL).spice
 GDS := $(BUILD)/gds/$(CELL).gds
 DESIGN := design/$(CELL).json
 
-.PHONY: main all install test characterise size study study-runs pair-check check-generated netlist layout check-layout signoff clean
+.PHONY: main all install test characterise size study study-runs pair-check bench-tune check-generated netlist layout check-layout signoff clean
 
 main: all signoff
 
@@ -35,11 +35,11 @@ JOBS ?= $(shell nproc)
 characterise: install
 	$(PYTHON) -m peak_range.characterise --out data --work $(BUILD)/characterise --jobs $(JOBS)
 
-# The sizing's default target. It rewrites design/gmc_integrator.json, which the
-# layout reads; the schematic follows it by hand (issue 5), so CI does not run it.
+# The sizing's default target (the specification's rows), written as the attempt sizing_default.
+# It reads the process data from the cache (made on first use); CI does not run it (80 CPU-minutes).
 size: install
-	test -d $(BUILD)/characterise/tt_27c || $(MAKE) characterise
-	$(PYTHON) -m peak_range.cli size --band 200:20k --c 1p --dr 38 --dr-kind dldr-sine --jobs $(JOBS)
+	$(PYTHON) -m peak_range.cli size --jobs $(JOBS) --out docs/attempts/sizing_default/design.json \
+	  > docs/attempts/sizing_default/size_output.txt
 
 # The study: the body-tie attempts (docs/attempts/tie_*) and the row-3 attempts (docs/attempts/row3_*).
 ATTEMPTS := docs/attempts/sizing_default docs/attempts/tie_source docs/attempts/tie_fixed_well docs/attempts/tie_centred \
@@ -57,6 +57,14 @@ study-runs: install $(NETLIST)
 # Second simulation of the fits: the pair's Isum and gm against ngspice at tt 27 C.
 pair-check: install
 	$(PYTHON) -m peak_range.pair_check --work $(BUILD)/pair_check
+
+# The bank of tests/cases/bank_100.txt tuned by the tool at the 15 corners, then channels 1, 25, 50, 75
+# and 100 at tt_27c, ss_m20c and fs_85c by ngspice's bisection on the schematic (one launch a corner):
+# both spans, their difference in mV, both CPU times (issue 11, item 6). Not a timed test; exits 1
+# while a channel misses 5 mV or the two flag it differently.
+bench-tune: install $(NETLIST)
+	$(PYTHON) -m peak_range.tune bench $(DESIGN) --fc-list tests/cases/bank_100.txt --netlist $(NETLIST) \
+	  --work $(BUILD)/tune --out $(BUILD)/tune/bank_100.csv
 
 # Remake the committed tables in build/ and compare them with data/.
 check-generated: install

@@ -311,14 +311,17 @@ TABLES = {
 }
 
 
-def characterise(out: str, work: str, jobs: int) -> dict[str, list[dict]]:
+def characterise(out: str, work: str, jobs: int, progress=None) -> dict[str, list[dict]]:
+    """Every corner (one ngspice launch each, spread over jobs workers); progress(corner, done) after each."""
     tables: dict[str, list[dict]] = {"kappa_i0": [], "device_caps": [], "flicker": [], "drain": []}
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(characterise_corner, c, p, t, work) for c, p, t in CORNERS]
-        for future in futures:
+        for done, (future, (corner, _, _)) in enumerate(zip(futures, CORNERS), start=1):
             rows = future.result()
             for name in tables:
                 tables[name].extend(rows[name])
+            if progress:
+                progress(corner, done)
     tables["threshold_moves"] = threshold_moves(tables["device_caps"])
     os.makedirs(out, exist_ok=True)
     for name, rows in tables.items():

@@ -1,7 +1,8 @@
-"""peak-range command line: `peak-range characterise | size | paper | datasheet`.
+"""peak-range command line: `peak-range characterise | size | tune | paper | datasheet`.
 
 `paper` prints the reference paper's Section VI figures beside the tool's own;
-`characterise` and `size` run peak_range.characterise and peak_range.sizing.
+`characterise`, `size` and `tune` run peak_range.characterise, peak_range.sizing
+and peak_range.tune (the channels of a bank on one design).
 `datasheet` is an open item (signoff/pending) and exits 2.
 """
 
@@ -21,7 +22,8 @@ def _parser() -> argparse.ArgumentParser:
     commands = parser.add_subparsers(dest="command", required=True, metavar="command")
     commands.add_parser("paper", help="print the reference paper's figures beside the recomputed ones")
     commands.add_parser("characterise", help="kappa and I0 per corner from ngspice sweeps", add_help=False)
-    commands.add_parser("size", help="size the integrator for a band, C and dynamic range", add_help=False)
+    commands.add_parser("size", help="size the integrator for one fc or a band, C and dynamic range", add_help=False)
+    commands.add_parser("tune", help="the span and Isum of each channel of a bank, at every corner", add_help=False)
     commands.add_parser("datasheet", help="write the datasheet (not built yet)")
     return parser
 
@@ -35,6 +37,9 @@ def main(argv: list[str] | None = None) -> int:
     if args.command == "size":
         from peak_range import sizing
         return sizing.main(rest)
+    if args.command == "tune":
+        from peak_range import tune
+        return tune.main(rest)
     if rest:
         _parser().error(f"unrecognized arguments: {' '.join(rest)}")
     if args.command == "paper":

@@ -253,3 +253,50 @@ def mean_square_distortion_table_v2(sigma_v: float, kind: str, vin_v, g_a,
     norm = 1.0 / (sigma * math.sqrt(2.0 * math.pi))
     return _quad(lambda v: residual_sq(v) * norm * math.exp(-0.5 * (v / sigma) ** 2),
                  lo, hi, points=[0.0], epsabs=epsabs)
+
+
+# ---- The unequal-kappa law (architecture, section 1) ------------------------
+
+# Fixed quadrature for the sizing's many calls: the integrands below are smooth
+# (polynomial times exponentials), so 96 points hold them to better than 1e-9
+# against the adaptive quadrature (tests/test_distortion.py).
+_NODES = 96
+_SINE_PHASES = (np.arange(2 * _NODES) + 0.5) * math.pi / _NODES          # uniform phases over a period
+_LEGENDRE_X, _LEGENDRE_W = np.polynomial.legendre.leggauss(_NODES)        # on [-1, 1]
+_HERMITE_X, _HERMITE_W = np.polynomial.hermite_e.hermegauss(_NODES)       # weight exp(-x^2/2)
+
+
+def unequal_residual_v(v_v, kappa_n: float, kappa_p: float, ut_v: float):
+    """v - g(v)/g'o for g(v) = Ib (exp(kappa_n v/Ut) - exp(-kappa_p v/Ut)), the output held at Vo.
+
+    The sign of g is the pair's current into MN less MP's (inverting, so its
+    slope g'o = Ib (kappa_n + kappa_p)/Ut is positive); Ib cancels.
+    """
+    x = np.asarray(v_v, dtype=float) / ut_v
+    shaped = (np.expm1(kappa_n * x) - np.expm1(-kappa_p * x)) * ut_v / (kappa_n + kappa_p)
+    return np.asarray(v_v, dtype=float) - shaped
+
+
+def mean_square_distortion_unequal_v2(sigma_v: float, kind: str, kappa_n: float, kappa_p: float,
+                                      ut_v: float) -> float:
+    """Equation 8 of the reference paper through the unequal-kappa law, DC part included, in V^2.
+
+    kappa_n = kappa_p gives Equation 9's sinh law (the even-order term of
+    unequal kappas is what the symmetric law lacks: design review, finding 4).
+    """
+    sigma = _positive("sigma_v", sigma_v)
+    kind = _kind(kind)
+    kappa_n, kappa_p, ut = _kappa(kappa_n), _kappa(kappa_p), _positive("ut_v", ut_v)
+    if kind == "sine":
+        values = unequal_residual_v(SINE_AMPLITUDE_PER_SIGMA * sigma * np.sin(_SINE_PHASES), kappa_n, kappa_p, ut)
+        mean = float(np.mean(values ** 2))
+    elif kind == "uniform":
+        half = UNIFORM_HALF_SPAN_PER_SIGMA * sigma
+        values = unequal_residual_v(half * _LEGENDRE_X, kappa_n, kappa_p, ut)
+        mean = float(np.sum(_LEGENDRE_W * values ** 2) / 2.0)
+    else:
+        values = unequal_residual_v(sigma * _HERMITE_X, kappa_n, kappa_p, ut)
+        mean = float(np.sum(_HERMITE_W * values ** 2) / math.sqrt(2.0 * math.pi))
+    if not math.isfinite(mean):
+        raise ValueError(f"sigma_v {sigma_v!r} is too large: the distortion overflows")
+    return mean

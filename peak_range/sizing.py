@@ -60,7 +60,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from peak_range import characterise as ch
-from peak_range import laws, physics, picks, ratios, spans, spec, tables
+from peak_range import distortion, laws, physics, picks, process_data, ratios, spans, spec, tables
 from peak_range.layout import gmc_integrator as block
 from peak_range.layout import primitives
 from peak_range.layout import rules
@@ -82,7 +82,11 @@ A2PCT_MIN_V = SPEC_ROWS["linear_input"].limit * 1e-3   # the row is in mV peak
 DR_DB = SPEC_ROWS["dldr_sine"].limit
 AREA_MAX_UM2 = SPEC_ROWS["area"].limit
 FC_1KHZ = spans.FC_1KHZ_HZ
-DR_KINDS = ("dldr-sine",)
+# The six dynamic ranges of Equations 13 and 14 of the reference paper: DFDR or DLDR, each for a
+# uniform, a sine or a normal input (peak_range.ratios, through the unequal-kappa law here).
+DR_KINDS = tuple(f"{limit}-{kind}" for limit in ("dldr", "dfdr") for kind in ("uniform", "sine", "normal"))
+DR_SEARCH_SIGMA_V = (1e-6, 0.15)
+DR_SEARCH_STEPS = 60
 
 
 class SizingError(ValueError):
@@ -91,7 +95,7 @@ class SizingError(ValueError):
 
 def parse_si(text: str, what: str) -> float:
     """'20k', '1p', '200' -> float."""
-    match = re.fullmatch(r"\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([fpnumkKMG]?)\s*", str(text))
+    match = re.fullmatch(r"\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*([fpnumkKMG]?)\s*", str(text))
     if not match:
         raise SizingError(f"{what}: cannot read {text!r} as a number")
     scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "K": 1e3,
@@ -202,7 +206,7 @@ class DeviceTable:
         return 4 * n ** 2 * ut_v ** 2 * slope ** 2
 
 
-def load_tables(work: str, caps_csv: str = "data/device_caps.csv") -> dict:
+def load_tables(work: str, caps_csv: str) -> dict:
     """Device tables of every corner from the characterisation's run folders (peak_range.tables checks them)."""
     caps = tables.load_device_caps(caps_csv)
     sweeps = tables.load_device_sweeps(work)
@@ -232,19 +236,21 @@ class CornerFigures:
     fc_floor_hz: float | None
     floor_span_v: float
     floor_headroom_ut: float | None
-    span_1khz_v: float | None
+    span_fc_v: float | None
     fc_used_hz: float | None
     isum_top_a: float | None
     isum_floor_a: float | None
-    isum_1khz_a: float | None
+    isum_fc_a: float | None
     a2pct_v: float | None
     noise_shot_v2: float | None
     noise_flicker_v2: float | None
-    dldr_db: float | None
+    dr_db: float | None
     ctot_f: float
     notes: list[str] = field(default_factory=list)
     missed: list[str] = field(default_factory=list)  # figures written as None or as a bound that misses
     # At the 1 kHz span: each device's inversion coefficient I/I_spec and local kappa (finding 15).
+    headroom_fc_ut: float | None = None
+    read_fc_hz: float = FC_1KHZ
     ic_n: float | None = None
     ic_p: float | None = None
     kappa_n: float | None = None
@@ -341,7 +347,7 @@ def flicker_a2_hz_1hz(flicker: dict, corner: str, kind: str, l_um: float, w_um: 
     return base * (ch.NOISE_W_UM / w_um) * (i_a / ch.NOISE_CURRENT_A) ** 2, slope
 
 
-def load_flicker(path: str = "data/flicker.csv") -> dict:
+def load_flicker(path: str) -> dict:
     """(flicker at 1 Hz, slope) by (corner, device, l_um), from the checked reader of peak_range.tables."""
     return {key: (row["flicker_a2_hz_at_1hz"], row["flicker_slope"])
             for key, row in tables.load_flicker(path).items()}
@@ -463,8 +469,10 @@ def refine_floor(solve, crossing: spans.Crossing, solve_many=None) -> SpanPoint:
     return best
 
 
-def refine_1khz(solve, crossing: spans.Crossing, floor: SpanPoint) -> tuple[SpanPoint, str]:
-    """The pair solved again at the 1 kHz span, then bisection until fc is within 0.5% (at most 40 steps)."""
+def refine_1khz(solve, crossing: spans.Crossing, floor: SpanPoint,
+                target_hz: float = FC_1KHZ) -> tuple[SpanPoint, str]:
+    """The pair solved again at the target's span (1 kHz unless told), then bisection until fc is within
+    0.5% of the target (at most 40 steps)."""
     lo, hi = crossing.bracket_v
     point = floor if crossing.span_v == floor.span_v else solve(crossing.span_v)
     if lo == hi:
@@ -472,16 +480,16 @@ def refine_1khz(solve, crossing: spans.Crossing, floor: SpanPoint) -> tuple[Span
     for _ in range(BISECTION_STEPS):
         if point.fc_hz is None:
             return point, f"no bias point at {point.span_v:.4g} V inside the 1 kHz bracket"
-        if abs(point.fc_hz / FC_1KHZ - 1) <= FC_1KHZ_TOL:
+        if abs(point.fc_hz / target_hz - 1) <= FC_1KHZ_TOL:
             return point, ""
-        if point.fc_hz < FC_1KHZ:
+        if point.fc_hz < target_hz:
             lo = point.span_v
         else:
             hi = point.span_v
         point = solve((lo + hi) / 2)
-    if point.fc_hz is not None and abs(point.fc_hz / FC_1KHZ - 1) <= FC_1KHZ_TOL:
+    if point.fc_hz is not None and abs(point.fc_hz / target_hz - 1) <= FC_1KHZ_TOL:
         return point, ""
-    return point, f"fc not within 0.5% of 1 kHz after {BISECTION_STEPS} bisection steps"
+    return point, f"fc not within 0.5% of {target_hz:g} Hz after {BISECTION_STEPS} bisection steps"
 
 
 def _kappa_in_range(value: float, what: str, notes: list[str]) -> float:
@@ -493,7 +501,46 @@ def _kappa_in_range(value: float, what: str, notes: list[str]) -> float:
     return bounded
 
 
-def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float) -> list[CornerFigures]:
+def dynamic_range_db(dr_kind: str, kappa_n: float, kappa_p: float, ut_v: float,
+                     noise_v2: float) -> tuple[float, float, str]:
+    """(DR in dB, the input's rms there, a note) for one of DR_KINDS through the unequal-kappa law.
+
+    DLDR: the SNR of the input whose amplitude distortion is 2% (SDR 2500,
+    Equation 14); DFDR: the SNR of the input whose distortion power equals the
+    noise power (Equation 13). Bisection in log sigma, DR_SEARCH_STEPS steps;
+    where the bracket holds no root, its end is written, with a note.
+    """
+    if dr_kind not in DR_KINDS:
+        raise SizingError(f"unknown dynamic-range kind {dr_kind!r}: one of {', '.join(DR_KINDS)}")
+    limit, kind = dr_kind.split("-")
+
+    def gap(sigma_v):
+        distortion_v2 = distortion.mean_square_distortion_unequal_v2(sigma_v, kind, kappa_n, kappa_p, ut_v)
+        if limit == "dldr":
+            return math.log(ratios.sdr(sigma_v, distortion_v2)) - math.log(ratios.SDR_MIN_2PCT)
+        return math.log(noise_v2) - math.log(distortion_v2)
+
+    lo, hi = DR_SEARCH_SIGMA_V
+    note = ""
+    if gap(hi) >= 0:
+        sigma, note = hi, f"{dr_kind}: the limit lies above {hi * 1e3:g} mV rms: {hi * 1e3:g} mV written, a lower bound"
+    elif gap(lo) <= 0:
+        sigma, note = lo, f"{dr_kind}: the limit lies below {lo * 1e6:g} uV rms: {lo * 1e6:g} uV written"
+    else:
+        for _ in range(DR_SEARCH_STEPS):
+            mid = math.sqrt(lo * hi)
+            if gap(mid) > 0:
+                lo = mid
+            else:
+                hi = mid
+        sigma = math.sqrt(lo * hi)
+    return 10 * math.log10(sigma ** 2 / noise_v2), sigma, note
+
+
+def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float, read_fc_hz: float = FC_1KHZ,
+             dr_kind: str = "dldr-sine") -> list[CornerFigures]:
+    """Every corner's figures; rows 2 to 4 are read at the span whose fc is read_fc_hz (1 kHz for the
+    specification's rows, the channel's fc for `--fc`), the DR of the kind asked."""
     out = []
     grid = span_grid()
     tie = candidate["tie"]
@@ -534,32 +581,34 @@ def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float) -> l
         floor = refine_floor(solve, crossing,
                              lambda spans_v, n=n, p=p, ut=ut, ctot=ctot: solve_many(n, p, tie, spans_v, ut, ctot))
         figures = dict(fc_floor_hz=floor.fc_hz, floor_span_v=floor.span_v, floor_headroom_ut=floor.headroom_ut,
-                       isum_floor_a=None if floor.i_n_a is None else 2 * floor.i_n_a, span_1khz_v=None,
-                       fc_used_hz=None, isum_1khz_a=None, a2pct_v=None, noise_shot_v2=None, noise_flicker_v2=None,
-                       dldr_db=None)
+                       isum_floor_a=None if floor.i_n_a is None else 2 * floor.i_n_a, span_fc_v=None,
+                       fc_used_hz=None, isum_fc_a=None, a2pct_v=None, noise_shot_v2=None, noise_flicker_v2=None,
+                       dr_db=None)
         if floor.fc_hz is None:
-            missed += ["fc_floor_hz", "a2pct_v", "dldr_db"]
+            missed += ["fc_floor_hz", "a2pct_v", "dr_db"]
             notes.append(f"{corner}: no bias point at the floor span {floor.span_v:.4g} V: the floor and rows 2 "
                          "to 4 missed")
             out.append(CornerFigures(corner, fc_top, ctot_f=ctot, notes=notes, missed=missed, isum_top_a=isum_top,
                                      **figures))
             continue
 
-        # Rows 2 to 4 at the 1 kHz span: from the floor upward, then bisection on fc.
-        crossing = spans.span_for_fc(span_v, fc, floor.span_v, floor.fc_hz, FC_1KHZ)
+        # Rows 2 to 4 at the read span: from the floor upward, then bisection on fc.
+        crossing = spans.span_for_fc(span_v, fc, floor.span_v, floor.fc_hz, read_fc_hz)
         if crossing.note:
             notes.append(crossing.note)
-        point, note = refine_1khz(solve, crossing, floor)
+        point, note = refine_1khz(solve, crossing, floor, read_fc_hz)
         if note:
             notes.append(note)
-        figures.update(span_1khz_v=point.span_v, fc_used_hz=point.fc_hz)
+        figures.update(span_fc_v=point.span_v, fc_used_hz=point.fc_hz, headroom_fc_ut=point.headroom_ut,
+                       read_fc_hz=read_fc_hz)
         if point.fc_hz is None:
-            missed += ["a2pct_v", "dldr_db"]
-            notes.append(f"{corner}: no bias point at the 1 kHz span {point.span_v:.4g} V: rows 2 to 4 missed")
+            missed += ["a2pct_v", "dr_db"]
+            notes.append(f"{corner}: no bias point at the {read_fc_hz:g} Hz span {point.span_v:.4g} V: rows 2 to 4 "
+                         "missed")
             out.append(CornerFigures(corner, fc_top, ctot_f=ctot, notes=notes, missed=missed, isum_top_a=isum_top,
                                      **figures))
             continue
-        # 2% input from the unequal-kappa law with the local kappas at the 1 kHz span.
+        # 2% input from the unequal-kappa law with the local kappas at the read span.
         r1 = laws.rails(tie, point.span_v, VDD_V)
         kn = _kappa_in_range(n.local_kappa(point.vo_v - r1.vn, r1.vn - r1.vsub, ut), "local kappa_n", notes)
         kp = _kappa_in_range(p.local_kappa(r1.vp - point.vo_v, r1.vnw - r1.vp, ut), "local kappa_p", notes)
@@ -579,17 +628,22 @@ def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float) -> l
         freq = np.logspace(0, 5, 501)
         transfer = 1 / (point.g_out_s ** 2 * (1 + (freq / fc1) ** 2))
         flick = float(np.trapezoid((fl_n / freq ** sl_n + fl_p / freq ** sl_p) * transfer, freq))
-        dldr = 10 * math.log10((a2 ** 2 / 2) / (shot + flick))
+        if dr_kind == "dldr-sine":  # the 2% sine input found above
+            dr = 10 * math.log10((a2 ** 2 / 2) / (shot + flick))
+        else:
+            dr, _, note = dynamic_range_db(dr_kind, kn, kp, ut, shot + flick)
+            if note:
+                notes.append(f"{corner}: {note}")
         if a2_missed:
-            missed += ["a2pct_v", "dldr_db"]
-        figures.update(isum_1khz_a=2 * ib, a2pct_v=a2, noise_shot_v2=shot, noise_flicker_v2=flick, dldr_db=dldr,
+            missed += ["a2pct_v"] + (["dr_db"] if dr_kind == "dldr-sine" else [])
+        figures.update(isum_fc_a=2 * ib, a2pct_v=a2, noise_shot_v2=shot, noise_flicker_v2=flick, dr_db=dr,
                        ic_n=ib / n.specific_current_a(ut), ic_p=ib / p.specific_current_a(ut), kappa_n=kn, kappa_p=kp)
         out.append(CornerFigures(corner, fc_top, ctot_f=ctot, notes=notes, missed=missed, isum_top_a=isum_top,
                                  **figures))
     return out
 
 
-def margins(figures: list[CornerFigures], band: tuple[float, float], dr_db: float, area_um2: float) -> dict:
+def margins(figures: list[CornerFigures], band: tuple[float, float], dr_target_db: float, area_um2: float) -> dict:
     """Each constraint's worst-corner margin in decades (dB/10 for the DR); negative is a miss.
 
     A figure that is missed for want of a number (None, or named in missed) has
@@ -606,9 +660,9 @@ def margins(figures: list[CornerFigures], band: tuple[float, float], dr_db: floa
         return margin_of(pick)
 
     def dr_margin(f):
-        if "dldr_db" in f.missed or f.dldr_db is None:
+        if "dr_db" in f.missed or f.dr_db is None:
             return MISSED_MARGIN_DECADES
-        return (f.dldr_db - dr_db) / 10
+        return (f.dr_db - dr_target_db) / 10
 
     return {
         "fc_top": worst("fc_top", lambda f: log_margin(f, "fc_top_hz", lambda v: v / band[1])),
@@ -655,16 +709,16 @@ SEARCH_WP = ((0.42, 1), (1.0, 1), (2.0, 1), (4.0, 1), (4.0, 2), (4.0, 4), (4.0, 
 _WORKER: dict = {}
 
 
-def _init_worker(work: str) -> None:
+def _init_worker(work: str, caps_csv: str, flicker_csv: str) -> None:
     if "tables" not in _WORKER:
-        _WORKER["tables"] = load_tables(work)
-        _WORKER["flicker"] = load_flicker()
+        _WORKER["tables"] = load_tables(work, caps_csv)
+        _WORKER["flicker"] = load_flicker(flicker_csv)
 
 
 def _score(job):
-    candidate, c_mim_um, band, dr_db, area_um2 = job
-    figures = evaluate(candidate, _WORKER["tables"], _WORKER["flicker"], c_mim_um)
-    return candidate, figures, score_of(margins(figures, band, dr_db, area_um2))
+    candidate, c_mim_um, band, dr_target_db, area_um2, read_fc_hz, dr_kind = job
+    figures = evaluate(candidate, _WORKER["tables"], _WORKER["flicker"], c_mim_um, read_fc_hz, dr_kind)
+    return candidate, figures, score_of(margins(figures, band, dr_target_db, area_um2))
 
 
 def geometry(candidate: dict) -> tuple:
@@ -706,8 +760,8 @@ def check_inputs(band: tuple[float, float], c_f: float, dr_db: float, dr_kind: s
     f_lo, f_hi = band
     if not (f_lo > 0 and f_hi > 0):
         raise SizingError(f"corner frequencies must be positive, got {f_lo:g} and {f_hi:g} Hz")
-    if f_lo >= f_hi:
-        raise SizingError(f"band upside down: {f_lo:g} Hz is not below {f_hi:g} Hz")
+    if f_lo > f_hi:
+        raise SizingError(f"band upside down: {f_lo:g} Hz is above {f_hi:g} Hz")
     if not c_f > 0:
         raise SizingError(f"C must be positive, got {c_f:g} F")
     if not math.isfinite(dr_db):
@@ -721,7 +775,9 @@ def _shown(value: float | None, scale: float, spec: str, width: int) -> str:
     return f"{'missing':>{width}s}" if value is None else f"{value * scale:{width}{spec}}"
 
 
-def report(figures: list[CornerFigures], band, dr_db: float, area_um2: float) -> list[str]:
+def report(figures: list[CornerFigures], band, dr_target_db: float, area_um2: float) -> list[str]:
+    """One line a corner: each row's figure and met or MISSED. Rows 2 to 4 are read at the span whose fc is
+    the read fc (span_fc_v): its headroom, Isum, the noise, the 2% sine input and the chosen dynamic range."""
     def mark(ok):
         return "met" if ok else "MISSED"
 
@@ -729,8 +785,9 @@ def report(figures: list[CornerFigures], band, dr_db: float, area_um2: float) ->
         value = getattr(f, key)
         return key not in f.missed and value is not None and test(value)
     lines = [f"{'corner':8s} {'fc_top_hz':>10s}      {'fc_floor_hz':>11s} {'span_v':>6s} {'head_ut':>7s}      "
-             f"{'span1k_v':>8s} {'Isum_top_a':>10s} {'Isum_floor_a':>12s} {'Isum_1k_a':>10s} {'a2pct_mv':>8s}      "
-             f"{'shot_uv':>7s} {'flick_uv':>8s} {'dldr_db':>7s}        {'ic_n':>7s} {'ic_p':>7s} {'kappa_n':>7s} "
+             f"{'span_fc_v':>9s} {'head_fc_ut':>10s} {'Isum_top_a':>10s} {'Isum_floor_a':>12s} {'Isum_fc_a':>10s} "
+             f"{'a2pct_mv':>8s}      "
+             f"{'shot_uv':>7s} {'flick_uv':>8s} {'dr_db':>7s}        {'ic_n':>7s} {'ic_p':>7s} {'kappa_n':>7s} "
              f"{'kappa_p':>7s}"]
     for f in figures:
         shot_uv = None if f.noise_shot_v2 is None else math.sqrt(f.noise_shot_v2)
@@ -739,11 +796,12 @@ def report(figures: list[CornerFigures], band, dr_db: float, area_um2: float) ->
             f"{f.corner:8s} {_shown(f.fc_top_hz, 1, '.0f', 10)} {mark(ok(f, 'fc_top_hz', lambda v: v >= band[1])):6s} "
             f"{_shown(f.fc_floor_hz, 1, '.1f', 11)} {f.floor_span_v:6.3f} {_shown(f.floor_headroom_ut, 1, '.2f', 7)} "
             f"{mark(ok(f, 'fc_floor_hz', lambda v: v <= band[0])):6s} "
-            f"{_shown(f.span_1khz_v, 1, '.3f', 8)} {_shown(f.isum_top_a, 1, '.3e', 10)} "
-            f"{_shown(f.isum_floor_a, 1, '.3e', 12)} {_shown(f.isum_1khz_a, 1, '.3e', 10)} "
+            f"{_shown(f.span_fc_v, 1, '.3f', 9)} {_shown(f.headroom_fc_ut, 1, '.2f', 10)} "
+            f"{_shown(f.isum_top_a, 1, '.3e', 10)} "
+            f"{_shown(f.isum_floor_a, 1, '.3e', 12)} {_shown(f.isum_fc_a, 1, '.3e', 10)} "
             f"{_shown(f.a2pct_v, 1e3, '.2f', 8)} {mark(ok(f, 'a2pct_v', lambda v: v >= A2PCT_MIN_V)):6s} "
-            f"{_shown(shot_uv, 1e6, '.1f', 7)} {_shown(flick_uv, 1e6, '.1f', 8)} {_shown(f.dldr_db, 1, '.2f', 7)} "
-            f"{mark(ok(f, 'dldr_db', lambda v: v >= dr_db)):6s} {_shown(f.ic_n, 1, '.3f', 7)} "
+            f"{_shown(shot_uv, 1e6, '.1f', 7)} {_shown(flick_uv, 1e6, '.1f', 8)} {_shown(f.dr_db, 1, '.2f', 7)} "
+            f"{mark(ok(f, 'dr_db', lambda v: v >= dr_target_db)):6s} {_shown(f.ic_n, 1, '.3f', 7)} "
             f"{_shown(f.ic_p, 1, '.3f', 7)} {_shown(f.kappa_n, 1, '.3f', 7)} {_shown(f.kappa_p, 1, '.3f', 7)}"
             + (f"  ({'; '.join(f.notes)})" if f.notes else ""))
     lines.append(f"area_um2 = {area_um2:.1f} {mark(area_um2 <= AREA_MAX_UM2)} (drawn layout's bounding box; "
@@ -771,38 +829,59 @@ def write_all(path: str, scored: list[tuple], areas: dict, band, dr_db: float, c
             stream.write(",".join(f"{row[k]:.6g}" if isinstance(row[k], float) else str(row[k]) for k in keys) + "\n")
 
 
-def size(band, c_f: float, dr_db: float, dr_kind: str, out: str, work: str, jobs: int, kit: str = "sky130A",
-         ties=laws.TIES, space: list[dict] | None = None, command: str = "", all_csv: str | None = None) -> dict:
-    check_inputs(band, c_f, dr_db, dr_kind, kit)
+def size(band, c_f: float, dr_target_db: float, dr_kind: str, out: str, work: str, jobs: int, kit: str = "sky130A",
+         ties=laws.TIES, space: list[dict] | None = None, command: str = "", all_csv: str | None = None,
+         read_fc_hz: float = FC_1KHZ, caps_csv: str | None = None, flicker_csv: str | None = None) -> dict:
+    """Search the space, write the best design's record to out, return it with its figures.
+
+    work is the characterisation's runs folder; caps_csv and flicker_csv its
+    tables (default: data/ beside work, as process_data lays a set out).
+    Nothing is written when the input is bad or when no corner of any
+    candidate reaches the band's top (or the one fc) within the span of 1.0 V.
+    """
+    check_inputs(band, c_f, dr_target_db, dr_kind, kit)
+    data = os.path.join(os.path.dirname(os.path.abspath(work)), "data")
+    caps_csv = caps_csv or os.path.join(data, "device_caps.csv")
+    flicker_csv = flicker_csv or os.path.join(data, "flicker.csv")
     c_mim_um = mim_side_for_um(c_f)
     space = space if space is not None else search_space(ties)
+    if not space:
+        raise SizingError("no candidate to choose from")
     # Read (and check) the tables here, so that a bad table stops the sizing before any work; the
     # workers inherit them (fork) or read them again (spawn).
     _WORKER.clear()
-    _WORKER.update(tables=load_tables(work), flicker=load_flicker())
+    _WORKER.update(tables=load_tables(work, caps_csv), flicker=load_flicker(flicker_csv))
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_init_worker,
-                                                initargs=(work,)) as pool:
+                                                initargs=(work, caps_csv, flicker_csv)) as pool:
         # The area of every drawn geometry first (the tie does not change it), then every candidate's rows.
         shapes = {}
         for cand in space:
             shapes.setdefault(geometry(cand), cand)
         areas = dict(zip(shapes, pool.map(_area, [(cand, c_mim_um) for cand in shapes.values()], chunksize=8)))
-        jobs_list = [(cand, c_mim_um, band, dr_db, areas[geometry(cand)]) for cand in space]
+        jobs_list = [(cand, c_mim_um, band, dr_target_db, areas[geometry(cand)], read_fc_hz, dr_kind)
+                     for cand in space]
         scored = list(pool.map(_score, jobs_list, chunksize=8))
+    tops = [f.fc_top_hz for _, figures, _ in scored for f in figures if f.fc_top_hz is not None]
+    if not tops or max(tops) < band[1]:
+        most = f"{max(tops):.4g} Hz" if tops else "no figure"
+        raise SizingError(f"no corner of any of the {len(space)} candidates reaches {band[1]:g} Hz within the span "
+                          f"of {VDD_V:g} V (the most: {most}); nothing written")
     candidate, figures, score = pick_best(scored)
     if all_csv:
-        write_all(all_csv, scored, areas, band, dr_db, command)
+        write_all(all_csv, scored, areas, band, dr_target_db, command)
     area = areas[geometry(candidate)]
     record = design_record(candidate, c_mim_um, c_f, command)
     margin = score[1]
-    by_row = margins(figures, band, dr_db, area)
+    by_row = margins(figures, band, dr_target_db, area)
     record["prediction"] = {
-        "band_hz": list(band), "c_f": c_f, "dr_db": dr_db, "dr_kind": dr_kind,
-        "worst_margin_decades": margin, "rows_met": score[0], "rows": len(by_row), "margins_by_row": by_row, "margins_least_first": list(score[1:]), "area_um2": area,
+        "band_hz": list(band), "read_fc_hz": read_fc_hz, "c_f": c_f, "dr_db": dr_target_db, "dr_kind": dr_kind,
+        "worst_margin_decades": margin, "rows_met": score[0], "rows": len(by_row), "margins_by_row": by_row,
+        "margins_least_first": list(score[1:]), "area_um2": area,
         "corners": {f.corner: {"fc_top_hz": f.fc_top_hz, "fc_floor_hz": f.fc_floor_hz, "floor_span_v": f.floor_span_v,
-                               "span_1khz_v": f.span_1khz_v, "a2pct_mv": _scaled(f.a2pct_v, 1e3),
+                               "span_fc_v": f.span_fc_v, "fc_used_hz": f.fc_used_hz, "isum_fc_a": f.isum_fc_a,
+                               "headroom_fc_ut": f.headroom_fc_ut, "a2pct_mv": _scaled(f.a2pct_v, 1e3),
                                "noise_shot_uv": _scaled(f.noise_shot_v2, 1e6, math.sqrt),
-                               "noise_flicker_uv": _scaled(f.noise_flicker_v2, 1e6, math.sqrt), "dldr_db": f.dldr_db,
+                               "noise_flicker_uv": _scaled(f.noise_flicker_v2, 1e6, math.sqrt), "dr_db": f.dr_db,
                                "ic_n": f.ic_n, "ic_p": f.ic_p, "kappa_n": f.kappa_n, "kappa_p": f.kappa_p,
                                "missed": list(f.missed)}
                     for f in figures},
@@ -829,9 +908,32 @@ def margin_lines(by_row: dict) -> list[str]:
     return lines
 
 
-def c_needed_f(c_f: float, dr_db: float, dldr_db: float) -> float:
-    """The C that lifts a DLDR to dr_db: DLDR rises 10 dB a decade of C (reference paper, Section VI)."""
-    return c_f * 10 ** ((dr_db - dldr_db) / 10)
+def c_needed_f(c_f: float, dr_target_db: float, dr_kind: str, figure: CornerFigures, ut_v: float) -> float | None:
+    """The C that lifts one corner's DR of this kind to the target, None where no C does.
+
+    At a fixed read fc the current, and so gm, scale with C, so the devices'
+    kappas and the distortion stay; the shot noise kT/(2 kappa C) falls as 1/C
+    while the flicker part, a current noise over gm^2, stays. Bisection in log
+    C over [C, 1e4 C], DR_SEARCH_STEPS steps (for DLDR, 10 dB a decade of C
+    while the shot noise dominates: the reference paper, Section VI).
+    """
+    if None in (figure.kappa_n, figure.kappa_p, figure.noise_shot_v2, figure.noise_flicker_v2):
+        return None
+
+    def dr_at(c):
+        noise = figure.noise_shot_v2 * c_f / c + figure.noise_flicker_v2
+        return dynamic_range_db(dr_kind, figure.kappa_n, figure.kappa_p, ut_v, noise)[0]
+
+    lo, hi = c_f, 1e4 * c_f
+    if dr_at(hi) < dr_target_db:
+        return None
+    for _ in range(DR_SEARCH_STEPS):
+        mid = math.sqrt(lo * hi)
+        if dr_at(mid) < dr_target_db:
+            lo = mid
+        else:
+            hi = mid
+    return hi
 
 
 def candidate_of(path: str) -> dict:
@@ -849,16 +951,33 @@ def candidate_of(path: str) -> dict:
     return candidate
 
 
+def parse_band(args) -> tuple[tuple[float, float], float]:
+    """(band, read fc) from --fc or --band: --fc F is the band F:F read at F; --band reads at 1 kHz."""
+    if args.fc is not None:
+        fc = parse_si(args.fc, "--fc")
+        if not fc > 0:
+            raise SizingError(f"--fc must be positive, got {fc:g} Hz")
+        return (fc, fc), fc
+    if ":" not in args.band:
+        raise SizingError(f"--band wants LOW:HIGH, got {args.band!r}")
+    lo_text, hi_text = args.band.split(":", 1)
+    return (parse_si(lo_text, "band"), parse_si(hi_text, "band")), FC_1KHZ
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="peak-range size", description="Size gmc_integrator at every corner.")
-    parser.add_argument("--band", default=f"{BAND_HZ[0]:g}:{BAND_HZ[1]:g}",
+    target = parser.add_mutually_exclusive_group()
+    target.add_argument("--fc", help="one corner frequency, Hz (SI prefixes: 1k): one integrator of a bank")
+    target.add_argument("--band", default=f"{BAND_HZ[0]:g}:{BAND_HZ[1]:g}",
                         help="lowest:highest corner frequency, Hz (default: the specification's row 1)")
     parser.add_argument("--c", default="1p", help="integrating capacitance, F")
     parser.add_argument("--dr", default=f"{DR_DB:g}", help="dynamic range target, dB (default: the specification's row 4)")
-    parser.add_argument("--dr-kind", default="dldr-sine", help="kind of dynamic range: dldr-sine")
+    parser.add_argument("--dr-kind", default="dldr-sine", help=f"kind of dynamic range: {', '.join(DR_KINDS)}")
     parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--out", default="design/gmc_integrator.json")
-    parser.add_argument("--work", default="build/characterise", help="the characterisation's run folders")
+    parser.add_argument("--out", default="gmc_integrator.sized.json",
+                        help="the design record to write (default: in the current folder)")
+    parser.add_argument("--process-data", metavar="DIR",
+                        help="a process data folder (runs/ and data/); default: the cache, made on first use")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--tie", choices=laws.TIES, action="append", help="search only these ties")
     parser.add_argument("--all", metavar="CSV", help="also write every candidate's rows met and margins here")
@@ -866,21 +985,19 @@ def main(argv: list[str] | None = None) -> int:
                         help="evaluate only the tie and device sizes of this design record (an attempt's design.json)")
     args = parser.parse_args(argv)
     try:
-        if ":" not in args.band:
-            raise SizingError(f"--band wants LOW:HIGH, got {args.band!r}")
-        lo_text, hi_text = args.band.split(":", 1)
-        band = (parse_si(lo_text, "band"), parse_si(hi_text, "band"))
+        band, read_fc_hz = parse_band(args)
         c_f = parse_si(args.c, "--c")
-        dr_db = parse_si(args.dr, "--dr")
-        check_inputs(band, c_f, dr_db, args.dr_kind, args.kit)
+        dr_target_db = parse_si(args.dr, "--dr")
+        check_inputs(band, c_f, dr_target_db, args.dr_kind, args.kit)
         space = [candidate_of(args.candidate)] if args.candidate else None
-        if not os.path.isdir(os.path.join(args.work, ch.CORNERS[0][0])):
-            raise SizingError(f"no characterisation runs in {args.work}: run `make characterise` first")
+        folder = args.process_data or process_data.folder(args.jobs)
+        found = process_data.paths(folder)
         command = "peak-range size " + " ".join(argv if argv is not None else sys.argv[1:])
-        result = size(band, c_f, dr_db, args.dr_kind, args.out, args.work, args.jobs, args.kit,
+        result = size(band, c_f, dr_target_db, args.dr_kind, args.out, found["runs"], args.jobs, args.kit,
                       tuple(args.tie) if args.tie else laws.TIES, space=space, command=command.strip(),
-                      all_csv=args.all)
-    except (SizingError, ValueError) as error:
+                      all_csv=args.all, read_fc_hz=read_fc_hz, caps_csv=found["device_caps"],
+                      flicker_csv=found["flicker"])
+    except (SizingError, ValueError, process_data.ProcessDataError) as error:
         print(f"peak-range size: error: {error}", file=sys.stderr)
         return 2
     record = result["record"]
@@ -889,19 +1006,25 @@ def main(argv: list[str] | None = None) -> int:
           f"MN W/L {record['mn']['finger_w_um']}/{record['mn']['l_um']} um x {record['mn']['fingers']} fingers, "
           f"MP W/L {record['mp']['finger_w_um']}/{record['mp']['l_um']} um x {record['mp']['fingers']} fingers, "
           f"MiM {record['ci']['w_um']} um a side")
-    for line in report(result["figures"], band, dr_db, result["area_um2"]):
+    print(f"target: {'fc ' + format(band[0], 'g') + ' Hz' if band[0] == band[1] else 'band ' + format(band[0], 'g') + ' to ' + format(band[1], 'g') + ' Hz'}"
+          f"; rows 2 to 4 read at the span whose fc is {read_fc_hz:g} Hz; {args.dr_kind} target {dr_target_db:g} dB; "
+          f"C {c_f:g} F")
+    for line in report(result["figures"], band, dr_target_db, result["area_um2"]):
         print(line)
     figures = result["figures"]
-    without = [f.corner for f in figures if f.dldr_db is None or "dldr_db" in f.missed]
+    without = [f.corner for f in figures if f.dr_db is None or "dr_db" in f.missed]
     if without:
-        print(f"DLDR not computed at {', '.join(without)}: row 4 missed there")
+        print(f"{args.dr_kind} not computed at {', '.join(without)}: missed there")
     computed = [f for f in figures if f.corner not in without]
     if computed:
-        worst = picks.least(computed, key=lambda f: f.dldr_db, name=lambda f: f.corner, what="dldr_db")
-        if worst.dldr_db < dr_db:
-            needed = c_needed_f(c_f, dr_db, worst.dldr_db)
-            print(f"DR {dr_db:g} dB is not reached at C = {c_f:g} F (worst corner {worst.corner}, "
-                  f"{worst.dldr_db:.2f} dB); C = {needed:.3g} F would reach it at these sizes")
+        worst = picks.least(computed, key=lambda f: f.dr_db, name=lambda f: f.corner, what="dr_db")
+        if worst.dr_db < dr_target_db:
+            temp_c = next(t for c, _, t in ch.CORNERS if c == worst.corner)
+            needed = c_needed_f(c_f, dr_target_db, args.dr_kind, worst, physics.ut(physics.kelvin(temp_c)))
+            reach = (f"C = {needed:.3g} F would reach it at these sizes (shot noise scaled with C)" if needed
+                     else f"no C up to {1e4 * c_f:g} F reaches it at these sizes (flicker noise sets it)")
+            print(f"{args.dr_kind} {dr_target_db:g} dB is not reached at C = {c_f:g} F (worst corner {worst.corner}, "
+                  f"{worst.dr_db:.2f} dB); {reach}")
     print(f"rows met at every corner: {result['rows_met']} of {len(result['margins'])}; least margin "
           f"{result['margin']:+.3f} decades")
     for line in margin_lines(result["margins"]):

@@ -14,22 +14,18 @@ from peak_range.sizing import CornerFigures
 FIRST_SIZES = {"tie": "fixed_well", "ln": 4.0, "lp": 8.0, "wn": 1.0, "wp": 0.42}
 
 
-@pytest.fixture(scope="module")
-def characterised(tmp_path_factory):
-    # The sizing reads the characterisation's own sweeps: make them here (15 ngspice launches).
-    work = tmp_path_factory.mktemp("characterise")
-    characterise.characterise(str(work / "data"), str(work / "runs"), os.cpu_count() or 1)
-    return str(work / "runs")
 
 
 @pytest.fixture(scope="module")
 def tables(characterised):
-    return sizing.load_tables(characterised), sizing.load_flicker()
+    data = os.path.join(os.path.dirname(characterised), "data")
+    return (sizing.load_tables(characterised, os.path.join(data, "device_caps.csv")),
+            sizing.load_flicker(os.path.join(data, "flicker.csv")))
 
 
 @pytest.fixture(scope="module")
 def first_figures(tables):
-    return sizing.evaluate(FIRST_SIZES, tables[0], tables[1], 22.2)
+    return sizing.evaluate(FIRST_SIZES, tables[0], tables[1], sizing.mim_side_for_um(1e-12))
 
 
 def figure(corner, fc_top=30e3, fc_floor=100.0, a2=12e-3, dldr=40.0):
@@ -109,9 +105,40 @@ def test_mim_side_and_corner_capacitance_by_hand():
     assert primitives.mim_capacitance_f(22.2, 22.2, "low") < primitives.mim_capacitance_f(22.2, 22.2, "high")
 
 
-def test_c_needed_for_an_unreachable_dr():
-    # 3 dB short at 1 pF: 10 dB a decade asks 10^0.3 = 2.0 pF.
-    assert sizing.c_needed_f(1e-12, 38.0, 35.0) == pytest.approx(1.995e-12, rel=1e-3, abs=0)
+def c_case(kind, dr_db, flicker_share=0.0):
+    """A corner figure whose DR of this kind is dr_db at 1 pF, its noise split into shot and flicker."""
+    ut = 0.0257
+    _, sigma, _ = sizing.dynamic_range_db(kind, 0.72, 0.66, ut, 1e-9)
+    noise = sigma ** 2 / 10 ** (dr_db / 10)
+    f = figure("a")
+    f.kappa_n, f.kappa_p = 0.72, 0.66
+    f.noise_shot_v2, f.noise_flicker_v2 = noise * (1 - flicker_share), noise * flicker_share
+    return f, ut
+
+
+@pytest.mark.parametrize("kind", ["dldr-sine", "dldr-normal", "dldr-uniform"])
+def test_c_needed_for_an_unreachable_dldr_by_hand(kind):
+    # 3 dB short at 1 pF with shot noise alone: a DLDR's input is fixed by distortion, so 10 dB a decade
+    # of C asks 10^0.3 = 1.995 pF (the reference paper, Section VI).
+    f, ut = c_case(kind, 35.0)
+    assert sizing.c_needed_f(1e-12, 38.0, kind, f, ut) == pytest.approx(1.995e-12, rel=1e-3, abs=0)
+
+
+def test_c_needed_for_a_dfdr_follows_its_own_slope():
+    # A DFDR's input grows with the noise: its slope in C is less than 10 dB a decade, so 3 dB asks more
+    # than 2 pF (about 6.7 dB a decade for the odd term, 5 for the even one of unequal kappas).
+    ut = 0.0257
+    dr_db, _, _ = sizing.dynamic_range_db("dfdr-sine", 0.72, 0.66, ut, 1e-9)
+    f = figure("a")
+    f.kappa_n, f.kappa_p, f.noise_shot_v2, f.noise_flicker_v2 = 0.72, 0.66, 1e-9, 0.0
+    needed = sizing.c_needed_f(1e-12, dr_db + 3.0, "dfdr-sine", f, ut)
+    assert 10 ** (3 / 6.67) * 1e-12 <= needed * 1.001 and needed <= 10 ** (3 / 5.0) * 1e-12 * 1.001
+
+
+def test_no_c_reaches_a_dr_that_flicker_noise_sets():
+    # Flicker noise does not fall with C: with half the noise flicker, 3 dB + more cannot be bought.
+    f, ut = c_case("dldr-sine", 35.0, flicker_share=0.6)
+    assert sizing.c_needed_f(1e-12, 38.0, "dldr-sine", f, ut) is None
 
 
 @pytest.mark.parametrize("args,message", [
@@ -124,22 +151,31 @@ def test_c_needed_for_an_unreachable_dr():
     (["--c", "onepico"], "cannot read"),
     (["--kit", "nokit"], "unknown kit"),
     (["--dr-kind", "dfdr-triangle"], "unknown dynamic-range kind"),
+    (["--fc", "0"], "--fc must be positive"),
+    (["--fc=-1k"], "--fc must be positive"),
+    (["--fc", "onek"], "cannot read"),
+    (["--fc", "1k", "--band", "200:20k"], "not allowed with"),
 ])
 def test_bad_input_fails_clearly_and_writes_nothing(tmp_path, capsys, args, message):
     out = tmp_path / "design.json"
-    assert sizing.main(args + ["--out", str(out), "--work", str(tmp_path)]) == 2
+    try:
+        code = sizing.main(args + ["--out", str(out), "--process-data", str(tmp_path)])
+    except SystemExit as stop:  # argparse's own refusals
+        code = stop.code
+    assert code == 2
     assert message in capsys.readouterr().err
     assert not out.exists()
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("order", [1, -1])
-def test_size_writes_the_best_design_even_when_it_misses(characterised, tmp_path, order):
-    # Two candidates, the first sizes with the fixed well and with the source tie, and a band whose top,
-    # 1 MHz, neither reaches (their fc_top is near 30 kHz at tt 27 C): both miss that row at every
-    # corner. size() must still write the better one: the fixed well, whose floor the source tie
-    # cannot match at 85 C (design review, finding 1), whichever is listed first.
-    band = (200.0, 1e6)
+def test_size_writes_the_best_design_even_when_it_misses(characterised, first_figures, tmp_path, order):
+    # Two candidates, the first sizes with the fixed well and with the source tie, and a band whose top
+    # only the fixed well's fastest corner reaches (just under its greatest fc_top): both miss that row at
+    # every other corner. size() must still write the better one: the fixed well, whose floor the source
+    # tie cannot match at 85 C (design review, finding 1), whichever is listed first.
+    fastest = max(first_figures, key=lambda f: f.fc_top_hz)
+    band = (200.0, 0.999 * fastest.fc_top_hz)
     space = [FIRST_SIZES, dict(FIRST_SIZES, tie="source")][::order]
     out = tmp_path / "design" / "gmc_integrator.json"
     result = sizing.size(band, 1e-12, 38.0, "dldr-sine", str(out), characterised, 2, space=space,
@@ -149,12 +185,30 @@ def test_size_writes_the_best_design_even_when_it_misses(characterised, tmp_path
     assert (record["mn"]["finger_w_um"], record["mn"]["l_um"]) == (FIRST_SIZES["wn"], FIRST_SIZES["ln"])
     assert (record["mp"]["finger_w_um"], record["mp"]["l_um"]) == (FIRST_SIZES["wp"], FIRST_SIZES["lp"])
     assert record["generator"] == "peak-range size (test)"
-    assert record["prediction"]["band_hz"] == [200.0, 1e6]
+    assert record["prediction"]["band_hz"] == [200.0, band[1]]
     assert record["prediction"]["worst_margin_decades"] < 0
     assert result["searched"] == 2
-    # The report names the miss: fc_top MISSED at every corner.
+    # The report names the miss: fc_top MISSED at every corner but the fastest.
     lines = sizing.report(result["figures"], band, 38.0, result["area_um2"])
-    assert [line.split()[2] for line in lines[1:-1]] == ["MISSED"] * len(characterise.CORNERS)
+    assert [line.split()[2] for line in lines[1:-1]] == [
+        "met" if c == fastest.corner else "MISSED" for c, _, _ in characterise.CORNERS]
+
+
+@pytest.mark.ngspice
+def test_a_top_that_no_corner_reaches_fails_and_writes_nothing(characterised, first_figures, tmp_path):
+    # Just past the greatest fc_top of the one candidate: bad input, nothing written. Just under: written.
+    fastest = max(f.fc_top_hz for f in first_figures)
+    out = tmp_path / "design.json"
+    with pytest.raises(sizing.SizingError, match="no corner of any"):
+        sizing.size((200.0, 1.001 * fastest), 1e-12, 38.0, "dldr-sine", str(out), characterised, 1,
+                    space=[FIRST_SIZES])
+    assert not out.exists()
+    with pytest.raises(sizing.SizingError, match="no corner of any"):
+        sizing.size((1.001 * fastest, 1.001 * fastest), 1e-12, 38.0, "dldr-sine", str(out), characterised, 1,
+                    space=[FIRST_SIZES], read_fc_hz=1.001 * fastest)
+    sizing.size((0.999 * fastest, 0.999 * fastest), 1e-12, 38.0, "dldr-sine", str(out), characterised, 1,
+                space=[FIRST_SIZES], read_fc_hz=0.999 * fastest)
+    assert out.exists()
 
 
 @pytest.mark.ngspice
@@ -208,7 +262,7 @@ def test_a_candidate_record_off_the_search_fails_and_writes_nothing(tmp_path, ca
     path = tmp_path / "candidate.json"
     path.write_text(json.dumps(record))
     out = tmp_path / "design.json"
-    assert sizing.main(["--candidate", str(path), "--out", str(out), "--work", str(tmp_path)]) == 2
+    assert sizing.main(["--candidate", str(path), "--out", str(out), "--process-data", str(tmp_path)]) == 2
     assert message in capsys.readouterr().err
     assert not out.exists()
 
@@ -216,3 +270,35 @@ def test_a_candidate_record_off_the_search_fails_and_writes_nothing(tmp_path, ca
 def test_a_candidate_record_is_one_candidate_of_its_own_sizes():
     assert sizing.candidate_of("docs/attempts/tie_centred/design.json") == {
         "tie": "centred", "ln": 1.0, "lp": 4.0, "wn": 2.0, "wp": 2.0, "fn": 1, "fp": 1}
+
+
+def test_one_fc_is_a_band_of_one_and_just_past_it_is_upside_down():
+    sizing.check_inputs((1e3, 1e3), 1e-12, 38.0, "dldr-sine", "sky130A")
+    with pytest.raises(sizing.SizingError, match="upside down"):
+        sizing.check_inputs((1000.001, 1e3), 1e-12, 38.0, "dldr-sine", "sky130A")
+    sizing.check_inputs((1e3, 1e3), 1e-18, 38.0, "dfdr-normal", "sky130A")  # a C just above 0 is taken
+    for kind in sizing.DR_KINDS:
+        sizing.check_inputs((200.0, 20e3), 1e-12, 38.0, kind, "sky130A")
+
+
+def test_fc_reads_rows_2_to_4_at_its_own_span():
+    class Args:
+        fc, band = "1.5k", "200:20k"
+    assert sizing.parse_band(Args) == ((1500.0, 1500.0), 1500.0)
+    Args.fc = None
+    assert sizing.parse_band(Args) == ((200.0, 20e3), 1e3)
+
+
+@pytest.mark.ngspice
+def test_a_candidate_sized_for_one_fc_reads_at_that_fc(tables):
+    figures = sizing.evaluate(FIRST_SIZES, tables[0], tables[1], sizing.mim_side_for_um(1e-12), 3e3, "dfdr-normal")
+    for f in figures:
+        if f.fc_floor_hz < 3e3 < f.fc_top_hz:
+            assert abs(f.fc_used_hz / 3e3 - 1) <= sizing.FC_1KHZ_TOL
+            assert f.read_fc_hz == 3e3 and f.headroom_fc_ut >= sizing.HEADROOM_UT
+    dldr = sizing.evaluate(FIRST_SIZES, tables[0], tables[1], sizing.mim_side_for_um(1e-12), 3e3, "dldr-normal")
+    # At one corner and span the DFDR lies above the DLDR exactly where the DLDR is under 10 log10(2500)
+    # = 33.98 dB: there the distortion at 2% is still under the noise, so distortion reaches the noise later.
+    pairs = [(a.dr_db, b.dr_db) for a, b in zip(figures, dldr) if a.dr_db is not None and b.dr_db is not None]
+    assert pairs and any(b < 33.98 for _, b in pairs) and any(b > 33.98 for _, b in pairs)
+    assert all((a > b) == (b < 10 * math.log10(2500)) for a, b in pairs)

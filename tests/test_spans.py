@@ -105,7 +105,7 @@ def test_rows_2_to_4_are_read_where_fc_is_1khz(synthetic_tables):
     assert read, "the synthetic pair should cross 1 kHz above its floor at some corner"
     for f in read:
         assert abs(f.fc_used_hz / 1e3 - 1) <= 0.005, (f.corner, f.fc_used_hz)
-        assert f.span_1khz_v > f.floor_span_v
+        assert f.span_fc_v > f.floor_span_v
 
 
 def test_the_study_measures_fc_used_at_its_1khz_span():
@@ -144,4 +144,4 @@ def synthetic_tables():
             for w in ch.W_GRID_UM:
                 for l in ch.L_GRID_UM:
                     tables[(corner, kind, w, l)] = ekv_table(w, l, f"{corner} {kind} W {w} L {l}")
-    return tables, sizing.load_flicker()
+    return tables, sizing.load_flicker("data/flicker.csv")

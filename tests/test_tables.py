@@ -305,7 +305,12 @@ def test_a_missing_sweep_file_or_corner_fails(tmp_path, one_run):
 def test_the_sizing_exits_non_zero_and_writes_nothing_on_a_bad_table(tmp_path, one_run, capsys):
     work = work_with(tmp_path, one_run, edit_line("gate_vds0_sat.txt", 57, lambda line: nth_cell(line, 3, "nan")))
     out = tmp_path / "design" / "gmc_integrator.json"
-    assert sizing.main(["--work", work, "--out", str(out), "--jobs", "1"]) == 2
+    folder = tmp_path / "process_data"
+    (folder / "data").mkdir(parents=True)
+    (folder / "runs").symlink_to(work)
+    for name in ("device_caps.csv", "flicker.csv"):
+        shutil.copy(os.path.join("data", name), folder / "data" / name)
+    assert sizing.main(["--process-data", str(folder), "--out", str(out), "--jobs", "1"]) == 2
     assert "gate_vds0_sat.txt line 57" in capsys.readouterr().err
     assert not out.exists() and not out.parent.exists()
 
@@ -370,7 +375,7 @@ def test_the_sizing_does_not_evaluate_a_span_that_forward_biases_a_well(table):
 def test_every_corner_notes_the_spans_left_out(tmp_path, one_run):
     tabled = sizing.load_tables(work_with(tmp_path, one_run), caps_csv=CAPS)
     candidate = {"tie": "fixed_well", "ln": 4.0, "lp": 8.0, "wn": 1.0, "wp": 0.42}
-    figures = sizing.evaluate(candidate, tabled, sizing.load_flicker(), 22.215)
+    figures = sizing.evaluate(candidate, tabled, sizing.load_flicker("data/flicker.csv"), 22.215)
     for f in figures:
         assert any("1.01 to 1.8 V not evaluated" in note for note in f.notes), f.corner
         assert f.missed == []

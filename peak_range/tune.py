@@ -1,0 +1,582 @@
+"""Tuning of a filter bank: each channel's span at every corner, from the sizing's own law.
+
+    peak-range tune DESIGN --fc-list FILE [--out CSV] [--kit sky130A]
+    python3 -m peak_range.tune DESIGN --fc-list FILE [--out CSV]
+    python3 -m peak_range.tune bench DESIGN --fc-list FILE --netlist NETLIST --work DIR [--out CSV]
+
+Issue 11, item 3. DESIGN is a design record (peak_range.layout.gmc_integrator.read_design):
+its body tie, MN and MP (finger W, L, fingers, on the characterisation grid) and the MiM's
+sides. FILE holds one corner frequency a line, in Hz, with the SI prefixes of
+sizing.parse_si (200, 1.5k); a `#` starts a comment and a line that is only a comment is
+skipped. A blank or garbled line, an fc at or below 0 Hz and a file with no channel are
+errors that name the file and the line.
+
+At each of the specification's corners the pair is solved as sizing.evaluate solves it: the
+device tables of the process data (peak_range.process_data), Ctot the MiM at the corner's
+passive corner plus each device's cgg and cdd, sizing.solve_spans on the sizing's span grid
+inside the tables, up to the supply (1.0 V), fc = g_out/(2 pi Ctot). The floor is fc at the
+floor span, the first span with 4 Ut of headroom on each device (spans.headroom_floor, then
+sizing.refine_floor); the top is fc at 1.0 V. A channel's span is the first crossing of its
+fc from the floor span upward (spans.span_for_fc), refined by sizing.refine_1khz until fc is
+within 0.5% of the channel's. Isum is 2 In there.
+
+A channel under the floor is flagged below_floor, one over the top above_top, and one whose
+refinement misses 0.5% not_converged; its span, Isum and headroom are left empty, never
+clamped to an end, and the terminal counts the flags per corner.
+
+Issue 11, item 6: `bench` tunes the bank with the tool, then a few of its channels at a few
+corners by ngspice on the schematic (templates/tune_bisect.sp.j2): the span bisected in log fc,
+a fixed count of steps, over [the tool's floor span, 1.0 V], one launch a corner. It prints
+both spans, their difference in mV, and both CPU times.
+"""
+
+from __future__ import annotations
+
+import argparse
+import concurrent.futures
+import math
+import os
+import resource
+import sys
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from peak_range import characterise as ch
+from peak_range import laws, physics, spans, spice, study
+from peak_range import sizing
+from peak_range.layout import gmc_integrator as block
+from peak_range.layout import primitives
+
+VDD_V = sizing.VDD_V
+TOP_SPAN_V = VDD_V          # no rail above the supply: the top of the tuning is the 1.0 V span
+HEADROOM_UT = spans.HEADROOM_UT
+FC_TOL = sizing.FC_1KHZ_TOL  # a tuned channel's fc is within 0.5% of its own
+FLAGS = ("below_floor", "above_top", "not_converged")
+TEMPLATE = os.path.join(os.path.dirname(__file__), "templates", "tune_bisect.sp.j2")
+
+# The bench's defaults (issue 11, item 6).
+BENCH_CHANNELS = (1, 25, 50, 75, 100)
+BENCH_CORNERS = ("tt_27c", "ss_m20c", "fs_85c")
+BISECTION_STEPS = 30        # 0.8 V / 2^30 is under 1 nV; ngspice prints 6 digits, 1 uV at 0.5 V
+POINTS_PER_DECADE = 50      # the .ac sweep from 1 mHz; 20 or 200 a decade move the span under 1 uV
+F_STOP_HZ = 1e8             # the top at 1.0 V is under 1 MHz at every corner (docs/study.md)
+BENCH_LIMIT_MV = 5.0        # the tool's span against ngspice's (issue 11, item 6)
+
+
+class TuneError(ValueError):
+    """Bad input: nothing is written."""
+
+
+# ---- Inputs ---------------------------------------------------------------
+
+def read_fc_list(path: str) -> list[float]:
+    """The corner frequencies of a file, one a line, in Hz; every fault names the file and line."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            lines = stream.read().splitlines()
+    except FileNotFoundError:
+        raise TuneError(f"no fc list at {path}") from None
+    except UnicodeDecodeError:
+        raise TuneError(f"fc list {path} is not UTF-8 text") from None
+    except OSError as error:
+        raise TuneError(f"cannot read the fc list {path}: {error.strerror}") from None
+    fcs = []
+    for number, line in enumerate(lines, start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            if line.strip().startswith("#"):
+                continue
+            raise TuneError(f"{path}, line {number}: blank line; write one corner frequency a line, in Hz")
+        try:
+            fc_hz = sizing.parse_si(text, "fc")
+        except ValueError:  # parse_si raises SizingError, and float() a ValueError on '.' or '1.2.3'
+            raise TuneError(f"{path}, line {number}: cannot read {text!r} as a frequency in Hz "
+                            "(a number with an SI prefix, e.g. 200 or 1.5k)") from None
+        if not fc_hz > 0:
+            raise TuneError(f"{path}, line {number}: fc {text} Hz must be above 0 Hz")
+        fcs.append(fc_hz)
+    if not fcs:
+        raise TuneError(f"{path}: no channel; write one corner frequency a line, in Hz")
+    return fcs
+
+
+@dataclass(frozen=True)
+class Design:
+    """The sizes that the tuning reads from a design record."""
+    tie: str
+    wn_um: float
+    ln_um: float
+    fn: int
+    wp_um: float
+    lp_um: float
+    fp: int
+    ci_w_um: float
+    ci_l_um: float
+
+
+def design_of(record: dict, path: str = "the design record") -> Design:
+    """The tie and sizes of a checked record (read_design), each device on the characterisation grid."""
+    design = Design(record["body_tie"], float(record["mn"]["finger_w_um"]), float(record["mn"]["l_um"]),
+                    record["mn"]["fingers"], float(record["mp"]["finger_w_um"]), float(record["mp"]["l_um"]),
+                    record["mp"]["fingers"], primitives.check_size("ci w_um", record["ci"]["w_um"]),
+                    primitives.check_size("ci l_um", record["ci"]["l_um"]))
+    for name, value, grid in (("mn finger_w_um", design.wn_um, ch.W_GRID_UM), ("mn l_um", design.ln_um, ch.L_GRID_UM),
+                              ("mp finger_w_um", design.wp_um, ch.W_GRID_UM), ("mp l_um", design.lp_um, ch.L_GRID_UM)):
+        if value not in grid:
+            raise TuneError(f"{path}: {name} {value:g} um is not on the characterisation grid "
+                            f"({', '.join(f'{g:g}' for g in grid)} um): the process data has no table for it")
+    return design
+
+
+def read_design(path: str) -> Design:
+    try:
+        record = block.read_design(path)
+        return design_of(record, path)
+    except TuneError:
+        raise
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TuneError(f"design record {path}: {error}") from None
+
+
+# ---- The tuning -----------------------------------------------------------
+
+@dataclass
+class Channel:
+    """One channel at one corner: its span, Isum and headroom, or a flag and all three None."""
+    fc_hz: float
+    span_v: float | None = None
+    isum_a: float | None = None
+    headroom_ut: float | None = None
+    fc_model_hz: float | None = None   # the law's fc at span_v (within 0.5% of fc_hz)
+    flag: str = ""
+    note: str = ""
+
+
+@dataclass
+class CornerTuning:
+    corner: str
+    floor_span_v: float | None
+    fc_floor_hz: float | None
+    fc_top_hz: float
+    channels: list[Channel]
+    notes: list[str] = field(default_factory=list)
+
+    def count(self, flag: str) -> int:
+        return sum(c.flag == flag for c in self.channels)
+
+
+def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: list[float]) -> CornerTuning:
+    """Every channel's span at one corner: sizing.evaluate's pieces, with each channel's fc as the target."""
+    ut = physics.ut(physics.kelvin(temp_c))
+    tie = design.tie
+    try:
+        n = tables[(corner, "nfet", design.wn_um, design.ln_um)].fingers(design.fn)
+        p = tables[(corner, "pfet", design.wp_um, design.lp_um)].fingers(design.fp)
+    except KeyError as missing:
+        raise TuneError(f"{corner}: the process data has no device table {missing}") from None
+    ctot = primitives.mim_capacitance_f(design.ci_w_um, design.ci_l_um, ch.PASSIVE[corner]) + \
+        n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
+    grid = sizing.span_grid()
+    grid = grid[grid <= TOP_SPAN_V]
+    inside, left_out = sizing.spans_inside(tie, grid, n, p)
+    notes = [left_out] if left_out else []
+    span_v = grid[inside]
+    if not len(span_v) or span_v[-1] != TOP_SPAN_V:
+        raise TuneError(f"{corner}: tie {tie} leaves the {TOP_SPAN_V:g} V span outside the device tables "
+                        f"({left_out or 'no span inside'})")
+    vo, i_n, g = sizing.solve_spans(n, p, tie, span_v, ut)
+    fc = g / (2 * math.pi * ctot)
+    vn_a, vp_a, _, _ = sizing.rails_arrays(tie, span_v)
+    headroom = np.minimum(vo - vn_a, vp_a - vo) / ut
+    if not (math.isfinite(fc[-1]) and fc[-1] > 0):
+        raise TuneError(f"{corner}: no bias point at {TOP_SPAN_V:g} V: the top of the tuning is unknown")
+    fc_top = float(fc[-1])
+
+    def solve(span):
+        return sizing.solve_at(n, p, tie, span, ut, ctot)
+
+    def solve_many(spans_v):
+        return sizing.solve_many(n, p, tie, spans_v, ut, ctot)
+
+    crossing = spans.headroom_floor(span_v, headroom, HEADROOM_UT)
+    if crossing.note:
+        notes.append(crossing.note)
+    floor = sizing.refine_floor(solve, crossing, solve_many)
+    if floor.fc_hz is None or floor.headroom_ut < HEADROOM_UT:
+        notes.append(f"no span up to {TOP_SPAN_V:g} V gives {HEADROOM_UT:g} Ut on each device: every channel "
+                     "is below the floor")
+        channels = [Channel(f, flag="below_floor") for f in fcs]
+        return CornerTuning(corner, None, None, fc_top, channels, notes)
+    crossings = {k: spans.span_for_fc(span_v, fc, floor.span_v, floor.fc_hz, fc_hz)
+                 for k, fc_hz in enumerate(fcs) if floor.fc_hz <= fc_hz <= fc_top}
+    # refine_1khz's first solve of every channel in one vectorised call (solve_many is solve_at row by row).
+    firsts = dict(zip(crossings, solve_many(np.array([c.span_v for c in crossings.values()]))))
+    channels = []
+    for k, fc_hz in enumerate(fcs):
+        if fc_hz < floor.fc_hz:
+            channels.append(Channel(fc_hz, flag="below_floor"))
+            continue
+        if fc_hz > fc_top:
+            channels.append(Channel(fc_hz, flag="above_top"))
+            continue
+
+        def solve_channel(span, first=firsts[k]):
+            return first if span == first.span_v else solve(span)
+        point, note = sizing.refine_1khz(solve_channel, crossings[k], floor, target_hz=fc_hz)
+        if note or point.fc_hz is None or abs(point.fc_hz / fc_hz - 1) > FC_TOL:
+            channels.append(Channel(fc_hz, flag="not_converged",
+                                    note=note or f"fc {point.fc_hz} Hz at {point.span_v:.6g} V"))
+            continue
+        channels.append(Channel(fc_hz, point.span_v, 2 * point.i_n_a, point.headroom_ut, point.fc_hz))
+    return CornerTuning(corner, floor.span_v, floor.fc_hz, fc_top, channels, notes)
+
+
+def tune(design: Design, tables: dict, fcs: list[float], corners=ch.CORNERS) -> list[CornerTuning]:
+    return [tune_corner(design, tables, corner, temp_c, fcs) for corner, _process, temp_c in corners]
+
+
+def load_process_tables() -> dict:
+    """The device tables of the process data cache (made on first use, with a progress line)."""
+    from peak_range import process_data
+    folder = process_data.folder()
+    found = process_data.paths(folder)
+    return sizing.load_tables(found["runs"], found["device_caps"])
+
+
+# ---- Output ---------------------------------------------------------------
+
+def columns(corners=ch.CORNERS) -> list[str]:
+    out = ["channel", "fc_hz"]
+    for corner, _process, _temp in corners:
+        out += [f"{corner}_span_v", f"{corner}_isum_a", f"{corner}_headroom_ut", f"{corner}_flag"]
+    return out
+
+
+def _cell(value: float | None, digits: int) -> str:
+    return "" if value is None else f"{value:.{digits}g}"
+
+
+def csv_text(fcs: list[float], result: list[CornerTuning], command: str) -> str:
+    lines = [f"# Made by `{command}` (peak_range/tune.py); span_v, isum_a and headroom_ut are empty where "
+             "flag is below_floor, above_top or not_converged.",
+             ",".join(columns([(r.corner, None, None) for r in result]))]
+    for k, fc_hz in enumerate(fcs):
+        row = [str(k + 1), f"{fc_hz:.9g}"]
+        for r in result:
+            c = r.channels[k]
+            row += [_cell(c.span_v, 7), _cell(c.isum_a, 6), _cell(c.headroom_ut, 5), c.flag]
+        lines.append(",".join(row))
+    return "\n".join(lines) + "\n"
+
+
+def _ranges(numbers: list[int]) -> str:
+    """[1, 2, 3, 7] -> '1 to 3, 7'."""
+    out, start = [], None
+    for k, number in enumerate(numbers):
+        if start is None:
+            start = number
+        if k + 1 == len(numbers) or numbers[k + 1] != number + 1:
+            out.append(f"{start}" if start == number else f"{start} to {number}")
+            start = None
+    return ", ".join(out)
+
+
+def summary_lines(result: list[CornerTuning]) -> list[str]:
+    lines = []
+    for r in result:
+        floor = "none" if r.fc_floor_hz is None else f"{r.fc_floor_hz:.4g} Hz at {r.floor_span_v:.4f} V"
+        counts = ", ".join(f"{r.count(flag)} {flag}" for flag in FLAGS)
+        tuned = sum(not c.flag for c in r.channels)
+        line = f"  {r.corner:8s} floor {floor}, top {r.fc_top_hz:.4g} Hz at {TOP_SPAN_V:g} V: {tuned} tuned, {counts}"
+        flagged = {flag: [k + 1 for k, c in enumerate(r.channels) if c.flag == flag] for flag in FLAGS}
+        shown = "; ".join(f"{flag} channels {_ranges(numbers)}" for flag, numbers in flagged.items() if numbers)
+        lines.append(line + (f" ({shown})" if shown else ""))
+        for c in r.channels:
+            if c.note:
+                lines.append(f"    {r.corner}: {c.fc_hz:g} Hz not converged: {c.note}")
+    total = {flag: sum(r.count(flag) for r in result) for flag in FLAGS}
+    pairs = sum(len(r.channels) for r in result)
+    lines.append(f"flags: {pairs - sum(total.values())} of {pairs} channel-corners tuned; "
+                 + ", ".join(f"{count} {flag}" for flag, count in total.items())
+                 + " (" + "; ".join(f"{r.corner} {r.count('below_floor')}/{r.count('above_top')}" for r in result)
+                 + " below_floor/above_top)")
+    return lines
+
+
+def write_csv(path: str, text: str) -> None:
+    folder = os.path.dirname(os.path.abspath(path))
+    os.makedirs(folder, exist_ok=True)
+    partial = f"{path}.partial"
+    with open(partial, "w", encoding="utf-8") as stream:
+        stream.write(text)
+    os.replace(partial, path)
+
+
+# ---- The command ----------------------------------------------------------
+
+def _parser(prog: str) -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(prog=prog, description="Tune a filter bank: each channel's span at every "
+                                                            "corner of the specification.")
+    parser.add_argument("design", metavar="DESIGN", help="design record (design/gmc_integrator.json)")
+    parser.add_argument("--fc-list", required=True, metavar="FILE",
+                        help="corner frequencies, one a line, Hz (SI prefixes allowed; # starts a comment)")
+    parser.add_argument("--out", metavar="CSV", help="write the CSV here (default: the terminal)")
+    parser.add_argument("--kit", default="sky130A")
+    return parser
+
+
+def check_inputs(args) -> tuple[Design, list[float]]:
+    try:
+        primitives.check_kit(args.kit)
+    except ValueError as error:
+        raise TuneError(str(error)) from None
+    design = read_design(args.design)
+    fcs = read_fc_list(args.fc_list)
+    if args.out and os.path.isdir(args.out):
+        raise TuneError(f"--out {args.out} is a folder; give a CSV file")
+    return design, fcs
+
+
+def main(argv: list[str] | None = None, prog: str = "peak-range tune") -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = _parser(prog).parse_args(argv)
+    try:
+        design, fcs = check_inputs(args)
+    except TuneError as error:
+        print(f"{prog}: error: {error}", file=sys.stderr)
+        return 2
+    try:
+        tables = load_process_tables()
+        result = tune(design, tables, fcs)
+    except (TuneError, RuntimeError, ValueError) as error:  # process data, table readers, the solve
+        print(f"{prog}: error: {error}", file=sys.stderr)
+        return 1
+    text = csv_text(fcs, result, " ".join(["peak-range tune"] + argv))
+    terminal = sys.stdout if args.out else sys.stderr
+    if args.out:
+        write_csv(args.out, text)
+    else:
+        sys.stdout.write(text)
+    print(f"{prog}: {len(fcs)} channels at {len(result)} corners ({design.tie}, MN {design.wn_um:g}/{design.ln_um:g} "
+          f"x{design.fn}, MP {design.wp_um:g}/{design.lp_um:g} x{design.fp})", file=terminal)
+    for line in summary_lines(result):
+        print(line, file=terminal)
+    if args.out:
+        print(f"wrote {args.out}", file=terminal)
+    return 0
+
+
+# ---- The bench: the tool against ngspice's bisection on the schematic -------
+
+def rail_lines(tie: str) -> dict[str, tuple[float, float]]:
+    """Each rail of a tie as (a, b) with rail = a + b span, from laws.rails; checked linear, VSUB at 0."""
+    at = {span: laws.rails(tie, span, VDD_V) for span in (0.25, 0.5, 0.75, 1.0)}
+    out = {}
+    for name in ("vn", "vp", "vnw"):
+        b = (getattr(at[1.0], name) - getattr(at[0.5], name)) / 0.5
+        a = getattr(at[1.0], name) - b
+        for span, rails in at.items():
+            if abs(a + b * span - getattr(rails, name)) > 1e-12:
+                raise TuneError(f"tie {tie}: {name} is not linear in the span")
+        out[name] = (a, b)
+    if any(r.vsub != 0.0 for r in at.values()):
+        raise TuneError(f"tie {tie} puts VSUB off 0 V; the bench grounds it")
+    return out
+
+
+def bisection_deck(models: str, netlist: str, tie: str, corner: str, process: str, temp_c: float,
+                   lo_v: float, hi_v: float, channels: list[tuple[int, float]],
+                   steps: int = BISECTION_STEPS) -> str:
+    if not 0 < lo_v < hi_v <= VDD_V:
+        raise TuneError(f"{corner}: the bisection needs 0 < {lo_v} < {hi_v} <= {VDD_V} V")
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise TuneError(f"the bisection needs a whole count of steps, got {steps!r}")
+    return spice.render(TEMPLATE, models=models, netlist=netlist, corner=corner, process=process, temp_c=temp_c,
+                        tie=tie, gmin_s=f"{spice.GMIN_S:g}", rails_hi=laws.rails(tie, hi_v, VDD_V),
+                        rail={k: (f"{a:.9g}", f"{b:.9g}") for k, (a, b) in rail_lines(tie).items()},
+                        lo_v=f"{lo_v:.9g}", hi_v=f"{hi_v:.9g}", steps=steps, points_per_decade=POINTS_PER_DECADE,
+                        f_stop_hz=f"{F_STOP_HZ:g}",
+                        channels=[{"number": k, "fc_hz": f"{f:.9g}"} for k, f in channels])
+
+
+NGSPICE_FLAG = {-1: "below_floor", 0: "", 1: "above_top"}
+
+
+def bisect_corner(record: dict, netlist_text: str, corner: str, process: str, temp_c: float, lo_v: float,
+                  channels: list[tuple[int, float]], work: str, steps: int = BISECTION_STEPS) -> dict:
+    """One ngspice launch: each channel's span by bisection over [lo_v, 1.0 V]; {channel: (span, fc, flag)}."""
+    folder = os.path.abspath(os.path.join(work, corner))
+    os.makedirs(folder, exist_ok=True)
+    models = spice.write_models(folder, process, ch.PASSIVE[corner])
+    netlist = os.path.join(folder, "gmc_integrator.spice")
+    with open(netlist, "w", encoding="utf-8") as stream:
+        stream.write(study.sized_netlist(netlist_text, record))
+    deck = bisection_deck(models, netlist, record["body_tie"], corner, process, temp_c, lo_v, TOP_SPAN_V,
+                          channels, steps)
+    run = spice.run(deck, folder, "tune_bisect")
+    out = {"lo_fc_hz": run.value("lo_fc_hz"), "hi_fc_hz": run.value("hi_fc_hz"), "channels": {}}
+    for number, _fc in channels:
+        code = int(run.value(f"ch{number}_flag"))
+        flag = NGSPICE_FLAG[code]
+        out["channels"][number] = (None if flag else run.value(f"ch{number}_span_v"),
+                                   None if flag else run.value(f"ch{number}_fc_hz"), flag)
+    return out
+
+
+def children_cpu_s() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench(design_path: str, fc_list: str, netlist_path: str, work: str, out: str | None,
+          channels=BENCH_CHANNELS, corners=BENCH_CORNERS, steps: int = BISECTION_STEPS, tables: dict | None = None,
+          command: str = "") -> dict:
+    """The bank by the tool at every corner, then a few channel-corner pairs by ngspice; both spans and CPU times."""
+    design = read_design(design_path)
+    record = block.read_design(design_path)
+    fcs = read_fc_list(fc_list)
+    for number in channels:
+        if not 1 <= number <= len(fcs):
+            raise TuneError(f"channel {number} is not in {fc_list} ({len(fcs)} channels)")
+    by_name = {c[0]: c for c in ch.CORNERS}
+    for corner in corners:
+        if corner not in by_name:
+            raise TuneError(f"unknown corner {corner!r}: one of {', '.join(by_name)}")
+    try:
+        with open(netlist_path, encoding="utf-8") as stream:
+            netlist_text = stream.read()
+    except OSError:
+        raise TuneError(f"no netlist at {netlist_path}: run `make netlist`") from None
+    start = time.process_time()
+    tables = tables if tables is not None else load_process_tables()
+    load_cpu = time.process_time() - start
+    start = time.process_time()
+    result = tune(design, tables, fcs)
+    tune_cpu = time.process_time() - start
+    if out:
+        write_csv(out, csv_text(fcs, result, command or "peak-range tune (bench)"))
+    tuned = {r.corner: r for r in result}
+    jobs = []
+    for corner in corners:
+        r = tuned[corner]
+        if r.floor_span_v is None:
+            raise TuneError(f"{corner}: the tool has no floor span to start the bisection from")
+        jobs.append((corner, by_name[corner][1], by_name[corner][2], r.floor_span_v))
+    before = children_cpu_s()
+    start_wall = time.perf_counter()
+    picked = [(k, fcs[k - 1]) for k in channels]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {corner: pool.submit(bisect_corner, record, netlist_text, corner, process, temp_c, lo_v, picked,
+                                       work, steps)
+                   for corner, process, temp_c, lo_v in jobs}
+        measured = {corner: future.result() for corner, future in futures.items()}
+    spice_cpu = children_cpu_s() - before
+    spice_wall = time.perf_counter() - start_wall
+    rows = []
+    for corner in corners:
+        for number in channels:
+            tool = tuned[corner].channels[number - 1]
+            span, fc_sim, flag = measured[corner]["channels"][number]
+            diff_mv = None if tool.span_v is None or span is None else (tool.span_v - span) * 1e3
+            rows.append({"corner": corner, "channel": number, "fc_hz": fcs[number - 1], "tool_span_v": tool.span_v,
+                         "tool_flag": tool.flag, "spice_span_v": span, "spice_fc_hz": fc_sim, "spice_flag": flag,
+                         "diff_mv": diff_mv})
+    return {"rows": rows, "result": result, "measured": measured, "load_cpu_s": load_cpu, "tune_cpu_s": tune_cpu,
+            "spice_cpu_s": spice_cpu, "spice_wall_s": spice_wall, "channels": len(fcs), "corners": len(result),
+            "launches": len(jobs), "pairs": len(rows), "steps": steps}
+
+
+def bench_lines(report: dict) -> list[str]:
+    lines = [f"{'corner':8s} {'ch':>3s} {'fc_hz':>9s} {'tool_span_v':>12s} {'ngspice_span_v':>14s} {'diff_mv':>8s} "
+             f"{'ngspice_fc_hz':>13s}  flags (tool / ngspice)"]
+    for row in report["rows"]:
+        def shown(value, spec, width):
+            sign, spec = ("+", spec[1:]) if spec.startswith("+") else ("", spec)
+            return f"{'-':>{width}s}" if value is None else f"{value:{sign}{width}{spec}}"
+        mark = ""
+        if row["tool_flag"] != row["spice_flag"]:
+            mark = "  FLAGS DIFFER"
+        elif row["diff_mv"] is not None and abs(row["diff_mv"]) > BENCH_LIMIT_MV:
+            mark = f"  past {BENCH_LIMIT_MV:g} mV"
+        lines.append(f"{row['corner']:8s} {row['channel']:3d} {row['fc_hz']:9.1f} {shown(row['tool_span_v'], '.6f', 12)} "
+                     f"{shown(row['spice_span_v'], '.6f', 14)} {shown(row['diff_mv'], '+.3f', 8)} "
+                     f"{shown(row['spice_fc_hz'], '.1f', 13)}  {row['tool_flag'] or 'tuned'} / "
+                     f"{row['spice_flag'] or 'tuned'}{mark}")
+    for corner, m in report["measured"].items():
+        r = next(x for x in report["result"] if x.corner == corner)
+        lines.append(f"{corner}: fc at the tool's floor span {r.floor_span_v:.4f} V: tool {r.fc_floor_hz:.5g} Hz, "
+                     f"ngspice {m['lo_fc_hz']:.5g} Hz; at {TOP_SPAN_V:g} V: tool {r.fc_top_hz:.5g} Hz, "
+                     f"ngspice {m['hi_fc_hz']:.5g} Hz")
+    tool_cpu = report["tune_cpu_s"]
+    spice_cpu = report["spice_cpu_s"]
+    bank = report["channels"] * report["corners"]
+    tuned = sum(not c.flag for r in report["result"] for c in r.channels)
+    bisected = sum(not row["spice_flag"] for row in report["rows"])
+    lines += [
+        f"tool CPU: {tool_cpu:.2f} s for the bank ({report['channels']} channels x {report['corners']} corners, "
+        f"{tuned} tuned; {1e3 * tool_cpu / bank:.2f} ms a channel-corner); reading the process data's tables "
+        f"{report['load_cpu_s']:.2f} s more",
+        f"ngspice CPU: {spice_cpu:.2f} s for {report['pairs']} channel-corners, {bisected} of them bisected "
+        f"({report['launches']} launches, models loaded once a launch, {report['steps']} steps a channel; "
+        f"{report['spice_wall_s']:.1f} s wall); {1e3 * spice_cpu / report['pairs']:.1f} ms a channel-corner"
+        + (f", {1e3 * spice_cpu / bisected:.1f} ms a bisected one" if bisected else ""),
+        f"CPU ratio ngspice / tool: {spice_cpu / tool_cpu:.3g} as run (15 channel-corners against {bank}); "
+        f"{(spice_cpu / report['pairs']) / (tool_cpu / bank):.3g} a channel-corner",
+    ]
+    return lines
+
+
+def bench_misses(report: dict) -> list[dict]:
+    return [row for row in report["rows"] if row["tool_flag"] != row["spice_flag"]
+            or (row["diff_mv"] is not None and abs(row["diff_mv"]) > BENCH_LIMIT_MV)]
+
+
+def bench_main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="python3 -m peak_range.tune bench",
+                                     description="The tool's tuning against ngspice's bisection on the schematic.")
+    parser.add_argument("design", metavar="DESIGN")
+    parser.add_argument("--fc-list", required=True, metavar="FILE")
+    parser.add_argument("--netlist", default=study.NETLIST)
+    parser.add_argument("--work", default="build/tune")
+    parser.add_argument("--out", metavar="CSV", help="also write the tool's CSV of the bank here")
+    parser.add_argument("--channels", default=",".join(map(str, BENCH_CHANNELS)))
+    parser.add_argument("--corners", default=",".join(BENCH_CORNERS))
+    parser.add_argument("--steps", type=int, default=BISECTION_STEPS)
+    args = parser.parse_args(argv)
+    prog = "peak-range tune bench"
+    try:
+        try:
+            channels = tuple(int(text) for text in args.channels.split(","))
+        except ValueError:
+            raise TuneError(f"--channels wants channel numbers joined by commas, got {args.channels!r}") from None
+        report = bench(args.design, args.fc_list, args.netlist, args.work, args.out, channels,
+                       tuple(args.corners.split(",")), args.steps,
+                       command=" ".join(["python3 -m peak_range.tune bench"] + argv))
+    except TuneError as error:
+        print(f"{prog}: error: {error}", file=sys.stderr)
+        return 2
+    except (RuntimeError, ValueError) as error:
+        print(f"{prog}: error: {error}", file=sys.stderr)
+        return 1
+    for line in summary_lines(report["result"]):
+        print(line)
+    if args.out:
+        print(f"wrote {args.out}")
+    for line in bench_lines(report):
+        print(line)
+    misses = bench_misses(report)
+    if misses:
+        print(f"{len(misses)} of {len(report['rows'])} channel-corners miss: past {BENCH_LIMIT_MV:g} mV or flags "
+              "that differ")
+        return 1
+    print(f"every channel-corner within {BENCH_LIMIT_MV:g} mV, flags alike")
+    return 0
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["bench"]:
+        sys.exit(bench_main(sys.argv[2:]))
+    sys.exit(main(sys.argv[1:], prog="python3 -m peak_range.tune"))

@@ -1,0 +1,345 @@
+"""The filter-bank tuning (peak_range.tune, issue 11 items 3 and 6).
+
+The fc list reader, the flags and the spans are tested on device tables built
+by hand from one weak-inversion law, the same for MN and MP, with the source
+tie: both bodies at their sources, so by symmetry Vo = span/2, the headroom is
+span/(2 Ut) and the floor span is 8 Ut. With
+
+    I(v) = A exp(kappa v/Ut) (1 - exp(-v/Ut))      (Vgs = Vds = v, diode-connected)
+
+g_out is 2 dI/dv at v = span/2 and fc = g_out/(2 pi C), C the MiM alone (the
+tables' cgg and cdd are 0). These closed forms are the second calculation.
+The ngspice tests characterise into a tmp folder and bisect the span on the
+schematic's own netlist (xschem, as `make netlist` writes it).
+"""
+
+import math
+import os
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from peak_range import characterise, physics, sizing, tune
+from peak_range.layout import primitives
+
+BANK = "tests/cases/bank_100.txt"
+DESIGN = "design/gmc_integrator.json"
+SCHEMATIC = "xschem/gmc_integrator.sch"
+
+A_A = 7e-14        # I0 W/L of both devices: the floor near 10 Hz, the top past 40 kHz at every corner
+KAPPA = 0.7
+CI_UM = 22.215
+# The characterisation's axes reach 1.8 V (characterise.VG, VD); the drain factor every 10 uV is read within 1e-8.
+VGS_AXIS_V = np.arange(-0.3, 1.8 + 1e-9, 5e-3)
+VDS_AXIS_V = np.linspace(0.0, 1.8, 180001)
+VSB_AXIS_V = np.array(characterise.VSB_V)
+LAW_DESIGN = tune.Design("source", 1.0, 1.0, 1, 1.0, 1.0, 1, CI_UM, CI_UM)
+FLOOR_SPAN_TOL_V = sizing.FLOOR_SPAN_TOL_V
+
+
+def ut_of(corner: str) -> float:
+    temp_c = next(t for c, _p, t in characterise.CORNERS if c == corner)
+    return physics.ut(physics.kelvin(temp_c))
+
+
+def law_table(ut_v: float) -> sizing.DeviceTable:
+    """The law above as the characterisation stores it: ln I at Vds 0.5 V, times I(Vds)/I(0.5 V); no body effect."""
+    sat = -math.expm1(-characterise.VDS_SAT_V / ut_v)
+    log_i = np.tile(math.log(A_A * sat) + KAPPA * VGS_AXIS_V / ut_v, (len(VSB_AXIS_V), 1))
+    drain_factor = -np.expm1(-VDS_AXIS_V / ut_v) / sat
+    return sizing.DeviceTable(VGS_AXIS_V, VSB_AXIS_V, log_i, VDS_AXIS_V, drain_factor, 0.0, 0.0, "law")
+
+
+@pytest.fixture(scope="module")
+def law_tables():
+    out = {}
+    for corner, _process, _temp in characterise.CORNERS:
+        table = law_table(ut_of(corner))
+        out[(corner, "nfet", 1.0, 1.0)] = table
+        out[(corner, "pfet", 1.0, 1.0)] = table
+    return out
+
+
+def ctot_f(corner: str) -> float:
+    return primitives.mim_capacitance_f(CI_UM, CI_UM, characterise.PASSIVE[corner])
+
+
+def law_isum_a(span_v: float, ut_v: float) -> float:
+    v = span_v / 2
+    return 2 * A_A * math.exp(KAPPA * v / ut_v) * -math.expm1(-v / ut_v)
+
+
+def law_fc_hz(span_v: float, corner: str) -> float:
+    ut_v = ut_of(corner)
+    v = span_v / 2
+    di_dv = A_A * math.exp(KAPPA * v / ut_v) * (KAPPA * -math.expm1(-v / ut_v) + math.exp(-v / ut_v)) / ut_v
+    return 2 * di_dv / (2 * math.pi * ctot_f(corner))
+
+
+@pytest.fixture(autouse=True)
+def private_cache(tmp_path, monkeypatch):
+    # Never the user's cache: any process data a test asks for goes to a tmp folder.
+    cache = tmp_path / "cache"
+    monkeypatch.setenv("PEAK_RANGE_CACHE", str(cache))
+    return cache
+
+
+def write(tmp_path, name: str, text: str) -> str:
+    path = tmp_path / name
+    path.write_text(text, encoding="utf-8")
+    return str(path)
+
+
+# ---- The fc list reader ---------------------------------------------------
+
+def test_reader_takes_si_prefixes_and_skips_comment_lines(tmp_path):
+    path = write(tmp_path, "fc.txt", "# a bank\n200\n1.5k\n  # an indented comment\n2e3\n 20k   # the top\n1M\n"
+                                     "0.001\n")
+    assert tune.read_fc_list(path) == pytest.approx([200.0, 1500.0, 2000.0, 20e3, 1e6, 1e-3], rel=1e-15, abs=0)
+
+
+@pytest.mark.parametrize("text,line,message", [
+    ("200\n\n300\n", 2, "blank line"),
+    ("200\n   \n", 2, "blank line"),
+    ("200\n300\nabc\n", 3, "cannot read 'abc'"),
+    ("200\n1.5kHz\n", 2, "cannot read '1.5kHz'"),
+    ("200 300\n", 1, "cannot read '200 300'"),
+    (".\n", 1, "cannot read '.'"),
+    ("1.2.3\n", 1, "cannot read '1.2.3'"),
+    ("1e400\n", 1, "cannot read '1e400'"),
+    ("200\n0\n", 2, "fc 0 Hz must be above 0 Hz"),
+    ("200\n-200\n", 2, "fc -200 Hz must be above 0 Hz"),
+    ("-0.001\n", 1, "fc -0.001 Hz must be above 0 Hz"),   # just past 0, on the wrong side
+    ("200\n300\n\n", 3, "blank line"),                    # a blank last line
+])
+def test_reader_names_the_file_and_line_of_a_bad_line(tmp_path, text, line, message):
+    path = write(tmp_path, "fc.txt", text)
+    with pytest.raises(tune.TuneError) as error:
+        tune.read_fc_list(path)
+    assert f"{path}, line {line}: " in str(error.value)
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n", "# one\n  # two\n"])
+def test_reader_refuses_a_file_with_no_channel(tmp_path, text):
+    path = write(tmp_path, "fc.txt", text)
+    with pytest.raises(tune.TuneError, match=re.escape(f"{path}: no channel")):
+        tune.read_fc_list(path)
+
+
+def test_reader_refuses_a_missing_file_and_one_not_text(tmp_path):
+    with pytest.raises(tune.TuneError, match=re.escape(f"no fc list at {tmp_path / 'none.txt'}")):
+        tune.read_fc_list(str(tmp_path / "none.txt"))
+    path = tmp_path / "binary.txt"
+    path.write_bytes(b"200\n\xff\xfe\n")
+    with pytest.raises(tune.TuneError, match=re.escape(f"fc list {path} is not UTF-8")):
+        tune.read_fc_list(str(path))
+
+
+def test_the_bank_case_is_100_channels_log_spaced_from_200_hz_to_20_khz():
+    fcs = np.array(tune.read_fc_list(BANK))
+    assert len(fcs) == 100
+    assert (fcs[0], fcs[-1]) == (200.0, 20e3)
+    steps = fcs[1:] / fcs[:-1]
+    # Written to 6 digits: each ratio is 100^(1/99) within 1e-5.
+    assert steps == pytest.approx(np.full(99, 100 ** (1 / 99)), rel=1e-5, abs=0)
+
+
+# ---- The flags and the spans, on the hand-made law --------------------------
+
+def test_floor_and_top_against_the_closed_form(law_tables):
+    result = tune.tune(LAW_DESIGN, law_tables, [1e3])
+    for r in result:
+        ut_v = ut_of(r.corner)
+        # The first span with 4 Ut on each device is 8 Ut; the sizing keeps the end of a 0.1 mV bracket.
+        assert 8 * ut_v <= r.floor_span_v <= 8 * ut_v + FLOOR_SPAN_TOL_V + 1e-12, r.corner
+        assert r.fc_floor_hz == pytest.approx(law_fc_hz(r.floor_span_v, r.corner), rel=1e-5, abs=0)
+        assert r.fc_top_hz == pytest.approx(law_fc_hz(1.0, r.corner), rel=1e-5, abs=0)
+
+
+def test_a_channel_just_below_the_floor_and_just_above_the_top_is_flagged(law_tables):
+    first = {r.corner: r for r in tune.tune(LAW_DESIGN, law_tables, [1e3])}
+    for corner, _process, temp_c in characterise.CORNERS:
+        f = first[corner]
+        inside = math.sqrt(f.fc_floor_hz * f.fc_top_hz)
+        fcs = [f.fc_floor_hz * (1 - 1e-9), f.fc_floor_hz, f.fc_floor_hz * (1 + 1e-9), inside,
+               f.fc_top_hz * (1 - 1e-9), f.fc_top_hz, f.fc_top_hz * (1 + 1e-9)]
+        r = tune.tune_corner(LAW_DESIGN, law_tables, corner, temp_c, fcs)
+        assert [c.flag for c in r.channels] == ["below_floor", "", "", "", "", "", "above_top"], corner
+        for c in (r.channels[0], r.channels[-1]):
+            assert (c.span_v, c.isum_a, c.headroom_ut) == (None, None, None)
+        ut_v = ut_of(corner)
+        for c in r.channels[1:-1]:
+            assert f.floor_span_v <= c.span_v <= 1.0
+            # fc within 0.5% of the channel's, by the closed form at the tool's span
+            assert law_fc_hz(c.span_v, corner) == pytest.approx(c.fc_hz, rel=sizing.FC_1KHZ_TOL + 1e-5, abs=0)
+            assert c.isum_a == pytest.approx(law_isum_a(c.span_v, ut_v), rel=1e-6, abs=0)
+            assert c.headroom_ut == pytest.approx(c.span_v / (2 * ut_v), rel=1e-6, abs=0)
+            assert c.headroom_ut >= tune.HEADROOM_UT
+        assert r.channels[1].span_v == f.floor_span_v     # the floor's own fc: the floor span
+        assert r.channels[5].span_v == pytest.approx(1.0, rel=0, abs=1e-12)  # the top's own fc: the 1.0 V span
+
+
+def test_log_spaced_channels_give_rising_spans_at_every_corner(law_tables):
+    fcs = tune.read_fc_list(BANK)
+    for r in tune.tune(LAW_DESIGN, law_tables, fcs):
+        assert all(not c.flag for c in r.channels), r.corner
+        span_v = np.array([c.span_v for c in r.channels])
+        assert np.all(np.diff(span_v) > 0), r.corner
+
+
+def test_the_csv_through_main(tmp_path, monkeypatch, law_tables, capsys, private_cache):
+    monkeypatch.setattr(tune, "load_process_tables", lambda: law_tables)
+    top_tt = law_fc_hz(1.0, "tt_27c")
+    fc_list = write(tmp_path, "fc.txt", f"1\n1k  # inside\n{top_tt * 1.001:.9g}\n")
+    out = tmp_path / "bank.csv"
+    design = write(tmp_path, "design.json", design_text(lambda d: (d["mn"].update(finger_w_um=1.0, l_um=1.0),
+                                                                    d["mp"].update(finger_w_um=1.0, l_um=1.0,
+                                                                                   fingers=1),
+                                                                    d.update(body_tie="source"))))
+    assert tune.main([design, "--fc-list", fc_list, "--out", str(out)]) == 0
+    lines = out.read_text(encoding="utf-8").splitlines()
+    assert lines[0].startswith(f"# Made by `peak-range tune {design} --fc-list {fc_list} --out {out}`")
+    assert lines[1].split(",") == tune.columns()
+    assert tune.columns()[:6] == ["channel", "fc_hz", "tt_m20c_span_v", "tt_m20c_isum_a", "tt_m20c_headroom_ut",
+                                  "tt_m20c_flag"]
+    rows = [dict(zip(lines[1].split(","), line.split(","))) for line in lines[2:]]
+    assert [r["channel"] for r in rows] == ["1", "2", "3"]
+    assert [r["tt_27c_flag"] for r in rows] == ["below_floor", "", "above_top"]
+    assert rows[0]["tt_27c_span_v"] == rows[0]["tt_27c_isum_a"] == rows[0]["tt_27c_headroom_ut"] == ""
+    assert float(rows[1]["tt_27c_span_v"]) > 0
+    printed = capsys.readouterr().out
+    assert "tt_27c" in printed and "1 below_floor" in printed and "1 above_top" in printed
+    assert not private_cache.exists()
+
+
+def design_text(edit=None) -> str:
+    import json
+    record = json.loads(open(DESIGN, encoding="utf-8").read())
+    if edit:
+        edit(record)
+    return json.dumps(record)
+
+
+@pytest.mark.parametrize("case,message", [
+    ("fc_missing", "no fc list at"),
+    ("fc_garbled", ", line 2: cannot read 'two hundred'"),
+    ("fc_zero", ", line 2: fc 0 Hz must be above 0 Hz"),
+    ("fc_negative", ", line 1: fc -1k Hz must be above 0 Hz"),
+    ("fc_blank", ", line 2: blank line"),
+    ("fc_empty", ": no channel"),
+    ("design_missing", "no design record at"),
+    ("design_garbled", "is not JSON"),
+    ("design_nokit", "unknown kit 'nokit'"),
+    ("design_off_grid", "mp l_um 3 um is not on the characterisation grid"),
+    ("kit_nokit", "unknown kit 'nokit'"),
+])
+def test_bad_input_writes_nothing_and_exits_2(tmp_path, monkeypatch, capsys, private_cache, case, message):
+    def no_tables():
+        raise AssertionError("the process data was read before the input was checked")
+    monkeypatch.setattr(tune, "load_process_tables", no_tables)
+    fc_text = {"fc_garbled": "200\ntwo hundred\n", "fc_zero": "200\n0\n", "fc_negative": "-1k\n",
+               "fc_blank": "200\n\n", "fc_empty": ""}.get(case, "200\n")
+    fc_list = str(tmp_path / "none.txt") if case == "fc_missing" else write(tmp_path, "fc.txt", fc_text)
+    design_body = {"design_garbled": "{ not json", "design_nokit": design_text(lambda d: d.update(kit="nokit")),
+                   "design_off_grid": design_text(lambda d: d["mp"].update(l_um=3.0))}.get(case, design_text())
+    design = str(tmp_path / "none.json") if case == "design_missing" else write(tmp_path, "design.json", design_body)
+    out = tmp_path / "bank.csv"
+    argv = [design, "--fc-list", fc_list, "--out", str(out)] + (["--kit", "nokit"] if case == "kit_nokit" else [])
+    assert tune.main(argv) == 2
+    err = capsys.readouterr().err
+    assert message in err
+    if case.startswith("fc_"):
+        assert fc_list in err
+    if case.startswith("design_"):
+        assert design in err
+    assert not out.exists()
+    assert not (tmp_path / "bank.csv.partial").exists()
+    assert not private_cache.exists()
+
+
+def test_the_bench_refuses_a_channel_or_corner_it_does_not_have(tmp_path):
+    out = tmp_path / "bank.csv"
+    with pytest.raises(tune.TuneError, match="channel 101 is not in"):
+        tune.bench(DESIGN, BANK, "none.spice", str(tmp_path), str(out), channels=(1, 101), tables={})
+    with pytest.raises(tune.TuneError, match="unknown corner 'nokit_27c'"):
+        tune.bench(DESIGN, BANK, "none.spice", str(tmp_path), str(out), corners=("nokit_27c",), tables={})
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("tie", ["source", "fixed_well", "centred"])
+def test_the_decks_rails_are_the_ties(tie):
+    from peak_range import laws
+    lines = tune.rail_lines(tie)
+    for span_v in (0.1, 0.37, 0.9):
+        rails = laws.rails(tie, span_v, 1.0)
+        for name, (a, b) in lines.items():
+            assert a + b * span_v == pytest.approx(getattr(rails, name), rel=0, abs=1e-15)
+
+
+def test_the_deck_runs_one_thread_with_gmin_and_plain_names():
+    deck = tune.bisection_deck("models.spice", "netlist.spice", "fixed_well", "tt_27c", "tt", 27.0, 0.2, 1.0,
+                               [(1, 200.0), (100, 20e3)])
+    assert "set num_threads=1" in deck
+    assert ".option gmin=1e-16" in deck
+    assert deck.count("while step < 30") == 2
+    names = re.findall(r'^\s*echo "(\S+) = ', deck, re.M)
+    assert names == ["lo_fc_hz", "hi_fc_hz", "ch1_span_v", "ch1_fc_hz", "ch1_flag", "ch100_span_v", "ch100_fc_hz",
+                     "ch100_flag"]
+    assert all(re.fullmatch(r"[A-Za-z_@][\w.]*", name) for name in names)
+    with pytest.raises(tune.TuneError, match="whole count of steps"):
+        tune.bisection_deck("m", "n", "fixed_well", "tt_27c", "tt", 27.0, 0.2, 1.0, [(1, 200.0)], steps=0)
+
+
+# ---- Against ngspice, on the characterisation and the schematic --------------
+
+
+
+@pytest.fixture(scope="module")
+def schematic_netlist(tmp_path_factory):
+    # The schematic's netlist as `make netlist` writes it (xschem with the kit's xschemrc).
+    folder = tmp_path_factory.mktemp("netlist")
+    (folder / "home").mkdir()
+    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "xschem", "xschemrc")
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", rcfile, "--tcl",
+                    "set lvs_netlist 1; set top_is_subckt 1", "-o", str(folder), "-N", "gmc_integrator.spice",
+                    SCHEMATIC], check=True, capture_output=True, env=dict(os.environ, HOME=str(folder / "home")))
+    return (folder / "gmc_integrator.spice").read_text(encoding="utf-8")
+
+
+@pytest.fixture(scope="module")
+def characterised_tables(characterised):
+    # The session's characterisation (tests/conftest.py), read as the tuning reads it.
+    return sizing.load_tables(characterised, os.path.join(os.path.dirname(characterised), "data", "device_caps.csv"))
+
+
+@pytest.mark.ngspice
+def test_the_blocks_bank_rises_and_flags_only_its_ends(characterised_tables):
+    fcs = tune.read_fc_list(BANK)
+    for r in tune.tune(tune.read_design(DESIGN), characterised_tables, fcs):
+        tuned = [k for k, c in enumerate(r.channels) if not c.flag]
+        spans_v = np.array([r.channels[k].span_v for k in tuned])
+        assert np.all(np.diff(spans_v) > 0), r.corner
+        below = [k for k, c in enumerate(r.channels) if c.flag == "below_floor"]
+        above = [k for k, c in enumerate(r.channels) if c.flag == "above_top"]
+        assert not [c for c in r.channels if c.flag == "not_converged"], r.corner
+        if tuned:
+            assert all(k < tuned[0] for k in below) and all(k > tuned[-1] for k in above), r.corner
+
+
+@pytest.mark.ngspice
+def test_a_channels_span_against_ngspices_bisection_at_tt_27c(characterised_tables, schematic_netlist, tmp_path):
+    from peak_range.layout import gmc_integrator as block
+    number = 50
+    fc_hz = tune.read_fc_list(BANK)[number - 1]
+    corner, process, temp_c = next(c for c in characterise.CORNERS if c[0] == "tt_27c")
+    tool = tune.tune_corner(tune.read_design(DESIGN), characterised_tables, corner, temp_c, [fc_hz])
+    assert tool.channels[0].flag == ""
+    measured = tune.bisect_corner(block.read_design(DESIGN), schematic_netlist, corner, process, temp_c,
+                                  tool.floor_span_v, [(number, fc_hz)], str(tmp_path))
+    span_v, fc_sim_hz, flag = measured["channels"][number]
+    assert flag == ""
+    assert fc_sim_hz == pytest.approx(fc_hz, rel=1e-3, abs=0)   # the bisection reached the channel's fc
+    assert abs(tool.channels[0].span_v - span_v) <= 5e-3, (tool.channels[0].span_v, span_v)

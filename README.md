@@ -63,8 +63,9 @@ libs.tech/combined/sky130.lib.spice with the sections it calls written out and
 the specification's passive corner swapped in (peak_range.spice.write_models),
 with gmin 1e-16 S in every deck.
 
-`make size` (`peak-range size`, whose defaults are the specification's rows:
-band 200 Hz to 20 kHz, DLDR 38 dB, 1 pF) searches 10206 candidates: the three
+`make size` (`peak-range size` with the defaults, which are the
+specification's rows: band 200 Hz to 20 kHz, DLDR 38 dB, 1 pF) searches
+10206 candidates: the three
 body ties, Ln and Lp from 0.35 to 20 um, MN to 16 um and MP to 32 um in
 fingers of the characterised widths (a device of F fingers is F
 characterised fingers). It predicts every row at every corner from the
@@ -75,9 +76,53 @@ least margin; it prints both, and each row's margin in its unit. The rows'
 limits and the corners are read from the specification (peak_range.spec).
 `--candidate RECORD` evaluates one design record's sizes; `--all CSV` writes
 every candidate's margins. It takes about 80 CPU-minutes (10 minutes on 8
-cores). CI does not run it: it rewrites design/gmc_integrator.json, which
-the hand-drawn schematic must then follow. Its run for the default target is
-docs/attempts/sizing_default; docs/misses.md lists what misses.
+cores). CI does not run it. It writes the attempt docs/attempts/sizing_default; the
+block is the study's pick (below), which the hand-drawn schematic follows.
+docs/misses.md lists what misses.
+
+## Sizing a filter bank's integrators: three commands
+
+`peak-range` works from any folder of a clone installed with `pip install -e`.
+The process data it needs (the characterisation's sweeps and tables) is made
+on first use into a cache ($PEAK_RANGE_CACHE, else $XDG_CACHE_HOME/peak-range,
+else ~/.cache/peak-range), in a folder named by a hash of the model files and
+the grid that made it (its source.txt names them); a progress line shows while
+it characterises (about 2 CPU-minutes). A changed model file or grid makes a
+new set.
+
+    peak-range size --fc 1k --c 1p --dr 40 --dr-kind dfdr-normal
+
+sizes one integrator for one corner frequency: at every corner it prints the
+span that gives 1 kHz, the headroom and Isum there, the shot and flicker
+noise, the 2% sine input, the chosen dynamic range and whether each is met.
+`--dr-kind` is one of dldr-sine, dldr-uniform, dldr-normal, dfdr-sine,
+dfdr-uniform, dfdr-normal (Equations 13 and 14 of the reference paper,
+through the unequal-kappa law). A range the given C can't reach names the C
+that would. It writes gmc_integrator.sized.json in the current folder unless
+`--out` says where.
+
+    peak-range size --band 200:20k --c 1p --dr 38 --dr-kind dldr-sine
+
+sizes for a tuning range (the specification's row 1 by default), reading rows
+2 to 4 at the 1 kHz span.
+
+    peak-range tune design/gmc_integrator.json --fc-list tests/cases/bank_100.txt --out bank.csv
+
+tunes the channels of a bank on one design: the list holds one corner
+frequency a line (SI prefixes allowed, `#` starts a comment). The CSV has a
+row a channel: `channel`, `fc_hz`, and for every corner `<corner>_span_v`
+(the rail span VP - VN that gives that fc), `<corner>_isum_a` (Isum there),
+`<corner>_headroom_ut` (min(Vo - VN, VP - Vo)/Ut there) and `<corner>_flag`
+(empty where tuned; `below_floor` or `above_top` where the fc lies outside
+the design's tuning range at that corner, and then the other three are
+empty). `make bench-tune` tunes five channels of that bank again by ngspice
+bisection on the schematic at three corners and prints both spans and CPU
+times.
+
+Bad input (fc <= 0, an fc that no corner of any candidate reaches within the
+span of 1.0 V, C <= 0, a band upside down, an unknown kit such as nokit, an
+unknown dynamic-range kind, a garbled or empty line of the list) exits 2 with
+a clear message and writes nothing.
 
 ## The study and the block's design (Release 1)
 
