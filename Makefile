@@ -12,7 +12,7 @@ NETLIST := $(BUILD)/netlist/$(CELL).spice
 GDS := $(BUILD)/gds/$(CELL).gds
 DESIGN := design/$(CELL).json
 
-.PHONY: main all install test characterise size study study-runs pair-check bench-tune check-generated netlist layout check-layout signoff clean
+.PHONY: main all install test mc process-data characterise size study study-runs pair-check bench-tune check-generated netlist layout check-layout signoff clean
 
 main: all signoff
 
@@ -66,11 +66,19 @@ bench-tune: install $(NETLIST)
 	$(PYTHON) -m peak_range.tune bench $(DESIGN) --fc-list tests/cases/bank_100.txt --netlist $(NETLIST) \
 	  --work $(BUILD)/tune --out $(BUILD)/tune/bank_100.csv
 
-# Remake the committed tables in build/ and compare them with data/.
-check-generated: install
-	rm -rf $(BUILD)/generated
-	$(PYTHON) -m peak_range.characterise --out $(BUILD)/generated/data --work $(BUILD)/generated/work --jobs $(JOBS)
-	$(PYTHON) -m peak_range.generated data $(BUILD)/generated/data $(CHAR_TABLES)
+# The process data that the benches read (runs/ and data/, as peak_range.process_data lays a set out),
+# made here from the committed sources; check-generated compares its tables with data/.
+PROCESS_DATA := $(BUILD)/process_data
+process-data: $(PROCESS_DATA)/complete
+
+$(PROCESS_DATA)/complete: peak_range/characterise.py peak_range/templates/characterise.sp.j2 peak_range/spice.py
+	rm -rf $(PROCESS_DATA)
+	$(PYTHON) -m peak_range.characterise --out $(PROCESS_DATA)/data --work $(PROCESS_DATA)/runs --jobs $(JOBS)
+	touch $@
+
+# Remake the committed tables (in build/process_data) and compare them with data/.
+check-generated: install process-data
+	$(PYTHON) -m peak_range.generated data $(PROCESS_DATA)/data $(CHAR_TABLES)
 
 netlist: $(NETLIST)
 
@@ -90,6 +98,12 @@ $(GDS): $(DESIGN) $(wildcard peak_range/layout/*.py)
 
 check-layout: $(GDS)
 	$(PYTHON) -m peak_range.layout.check $(GDS)
+
+# 300 mismatch samples of the ac bench at tt 27 C on the extracted block, and their summary (mean, sigma,
+# sigma/mean of fc at the tool's 1 kHz span, a histogram in build/mc/); CI draws the locked 30 in signoff run.
+mc: all
+	signoff sim signoff/$(CELL).toml ac --corner tt_27c --samples 300
+	$(PYTHON) -m peak_range.mc --spec $(BUILD)/signoff/$(CELL).sim.ac/spec --png $(BUILD)/mc/fc_fixed_span.png
 
 signoff: all
 	signoff run signoff/$(CELL).toml

@@ -40,6 +40,7 @@ import numpy as np
 
 from peak_range import physics, picks, spice
 from peak_range import spec
+from peak_range.layout import primitives
 
 TEMPLATE = os.path.join(os.path.dirname(__file__), "templates", "characterise.sp.j2")
 
@@ -168,12 +169,20 @@ def fit_flicker(freq_hz: np.ndarray, si_a2_hz: np.ndarray) -> tuple[float, float
     return white, flicker, slope
 
 
+# Each characterised finger carries the source and drain junctions that the layout draws for a
+# finger with a diffusion of its own at each end: area SD_EXTENT_UM * W and perimeter 2 (W + SD_EXTENT_UM),
+# as Magic extracts them from the generator's layout (primitives.SD_LEN_UM). Without them the kit's
+# model takes default junctions whose leakage moves the cold floors (docs/misses.md).
+SD_EXTENT_UM = primitives.SD_LEN_UM
+
+
 def devices() -> list[dict]:
     grid = []
     for kind in KINDS:
         for w in W_GRID_UM:
             for l in L_GRID_UM:
-                grid.append({"index": len(grid), "kind": kind, "w_um": w, "l_um": l})
+                grid.append({"index": len(grid), "kind": kind, "w_um": w, "l_um": l,
+                             "ad_um2": f"{SD_EXTENT_UM * w:.6g}", "pd_um": f"{2 * (w + SD_EXTENT_UM):.6g}"})
     return grid
 
 

@@ -21,6 +21,7 @@ import sys
 import numpy as np
 
 from peak_range import characterise, laws, physics, spice, tables
+from peak_range.study import junctions as study_junctions
 
 SPANS_V = (0.25, 0.5, 1.0)
 LIMIT_PCT = 10.0
@@ -64,8 +65,8 @@ vp vp 0 {r.vp}
 vnw vnw 0 {r.vnw}
 vsub vsub 0 {r.vsub}
 vmn out outn 0
-xmn outn out vn vsub sky130_fd_pr__nfet_01v8_lvt W={mn['finger_w_um']} L={mn['l_um']} nf=1 m={mn['fingers']}
-xmp out out vp vnw sky130_fd_pr__pfet_01v8_lvt W={mp['finger_w_um']} L={mp['l_um']} nf=1 m={mp['fingers']}
+{study_junctions(f"xmn outn out vn vsub sky130_fd_pr__nfet_01v8_lvt W={mn['finger_w_um']} L={mn['l_um']} nf=1 m={mn['fingers']}", mn['finger_w_um'])}
+{study_junctions(f"xmp out out vp vnw sky130_fd_pr__pfet_01v8_lvt W={mp['finger_w_um']} L={mp['l_um']} nf=1 m={mp['fingers']}", mp['finger_w_um'])}
 .control
 set num_threads=1
 op

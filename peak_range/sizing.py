@@ -537,19 +537,76 @@ def dynamic_range_db(dr_kind: str, kappa_n: float, kappa_p: float, ut_v: float,
     return 10 * math.log10(sigma ** 2 / noise_v2), sigma, note
 
 
+def corner_devices(candidate: dict, tables: dict, corner: str, c_mim_um: float):
+    """(MN's table, MP's table, Ctot in F) of a candidate at one corner; a corner the tables lack is an error."""
+    keys = [(corner, "nfet", candidate["wn"], candidate["ln"]), (corner, "pfet", candidate["wp"], candidate["lp"])]
+    for key in keys:
+        if key not in tables:
+            raise SizingError(f"the process data has no table for {' '.join(map(str, key))}")
+    n = tables[keys[0]].fingers(candidate.get("fn", 1))
+    p = tables[keys[1]].fingers(candidate.get("fp", 1))
+    ctot = primitives.mim_capacitance_f(c_mim_um, c_mim_um, ch.PASSIVE[corner]) + n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
+    return n, p, ctot
+
+
+def band_noise_v2(candidate: dict, flicker: dict, corner: str, temp_c: float, point: SpanPoint, ctot_f: float,
+                  notes: list[str]) -> tuple[float, float]:
+    """(shot, flicker) output noise from 1 Hz to 100 kHz at a span point, in V^2.
+
+    Shot: Equation 5 of the reference paper integrated over the band, kT/(2 kappa C) (2/pi)(atan(f2/fc) -
+    atan(f1/fc)), kappa from g_out and Isum. Flicker: both devices' 1/f current noise (data/flicker.csv,
+    scaled as 1/W and I^2) through the same transfer (design review, finding 5).
+    """
+    ut = physics.ut(physics.kelvin(temp_c))
+    ib = point.i_n_a
+    kappa_eff = _kappa_in_range(point.g_out_s * ut / (2 * ib), "kappa from g_out and Isum", notes)
+    fc1 = point.fc_hz
+    band = (2 / math.pi) * (math.atan(NOISE_BAND_HZ[1] / fc1) - math.atan(NOISE_BAND_HZ[0] / fc1))
+    shot = physics.BOLTZMANN_J_PER_K * physics.kelvin(temp_c) / (2 * kappa_eff * ctot_f) * band
+    fl_n, sl_n = flicker_a2_hz_1hz(flicker, corner, "nfet", candidate["ln"], candidate["wn"] * candidate.get("fn", 1), ib)
+    fl_p, sl_p = flicker_a2_hz_1hz(flicker, corner, "pfet", candidate["lp"], candidate["wp"] * candidate.get("fp", 1), ib)
+    freq = np.logspace(0, 5, 501)
+    transfer = 1 / (point.g_out_s ** 2 * (1 + (freq / fc1) ** 2))
+    flick = float(np.trapezoid((fl_n / freq ** sl_n + fl_p / freq ** sl_p) * transfer, freq))
+    return shot, flick
+
+
+def predict_at(candidate: dict, tables: dict, flicker: dict, c_mim_um: float, corner: str,
+               span_v: float) -> dict:
+    """The tool's figures at one corner and a given span: fc, Isum, Vo, headroom and the band noise's parts.
+
+    For the benches' row 5: the span comes from ngspice, the figures from the
+    design record and the process data alone, never from the netlist under test.
+    """
+    temp_c = next((t for c, _, t in ch.CORNERS if c == corner), None)
+    if temp_c is None:
+        raise SizingError(f"unknown corner {corner!r}: the specification's are {', '.join(c for c, _, _ in ch.CORNERS)}")
+    n, p, ctot = corner_devices(candidate, tables, corner, c_mim_um)
+    ut = physics.ut(physics.kelvin(temp_c))
+    inside, why = spans_inside(candidate["tie"], np.array([span_v]), n, p)
+    if not inside[0]:
+        raise SizingError(f"{corner}: span {span_v:.6g} V is outside the device tables ({why})")
+    point = solve_at(n, p, candidate["tie"], span_v, ut, ctot)
+    if point.fc_hz is None:
+        raise SizingError(f"{corner}: no bias point at span {span_v:.6g} V")
+    notes: list[str] = []
+    shot, flick = band_noise_v2(candidate, flicker, corner, temp_c, point, ctot, notes)
+    return {"fc_hz": point.fc_hz, "isum_a": 2 * point.i_n_a, "vo_v": point.vo_v, "headroom_ut": point.headroom_ut,
+            "noise_shot_v2": shot, "noise_flicker_v2": flick, "ctot_f": ctot, "notes": notes}
+
+
 def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float, read_fc_hz: float = FC_1KHZ,
-             dr_kind: str = "dldr-sine") -> list[CornerFigures]:
-    """Every corner's figures; rows 2 to 4 are read at the span whose fc is read_fc_hz (1 kHz for the
-    specification's rows, the channel's fc for `--fc`), the DR of the kind asked."""
+             dr_kind: str = "dldr-sine", corners=None) -> list[CornerFigures]:
+    """Every corner's figures (or those named in corners); rows 2 to 4 are read at the span whose fc is
+    read_fc_hz (1 kHz for the specification's rows, the channel's fc for `--fc`), the DR of the kind asked."""
     out = []
     grid = span_grid()
     tie = candidate["tie"]
     for corner, process, temp_c in ch.CORNERS:
+        if corners is not None and corner not in corners:
+            continue
         ut = physics.ut(physics.kelvin(temp_c))
-        n = tables[(corner, "nfet", candidate["wn"], candidate["ln"])].fingers(candidate.get("fn", 1))
-        p = tables[(corner, "pfet", candidate["wp"], candidate["lp"])].fingers(candidate.get("fp", 1))
-        ctot = primitives.mim_capacitance_f(c_mim_um, c_mim_um, ch.PASSIVE[corner]) + \
-            n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
+        n, p, ctot = corner_devices(candidate, tables, corner, c_mim_um)
         notes, missed = [], []
         inside, left_out = spans_inside(tie, grid, n, p)
         if not inside.any():
@@ -616,18 +673,7 @@ def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float, read
         a2, note, a2_missed = a2pct_or_bound(kn, kp, ut)
         if note:
             notes.append(f"{corner}: {note}")
-        kappa_eff = _kappa_in_range(point.g_out_s * ut / (2 * ib), "kappa from g_out and Isum", notes)
-        fc1 = point.fc_hz
-        band = (2 / math.pi) * (math.atan(NOISE_BAND_HZ[1] / fc1) - math.atan(NOISE_BAND_HZ[0] / fc1))
-        shot = physics.BOLTZMANN_J_PER_K * physics.kelvin(temp_c) / (2 * kappa_eff * ctot) * band
-        # Flicker: both devices' 1/f current noise through the same transfer as the shot noise.
-        fl_n, sl_n = flicker_a2_hz_1hz(flicker, corner, "nfet", candidate["ln"],
-                                       candidate["wn"] * candidate.get("fn", 1), ib)
-        fl_p, sl_p = flicker_a2_hz_1hz(flicker, corner, "pfet", candidate["lp"],
-                                       candidate["wp"] * candidate.get("fp", 1), ib)
-        freq = np.logspace(0, 5, 501)
-        transfer = 1 / (point.g_out_s ** 2 * (1 + (freq / fc1) ** 2))
-        flick = float(np.trapezoid((fl_n / freq ** sl_n + fl_p / freq ** sl_p) * transfer, freq))
+        shot, flick = band_noise_v2(candidate, flicker, corner, temp_c, point, ctot, notes)
         if dr_kind == "dldr-sine":  # the 2% sine input found above
             dr = 10 * math.log10((a2 ** 2 / 2) / (shot + flick))
         else:

@@ -63,6 +63,9 @@ class StudyError(RuntimeError):
 def sized_netlist(netlist_text: str, record: dict) -> str:
     """The schematic's netlist with the record's sizes on MN, MP and CI.
 
+    Each finger gets the source and drain junctions that Magic extracts from
+    the layout for a finger with a diffusion of its own at each end (ad, as,
+    pd, ps of characterise.SD_EXTENT_UM), as the characterisation has them.
     A device of F fingers is drawn as F fingers of one width in parallel (W of
     one finger, nf 1, m = F): what Magic extracts from the fingered layout.
     The kit's nf form would differ at fs, where its delvto reads the total W
@@ -78,11 +81,11 @@ def sized_netlist(netlist_text: str, record: dict) -> str:
     for line in netlist_text.splitlines():
         head = line.split()[0].upper() if line.split() else ""
         if head == "XMN":
-            line = resize(line, {"W": record["mn"]["finger_w_um"], "L": record["mn"]["l_um"], "nf": 1,
-                                 "m": record["mn"]["fingers"]})
+            line = junctions(resize(line, {"W": record["mn"]["finger_w_um"], "L": record["mn"]["l_um"],
+                                           "nf": 1, "m": record["mn"]["fingers"]}), record["mn"]["finger_w_um"])
         elif head == "XMP":
-            line = resize(line, {"W": record["mp"]["finger_w_um"], "L": record["mp"]["l_um"], "nf": 1,
-                                 "m": record["mp"]["fingers"]})
+            line = junctions(resize(line, {"W": record["mp"]["finger_w_um"], "L": record["mp"]["l_um"],
+                                           "nf": 1, "m": record["mp"]["fingers"]}), record["mp"]["finger_w_um"])
         elif head == "XCI":
             line = resize(line, {"W": record["ci"]["w_um"], "L": record["ci"]["l_um"]})
         else:
@@ -93,6 +96,14 @@ def sized_netlist(netlist_text: str, record: dict) -> str:
     if seen != {"XMN", "XMP", "XCI"}:
         raise StudyError(f"the netlist lacks {sorted({'XMN', 'XMP', 'XCI'} - seen)}")
     return "\n".join(out) + "\n"
+
+
+def junctions(line: str, finger_w_um: float) -> str:
+    """A device line with one finger's junctions (end diffusions), replacing any the line holds."""
+    area = f"{ch.SD_EXTENT_UM * finger_w_um:.6g}"
+    perimeter = f"{2 * (finger_w_um + ch.SD_EXTENT_UM):.6g}"
+    line = re.sub(r"\s(ad|as|pd|ps)=\S+", "", line)
+    return f"{line} ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
 def rails_at(tie: str, span_v: float) -> laws.Rails:

@@ -1,10 +1,11 @@
 """Second simulation of the characterisation: the pair's Isum and gm from the fits against ngspice.
 
 Runs ngspice (one launch a span, a fraction of a second each) at tt 27 C on
-the design record's pair. The 1.0 V and 0.25 V spans miss the 10% bar with
-the block of issue 10 (MN 0.42/20 um, MP 4/4 um x 2): they stay here as
-listed misses (docs/misses.md), not swapped for passing spans. With the old
-block (MN 1/8, MP 2/8 um) the 0.25 V span was met once gmin was 1e-16 S.
+the design record's pair. The 1.0 V and 0.5 V spans miss the 10% bar with
+the block of issue 10 (MN 0.42/20 um, MP 4/4 um x 2) and the fits of issue 12
+(each finger with its junctions): they stay here as listed misses
+(docs/misses.md), not swapped for passing spans. The 0.25 V span missed
+(10.7%) before the junctions were in the fits; it is met now (8.7%).
 """
 
 import json
@@ -17,10 +18,10 @@ from peak_range import pair_check, physics, tables
 pytestmark = pytest.mark.ngspice
 
 MISSES = {
-    0.25: "listed miss: at a 0.25 V span the fits give Isum 10.7% and gm 10.3% high (design MN 0.42/20, "
-          "MP 4/4 um x 2, fixed well); MP carries 0.75 V of body bias and MN sits 124 mV (4.8 Ut) above VN",
+    0.5: "listed miss: at a 0.5 V span the fits give gm 12.4% high and Isum 8.0% high (design MN 0.42/20, "
+         "MP 4/4 um x 2, fixed well; the fits now hold each finger's junctions, which leak at Vds 0.5 V)",
     1.0: "listed miss: at a 1.0 V span the devices leave weak inversion; the exponential extrapolates Isum "
-         "7.3 times too high (design MN 0.42/20, MP 4/4 um x 2)",
+         "8.6 times too high (design MN 0.42/20, MP 4/4 um x 2)",
 }
 
 

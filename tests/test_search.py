@@ -163,6 +163,8 @@ def test_the_study_draws_fingers_as_parallel_fingers():
     text = study.sized_netlist(netlist, record)
     assert "XMN OUT IN VN VSUB sky130_fd_pr__nfet_01v8_lvt L=4.0 W=2.0 nf=1 m=4" in text
     assert "XMP OUT IN VP VNW sky130_fd_pr__pfet_01v8_lvt L=20.0 W=4.0 nf=1 m=8" in text
+    # Each finger with the junctions Magic extracts for an end diffusion: 0.29 um x W, perimeter 2 (W + 0.29).
+    assert "m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58" in text and "m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58" in text
 
 
 def test_the_tools_error_has_its_sense():

@@ -13,7 +13,7 @@ edp dp 0 d 0 -1
 ebp bp 0 b 0 -1
 {% for dev in devices -%}
 vm{{ dev.index }} {{ "d" if dev.kind == "nfet" else "dp" }}{{ dev.index }} {{ "d" if dev.kind == "nfet" else "dp" }} 0
-x{{ dev.index }} {{ "d" if dev.kind == "nfet" else "dp" }}{{ dev.index }} {{ "g" if dev.kind == "nfet" else "gp" }} 0 {{ "b" if dev.kind == "nfet" else "bp" }} sky130_fd_pr__{{ dev.kind }}_01v8_lvt W={{ dev.w_um }} L={{ dev.l_um }} nf=1
+x{{ dev.index }} {{ "d" if dev.kind == "nfet" else "dp" }}{{ dev.index }} {{ "g" if dev.kind == "nfet" else "gp" }} 0 {{ "b" if dev.kind == "nfet" else "bp" }} sky130_fd_pr__{{ dev.kind }}_01v8_lvt W={{ dev.w_um }} L={{ dev.l_um }} nf=1 ad={{ dev.ad_um2 }} as={{ dev.ad_um2 }} pd={{ dev.pd_um }} ps={{ dev.pd_um }}
 {% endfor %}
 * Diode-connected single devices for the flicker-noise runs, each fed {{ noise_current_a }} A.
 {% for dev in noise_devices -%}

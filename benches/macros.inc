@@ -1,0 +1,43 @@
+{#- Macros of the benches' decks: the rails of the design's body tie at a span held in a control
+    vector, and the operating point and response at one span (written for the bench's log-log fc). -#}
+{% macro rails(span) -%}
+{% if tie == "centred" -%}
+let r_vn = ({{ vdd_v }} - {{ span }})/2
+let r_vp = ({{ vdd_v }} + {{ span }})/2
+let r_vnw = {{ vdd_v }}
+{%- elif tie == "fixed_well" -%}
+let r_vn = 0
+let r_vp = {{ span }}
+let r_vnw = {{ vdd_v }}
+{%- else -%}
+let r_vn = 0
+let r_vp = {{ span }}
+let r_vnw = {{ span }}
+{%- endif %}
+alter vvn dc = $&r_vn
+alter vvp dc = $&r_vp
+alter vvnw dc = $&r_vnw
+{%- endmacro %}
+{% macro point(name, span) -%}
+* The operating point and the response at one span, written for the bench's log-log fc.
+{{ rails(span) }}
+op
+let vo = v(out)
+let head = v(out) - v(vn)
+if v(vp) - v(out) < head
+  let head = v(vp) - v(out)
+end
+let head_ut = head/{{ ut_v }}
+let isum = abs(i(vvp)) + abs(i(vvn))
+let {{ name }}_vo_v = vo
+print {{ name }}_vo_v
+let {{ name }}_headroom_ut = head_ut
+print {{ name }}_headroom_ut
+let {{ name }}_isum_a = isum
+print {{ name }}_isum_a
+destroy
+ac dec {{ points_per_decade }} {{ f_start_hz }} {{ f_stop_hz }}
+let mag = abs(v(out))
+wrdata ac_{{ name }}.txt mag
+destroy
+{%- endmacro %}

@@ -1,0 +1,248 @@
+"""The signoff benches of gmc_integrator, in command form: `python3 -m peak_range.benches ac|noise`.
+
+Architecture, sections 4 (measurement definitions) and 5 (benches). signoff
+runs each bench once a corner and a mismatch sample, from the project's root,
+with SIGNOFF_HEADER (its models, seed, options and temperature), SIGNOFF_NETLIST
+(the netlist under test: the extracted one in a full run), SIGNOFF_DIR (the run
+folder) and SIGNOFF_CORNER set. Each bench renders its deck template from
+benches/NAME.sp, runs ngspice once in SIGNOFF_DIR with one thread (every search
+inside that launch's .control script), reads what the deck wrote, and prints
+`name = number` lines. A failed simulation or a missing line exits non-zero;
+a design miss is a printed figure.
+
+The tool's predictions (row 5) come from the design record and the process
+data of the corner named by SIGNOFF_CORNER (peak_range.sizing.predict_at),
+never from the netlist under test: the half-area MiM fault changes the netlist
+and not the record, so the measured fc moves and the prediction does not.
+The process data is build/process_data (`make process-data`), or the folder
+named by PEAK_RANGE_PROCESS_DATA.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import resource
+import sys
+
+import numpy as np
+
+from peak_range import characterise as ch
+from peak_range import physics, process_data, sizing, spice
+from peak_range.layout import gmc_integrator as block
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = ("ac", "noise")
+DESIGN = os.path.join(ROOT, "design", "gmc_integrator.json")
+PROCESS_DATA = os.path.join(ROOT, "build", "process_data")
+# Architecture, section 4.
+F_START_HZ, F_STOP_HZ, POINTS_PER_DECADE = 1e-3, 10e6, 20
+SPAN_MIN_V, SPAN_MAX_V = 1e-3, 1.8
+SEARCH_STEPS = 40
+HEADROOM_UT = 4.0
+READ_FC_HZ = 1e3
+NOISE_BAND_HZ = (1.0, 1e5)
+
+
+class BenchError(RuntimeError):
+    """The bench cannot give its figures: a failed run, a missing line or file, a corner without tables."""
+
+
+def fc_from_response(freq_hz, mag) -> float:
+    """Where |v| first falls 3 dB below its value at the sweep's first point, interpolated in log-log."""
+    freq = np.asarray(freq_hz, dtype=float)
+    mag = np.asarray(mag, dtype=float)
+    if freq.ndim != 1 or freq.shape != mag.shape or len(freq) < 2:
+        raise BenchError("a response needs matching frequency and magnitude columns of two points or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(mag)) and np.all(freq > 0) and np.all(mag > 0)):
+        raise BenchError("a response holds a value that is not finite and positive")
+    if np.any(np.diff(freq) <= 0):
+        raise BenchError("a response's frequencies must rise")
+    target = mag[0] / math.sqrt(2)
+    below = np.flatnonzero(mag < target)
+    if not len(below):
+        raise BenchError(f"the response never falls 3 dB below its {freq[0]:g} Hz value up to {freq[-1]:g} Hz")
+    k = int(below[0])
+    if k == 0:
+        raise BenchError("the response starts below its own reference")
+    # A cubic in log-log through the four points about the crossing (fewer at the sweep's ends), then
+    # bisection between the two that bracket it: a straight line there reads a single pole 0.15% off.
+    lo_i, hi_i = max(0, k - 2), min(len(freq), k + 2)
+    x, y = np.log(freq[lo_i:hi_i]), np.log(mag[lo_i:hi_i])
+    poly = np.polyfit(x - x[0], y, min(3, len(x) - 1))
+    goal = math.log(target)
+    a_x, b_x = math.log(freq[k - 1]) - x[0], math.log(freq[k]) - x[0]
+    for _ in range(60):
+        mid = (a_x + b_x) / 2
+        if np.polyval(poly, mid) > goal:
+            a_x = mid
+        else:
+            b_x = mid
+    return float(math.exp(x[0] + (a_x + b_x) / 2))
+
+
+def read_response(folder: str, name: str) -> float:
+    """fc from a deck's `wrdata ac_NAME.txt mag` file (single scale, vector names)."""
+    path = os.path.join(folder, f"ac_{name}.txt")
+    if not os.path.isfile(path):
+        raise BenchError(f"ngspice wrote no {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as why:
+        raise BenchError(f"{path} is not a table of numbers ({why})") from None
+    if data.shape[1] != 2 or data.shape[0] < 2:
+        raise BenchError(f"{path}: expected two columns (frequency, magnitude), found {data.shape[1]}")
+    return fc_from_response(data[:, 0], data[:, 1])
+
+
+def value(values: dict, name: str) -> float:
+    if name not in values:
+        raise BenchError(f"ngspice printed no {name}")
+    number = values[name]
+    if not math.isfinite(number):
+        raise BenchError(f"ngspice printed {name} = {number}")
+    return number
+
+
+def environment() -> dict:
+    """The run's settings from signoff's environment; a missing one is an error."""
+    found = {}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        if not os.environ.get(key):
+            raise BenchError(f"{key} is not set: run the bench through signoff (signoff sim or signoff run)")
+        found[key] = os.environ[key]
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(found[key]):
+            raise BenchError(f"{key} names no file: {found[key]}")
+    corner = found["SIGNOFF_CORNER"]
+    known = {c: (p, t) for c, p, t in ch.CORNERS}
+    if corner not in known:
+        raise BenchError(f"corner {corner!r} is not one of the process data's: {', '.join(known)}")
+    found["process"], found["temp_c"] = known[corner]
+    found["vdd_v"] = float(os.environ.get("SIGNOFF_VDD", "1.0"))
+    return found
+
+
+class Tool:
+    """The tool's side of row 5: the design record and one corner's process data."""
+
+    def __init__(self, corner: str, design_path: str = DESIGN, data_folder: str | None = None):
+        self.corner = corner
+        try:
+            self.record = block.read_design(design_path)
+        except (OSError, ValueError) as why:
+            raise BenchError(f"design record {design_path}: {why}") from None
+        self.candidate = sizing.candidate_of(design_path)
+        folder = data_folder or os.environ.get("PEAK_RANGE_PROCESS_DATA") or PROCESS_DATA
+        try:
+            found = process_data.paths(folder)
+        except process_data.ProcessDataError as why:
+            raise BenchError(f"{why}: run `make process-data`") from None
+        self.tables = sizing.load_tables(found["runs"], found["device_caps"])
+        self.flicker = sizing.load_flicker(found["flicker"])
+        self.c_mim_um = float(self.record["ci"]["w_um"])
+        if self.record["ci"]["l_um"] != self.record["ci"]["w_um"]:
+            raise BenchError("the tool's MiM is square; the record's is not")
+
+    def at(self, span_v: float) -> dict:
+        return sizing.predict_at(self.candidate, self.tables, self.flicker, self.c_mim_um, self.corner, span_v)
+
+    def span_for_1khz(self) -> float:
+        figures = sizing.evaluate(self.candidate, self.tables, self.flicker, self.c_mim_um, corners={self.corner})
+        span = figures[0].span_fc_v
+        if span is None:
+            raise BenchError(f"{self.corner}: the tool has no 1 kHz span")
+        return span
+
+
+def deck(name: str, settings: dict, tie: str, **extra) -> str:
+    """A bench's deck from its template, for the settings of one run and the design's body tie."""
+    ut_v = physics.ut(physics.kelvin(settings["temp_c"]))
+    return spice.render(os.path.join(ROOT, "benches", f"{name}.sp"), corner=settings["SIGNOFF_CORNER"],
+                        header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"],
+                        tie=tie, vdd_v=f"{settings['vdd_v']:g}", ut_v=f"{ut_v:.9g}",
+                        span_min_v=f"{SPAN_MIN_V:g}", span_max_v=f"{SPAN_MAX_V:g}", steps=SEARCH_STEPS,
+                        headroom_ut=f"{HEADROOM_UT:g}", read_fc_hz=f"{READ_FC_HZ:g}", f_start_hz=f"{F_START_HZ:g}",
+                        f_stop_hz=f"{F_STOP_HZ:g}", points_per_decade=POINTS_PER_DECADE, **extra)
+
+
+def run_ac(settings: dict, tool: Tool) -> list[str]:
+    fixed_span_v = tool.span_for_1khz()
+    run = launch(deck("ac", settings, tool.record["body_tie"], fixed_span_v=f"{fixed_span_v:.9g}"), settings["SIGNOFF_DIR"], "ac")
+    folder = settings["SIGNOFF_DIR"]
+    spans = {"floor": value(run.values, "floor_span_v"), "khz": value(run.values, "span_1khz_v"),
+             "top": settings["vdd_v"], "fixed": fixed_span_v}
+    fc = {name: read_response(folder, name) for name in spans}
+    lines = [f"fc_top_hz = {fc['top']:.6g}", f"fc_floor_hz = {fc['floor']:.6g}",
+             f"floor_span_v = {spans['floor']:.6g}",
+             f"floor_headroom_ut = {value(run.values, 'floor_headroom_ut'):.6g}",
+             f"span_1khz_v = {spans['khz']:.6g}", f"fc_used_hz = {fc['khz']:.6g}",
+             f"fc_fixed_span_hz = {fc['fixed']:.6g}", f"fixed_span_v = {fixed_span_v:.6g}"]
+    errors = {}
+    for name in ("floor", "khz", "top"):
+        lines.append(f"{name}_isum_a = {value(run.values, f'{name}_isum_a'):.6g}")
+        predicted = tool.at(spans[name])["fc_hz"]
+        errors[name] = (predicted / fc[name] - 1) * 100
+        lines.append(f"{name}_fc_tool_hz = {predicted:.6g}")
+        lines.append(f"{name}_fc_tool_pct = {errors[name]:+.4g}")
+    worst = max(errors, key=lambda k: abs(errors[k]))
+    lines.append(f"fc_error_pct = {abs(errors[worst]):.6g}")
+    lines.append(f"note: the tool's worst fc is at the {dict(floor='floor span', khz='1 kHz span', top='1.0 V span')[worst]}")
+    lines += [line for line in run.log.splitlines() if line.startswith("note:")]
+    return lines
+
+
+def run_noise(settings: dict, tool: Tool) -> list[str]:
+    run = launch(deck("noise", settings, tool.record["body_tie"], f_noise_start_hz=f"{NOISE_BAND_HZ[0]:g}",
+                      f_noise_stop_hz=f"{NOISE_BAND_HZ[1]:g}"), settings["SIGNOFF_DIR"], "noise")
+    span = value(run.values, "span_1khz_v")
+    measured_v2 = value(run.values, "onoise_total_v2")
+    if not measured_v2 > 0:
+        raise BenchError(f"the .noise run gave {measured_v2} V^2")
+    fc_used = read_response(settings["SIGNOFF_DIR"], "khz")
+    predicted = tool.at(span)
+    predicted_v2 = predicted["noise_shot_v2"] + predicted["noise_flicker_v2"]
+    error_db = abs(10 * math.log10(predicted_v2 / measured_v2))
+    lines = [f"vn_rms_uv = {math.sqrt(measured_v2) * 1e6:.6g}", f"error_db = {error_db:.6g}",
+             f"span_1khz_v = {span:.6g}", f"fc_used_hz = {fc_used:.6g}",
+             f"tool_rms_uv = {math.sqrt(predicted_v2) * 1e6:.6g}",
+             f"tool_shot_uv = {math.sqrt(predicted['noise_shot_v2']) * 1e6:.6g}",
+             f"tool_flicker_uv = {math.sqrt(predicted['noise_flicker_v2']) * 1e6:.6g}"]
+    lines += [line for line in run.log.splitlines() if line.startswith("note:")]
+    return lines
+
+
+LAUNCHES: list[str] = []  # the decks launched by this process (tests count them)
+
+
+def launch(text: str, folder: str, name: str) -> spice.Run:
+    LAUNCHES.append(name)
+    try:
+        return spice.run(text, folder, name)
+    except spice.SpiceError as why:
+        raise BenchError(str(why)) from None
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 1 or args[0] not in BENCHES:
+        print(f"usage: python3 -m peak_range.benches {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        settings = environment()
+        tool = Tool(settings["SIGNOFF_CORNER"])
+        lines = (run_ac if args[0] == "ac" else run_noise)(settings, tool)
+    except (BenchError, sizing.SizingError, ValueError) as why:
+        print(f"bench {args[0]} stopped: {why}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_s = {cpu_s:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

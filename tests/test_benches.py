@@ -1,0 +1,272 @@
+"""The benches' own code: the -3 dB reading, the searches of the decks, the readers, the launch count.
+
+The searches are tested on a hand-made circuit whose answers are known by
+hand, put in the place of gmc_integrator (a test circuit, never the block):
+two behavioural conductances g = k (V(VP) - V(VN)), one from OUT to VN and one
+from VP to OUT, and a capacitor C from OUT to ground. In unity feedback Vo sits
+a fraction a of the span above VN (a = g_low/(g_low + g_high), set by the two
+k), so the headroom is min(a, 1 - a) span/Ut and the floor span is
+4 Ut/min(a, 1 - a); the AC conductance at OUT is (k_low + k_high) span, so fc
+= (k_low + k_high) span/(2 pi C).
+"""
+
+import json
+import math
+import os
+
+import numpy as np
+import pytest
+
+from peak_range import benches, physics, spice, study
+
+TEMP_C = 27.0
+UT_V = physics.ut(physics.kelvin(TEMP_C))
+C_F = 1e-12
+
+
+# ---- The -3 dB reading ----------------------------------------------------------------------
+
+def sweep():
+    return np.logspace(-3, 7, 10 * 20 + 1)
+
+
+@pytest.mark.parametrize("fc_hz", [1.234, 987.6, 54321.0])
+def test_single_pole_reads_its_fc(fc_hz):
+    f = sweep()
+    mag = 1 / np.sqrt(1 + (f / fc_hz) ** 2)
+    assert benches.fc_from_response(f, mag) == pytest.approx(fc_hz, rel=1e-3, abs=0)
+
+
+def test_two_equal_poles_read_their_minus_3_db_point():
+    # |H| = 1/(1 + (f/p)^2) falls 3 dB at f = p sqrt(sqrt(2) - 1) = 0.6436 p.
+    f, pole = sweep(), 5e3
+    mag = 1 / (1 + (f / pole) ** 2)
+    assert benches.fc_from_response(f, mag) == pytest.approx(pole * math.sqrt(math.sqrt(2) - 1), rel=1e-3, abs=0)
+
+
+def test_the_reference_is_the_first_point_not_the_peak():
+    # A response that rises 10% before it falls: the 3 dB is taken from the 1 mHz value, as section 4 says.
+    f = sweep()
+    mag = (1 + 0.1 * (f / (f + 1.0))) / np.sqrt(1 + (f / 1e3) ** 2)
+    fc = benches.fc_from_response(f, mag)
+    exact = f[np.argmax(mag < mag[0] / math.sqrt(2))]
+    assert fc < exact and fc > 1e3
+
+
+def test_a_response_that_never_falls_3_db_fails():
+    f = sweep()
+    with pytest.raises(benches.BenchError, match="never falls 3 dB"):
+        benches.fc_from_response(f, 1 / np.sqrt(1 + (f / 1e8) ** 2))
+    # Just past the end: the fall lands one point before the sweep's end, and is read.
+    edge = f[-2] * 0.999
+    assert benches.fc_from_response(f, 1 / np.sqrt(1 + (f / edge) ** 2)) == pytest.approx(edge, rel=2e-3, abs=0)
+
+
+@pytest.mark.parametrize("freq,mag,message", [
+    ([1.0], [1.0], "two points"),
+    ([1.0, 2.0], [1.0, math.nan], "not finite"),
+    ([1.0, 2.0], [1.0, -0.5], "not finite and positive"),
+    ([2.0, 1.0], [1.0, 0.5], "must rise"),
+])
+def test_a_garbled_response_fails(freq, mag, message):
+    with pytest.raises(benches.BenchError, match=message):
+        benches.fc_from_response(freq, mag)
+
+
+def test_a_missing_or_garbled_wrdata_file_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="wrote no"):
+        benches.read_response(str(tmp_path), "top")
+    (tmp_path / "ac_top.txt").write_text("frequency mag\n1e-3 1.0\n1e-2 x\n")
+    with pytest.raises(benches.BenchError, match="not a table"):
+        benches.read_response(str(tmp_path), "top")
+    (tmp_path / "ac_top.txt").write_text("frequency mag extra\n1e-3 1.0 1\n1e-2 0.5 1\n")
+    with pytest.raises(benches.BenchError, match="two columns"):
+        benches.read_response(str(tmp_path), "top")
+
+
+def test_a_missing_or_non_finite_line_fails():
+    with pytest.raises(benches.BenchError, match="printed no floor_span_v"):
+        benches.value({}, "floor_span_v")
+    with pytest.raises(benches.BenchError, match="nan"):
+        benches.value({"floor_span_v": math.nan}, "floor_span_v")
+
+
+def test_the_environment_must_come_from_signoff(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(key, raising=False)
+    with pytest.raises(benches.BenchError, match="SIGNOFF_HEADER is not set"):
+        benches.environment()
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("*\n")
+    netlist.write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_27c")
+    with pytest.raises(benches.BenchError, match="not one of the process data's"):
+        benches.environment()
+    monkeypatch.setenv("SIGNOFF_CORNER", "fs_85c")
+    assert benches.environment()["temp_c"] == 85
+
+
+def test_a_missing_process_data_is_named(tmp_path):
+    with pytest.raises(benches.BenchError, match="make process-data"):
+        benches.Tool("tt_27c", data_folder=str(tmp_path))
+
+
+# ---- The decks' searches on a hand-made circuit (ngspice) -----------------------------------
+
+def hand_circuit(folder, k_low: float, k_high: float) -> tuple[str, str]:
+    """A header (models and temperature) and the hand-made circuit in gmc_integrator's place."""
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w", encoding="utf-8") as stream:
+        stream.write(f".temp {TEMP_C}\n.option gmin={spice.GMIN_S:g}\n")
+    netlist = os.path.join(folder, "circuit.spice")
+    with open(netlist, "w", encoding="utf-8") as stream:
+        stream.write(f""".subckt gmc_integrator IN OUT VP VN VNW VSUB
+* A test circuit for the bench's searches, not the block: behavioural conductances k (VP - VN).
+blow out vn i = v(out, vn) * {k_low:g} * (v(vp) - v(vn))
+bhigh vp out i = v(vp, out) * {k_high:g} * (v(vp) - v(vn))
+* Resistors in the same ratio keep OUT defined where the span is 0 in Newton's first step; they add
+* (k_low + k_high) 1 uV of conductance, 2e-6 of fc at 0.5 V, and leave a as it is.
+rlow out vn {1 / (k_low * 1e-6):.9g}
+rhigh vp out {1 / (k_high * 1e-6):.9g}
+cout out 0 {C_F:g}
+.ends
+""")
+    return header, netlist
+
+
+def run_search(tmp_path, k_low, k_high, fixed_span_v=0.5, tie="source"):
+    header, netlist = hand_circuit(str(tmp_path), k_low, k_high)
+    settings = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": str(tmp_path),
+                "SIGNOFF_CORNER": "tt_27c", "temp_c": TEMP_C, "vdd_v": 1.0}
+    run = spice.run(benches.deck("ac", settings, tie, fixed_span_v=f"{fixed_span_v:g}"), str(tmp_path), "ac")
+    return run, {name: benches.read_response(str(tmp_path), name) for name in ("floor", "khz", "top", "fixed")}
+
+
+def k_for(fc_hz, span_v):
+    """k_low + k_high that puts fc at fc_hz at span_v: fc = k span/(2 pi C)."""
+    return 2 * math.pi * C_F * fc_hz / span_v
+
+
+@pytest.mark.ngspice
+def test_the_searches_find_the_hand_spans(tmp_path):
+    # a = 0.25: the floor span is 4 Ut/0.25 = 16 Ut; the 1 kHz span is 0.5 V.
+    k = k_for(1e3, 0.5)
+    run, fc = run_search(tmp_path, 0.75 * k, 0.25 * k)
+    # gmin's 1e-16 S at OUT against the circuit's 1e-11 S moves Vo by about 1e-5 of itself.
+    assert benches.value(run.values, "floor_span_v") == pytest.approx(16 * UT_V, rel=1e-4, abs=0)
+    assert benches.value(run.values, "floor_headroom_ut") == pytest.approx(4.0, rel=1e-4, abs=0)
+    assert benches.value(run.values, "span_1khz_v") == pytest.approx(0.5, rel=1e-4, abs=0)
+    assert fc["khz"] == pytest.approx(1e3, rel=5e-3, abs=0)
+    assert fc["top"] == pytest.approx(2e3, rel=5e-3, abs=0)           # fc is linear in the span here
+    assert fc["floor"] == pytest.approx(1e3 * 16 * UT_V / 0.5, rel=5e-3, abs=0)
+    assert not [line for line in run.log.splitlines() if line.startswith("note:")]
+
+
+@pytest.mark.ngspice
+def test_a_floor_past_1_8_v_is_read_there_with_a_note(tmp_path):
+    # a = 0.01: 4 Ut/0.01 = 10.3 V, past the search's 1.8 V end.
+    k = k_for(1e3, 0.5)
+    run, _ = run_search(tmp_path, 0.99 * k, 0.01 * k)
+    assert benches.value(run.values, "floor_span_v") == pytest.approx(1.8, rel=1e-12, abs=0)
+    assert any("no span up to 1.8 V gives 4 Ut" in line for line in run.log.splitlines())
+
+
+@pytest.mark.ngspice
+def test_a_floor_above_1_khz_reads_rows_2_to_5_at_the_floor(tmp_path):
+    # fc = 1 kHz at 0.3 V, under the 16 Ut (0.41 V) floor: the floor's fc is above 1 kHz.
+    k = k_for(1e3, 0.3)
+    run, _ = run_search(tmp_path, 0.75 * k, 0.25 * k)
+    floor = benches.value(run.values, "floor_span_v")
+    assert benches.value(run.values, "span_1khz_v") == floor
+    assert any("floor's fc lies above 1000 Hz" in line for line in run.log.splitlines())
+    # Just past it the other way: 1 kHz at 0.45 V, just above the floor, is searched.
+    (tmp_path / "b").mkdir()
+    run, fc = run_search(tmp_path / "b", 0.75 * k_for(1e3, 0.45), 0.25 * k_for(1e3, 0.45))
+    assert benches.value(run.values, "span_1khz_v") == pytest.approx(0.45, rel=1e-4, abs=0)
+
+
+@pytest.mark.ngspice
+def test_1_khz_not_reached_by_1_8_v_is_read_there_with_a_note(tmp_path):
+    k = k_for(1e3, 2.0)  # 1 kHz at 2 V, past the 1.8 V end
+    run, fc = run_search(tmp_path, 0.75 * k, 0.25 * k)
+    assert benches.value(run.values, "span_1khz_v") == pytest.approx(1.8, rel=1e-12, abs=0)
+    assert any("1000 Hz is not reached by 1.8 V" in line for line in run.log.splitlines())
+    assert fc["khz"] == pytest.approx(900.0, rel=5e-3, abs=0)
+
+
+# ---- The bench on the block's schematic (ngspice) --------------------------------------------
+
+def block_netlist(folder) -> str:
+    """The block's subcircuit with the design record's sizes, as the schematic draws them (m = fingers)."""
+    with open("design/gmc_integrator.json", encoding="utf-8") as stream:
+        record = json.load(stream)
+    template = (".subckt gmc_integrator IN OUT VP VN VNW VSUB\n"
+                "XMP OUT IN VP VNW sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 m=1\n"
+                "XMN OUT IN VN VSUB sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 m=1\n"
+                "XCI OUT VSUB sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1\n.ends\n")
+    path = os.path.join(folder, "cells.spice")
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.write(study.sized_netlist(template, record))
+    return path
+
+
+@pytest.fixture
+def signoff_like(tmp_path, monkeypatch, characterised):
+    """The environment signoff gives a command bench at tt 27 C, with the block's schematic as the netlist."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    models = spice.write_models(str(folder), "tt")
+    header = folder / "header.spice"
+    header.write_text(f'.include "{models}"\n.option seed=1 gmin=1e-16\n.temp 27\n.param vdd=1.0\n')
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", block_netlist(str(folder)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_27c")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    monkeypatch.setenv("PEAK_RANGE_PROCESS_DATA", os.path.dirname(characterised))
+    return folder
+
+
+def run_bench(name, capsys) -> dict:
+    """Run one bench as signoff would; it must launch ngspice once. Returns its printed figures."""
+    benches.LAUNCHES.clear()
+    assert benches.main([name]) == 0
+    assert benches.LAUNCHES == [name]
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
+            if " = " in line}
+
+
+@pytest.mark.ngspice
+def test_the_ac_bench_launches_once_and_agrees_with_the_study(signoff_like, capsys):
+    printed = run_bench("ac", capsys)
+    for name in ("fc_top_hz", "fc_floor_hz", "floor_span_v", "span_1khz_v", "fc_used_hz", "fc_error_pct",
+                 "fc_fixed_span_hz", "floor_isum_a", "khz_isum_a", "top_isum_a", "cpu_s"):
+        assert name in printed, name
+    assert printed["fc_used_hz"] == pytest.approx(1e3, rel=5e-3, abs=0)
+    # A second simulation: the study's figure for the same design at 1.0 V (docs/attempts/row3_long_mn_short_mp).
+    measured = {r["corner"]: r for r in study.read_measured("docs/attempts/row3_long_mn_short_mp")}
+    assert printed["fc_top_hz"] == pytest.approx(measured["tt_27c"]["fc_top_hz"], rel=0.02, abs=0)
+    assert printed["floor_span_v"] == pytest.approx(measured["tt_27c"]["floor_span_v"], abs=2e-3)
+
+
+@pytest.mark.ngspice
+def test_the_noise_bench_launches_once_and_prints_its_parts(signoff_like, capsys):
+    printed = run_bench("noise", capsys)
+    # By hand: kT/(2 kappa C) over the band at 1 kHz is near 51 uV for kappa 0.7 and 1.09 pF.
+    assert 30.0 < printed["vn_rms_uv"] < 90.0
+    parts = math.hypot(printed["tool_shot_uv"], printed["tool_flicker_uv"])
+    assert printed["tool_rms_uv"] == pytest.approx(parts, rel=1e-4, abs=0)
+    assert printed["error_db"] == pytest.approx(abs(20 * math.log10(printed["tool_rms_uv"] / printed["vn_rms_uv"])),
+                                                abs=1e-3)
+
+
+def test_a_bench_that_stops_exits_non_zero_and_prints_no_figure(tmp_path, monkeypatch, capsys):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(key, raising=False)
+    assert benches.main(["ac"]) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and "stopped" in out.err and "error" not in out.err.lower()
+    assert benches.main(["dc"]) == 2

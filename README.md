@@ -138,6 +138,22 @@ attempt whose measurement meets the most rows, then misses least
 (study.best_attempt): row3_long_mn_short_mp. docs/design.md gives the sizes,
 the reasons, and for each row missed its best figure over all attempts.
 
+## Benches
+
+signoff measures the specification's rows with the project's benches, in
+command form (`python3 -m peak_range.benches ac|noise`, [[bench]] entries of
+signoff/gmc_integrator.toml). Each renders its ngspice deck from benches/
+(ac.sp, noise.sp; the search in search.inc, the rails of the body tie and the
+operating point in macros.inc), includes signoff's header and the netlist
+under test, and runs ngspice once with one thread: the floor span by bisection
+on headroom and the 1 kHz span by bisection in span, 40 steps each, inside
+the deck's .control script. fc is read from the written response in log-log.
+The tool's predictions for row 5 come from design/gmc_integrator.json and
+build/process_data (`make process-data`, made by `make all`), never from the
+netlist under test. `make mc` runs the ac bench at 300 mismatch samples at
+tt_27c and summarises fc at the tool's 1 kHz span (peak_range.mc), holding its
+sigma/mean against signoff's.
+
 ## Layout
 
 `make layout` draws build/gds/gmc_integrator.gds with the project's own
@@ -151,11 +167,14 @@ by rule name in peak_range/layout/rules.py.
 
 The faults that need only layout are patches in tests/faults/ with a
 [[fault]] entry each: `guard_ring_removed` must fail `make check-layout`,
-`nfet_tenth_width` must fail signoff's lvs. signoff applies them to a copy.
+`nfet_tenth_width` must fail signoff's lvs, `mim_half_area` row 5 (the
+measured fc moves, the tool's does not). `nfet_tenth_width_fc`, the tenth-width
+MN through row 5, cannot simulate and is a listed miss on signoff/pending.
+signoff applies them to a copy.
 
 Make targets: `netlist` (xschem), `layout` (build/gds/gmc_integrator.gds),
 `check-layout` (each MOS inside a closed tap ring of its type, on its net),
-`all` (install, netlist, layout, check-layout, check-generated), `characterise`, `size`, `pair-check` (the fits against ngspice; exits 1 while it misses, docs/misses.md), `signoff`.
+`process-data` (the benches' tables), `all` (install, netlist, layout, check-layout, process-data, check-generated), `mc`, `bench-tune`, `study-runs`, `study`, `characterise`, `size`, `pair-check` (the fits against ngspice; exits 1 while it misses, docs/misses.md), `signoff`.
 
 ## Tools the project needs
 
@@ -175,7 +194,9 @@ that failed is on signoff/pending. The sky130A kit is read from $PDK_ROOT.
 | kappa, I0, capacitances, flicker, threshold moves | `make characterise`, data/*.csv (each names its generator in its first lines) |
 | the study: fc_top, fc_floor and the 2% input at every corner, measured and predicted | `make study-runs` then `make study`: docs/study.md (run of 2026-12-23) |
 | predicted rows at every corner | `make size`; the default target's run is docs/attempts/sizing_default |
-| rows 1 to 5 | not measured yet: the ac, noise, dc and sine benches are not written (signoff/pending) |
+| rows 1, 2 and 5, fc_mismatch | signoff's ac and noise benches on the extracted block (`signoff run signoff/gmc_integrator.toml`, run of 2026-12-23, SIGNOFF OPEN): fc_top 40.4 kHz worst (ss_m20c), fc_floor 33.2 kHz worst (fs_85c, missed), noise 54.7 uV (tt_27c), fc error 9.0% worst (fs_m20c), noise error 0.73 dB worst (fs_85c), sigma/mean 0.0336 of 30 samples |
+| the 300-sample Monte Carlo | `make mc` (run of 2026-12-23): mean 960.8 Hz, sigma 31.7 Hz, sigma/mean 0.0330 of fc at the tool's 1 kHz span, tt_27c; histogram in build/mc/ |
+| rows 3 and 4 | not measured yet by signoff: the dc and sine benches are not written (signoff/pending) |
 | first-size fc check | docs/attempts/first_sizes (a short ngspice run on the schematic) |
 | MiM capacitance | peak_range.layout.primitives.mim_capacitance_f, the combined library's cap_mim_m3_1 expression, 2 fF/um2 (W + 0.15 um)^2 at the typical corner, constants read from the kit's parameters_cap_*.spice: 1.0004 pF at 22.215 x 22.215 um; tests/test_spice.py holds it against ngspice at the typical, high and low corners |
 

@@ -6,18 +6,20 @@ docs/attempts/row3_long_mn_short_mp/design.json). The layout reads that
 record and the xschem schematic is drawn with the same sizes. signoff's drc,
 lvs and pex pass on it and the area is 1109.9 um2 against the specification's
 3000 um2 (`signoff run signoff/gmc_integrator.toml --only drc,lvs,pex`,
-2026-12-23). Every figure below is on the kit's combined library, which
+2026-12-23). Every figure below is on the kit's combined library, with each finger's
+junctions in the tool's characterisation (issue 12),, which
 signoff loads, with gmin 1e-16 S (issue 9), and is the study's measurement
 (ngspice on the schematic with the attempt's sizes at the 15 corners, `make
 study-runs`, run of 2026-12-23) unless it says "predicted". The study is not
-signoff's benches: rows 1 to 5 are judged by those, which are not written yet.
+signoff's benches: rows 1 to 5 are judged by those (the ac and noise benches
+are written; the dc and sine benches are not yet).
 
 | device | size | reason |
 |---|---|---|
 | MN, nfet_01v8_lvt | one finger, W 0.42 um, L 20 um | a long, narrow nfet: its local kappa falls from about 0.74 (L 8 um) to 0.69 to 0.70 at the -20 C corners, toward MP's. Not widened for the tenth-width fault (design review, finding 6): its lvs entry catches it |
 | MP, pfet_01v8_lvt | two fingers, W 4 um each (8 um), L 4 um | a short, wide pfet: its local kappa rises to 0.68 to 0.69 at -20 C. With the two kappas within 0.02 the even-order term of unequal kappas (design review, finding 4) is small, and the 2% input is 12.9 mV or more at every corner |
 | CI, cap_mim_m3_1 | 22.215 x 22.215 um | 1.0004 pF at tt by the combined library's expression, 2 fF/um2 (W + 0.15 um)^2, which tests/test_spice.py holds against ngspice (the specification's 1 pF at the typical corner) |
-| body tie | `fixed_well`: VNW at 1.0 V | as the study's winner before; the fixed well also wins among the row-3 attempts (row3_centred, the same kind of sizes on the centred tie, floors at 70.8 kHz against 35.1 kHz) |
+| body tie | `fixed_well`: VNW at 1.0 V | as the study's winner before; the fixed well also wins among the row-3 attempts (row3_centred, the same kind of sizes on the centred tie, floors at 70.6 kHz against 35.0 kHz) |
 
 **Fingers.** A device of F fingers is drawn in the schematic as W of one
 finger, nf = 1, mult = F. The layout draws F poly fingers over one diffusion,
@@ -33,37 +35,39 @@ models F fingers as F characterised fingers, which ngspice holds within
 Issue 10 widened the sizing's search to fingers (MN to 16 um, MP to 32 um in
 fingers of 4 um), every characterised length from 0.35 to 20 um, and the three
 ties: 10206 candidates, each predicted at the 15 corners (`peak-range size`,
-docs/attempts/sizing_default). Before, no searched size met row 3; now 611
-candidates meet it by prediction along with rows 1's top, 4 and 6. No
-candidate meets row 1's floor: the best predicted floor among all 10206 is
-798 Hz (fixed_well, MN 2/20 um, MP 4/20 um), and those that meet row 3 floor
-at 3.4 kHz or higher.
+docs/attempts/sizing_default, run again after issue 12 put each finger's
+junctions in the characterisation; it chose the same design). Before, no
+searched size met row 3; now 613 candidates meet it by prediction along with
+rows 1's top, 4 and 6. No candidate meets row 1's floor: the best predicted
+floor among all 10206 is 226 Hz (fixed_well, MN 0.42/12 um, MP 0.42/20 um,
+which misses the top by 0.69 decades), 621 Hz among those that meet the top,
+and 3.4 kHz or higher among those that also meet row 3.
 
 The sizing's own pick (`sizing_default`: fixed_well, MN 1/0.35 um, MP
 4/16 um x 4) meets row 3 by prediction by only 0.13 dB (10.15 mV at fs
--20 C). The study measures 9.72 mV there: the tool reads the 2% input up to
+-20 C). The study measures 9.71 mV there: the tool reads the 2% input up to
 9% high at the cold corners (docs/misses.md). So four attempts were chosen by
 analysis from the search's table for more margin on row 3, each for a reason
 of its own (each attempt's README.md), and measured:
 
 | attempt | tie | MN | MP | fc_top_hz (min 20000) | fc_floor_hz (max 200) | a2pct_mv (min 10) |
 |---|---|---|---|---|---|---|
-| sizing_default | fixed_well | 1/0.35 x1 | 4/16 x4 | 60800 (ss -20 C) met | 4646 (fs 85 C) missed | 9.72 (fs -20 C) missed |
-| row3_equal_inversion | fixed_well | 2/0.5 x1 | 4/0.5 x2 | 1.715e6 (ss -20 C) met | 1.458e6 (fs 85 C) missed | 11.90 (ss -20 C) met |
-| row3_long_mn_short_mp | fixed_well | 0.42/20 x1 | 4/4 x2 | 42560 (ss -20 C) met | 35110 (fs 85 C) missed | 12.94 (ff -20 C) met |
-| row3_wide_mp | fixed_well | 0.42/20 x1 | 4/8 x8 | 38440 (ss -20 C) met | 47500 (fs 85 C) missed | 11.66 (fs 85 C) met |
-| row3_centred | centred | 0.42/20 x1 | 4/8 x4 | 32730 (ss -20 C) met | 70820 (fs 85 C) missed | 12.25 (fs 85 C) met |
-| tie_fixed_well (the block before) | fixed_well | 1/8 x1 | 2/8 x1 | 36520 (ss -20 C) met | 1879 (fs 85 C) missed | 5.93 (fs -20 C) missed |
-| tie_source | source | 0.42/8 x1 | 2/4 x1 | 37000 (ss -20 C) met | 75790 (fs 85 C) missed | 7.19 (fs -20 C) missed |
-| tie_centred | centred | 2/1 x1 | 2/4 x1 | 140600 (ss -20 C) met | 25130 (fs 85 C) missed | 5.44 (fs -20 C) missed |
+| sizing_default | fixed_well | 1/0.35 x1 | 4/16 x4 | 60620 (ss -20 C) met | 4634 (fs 85 C) missed | 9.71 (fs -20 C) missed |
+| row3_equal_inversion | fixed_well | 2/0.5 x1 | 4/0.5 x2 | 1.71e6 (ss -20 C) met | 1.454e6 (fs 85 C) missed | 11.90 (ss -20 C) met |
+| row3_long_mn_short_mp | fixed_well | 0.42/20 x1 | 4/4 x2 | 42480 (ss -20 C) met | 35030 (fs 85 C) missed | 12.94 (ff -20 C) met |
+| row3_wide_mp | fixed_well | 0.42/20 x1 | 4/8 x8 | 38230 (ss -20 C) met | 47230 (fs 85 C) missed | 11.66 (fs 85 C) met |
+| row3_centred | centred | 0.42/20 x1 | 4/8 x4 | 32620 (ss -20 C) met | 70560 (fs 85 C) missed | 12.25 (fs 85 C) met |
+| tie_fixed_well (the block before) | fixed_well | 1/8 x1 | 2/8 x1 | 36490 (ss -20 C) met | 1875 (fs 85 C) missed | 5.93 (fs -20 C) missed |
+| tie_source | source | 0.42/8 x1 | 2/4 x1 | 36970 (ss -20 C) met | 75730 (fs 85 C) missed | 7.19 (fs -20 C) missed |
+| tie_centred | centred | 2/1 x1 | 2/4 x1 | 140400 (ss -20 C) met | 25100 (fs 85 C) missed | 5.44 (fs -20 C) missed |
 
 Sizes are finger W/L in um times fingers. Every corner of every attempt,
 measured beside predicted with the tool's error, is in docs/study.md.
 
 **The block is the attempt that meets the most rows, then has the largest
 least margin.** Four attempts meet two of the study's three rows (the top and
-row 3); of them, row3_long_mn_short_mp misses the floor by least (35.1 kHz
-against 47.5 kHz, 70.8 kHz and 1.46 MHz) and has the largest 2% input
+row 3); of them, row3_long_mn_short_mp misses the floor by least (35.0 kHz
+against 47.2 kHz, 70.6 kHz and 1.45 MHz) and has the largest 2% input
 (12.94 mV). By prediction it also meets row 4 (DLDR 44.5 dB or more, worst at
 the -20 C corners) and row 6, and its fc_top keeps 2.1 times the
 specification's 20 kHz at ss -20 C.
@@ -82,16 +86,19 @@ worse.
 ## Rows the block misses, and the best figure over all attempts
 
 - **Row 1, the floor (tuning_floor, at most 200 Hz):** the block floors at
-  35.1 kHz at fs 85 C, and misses at all five 85 C corners and at fs 27 C.
-  Best over all attempts: 1879 Hz (tie_fixed_well, fs 85 C), which misses
-  row 3. By prediction no searched size meets the floor (best 798 Hz), and
-  the sizes that meet row 3 floor at 3.4 kHz or more: the long narrow MN that
+  35.0 kHz at fs 85 C in the study and 33.2 kHz on the extracted netlist
+  (signoff run of 2026-12-23), and misses at all five 85 C corners and at fs 27 C.
+  Best over all attempts: 1875 Hz (tie_fixed_well, fs 85 C), which misses
+  row 3. By prediction no searched size meets the floor (best 226 Hz, 621 Hz
+  with the top met), and the sizes that meet row 3 floor at 3.4 kHz or more: the long narrow MN that
   equalises the kappas leaks at 85 C. The floor is out of reach for the
   searched space by the search's predictions and by eight measured attempts,
   all missing it; it stays open on signoff/pending with these figures. It is
-  not named out of reach on signoff's figures, because signoff's ac bench is
-  not written yet (issue 12).
-- **Rows 2, 4 and 5:** not measured yet (the noise, sine and ac benches).
+  not named out of reach: signoff's ac bench measures it (33.2 kHz worst),
+  but three recorded attempts on signoff's own figures are not made yet.
+- **Row 4:** not measured yet (the sine bench). Rows 2 and 5 are met on the
+  extracted block (noise 54.7 uV at tt 27 C; fc error 9.0% worst at fs -20
+  C; noise error 0.73 dB worst at fs 85 C; signoff run of 2026-12-23).
 
 Row 3 is met by the study's measurement at every corner (worst 12.94 mV, ff
 -20 C); signoff's dc bench, which judges it, is not written yet.

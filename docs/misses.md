@@ -5,11 +5,11 @@ CI. Each names the test or run that shows it.
 
 | where | what misses | shown by |
 |---|---|---|
-| kappa and I0 against a second simulation, spans 1.0 V and 0.25 V | on the block of issue 10 (MN 0.42/20 um, MP 4/4 um x 2, fixed well; `make pair-check` of 2026-12-23): at 1.0 V Isum from the fitted kappa and I0 is 631% high and gm 1312% high, the devices out of weak inversion, where one exponential does not hold; at 0.25 V Isum is 10.7% and gm 10.3% high, just past the 10% bar (MP carries 0.75 V of body bias, between the fits at 0.5 and 0.75 V). 0.5 V is met (5.0%, 7.6%). The sizing reads the simulated tables, not these fits. With the old block (MN 1/8, MP 2/8 um) 0.25 V was met once gmin was 1e-16 S | tests/test_pair_check.py (xfail, strict) |
-| sizing and the study, row 1 | no searched size meets row 1's floor: the sizing's 10206 candidates predict none under 798 Hz, and the sizes that meet row 3 none under 3.4 kHz; eight attempts measured by the study all miss it, best 1879 Hz (tie_fixed_well, fs 85 C), the block 35.1 kHz (study run of 2026-12-23) | docs/design.md, docs/study.md |
-| sizing, row 3 by prediction | the sizing's own pick (docs/attempts/sizing_default) meets row 3 by prediction by 0.13 dB (10.15 mV, fs -20 C) and misses it measured (9.72 mV, the tool 4.4% high there); the tool reads the 2% input up to 9% high at the cold corners of some sizes (tie_centred), so a pick with a thin margin lands on either side. The block was chosen from measured attempts instead | docs/study.md |
-| the tool against the study, fc past 20% | fc_floor_hz: sizing_default at ff 85 C (-22.7%) and fs 85 C (-26.4%); row3_wide_mp at ff 85 C (-21.2%) and fs 85 C (-23.9%). The tool reads the hot floors of wide pfets low: the leakage that sets them is not in the tables' drain factor taken at one Vgs. fc_top is within 3% everywhere | docs/study.md (each attempt's "Tool error past" line) |
-| the tool against the study, a2pct past 7% | tie_centred: tt, ff and fs -20 C (+8.0 to +8.7%, the tool high); tie_source: fs 85 C (-15.0%); row3_long_mn_short_mp (the block): tt, ss, ff, sf and fs -20 C (-7.3 to -8.2%, the tool low, on the safe side); row3_wide_mp: fs 85 C (+18.4%); row3_centred: every -20 C corner, ff 85 C and fs 27 C (-8.3 to -13.1%) and fs 85 C (+29.9%). At 85 C these corners read rows 2 to 4 at the floor span, out of weak inversion | docs/study.md |
+| kappa and I0 against a second simulation, spans 1.0 V and 0.5 V | on the block of issue 10 (MN 0.42/20 um, MP 4/4 um x 2, fixed well; `make pair-check` of 2026-12-23, fits with each finger's junctions): at 1.0 V Isum from the fitted kappa and I0 is 758% high and gm 1582% high, the devices out of weak inversion, where one exponential does not hold; at 0.5 V gm is 12.4% high and Isum 8.0%, past the 10% bar. 0.25 V is met (8.7%, 7.7%); before the junctions were in the fits it missed (10.7%). The sizing reads the simulated tables, not these fits | tests/test_pair_check.py (xfail, strict) |
+| sizing and the study, row 1 | no searched size meets row 1's floor: the sizing's 10206 candidates (search of 2026-12-23, with each finger's junctions) predict none under 226 Hz, none under 621 Hz among those that meet the top of the band, and none under 3.4 kHz among those that also meet row 3; eight attempts measured by the study all miss it, best 1875 Hz (tie_fixed_well, fs 85 C), the block 35.0 kHz in the study and 33.2 kHz on the extracted netlist (signoff run of 2026-12-23) | docs/design.md, docs/study.md |
+| sizing, row 3 by prediction | the sizing's own pick (docs/attempts/sizing_default) meets row 3 by prediction by 0.13 dB (10.15 mV, fs -20 C) and misses it measured (9.71 mV, the tool 4.5% high there); the tool reads the 2% input up to 9% high at the cold corners of some sizes (tie_centred), so a pick with a thin margin lands on either side. The block was chosen from measured attempts instead | docs/study.md |
+| the tool against the study, fc past 20% | fc_floor_hz: sizing_default at ff 85 C (-22.4%) and fs 85 C (-26.1%); row3_wide_mp at ff 85 C (-20.8%) and fs 85 C (-23.5%). The tool reads the hot floors of wide pfets low: the leakage that sets them is not in the tables' drain factor, taken at one Vgs. fc_top is within 3% everywhere | docs/study.md (each attempt's "Tool error past" line) |
+| the tool against the study, a2pct past 7% | tie_centred: tt, ss, ff and fs -20 C (+7.0 to +8.7%, the tool high); tie_source: fs 85 C (-15.1%); row3_long_mn_short_mp (the block): tt, ss, ff, sf and fs -20 C (-7.3 to -8.3%, the tool low, on the safe side); row3_wide_mp: fs 85 C (+18.5%); row3_centred: every -20 C corner, ff 85 C and fs 27 C (-8.3 to -13.1%) and fs 85 C (+29.9%). At 85 C these corners read rows 2 to 4 at the floor span, out of weak inversion | docs/study.md |
 | the kit's nf form | a device drawn W = F w, nf = F simulates up to 48% away from F fingers of w at fs 85 C (the narrowest pfet, 0.42 um x 2 at 0.35 um; 34% for the nfet; 3.6% for the widest pfet): the kit's delvto reads the total W. The schematic draws fingers as W = w, nf = 1, mult = F instead, which ngspice holds within 0.004% of the layout's extraction; eleven points stay as listed misses (xfail, strict) | tests/test_fingers.py |
 | characterisation, white noise | the kit's model gives a diode-connected nfet a white current noise near 2 times 2qI, and a pfet near 0.65 times, at 0.1 nA (data/flicker.csv): the shot-noise law of the reference paper, Equation 4, is not what ngspice simulates. The noise prediction of row 5 uses Equation 5 with kappa from g_out and Isum, so it inherits this | data/flicker.csv |
 | reference paper figures | the sine input's DLDR recomputes to 45.39 dB against the documented 45.5 dB (Section VI); the other seven figures agree within 0.02 dB. Compared and printed only | `peak-range paper` |
@@ -17,6 +17,9 @@ CI. Each names the test or run that shows it.
 | laws brief | the brief asked for the bias point to move toward the weaker device's rail with unequal I0; the law moves it toward the stronger device's rail (Vo = (VN + VP)/2 + Ut ln(I0p/I0n)/(2 kappa) for a saturated source-tied pair). The test holds the law's sense | tests/test_laws.py |
 | characterisation, sweep reader (mended) | a wrdata sweep with a row cut short raised numpy's ValueError, not SpiceError, so `peak-range characterise` ended in a traceback. Found by the test written for it; read_sweep now turns it into a SpiceError naming the file, and the test passes | tests/test_characterise.py::test_a_sweep_cut_short_fails_as_a_spice_error |
 | tests, pytest.approx (mended) | pytest.approx adds an absolute tolerance of 1e-12 to its relative one unless told abs=0. In SI units that swamps fA currents, fS conductances and pF capacitances: 45 comparisons of the suite could not fail for such values (the MiM's 999 fF against anything within 1 pF; a g_out of 7.8e-18 S against 6.4e-18 S). Each now has abs=0 and passes on the clean tree | tests/test_laws.py, test_characterise.py, test_distortion.py, test_noise.py, test_ratios.py, test_sizing.py, test_spice.py, test_layout_primitives.py |
+| the tool against the extracted block, row 5 (mended) | the first `signoff run` with the ac bench read fc_error_pct 86% at ss_m20c: the extracted netlist gives each finger its source and drain junctions (ad, as, pd, ps), and the characterisation had none, so the kit's model took default junctions whose leakage, at 8 fA, held the floor span at 0.200 V where the extracted block's is 0.285 V. The characterisation and the study's netlists now give each finger the junctions Magic extracts for an end diffusion (0.29 um x W); row 5 is then 9.0% worst (fs_m20c). For F fingers this counts F end diffusions where the layout shares some: up to twice the junction area at OUT | `signoff run` of 2026-12-23; tests/test_search.py::test_the_study_draws_fingers_as_parallel_fingers |
+| fault nfet_tenth_width through row 5 | its copy cannot simulate: a tenth of MN's one 0.42 um finger is under the kit's model floor, and signoff counts the crash as no catch; on signoff/pending as gmc_integrator:faults:nfet_tenth_width_fc. The lvs entry catches the fault | `signoff run` (faults) |
+| row 1's floor on the extracted block | 33.2 kHz at fs_85c (worst), missed at the five 85 C corners and fs 27 C; signoff/pending keeps the row | `signoff run` of 2026-12-23 |
 
 ## Mutants that lived (issue 9, item 10)
 
