@@ -12,7 +12,7 @@ NETLIST := $(BUILD)/netlist/$(CELL).spice
 GDS := $(BUILD)/gds/$(CELL).gds
 DESIGN := design/$(CELL).json
 
-.PHONY: main all install test mc process-data characterise size study study-runs pair-check bench-tune check-generated netlist layout check-layout signoff clean
+.PHONY: main all install test mc process-data characterise size study study-runs attempt-sims pair-check bench-tune check-generated netlist layout check-layout signoff clean
 
 main: all signoff
 
@@ -53,6 +53,12 @@ study: install
 # Measure each attempt again with ngspice (writes each attempt's measured.csv).
 study-runs: install $(NETLIST)
 	$(PYTHON) -m peak_range.study run $(ATTEMPTS) --netlist $(NETLIST) --work $(BUILD)/study --jobs $(JOBS)
+
+# Row 1's floor attempts (docs/attempts/floor_*) measured by signoff's ac bench at the 15 corners on their
+# extracted layouts, each in a scratch copy under build/attempt_sim/; writes each one's signoff_sim_ac.txt
+# and measured_ac.csv (peak_range.attempt_sim).
+attempt-sims: install process-data
+	$(PYTHON) -m peak_range.attempt_sim $(sort $(wildcard docs/attempts/floor_*))
 
 # Second simulation of the fits: the pair's Isum and gm against ngspice at tt 27 C.
 pair-check: install

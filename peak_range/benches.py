@@ -32,7 +32,7 @@ from peak_range import physics, process_data, sizing, spice
 from peak_range.layout import gmc_integrator as block
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCHES = ("ac", "noise")
+BENCHES = ("ac", "noise", "dc", "sine")
 DESIGN = os.path.join(ROOT, "design", "gmc_integrator.json")
 PROCESS_DATA = os.path.join(ROOT, "build", "process_data")
 # Architecture, section 4.
@@ -212,6 +212,68 @@ def run_noise(settings: dict, tool: Tool) -> list[str]:
     return lines
 
 
+SWEEP_HALF_V, SWEEP_STEP_V = 0.2, 0.25e-3  # the held-output sweep, architecture section 4
+
+
+def read_transfer(folder: str) -> tuple[np.ndarray, np.ndarray]:
+    """(V(IN), the held source's current) from the dc bench's `wrdata transfer.txt i(vhold)`."""
+    path = os.path.join(folder, "transfer.txt")
+    if not os.path.isfile(path):
+        raise BenchError(f"ngspice wrote no {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as why:
+        raise BenchError(f"{path} is not a table of numbers ({why})") from None
+    expected = int(round(2 * SWEEP_HALF_V / SWEEP_STEP_V)) + 1
+    if data.shape != (expected, 2) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected {expected} finite rows of two columns, found {data.shape}")
+    return data[:, 0], data[:, 1]
+
+
+def transfer_figures(vin_v: np.ndarray, i_a: np.ndarray, vo_v: float) -> tuple[dict, list[str]]:
+    """Row 3's figures from the held-output transfer (Equation 8 of the reference paper, DC part included):
+    the 2% sine amplitude, the uniform and normal inputs' 2% rms, and the sine's with the mean removed."""
+    from peak_range import distortion
+    g = i_a - float(np.interp(vo_v, vin_v, i_a))
+    found, notes = {}, []
+    for key, kind, remove_mean in (("sine", "sine", False), ("uniform", "uniform", False),
+                                   ("normal", "normal", False), ("sine_mean_removed", "sine", True)):
+        sigma, note = distortion.two_percent_sigma_table(kind, vin_v, g, vo_v, remove_mean=remove_mean)
+        found[key] = sigma
+        if note:
+            notes.append(f"note: {key}: {note}")
+    return found, notes
+
+
+def sinh_reference(predicted: dict, temp_c: float) -> list[str]:
+    """The reference paper's symmetric-sinh 2% sine input from the tool's local kappas at the span (their mean),
+    printed beside the dc and sine benches' figures (architecture, section 4)."""
+    from peak_range import ratios
+    ut_v = physics.ut(physics.kelvin(temp_c))
+    kappa = (predicted["kappa_n"] + predicted["kappa_p"]) / 2
+    symmetric = ratios.dldr("sine", kappa, 1e-12, ut_v).amplitude_v  # the 2% input does not depend on C
+    return [f"sinh_a2pct_mv = {symmetric * 1e3:.6g}", f"tool_kappa_n = {predicted['kappa_n']:.6g}",
+            f"tool_kappa_p = {predicted['kappa_p']:.6g}"]
+
+
+def run_dc(settings: dict, tool: Tool) -> list[str]:
+    run = launch(deck("dc", settings, tool.record["body_tie"], sweep_half_v=f"{SWEEP_HALF_V:g}",
+                      sweep_step_v=f"{SWEEP_STEP_V:g}"), settings["SIGNOFF_DIR"], "dc")
+    span = value(run.values, "span_1khz_v")
+    vo = value(run.values, "vo_v")
+    vin, i_a = read_transfer(settings["SIGNOFF_DIR"])
+    sigmas, notes = transfer_figures(vin, i_a, vo)
+    predicted = tool.at(span)
+    lines = [f"a2pct_mv = {math.sqrt(2) * sigmas['sine'] * 1e3:.6g}",
+             f"uniform_2pct_rms_mv = {sigmas['uniform'] * 1e3:.6g}",
+             f"normal_2pct_rms_mv = {sigmas['normal'] * 1e3:.6g}",
+             f"a2pct_mean_removed_mv = {math.sqrt(2) * sigmas['sine_mean_removed'] * 1e3:.6g}",
+             f"span_1khz_v = {span:.6g}", f"vo_v = {vo:.6g}",
+             f"tool_a2pct_mv = {predicted['a2pct_v'] * 1e3:.6g}"] + sinh_reference(predicted, settings["temp_c"])
+    lines += notes + [line for line in run.log.splitlines() if line.startswith("note:")]
+    return lines
+
+
 LAUNCHES: list[str] = []  # the decks launched by this process (tests count them)
 
 
@@ -231,7 +293,12 @@ def main(argv: list[str] | None = None) -> int:
     try:
         settings = environment()
         tool = Tool(settings["SIGNOFF_CORNER"])
-        lines = (run_ac if args[0] == "ac" else run_noise)(settings, tool)
+        if args[0] == "sine":
+            from peak_range import sine
+            run = sine.run_sine
+        else:
+            run = {"ac": run_ac, "noise": run_noise, "dc": run_dc}[args[0]]
+        lines = run(settings, tool)
     except (BenchError, sizing.SizingError, ValueError) as why:
         print(f"bench {args[0]} stopped: {why}", file=sys.stderr)
         return 1

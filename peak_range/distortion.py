@@ -208,7 +208,7 @@ def _table(vin_v, g_a) -> tuple[np.ndarray, np.ndarray]:
 
 
 def mean_square_distortion_table_v2(sigma_v: float, kind: str, vin_v, g_a,
-                                    vin_o_v: float = 0.0) -> float:
+                                    vin_o_v: float = 0.0, remove_mean: bool = False) -> float:
     """Mean-square distortion in V^2 of a tabulated transfer g(Vin) (Equation 8).
 
     The input is centred on the bias point vin_o_v; v is its excursion and
@@ -236,8 +236,17 @@ def mean_square_distortion_table_v2(sigma_v: float, kind: str, vin_v, g_a,
         raise ValueError(f"the slope g'o at the bias point {vin_o!r} V is zero")
     g_o = float(spline(vin_o))
 
+    def residual(v: float) -> float:
+        return v - (float(spline(vin_o + v)) - g_o) / slope
+
     def residual_sq(v: float) -> float:
-        return (v - (float(spline(vin_o + v)) - g_o) / slope) ** 2
+        return residual(v) ** 2
+
+    if remove_mean:  # the DC part of the residual taken out (printed beside Equation 8's figure, not judged)
+        mean_v = _table_mean(kind, sigma, residual, vin, vin_o)
+
+        def residual_sq(v: float) -> float:  # the centred square, integrated below as before
+            return (residual(v) - mean_v) ** 2
 
     # The residual of a linear table is rounding alone; stop there.
     epsabs = 1e-16 * sigma**2
@@ -253,6 +262,43 @@ def mean_square_distortion_table_v2(sigma_v: float, kind: str, vin_v, g_a,
     norm = 1.0 / (sigma * math.sqrt(2.0 * math.pi))
     return _quad(lambda v: residual_sq(v) * norm * math.exp(-0.5 * (v / sigma) ** 2),
                  lo, hi, points=[0.0], epsabs=epsabs)
+
+
+def _table_mean(kind: str, sigma: float, func, vin, vin_o: float) -> float:
+    """The mean of func(v) over the input's density, as mean_square_distortion_table_v2 integrates."""
+    epsabs = 1e-12 * sigma  # a residual's mean is a small part of sigma; stop at rounding
+    if kind == "uniform":
+        half_span = UNIFORM_HALF_SPAN_PER_SIGMA * sigma
+        return _quad(func, -half_span, half_span, epsabs=epsabs) / (2.0 * half_span)
+    if kind == "sine":
+        amp = SINE_AMPLITUDE_PER_SIGMA * sigma
+        return _quad(lambda theta: func(amp * math.sin(theta)), -math.pi / 2.0, math.pi / 2.0, epsabs=epsabs) / math.pi
+    lo = max(-NORMAL_LIMIT_SIGMAS * sigma, vin[0] - vin_o)
+    hi = min(NORMAL_LIMIT_SIGMAS * sigma, vin[-1] - vin_o)
+    norm = 1.0 / (sigma * math.sqrt(2.0 * math.pi))
+    return _quad(lambda v: func(v) * norm * math.exp(-0.5 * (v / sigma) ** 2), lo, hi, points=[0.0], epsabs=epsabs)
+
+
+def two_percent_sigma_table(kind: str, vin_v, g_a, vin_o_v: float = 0.0, remove_mean: bool = False,
+                            sdr_min: float = 2500.0, max_steps: int = 80) -> tuple[float, str]:
+    """(The input rms whose amplitude distortion through a tabulated g is 2%, a note) for one input kind.
+
+    SDR = sigma^2 / distortion = sdr_min (2500 is 2%), by the bounded root finder of peak_range.ratios over
+    sigma from 0.1 mV to the largest the table holds for that input (its reach inside the table). Where
+    the table's largest input still distorts less, that sigma is given with a note (a lower bound).
+    """
+    from peak_range import ratios
+    vin, g = _table(vin_v, g_a)
+    vin_o = _real("vin_o_v", vin_o_v)
+    room = min(vin_o - vin[0], vin[-1] - vin_o)
+    sigma_max = 0.99 * room / _reach_v(_kind(kind), 1.0)
+
+    def gap(sigma):
+        return ratios.sdr(sigma, mean_square_distortion_table_v2(sigma, kind, vin, g, vin_o, remove_mean)) - sdr_min
+
+    if gap(sigma_max) > 0:
+        return sigma_max, f"2% is not reached by the table's largest {kind} input: {sigma_max * 1e3:.4g} mV rms is a lower bound"
+    return ratios.find_root(gap, 1e-4, sigma_max, max_steps=max_steps), ""
 
 
 # ---- The unequal-kappa law (architecture, section 1) ------------------------

@@ -591,8 +591,15 @@ def predict_at(candidate: dict, tables: dict, flicker: dict, c_mim_um: float, co
         raise SizingError(f"{corner}: no bias point at span {span_v:.6g} V")
     notes: list[str] = []
     shot, flick = band_noise_v2(candidate, flicker, corner, temp_c, point, ctot, notes)
+    r = laws.rails(candidate["tie"], span_v, VDD_V)
+    kappa_n = _kappa_in_range(n.local_kappa(point.vo_v - r.vn, r.vn - r.vsub, ut), "local kappa_n", notes)
+    kappa_p = _kappa_in_range(p.local_kappa(r.vp - point.vo_v, r.vnw - r.vp, ut), "local kappa_p", notes)
+    a2, note, _ = a2pct_or_bound(kappa_n, kappa_p, ut)
+    if note:
+        notes.append(note)
     return {"fc_hz": point.fc_hz, "isum_a": 2 * point.i_n_a, "vo_v": point.vo_v, "headroom_ut": point.headroom_ut,
-            "noise_shot_v2": shot, "noise_flicker_v2": flick, "ctot_f": ctot, "notes": notes}
+            "noise_shot_v2": shot, "noise_flicker_v2": flick, "ctot_f": ctot, "kappa_n": kappa_n, "kappa_p": kappa_p,
+            "a2pct_v": a2, "notes": notes}
 
 
 def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float, read_fc_hz: float = FC_1KHZ,

@@ -269,4 +269,55 @@ def test_a_bench_that_stops_exits_non_zero_and_prints_no_figure(tmp_path, monkey
     assert benches.main(["ac"]) == 1
     out = capsys.readouterr()
     assert out.out == "" and "stopped" in out.err and "error" not in out.err.lower()
-    assert benches.main(["dc"]) == 2
+    assert benches.main(["tran"]) == 2
+
+
+# ---- The dc bench's transfer figures ---------------------------------------------------------
+
+def unequal_transfer(vo_v=0.3, kappa_n=0.72, kappa_p=0.60):
+    vin = vo_v + np.arange(-benches.SWEEP_HALF_V, benches.SWEEP_HALF_V + 1e-12, benches.SWEEP_STEP_V)
+    from peak_range import laws
+    # The held source takes the pair's current: MN's less MP's (the inverting transconductor).
+    return vin, -laws.iout_unequal(vin - vo_v, 1e-10, kappa_n, kappa_p, UT_V) + 3e-12
+
+
+def test_row_3_from_a_transfer_against_the_unequal_law():
+    # A second calculation: the sizing's own 2% sine input of the unequal-kappa law (256 phases, no table).
+    from peak_range import sizing
+    vin, i_a = unequal_transfer()
+    sigmas, notes = benches.transfer_figures(vin, i_a, 0.3)
+    assert notes == []
+    assert math.sqrt(2) * sigmas["sine"] == pytest.approx(sizing.a2pct_unequal_v(0.72, 0.60, UT_V), rel=1e-3, abs=0)
+    # The DC part counts in Equation 8: taking the mean out reads a larger input.
+    assert sigmas["sine_mean_removed"] > 1.2 * sigmas["sine"]
+    # The uniform and normal inputs' rms lie under the sine's (more of their weight far out).
+    assert sigmas["normal"] < sigmas["uniform"] < sigmas["sine"]
+
+
+def test_a_transfer_file_cut_short_or_garbled_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="wrote no"):
+        benches.read_transfer(str(tmp_path))
+    vin, i_a = unequal_transfer()
+    rows = "\n".join(f"{v:.9g} {i:.9g}" for v, i in zip(vin[:-1], i_a[:-1]))
+    (tmp_path / "transfer.txt").write_text("v-sweep i(vhold)\n" + rows + "\n")
+    with pytest.raises(benches.BenchError, match="expected 1601 finite rows"):
+        benches.read_transfer(str(tmp_path))
+    (tmp_path / "transfer.txt").write_text("v-sweep i(vhold)\n0.1 x\n")
+    with pytest.raises(benches.BenchError, match="not a table"):
+        benches.read_transfer(str(tmp_path))
+
+
+@pytest.mark.ngspice
+def test_the_dc_bench_launches_once_and_agrees_with_the_study(signoff_like, capsys):
+    printed = run_bench("dc", capsys)
+    measured = {r["corner"]: r for r in study.read_measured("docs/attempts/row3_long_mn_short_mp")}
+    assert printed["a2pct_mv"] == pytest.approx(measured["tt_27c"]["a2pct_mv"], rel=0.02, abs=0)
+
+
+@pytest.mark.ngspice
+def test_static_and_dynamic_2pct_inputs_agree_at_tt_27c(signoff_like, capsys):
+    # Architecture, section 4: the dc bench (held-output transfer through Equation 8) and the sine bench
+    # (coherent FFT of the .tran) measure one figure two ways; at tt 27 C they agree within 5%.
+    static = run_bench("dc", capsys)["a2pct_mv"]
+    dynamic = run_bench("sine", capsys)["a2pct_mv"]
+    assert dynamic == pytest.approx(static, rel=0.05, abs=0)

@@ -1,0 +1,372 @@
+"""An attempt's design measured by signoff's own ac bench on its extracted layout.
+
+    python3 -m peak_range.attempt_sim ATTEMPT_DIR [...]
+
+Architecture, section 3 ("Rows out of reach"): a row is named out of reach
+only on signoff's own figures, each attempt measured by `signoff sim` with
+that row's bench. For each attempt folder (holding design.json, written by
+`peak-range size --candidate`) this
+
+1. copies the project's tracked sources (`git ls-files`) to a scratch copy
+   build/attempt_sim/NAME/, and links build/process_data into it, so that the
+   bench's tool reads its tables without characterising again;
+2. puts the attempt's design.json there as design/gmc_integrator.json and
+   redraws xschem/gmc_integrator.sch with its sizes (resize_schematic);
+3. runs `make netlist layout check-layout` in the copy;
+4. runs `signoff sim signoff/gmc_integrator.toml ac --samples 0` in the copy
+   (all 15 corners, on the extracted netlist, after LVS);
+5. writes into the attempt folder signoff_sim_ac.txt (the command's output)
+   and measured_ac.csv (corner, fc_top_hz, fc_floor_hz, floor_span_v,
+   fc_error_pct), read from each corner's command.log.
+
+The project's own design record, schematic and signoff files are never
+touched. A failed step stops with its reason and exit 1; the row's misses are
+figures, not failures.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+from peak_range import spec
+from peak_range.layout import gmc_integrator as block
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELL = "gmc_integrator"
+WORK = os.path.join("build", "attempt_sim")
+PROCESS_DATA = os.path.join("build", "process_data")
+SCHEMATIC = os.path.join("xschem", f"{CELL}.sch")
+DESIGN = os.path.join("design", f"{CELL}.json")
+CONFIG = os.path.join("signoff", f"{CELL}.toml")
+SIGNOFF_SIM = ["signoff", "sim", CONFIG, "ac", "--samples", "0"]
+MAKE = ["make", "netlist", "layout", "check-layout"]
+# Where signoff sim leaves each corner's run and its LVS (in the copy).
+SIM_FOLDER = os.path.join("build", "signoff", f"{CELL}.sim.ac")
+RUNS = os.path.join(SIM_FOLDER, "spec", "ac")
+NETGEN_OUT = os.path.join(SIM_FOLDER, "cells", CELL, "netgen.out")
+LVS_MATCH = "Final result: Circuits match uniquely."
+ROW_MISSED = re.compile(r"^row \S+, missed:", re.M)
+FIGURES = ("fc_top_hz", "fc_floor_hz", "floor_span_v", "fc_error_pct")
+# The bench's tool figure that must equal the attempt's own prediction: it shows the bench read the
+# attempt's record, not the project's.
+TOOL_TOP = "top_fc_tool_hz"
+TOOL_TOP_TOLERANCE = 1e-3  # relative; the bench prints six digits
+MAKE_TIMEOUT_S = 30 * 60
+SIGNOFF_TIMEOUT_S = 90 * 60
+
+
+class AttemptSimError(RuntimeError):
+    """A step of an attempt's measurement failed, or its input is missing or garbled."""
+
+
+# --- the schematic's sizes -------------------------------------------------------------------------
+
+_INSTANCE = re.compile(r"^C \{([^}]*)\} (\S+ \S+ \S+ \S+) \{", re.M)
+_ATTRIBUTE = re.compile(r'(?<!\S)([A-Za-z_][A-Za-z0-9_]*)=("(?:\\.|[^"\\])*"|[^\s"]+)')
+
+
+def _attribute_block_end(text: str, start: int) -> int:
+    """The index of the brace that closes the attribute block opened just before start (xschem escapes
+    braces inside with a backslash)."""
+    depth, index = 1, start
+    while index < len(text):
+        char = text[index]
+        if char == "\\":
+            index += 2
+            continue
+        if char == "{":
+            depth += 1
+        elif char == "}":
+            depth -= 1
+            if depth == 0:
+                return index
+        index += 1
+    raise AttemptSimError("schematic: an instance's attribute block is not closed")
+
+
+def instances(text: str) -> dict[str, tuple[str, int, int]]:
+    """Each instance by name: (symbol, start and end of its attribute block's text)."""
+    found: dict[str, tuple[str, int, int]] = {}
+    for match in _INSTANCE.finditer(text):
+        start = match.end()
+        end = _attribute_block_end(text, start)
+        names = [value for key, value in _ATTRIBUTE.findall(text[start:end]) if key == "name"]
+        if len(names) != 1:
+            raise AttemptSimError(f"schematic: instance of {match.group(1)} has {len(names)} name attributes")
+        if names[0] in found:
+            raise AttemptSimError(f"schematic: instance {names[0]} is drawn twice")
+        found[names[0]] = (match.group(1), start, end)
+    return found
+
+
+def _number(value: float) -> str:
+    return f"{value:.10g}"
+
+
+def _set_attributes(block_text: str, values: dict[str, str], name: str) -> str:
+    seen = set()
+
+    def replace(match):
+        key = match.group(1)
+        if key not in values:
+            return match.group(0)
+        if key in seen:
+            raise AttemptSimError(f"schematic: instance {name} sets {key} twice")
+        seen.add(key)
+        return f"{key}={values[key]}"
+
+    out = _ATTRIBUTE.sub(replace, block_text)
+    missing = sorted(set(values) - seen)
+    if missing:
+        raise AttemptSimError(f"schematic: instance {name} has no {', '.join(missing)}")
+    return out
+
+
+def resize_schematic(text: str, design: dict) -> str:
+    """The schematic with the design record's sizes: MN and MP as W of one finger, L, nf=1 and
+    mult=fingers (what Magic extracts from the layout's fingers), the MiM's W and L (um, as the kit's
+    symbols take them). An instance missing, of the wrong device or without one of these attributes
+    fails."""
+    found = instances(text)
+    edits = []
+    for name, key, symbol in (("MN", "mn", "nfet_01v8_lvt.sym"), ("MP", "mp", "pfet_01v8_lvt.sym"),
+                              ("CI", "ci", "cap_mim_m3_1.sym")):
+        if name not in found:
+            raise AttemptSimError(f"schematic has no instance {name}")
+        drawn, start, end = found[name]
+        if not drawn.endswith("/" + symbol):
+            raise AttemptSimError(f"schematic: instance {name} is {drawn}, not {symbol}")
+        part = design[key]
+        if key == "ci":
+            values = {"W": _number(part["w_um"]), "L": _number(part["l_um"])}
+        else:
+            fingers = part["fingers"]
+            if not isinstance(fingers, int) or fingers < 1:
+                raise AttemptSimError(f"design record: {key} fingers {fingers!r} is not a whole number >= 1")
+            values = {"W": _number(part["finger_w_um"]), "L": _number(part["l_um"]), "nf": "1",
+                      "mult": str(fingers)}
+        edits.append((start, end, _set_attributes(text[start:end], values, name)))
+    for start, end, new in sorted(edits, reverse=True):
+        text = text[:start] + new + text[end:]
+    return text
+
+
+# --- the bench's figures -------------------------------------------------------------------------
+
+_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.M)
+
+
+def read_command_log(path: str, names=FIGURES) -> dict[str, float]:
+    """The named figures of one run's command.log ("name = number" lines, as the bench prints them).
+    A missing file, a missing line, a line given twice or a figure that is not a finite number fails."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except FileNotFoundError:
+        raise AttemptSimError(f"no command.log at {path}") from None
+    found: dict[str, list[str]] = {}
+    for key, value in _LINE.findall(text):
+        found.setdefault(key, []).append(value)
+    out = {}
+    for name in names:
+        if name not in found:
+            raise AttemptSimError(f"{path}: no line '{name} = ...'")
+        if len(found[name]) > 1:
+            raise AttemptSimError(f"{path}: '{name}' is printed {len(found[name])} times")
+        try:
+            value = float(found[name][0])
+        except ValueError:
+            raise AttemptSimError(f"{path}: {name} = {found[name][0]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise AttemptSimError(f"{path}: {name} = {found[name][0]} is not finite")
+        out[name] = value
+    return out
+
+
+def read_runs(runs_folder: str, corners: list[str]) -> dict[str, dict[str, float]]:
+    """Every corner's figures, and the bench tool's fc at 1.0 V, from signoff's run folders."""
+    return {corner: read_command_log(os.path.join(runs_folder, corner, "command.log"), FIGURES + (TOOL_TOP,))
+            for corner in corners}
+
+
+def check_tool_read_the_attempt(figures: dict[str, dict[str, float]], design: dict) -> None:
+    """The bench's tool figure at 1.0 V must be the attempt's own prediction, or the bench read another
+    design record."""
+    predicted = design.get("prediction", {}).get("corners", {})
+    for corner, row in figures.items():
+        want = predicted.get(corner, {}).get("fc_top_hz")
+        if not isinstance(want, (int, float)) or not want > 0:
+            raise AttemptSimError(f"design record has no predicted fc_top_hz at {corner}")
+        if abs(row[TOOL_TOP] / want - 1) > TOOL_TOP_TOLERANCE:
+            raise AttemptSimError(f"{corner}: the bench's tool gives fc_top {row[TOOL_TOP]:.6g} Hz, the attempt's "
+                                  f"record {want:.6g} Hz: the bench did not read the attempt's design record")
+
+
+def lvs_result(path: str) -> str:
+    """netgen's final line ("Final result: ...") of signoff's LVS in the copy."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as stream:
+            lines = [line.strip() for line in stream if line.startswith("Final result:")]
+    except FileNotFoundError:
+        raise AttemptSimError(f"no LVS report at {path}") from None
+    if not lines:
+        raise AttemptSimError(f"{path}: no 'Final result:' line")
+    return lines[-1]
+
+
+def measured_csv(figures: dict[str, dict[str, float]], attempt: str, copy_name: str, lvs: str) -> str:
+    lines = [f"# Made by `python3 -m peak_range.attempt_sim {attempt}` (`{' '.join(SIGNOFF_SIM)}` in its "
+             f"scratch copy {copy_name}), from each corner's command.log; do not edit.",
+             f"# lvs (netgen, in signoff sim): {lvs}",
+             ",".join(("corner",) + FIGURES)]
+    for corner, row in figures.items():
+        lines.append(",".join([corner] + [f"{row[name]:.6g}" for name in FIGURES]))
+    return "\n".join(lines) + "\n"
+
+
+# --- the steps ---------------------------------------------------------------------------------
+
+def _relative(path: str) -> str:
+    return os.path.relpath(os.path.abspath(path), ROOT)
+
+
+def _run(argv: list[str], cwd: str, timeout_s: float, what: str) -> subprocess.CompletedProcess:
+    # The copy's make is its own: no flags or job server from a make that may have started this one.
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    try:
+        done = subprocess.run(argv, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                              timeout=timeout_s)
+    except FileNotFoundError:
+        raise AttemptSimError(f"{what}: {argv[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise AttemptSimError(f"{what}: no answer in {timeout_s:g} s") from None
+    return done
+
+
+def tracked_files(root: str) -> list[str]:
+    done = _run(["git", "ls-files", "-z"], root, 60, "git ls-files")
+    if done.returncode != 0:
+        raise AttemptSimError(f"git ls-files failed in the project: {done.stdout.strip()}")
+    return [name for name in done.stdout.split("\0") if name]
+
+
+def make_copy(copy: str) -> None:
+    """The scratch copy: the tracked sources as they stand, and a link to the process data."""
+    data = os.path.join(ROOT, PROCESS_DATA)
+    if not os.path.isfile(os.path.join(data, "complete")):
+        raise AttemptSimError(f"no complete process data at {PROCESS_DATA}: run `make process-data`")
+    if os.path.lexists(copy):
+        shutil.rmtree(copy)
+    for name in tracked_files(ROOT):
+        source = os.path.join(ROOT, name)
+        if not os.path.isfile(source):
+            print(f"note: tracked {name} is not in the working tree; not copied")
+            continue
+        target = os.path.join(copy, name)
+        os.makedirs(os.path.dirname(target), exist_ok=True)
+        shutil.copy2(source, target)
+    os.makedirs(os.path.join(copy, "build"), exist_ok=True)
+    os.symlink(data, os.path.join(copy, PROCESS_DATA))
+
+
+def shorten_paths(text: str, copy: str, copy_name: str) -> str:
+    """Machine paths in signoff's output, made relative to the project's root."""
+    return text.replace(os.path.abspath(copy), copy_name).replace(ROOT + os.sep, "")
+
+
+def measure(attempt: str, corners: list[str]) -> dict[str, dict[str, float]]:
+    name = os.path.basename(os.path.normpath(attempt))
+    record_path = os.path.join(attempt, "design.json")
+    try:
+        design = block.read_design(record_path)
+    except block.DesignError as why:
+        raise AttemptSimError(f"{attempt}: {why}") from None
+    with open(os.path.join(ROOT, SCHEMATIC), encoding="utf-8") as stream:
+        schematic = resize_schematic(stream.read(), design)
+
+    copy = os.path.join(ROOT, WORK, name)
+    copy_name = os.path.join(WORK, name)
+    print(f"{name}: scratch copy {copy_name}")
+    make_copy(copy)
+    shutil.copyfile(record_path, os.path.join(copy, DESIGN))
+    with open(os.path.join(copy, SCHEMATIC), "w", encoding="utf-8") as stream:
+        stream.write(schematic)
+
+    print(f"{name}: {' '.join(MAKE)}")
+    done = _run(MAKE, copy, MAKE_TIMEOUT_S, " ".join(MAKE))
+    with open(os.path.join(copy, "build", "make.log"), "w", encoding="utf-8") as stream:
+        stream.write(done.stdout)
+    if done.returncode != 0:
+        tail = "\n".join(done.stdout.strip().splitlines()[-15:])
+        raise AttemptSimError(f"{name}: `{' '.join(MAKE)}` failed (exit {done.returncode}) in {copy_name}:\n{tail}")
+
+    print(f"{name}: {' '.join(SIGNOFF_SIM)}")
+    done = _run(SIGNOFF_SIM, copy, SIGNOFF_TIMEOUT_S, " ".join(SIGNOFF_SIM))
+    output = shorten_paths(done.stdout, copy, copy_name)
+    with open(os.path.join(attempt, "signoff_sim_ac.txt"), "w", encoding="utf-8") as stream:
+        stream.write(f"# `{' '.join(SIGNOFF_SIM)}` in the scratch copy {copy_name} "
+                     f"(python3 -m peak_range.attempt_sim {_relative(attempt)}); its output follows, "
+                     f"exit {done.returncode}.\n")
+        stream.write(output)
+    kept = f"its output is in {_relative(attempt)}/signoff_sim_ac.txt"
+    # signoff sim exits 1 when a row misses; that is a figure. Any other failure stops here.
+    if done.returncode != 0 and not ROW_MISSED.search(done.stdout):
+        raise AttemptSimError(f"{name}: `{' '.join(SIGNOFF_SIM)}` failed (exit {done.returncode}) with no row "
+                              f"missed; {kept}")
+    try:
+        figures = read_runs(os.path.join(copy, RUNS), corners)
+        lvs = lvs_result(os.path.join(copy, NETGEN_OUT))
+    except AttemptSimError as why:
+        raise AttemptSimError(f"{name}: {why}; {kept}") from None
+    if lvs != LVS_MATCH:
+        raise AttemptSimError(f"{name}: LVS in signoff sim: {lvs}; {kept}")
+    check_tool_read_the_attempt(figures, design)
+    with open(os.path.join(attempt, "measured_ac.csv"), "w", encoding="utf-8") as stream:
+        stream.write(measured_csv(figures, _relative(attempt), copy_name, lvs))
+    return figures
+
+
+def summary(name: str, figures: dict[str, dict[str, float]]) -> str:
+    rows = spec.rows()
+    lines = []
+    for row_name, figure in (("tuning_top", "fc_top_hz"), ("tuning_floor", "fc_floor_hz"),
+                             ("fc_prediction", "fc_error_pct")):
+        row = rows[row_name]
+        pick = min if row.sense == "min" else max
+        corner = pick(figures, key=lambda c: figures[c][figure])
+        missed = [c for c in figures if not row.met(figures[c][figure])]
+        lines.append(f"{name}: {row_name} worst {figures[corner][figure]:.6g} {row.unit} at {corner} "
+                     f"({row.sense} {row.limit:g}); "
+                     + (f"missed at {len(missed)} of {len(figures)}: {', '.join(missed)}" if missed
+                        else f"met at all {len(figures)}"))
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m peak_range.attempt_sim",
+                                     description="Measure attempts with signoff's ac bench on their extracted "
+                                                 "layouts, each in a scratch copy under build/attempt_sim/.")
+    parser.add_argument("attempts", nargs="+", metavar="ATTEMPT_DIR")
+    args = parser.parse_args(argv)
+    try:
+        corners = [c.name for c in spec.corners()]
+        for attempt in args.attempts:
+            if not os.path.isdir(attempt):
+                raise AttemptSimError(f"no attempt folder {attempt}")
+        for attempt in args.attempts:
+            figures = measure(attempt, corners)
+            print(summary(os.path.basename(os.path.normpath(attempt)), figures))
+    except (AttemptSimError, spec.SpecError, OSError) as why:
+        print(f"attempt_sim: {why}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

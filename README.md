@@ -141,9 +141,9 @@ the reasons, and for each row missed its best figure over all attempts.
 ## Benches
 
 signoff measures the specification's rows with the project's benches, in
-command form (`python3 -m peak_range.benches ac|noise`, [[bench]] entries of
+command form (`python3 -m peak_range.benches ac|noise|dc|sine`, [[bench]] entries of
 signoff/gmc_integrator.toml). Each renders its ngspice deck from benches/
-(ac.sp, noise.sp; the search in search.inc, the rails of the body tie and the
+(ac.sp, noise.sp, dc.sp, sine.sp; the search in search.inc, the rails of the body tie and the
 operating point in macros.inc), includes signoff's header and the netlist
 under test, and runs ngspice once with one thread: the floor span by bisection
 on headroom and the 1 kHz span by bisection in span, 40 steps each, inside
@@ -196,7 +196,8 @@ that failed is on signoff/pending. The sky130A kit is read from $PDK_ROOT.
 | predicted rows at every corner | `make size`; the default target's run is docs/attempts/sizing_default |
 | rows 1, 2 and 5, fc_mismatch | signoff's ac and noise benches on the extracted block (`signoff run signoff/gmc_integrator.toml`, run of 2026-12-23, SIGNOFF OPEN): fc_top 40.4 kHz worst (ss_m20c), fc_floor 33.2 kHz worst (fs_85c, missed), noise 54.7 uV (tt_27c), fc error 9.0% worst (fs_m20c), noise error 0.73 dB worst (fs_85c), sigma/mean 0.0336 of 30 samples |
 | the 300-sample Monte Carlo | `make mc` (run of 2026-12-23): mean 960.8 Hz, sigma 31.7 Hz, sigma/mean 0.0330 of fc at the tool's 1 kHz span, tt_27c; histogram in build/mc/ |
-| rows 3 and 4 | not measured yet by signoff: the dc and sine benches are not written (signoff/pending) |
+| rows 3 and 4, DFDR | signoff's dc and sine benches on the extracted block (same run): the 2% sine input 13.00 mV worst (ff_m20c), DLDR 44.86 dB worst (ff_m20c), DFDR 41.17 dB worst (ff_m20c); at tt_27c the dc bench reads 14.872 mV and the sine bench 14.871 mV (schematic) |
+| row 1's floor, out of reach | three attempts measured by `signoff sim ... ac` at 15 corners (`make attempt-sims`, docs/attempts/floor_*): best 220.7 Hz at fs_85c (docs/design.md) |
 | first-size fc check | docs/attempts/first_sizes (a short ngspice run on the schematic) |
 | MiM capacitance | peak_range.layout.primitives.mim_capacitance_f, the combined library's cap_mim_m3_1 expression, 2 fF/um2 (W + 0.15 um)^2 at the typical corner, constants read from the kit's parameters_cap_*.spice: 1.0004 pF at 22.215 x 22.215 um; tests/test_spice.py holds it against ngspice at the typical, high and low corners |
 

@@ -7,12 +7,12 @@ record and the xschem schematic is drawn with the same sizes. signoff's drc,
 lvs and pex pass on it and the area is 1109.9 um2 against the specification's
 3000 um2 (`signoff run signoff/gmc_integrator.toml --only drc,lvs,pex`,
 2026-12-23). Every figure below is on the kit's combined library, with each finger's
-junctions in the tool's characterisation (issue 12),, which
+junctions in the tool's characterisation (issue 12), which
 signoff loads, with gmin 1e-16 S (issue 9), and is the study's measurement
 (ngspice on the schematic with the attempt's sizes at the 15 corners, `make
 study-runs`, run of 2026-12-23) unless it says "predicted". The study is not
-signoff's benches: rows 1 to 5 are judged by those (the ac and noise benches
-are written; the dc and sine benches are not yet).
+signoff's benches: rows 1 to 6 are judged by those, on the extracted block
+(below).
 
 | device | size | reason |
 |---|---|---|
@@ -83,22 +83,57 @@ attempt at equal inversion level (row3_equal_inversion, I/I_spec within 18% at
 every -20 C corner) meets row 3 too, with short devices whose floor is far
 worse.
 
-## Rows the block misses, and the best figure over all attempts
+## signoff's figures on the extracted block
 
-- **Row 1, the floor (tuning_floor, at most 200 Hz):** the block floors at
-  35.0 kHz at fs 85 C in the study and 33.2 kHz on the extracted netlist
-  (signoff run of 2026-12-23), and misses at all five 85 C corners and at fs 27 C.
-  Best over all attempts: 1875 Hz (tie_fixed_well, fs 85 C), which misses
-  row 3. By prediction no searched size meets the floor (best 226 Hz, 621 Hz
-  with the top met), and the sizes that meet row 3 floor at 3.4 kHz or more: the long narrow MN that
-  equalises the kappas leaks at 85 C. The floor is out of reach for the
-  searched space by the search's predictions and by eight measured attempts,
-  all missing it; it stays open on signoff/pending with these figures. It is
-  not named out of reach: signoff's ac bench measures it (33.2 kHz worst),
-  but three recorded attempts on signoff's own figures are not made yet.
-- **Row 4:** not measured yet (the sine bench). Rows 2 and 5 are met on the
-  extracted block (noise 54.7 uV at tt 27 C; fc error 9.0% worst at fs -20
-  C; noise error 0.73 dB worst at fs 85 C; signoff run of 2026-12-23).
+`signoff run signoff/gmc_integrator.toml` (run of 2026-12-23, SIGNOFF OPEN)
+measures every binding row at the 15 corners on the extracted netlist with
+the project's four benches. Worst figure and corner:
 
-Row 3 is met by the study's measurement at every corner (worst 12.94 mV, ff
--20 C); signoff's dc bench, which judges it, is not written yet.
+| row | limit | worst | corner | met |
+|---|---|---|---|---|
+| 1, top (fc at 1.0 V) | at least 20 kHz | 40.44 kHz | ss_m20c | met |
+| 1, floor | at most 200 Hz | 33.18 kHz | fs_85c | missed (out of reach, below) |
+| 2, noise at 1 kHz | at most 100 uV rms | 54.73 uV | tt_27c | met |
+| 3, 2% sine input (dc bench) | at least 10 mV | 13.00 mV | ff_m20c | met |
+| 4, DLDR sine | at least 38 dB | 44.86 dB | ff_m20c | met |
+| 5, fc error | at most 20% | 9.03% | fs_m20c | met |
+| 5, noise error | at most 1.5 dB | 0.73 dB | fs_85c | met |
+| 6, area | at most 3000 um2 | 1109.9 um2 | | met |
+| stretch, floor 20 Hz | at most 20 Hz | 33.18 kHz | fs_85c | missed |
+| stretch, DFDR sine | at least 40 dB | 41.17 dB | ff_m20c | met |
+| stretch, fc mismatch | sigma/mean at most 0.1 | 0.0336 (30 samples) | tt_27c | met |
+
+The static and the dynamic 2% input agree at tt_27c: 14.872 mV from the dc
+bench and 14.871 mV from the sine bench on the schematic (`signoff sim ...
+dc|sine --corner tt_27c --schematic`); tests/test_benches.py holds them within
+5%.
+
+## Row 1's floor: out of reach within the searched space
+
+The block misses the floor at the five 85 C corners and at fs 27 C (33.18 kHz
+worst, fs_85c, signoff's figure). What sets the hot floor: at 85 C the floor
+span's current is the devices' leakage and weak-inversion current with about
+4 Ut of headroom each side, while the top of the band at ss -20 C needs the
+opposite, strong devices. The search predicts no design of its space (three
+body ties, L 0.35 to 20 um, MN to 16 um and MP to 32 um in fingers) under
+226 Hz, none under 621 Hz that also keeps the top, and none under 3.4 kHz
+that also keeps row 3. Three attempts that analysis says could close it were
+measured by signoff's ac bench on their extracted layouts at 15 corners
+(`make attempt-sims`, peak_range.attempt_sim: a scratch copy of the project
+with the attempt's record and schematic, then `signoff sim
+signoff/gmc_integrator.toml ac`); each folder holds the record, the command's
+output and the figure at every corner (measured_ac.csv):
+
+| attempt | tie, MN, MP | predicted floor | worst fc_floor_hz (signoff) | worst fc_top_hz | fc_error_pct |
+|---|---|---|---|---|---|
+| floor_long_pair_top_kept | fixed_well, 2/16 x1, 2/20 x1 | 622 Hz | 626.3 (sf_85c), missed at 4 corners | 21186 (ss_m20c), met | 8.5 |
+| floor_narrowest_pair | fixed_well, 0.42/12 x1, 0.42/20 x1 | 226 Hz | 220.7 (fs_85c), missed at 1 corner | 3861 (ss_m20c), missed at 5 | 7.2 |
+| floor_centred_wide_mn | centred, 4/20 x4, 0.42/20 x1 | 559 Hz | 729.2 (sf_85c), missed at 4 corners | 10493 (ss_m20c), missed at 2 | 28.9 (row 5 missed) |
+
+All three miss. The best figure is 220.7 Hz at fs_85c (floor_narrowest_pair),
+10% over the limit, at the cost of the top of the band, row 3 and row 4. Row
+1's floor is named out of reach within the searched space, printed as unmet,
+and kept on signoff/pending with this reason. The locked specification would
+take the attempts as the row's `out_of_reach`; the limits file is locked, so
+that is said in the pending row instead. Beyond the searched space (other
+topologies, a supply above 1.0 V) nothing is named.

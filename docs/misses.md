@@ -19,7 +19,8 @@ CI. Each names the test or run that shows it.
 | tests, pytest.approx (mended) | pytest.approx adds an absolute tolerance of 1e-12 to its relative one unless told abs=0. In SI units that swamps fA currents, fS conductances and pF capacitances: 45 comparisons of the suite could not fail for such values (the MiM's 999 fF against anything within 1 pF; a g_out of 7.8e-18 S against 6.4e-18 S). Each now has abs=0 and passes on the clean tree | tests/test_laws.py, test_characterise.py, test_distortion.py, test_noise.py, test_ratios.py, test_sizing.py, test_spice.py, test_layout_primitives.py |
 | the tool against the extracted block, row 5 (mended) | the first `signoff run` with the ac bench read fc_error_pct 86% at ss_m20c: the extracted netlist gives each finger its source and drain junctions (ad, as, pd, ps), and the characterisation had none, so the kit's model took default junctions whose leakage, at 8 fA, held the floor span at 0.200 V where the extracted block's is 0.285 V. The characterisation and the study's netlists now give each finger the junctions Magic extracts for an end diffusion (0.29 um x W); row 5 is then 9.0% worst (fs_m20c). For F fingers this counts F end diffusions where the layout shares some: up to twice the junction area at OUT | `signoff run` of 2026-12-23; tests/test_search.py::test_the_study_draws_fingers_as_parallel_fingers |
 | fault nfet_tenth_width through row 5 | its copy cannot simulate: a tenth of MN's one 0.42 um finger is under the kit's model floor, and signoff counts the crash as no catch; on signoff/pending as gmc_integrator:faults:nfet_tenth_width_fc. The lvs entry catches the fault | `signoff run` (faults) |
-| row 1's floor on the extracted block | 33.2 kHz at fs_85c (worst), missed at the five 85 C corners and fs 27 C; signoff/pending keeps the row | `signoff run` of 2026-12-23 |
+| row 1's floor on the extracted block | 33.18 kHz at fs_85c (worst), missed at the five 85 C corners and fs 27 C; the stretch row's 20 Hz is missed at seven corners. Out of reach within the searched space (docs/design.md); signoff/pending keeps the row | `signoff run` of 2026-12-23 |
+| the three attempts for row 1's floor | floor_long_pair_top_kept: floor 626.3 Hz worst (sf_85c), missed at 4 corners; floor_narrowest_pair: floor 220.7 Hz (fs_85c), missed at 1 corner, top 3861 Hz (ss_m20c), missed at 5; floor_centred_wide_mn: floor 729.2 Hz (sf_85c), missed at 4, top 10493 Hz, missed at 2, and row 5 28.9% (ff_85c), missed at 13 corners (the tool reads its fc 12 to 29% low, likely MN's gate capacitance taken at one operating point) | `make attempt-sims` (signoff sim ac at 15 corners), each attempt's measured_ac.csv |
 
 ## Mutants that lived (issue 9, item 10)
 
