@@ -19,6 +19,8 @@ set numdgt=10
 {{ m.point("khz", "const.span1k") }}
 {{ m.rails("const.span1k") }}
 noise v(out) iac dec {{ points_per_decade }} {{ f_noise_start_hz }} {{ f_noise_stop_hz }}
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let total_v2 = onoise_total^2
 let onoise_total_v2 = total_v2

@@ -20,3 +20,9 @@ functions of VP, VN and the body voltages, its noise density is 2q times its
 own Isum, and it is checked against the transistor netlist for fc and noise
 at the floor span, the 1 kHz span and 1.0 V. The case is on signoff/pending
 under the Verilog-A row.
+
+Built in issue 14: views/gmc_integrator.va holds two weak-inversion devices
+between the block's ports, so its Ib and Vo follow VP, VN, VNW and VSUB, and
+its white noise is 2q of its own currents. `make va-check` holds it against
+the transistor netlist at the floor, 1 kHz and 1.0 V spans at three corners:
+it meets 1 of the 27 figures, and the misses are listed in docs/misses.md.

@@ -2,8 +2,8 @@
 
 `paper` prints the reference paper's Section VI figures beside the tool's own;
 `characterise`, `size` and `tune` run peak_range.characterise, peak_range.sizing
-and peak_range.tune (the channels of a bank on one design).
-`datasheet` is an open item (signoff/pending) and exits 2.
+and peak_range.tune (the channels of a bank on one design); `datasheet` runs
+peak_range.datasheet (docs/datasheet.md from a signoff run's tables).
 """
 
 from __future__ import annotations
@@ -11,7 +11,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-NOT_BUILT = ("datasheet",)
+NOT_BUILT = ()
 EXIT_NOT_BUILT = 2
 
 
@@ -24,7 +24,7 @@ def _parser() -> argparse.ArgumentParser:
     commands.add_parser("characterise", help="kappa and I0 per corner from ngspice sweeps", add_help=False)
     commands.add_parser("size", help="size the integrator for one fc or a band, C and dynamic range", add_help=False)
     commands.add_parser("tune", help="the span and Isum of each channel of a bank, at every corner", add_help=False)
-    commands.add_parser("datasheet", help="write the datasheet (not built yet)")
+    commands.add_parser("datasheet", help="write docs/datasheet.md and its plots from a signoff run", add_help=False)
     return parser
 
 
@@ -40,6 +40,9 @@ def main(argv: list[str] | None = None) -> int:
     if args.command == "tune":
         from peak_range import tune
         return tune.main(rest)
+    if args.command == "datasheet":
+        from peak_range import datasheet
+        return datasheet.main(rest)
     if rest:
         _parser().error(f"unrecognized arguments: {' '.join(rest)}")
     if args.command == "paper":

@@ -123,11 +123,6 @@ def test_cli_paper_prints_both_columns(capsys):
     assert math.isfinite(float(recomputed))
 
 
-def test_cli_datasheet_not_built_exits_2(capsys):
-    assert cli.main(["datasheet"]) == 2
-    assert "peak-range datasheet: not built yet (signoff/pending)" in capsys.readouterr().err
-
-
 def test_cli_routes_size_and_characterise(tmp_path, capsys):
     # Bad input reaches each command's own check: a clear error, exit 2.
     assert cli.main(["size", "--c", "0", "--out", str(tmp_path / "d.json")]) == 2

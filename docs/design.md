@@ -6,11 +6,11 @@ docs/attempts/row3_long_mn_short_mp/design.json). The layout reads that
 record and the xschem schematic is drawn with the same sizes. signoff's drc,
 lvs and pex pass on it and the area is 1109.9 um2 against the specification's
 3000 um2 (`signoff run signoff/gmc_integrator.toml --only drc,lvs,pex`,
-2026-12-23). Every figure below is on the kit's combined library, with each finger's
+2026-12-24). Every figure below is on the kit's combined library, with each finger's
 junctions in the tool's characterisation (issue 12), which
 signoff loads, with gmin 1e-16 S (issue 9), and is the study's measurement
 (ngspice on the schematic with the attempt's sizes at the 15 corners, `make
-study-runs`, run of 2026-12-23) unless it says "predicted". The study is not
+study-runs`, run of 2026-12-24) unless it says "predicted". The study is not
 signoff's benches: rows 1 to 6 are judged by those, on the extracted block
 (below).
 
@@ -85,7 +85,7 @@ worse.
 
 ## signoff's figures on the extracted block
 
-`signoff run signoff/gmc_integrator.toml` (run of 2026-12-23, SIGNOFF OPEN)
+`signoff run signoff/gmc_integrator.toml` (run of 2026-12-24, SIGNOFF OPEN)
 measures every binding row at the 15 corners on the extracted netlist with
 the project's four benches. Worst figure and corner:
 

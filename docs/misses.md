@@ -5,8 +5,8 @@ CI. Each names the test or run that shows it.
 
 | where | what misses | shown by |
 |---|---|---|
-| kappa and I0 against a second simulation, spans 1.0 V and 0.5 V | on the block of issue 10 (MN 0.42/20 um, MP 4/4 um x 2, fixed well; `make pair-check` of 2026-12-23, fits with each finger's junctions): at 1.0 V Isum from the fitted kappa and I0 is 758% high and gm 1582% high, the devices out of weak inversion, where one exponential does not hold; at 0.5 V gm is 12.4% high and Isum 8.0%, past the 10% bar. 0.25 V is met (8.7%, 7.7%); before the junctions were in the fits it missed (10.7%). The sizing reads the simulated tables, not these fits | tests/test_pair_check.py (xfail, strict) |
-| sizing and the study, row 1 | no searched size meets row 1's floor: the sizing's 10206 candidates (search of 2026-12-23, with each finger's junctions) predict none under 226 Hz, none under 621 Hz among those that meet the top of the band, and none under 3.4 kHz among those that also meet row 3; eight attempts measured by the study all miss it, best 1875 Hz (tie_fixed_well, fs 85 C), the block 35.0 kHz in the study and 33.2 kHz on the extracted netlist (signoff run of 2026-12-23) | docs/design.md, docs/study.md |
+| kappa and I0 against a second simulation, spans 1.0 V and 0.5 V | on the block of issue 10 (MN 0.42/20 um, MP 4/4 um x 2, fixed well; `make pair-check` of 2026-12-24, fits with each finger's junctions): at 1.0 V Isum from the fitted kappa and I0 is 758% high and gm 1582% high, the devices out of weak inversion, where one exponential does not hold; at 0.5 V gm is 12.4% high and Isum 8.0%, past the 10% bar. 0.25 V is met (8.7%, 7.7%); before the junctions were in the fits it missed (10.7%). The sizing reads the simulated tables, not these fits | tests/test_pair_check.py (xfail, strict) |
+| sizing and the study, row 1 | no searched size meets row 1's floor: the sizing's 10206 candidates (search of 2026-12-24, with each finger's junctions) predict none under 226 Hz, none under 621 Hz among those that meet the top of the band, and none under 3.4 kHz among those that also meet row 3; eight attempts measured by the study all miss it, best 1875 Hz (tie_fixed_well, fs 85 C), the block 35.0 kHz in the study and 33.2 kHz on the extracted netlist (signoff run of 2026-12-24) | docs/design.md, docs/study.md |
 | sizing, row 3 by prediction | the sizing's own pick (docs/attempts/sizing_default) meets row 3 by prediction by 0.13 dB (10.15 mV, fs -20 C) and misses it measured (9.71 mV, the tool 4.5% high there); the tool reads the 2% input up to 9% high at the cold corners of some sizes (tie_centred), so a pick with a thin margin lands on either side. The block was chosen from measured attempts instead | docs/study.md |
 | the tool against the study, fc past 20% | fc_floor_hz: sizing_default at ff 85 C (-22.4%) and fs 85 C (-26.1%); row3_wide_mp at ff 85 C (-20.8%) and fs 85 C (-23.5%). The tool reads the hot floors of wide pfets low: the leakage that sets them is not in the tables' drain factor, taken at one Vgs. fc_top is within 3% everywhere | docs/study.md (each attempt's "Tool error past" line) |
 | the tool against the study, a2pct past 7% | tie_centred: tt, ss, ff and fs -20 C (+7.0 to +8.7%, the tool high); tie_source: fs 85 C (-15.1%); row3_long_mn_short_mp (the block): tt, ss, ff, sf and fs -20 C (-7.3 to -8.3%, the tool low, on the safe side); row3_wide_mp: fs 85 C (+18.5%); row3_centred: every -20 C corner, ff 85 C and fs 27 C (-8.3 to -13.1%) and fs 85 C (+29.9%). At 85 C these corners read rows 2 to 4 at the floor span, out of weak inversion | docs/study.md |
@@ -17,10 +17,11 @@ CI. Each names the test or run that shows it.
 | laws brief | the brief asked for the bias point to move toward the weaker device's rail with unequal I0; the law moves it toward the stronger device's rail (Vo = (VN + VP)/2 + Ut ln(I0p/I0n)/(2 kappa) for a saturated source-tied pair). The test holds the law's sense | tests/test_laws.py |
 | characterisation, sweep reader (mended) | a wrdata sweep with a row cut short raised numpy's ValueError, not SpiceError, so `peak-range characterise` ended in a traceback. Found by the test written for it; read_sweep now turns it into a SpiceError naming the file, and the test passes | tests/test_characterise.py::test_a_sweep_cut_short_fails_as_a_spice_error |
 | tests, pytest.approx (mended) | pytest.approx adds an absolute tolerance of 1e-12 to its relative one unless told abs=0. In SI units that swamps fA currents, fS conductances and pF capacitances: 45 comparisons of the suite could not fail for such values (the MiM's 999 fF against anything within 1 pF; a g_out of 7.8e-18 S against 6.4e-18 S). Each now has abs=0 and passes on the clean tree | tests/test_laws.py, test_characterise.py, test_distortion.py, test_noise.py, test_ratios.py, test_sizing.py, test_spice.py, test_layout_primitives.py |
-| the tool against the extracted block, row 5 (mended) | the first `signoff run` with the ac bench read fc_error_pct 86% at ss_m20c: the extracted netlist gives each finger its source and drain junctions (ad, as, pd, ps), and the characterisation had none, so the kit's model took default junctions whose leakage, at 8 fA, held the floor span at 0.200 V where the extracted block's is 0.285 V. The characterisation and the study's netlists now give each finger the junctions Magic extracts for an end diffusion (0.29 um x W); row 5 is then 9.0% worst (fs_m20c). For F fingers this counts F end diffusions where the layout shares some: up to twice the junction area at OUT | `signoff run` of 2026-12-23; tests/test_search.py::test_the_study_draws_fingers_as_parallel_fingers |
+| the tool against the extracted block, row 5 (mended) | the first `signoff run` with the ac bench read fc_error_pct 86% at ss_m20c: the extracted netlist gives each finger its source and drain junctions (ad, as, pd, ps), and the characterisation had none, so the kit's model took default junctions whose leakage, at 8 fA, held the floor span at 0.200 V where the extracted block's is 0.285 V. The characterisation and the study's netlists now give each finger the junctions Magic extracts for an end diffusion (0.29 um x W); row 5 is then 9.0% worst (fs_m20c). For F fingers this counts F end diffusions where the layout shares some: up to twice the junction area at OUT | `signoff run` of 2026-12-24; tests/test_search.py::test_the_study_draws_fingers_as_parallel_fingers |
 | fault nfet_tenth_width through row 5 | its copy cannot simulate: a tenth of MN's one 0.42 um finger is under the kit's model floor, and signoff counts the crash as no catch; on signoff/pending as gmc_integrator:faults:nfet_tenth_width_fc. The lvs entry catches the fault | `signoff run` (faults) |
-| row 1's floor on the extracted block | 33.18 kHz at fs_85c (worst), missed at the five 85 C corners and fs 27 C; the stretch row's 20 Hz is missed at seven corners. Out of reach within the searched space (docs/design.md); signoff/pending keeps the row | `signoff run` of 2026-12-23 |
+| row 1's floor on the extracted block | 33.18 kHz at fs_85c (worst), missed at the five 85 C corners and fs 27 C; the stretch row's 20 Hz is missed at seven corners. Out of reach within the searched space (docs/design.md); signoff/pending keeps the row | `signoff run` of 2026-12-24 |
 | the three attempts for row 1's floor | floor_long_pair_top_kept: floor 626.3 Hz worst (sf_85c), missed at 4 corners; floor_narrowest_pair: floor 220.7 Hz (fs_85c), missed at 1 corner, top 3861 Hz (ss_m20c), missed at 5; floor_centred_wide_mn: floor 729.2 Hz (sf_85c), missed at 4, top 10493 Hz, missed at 2, and row 5 28.9% (ff_85c), missed at 13 corners (the tool reads its fc 12 to 29% low, likely MN's gate capacitance taken at one operating point) | `make attempt-sims` (signoff sim ac at 15 corners), each attempt's measured_ac.csv |
+| the Verilog-A model against the transistor netlist | 1 of 27 figures met (a2pct at tt_27c's floor span, +0.7%); the bars are the issue's: fc 5%, noise 0.5 dB, a2pct 5%. Worst: fc +3241% (fs_85c, 1.0 V, out of weak inversion), noise +36.6 dB (ss_m20c, floor: the kit's channel noise is far below 2qI at sub-pA), a2pct +149% (fs_85c, 1.0 V). Away from 1.0 V: fc +5 to +38%, a2pct -22 to +6%, noise -0.9 to -2 dB at 1 kHz. The model takes one window-fitted kappa a device (0.774 and 0.744 at tt_27c against local 0.713 and 0.712), so its current and fc run high; three tt_27c figures are strict xfails | `make va-check` (peak_range.vamodel check), tests/test_vamodel.py |
 
 ## Mutants that lived (issue 9, item 10)
 

@@ -1,6 +1,6 @@
 # Sizing for the default target
 
-Command, run on 2026-12-23 from the project's root after `make characterise`
+Command, run on 2026-12-24 from the project's root after `make characterise`
 (issue 9: the combined model set, gmin 1e-16 S, the checked readers, the
 1 kHz span within 0.5%):
 
