@@ -81,15 +81,22 @@ def fc_from_response(freq_hz, mag) -> float:
     return float(math.exp(x[0] + (a_x + b_x) / 2))
 
 
+def read_wrdata(path: str, error=None) -> np.ndarray:
+    """The numbers of a `wrdata` file (single scale, vector names on the first line); a missing file or a
+    cell that is not a number raises error (BenchError unless told)."""
+    error = error or BenchError
+    if not os.path.isfile(path):
+        raise error(f"ngspice wrote no {path}")
+    try:
+        return np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as why:
+        raise error(f"{path} is not a table of numbers ({why})") from None
+
+
 def read_response(folder: str, name: str) -> float:
     """fc from a deck's `wrdata ac_NAME.txt mag` file (single scale, vector names)."""
     path = os.path.join(folder, f"ac_{name}.txt")
-    if not os.path.isfile(path):
-        raise BenchError(f"ngspice wrote no {path}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as why:
-        raise BenchError(f"{path} is not a table of numbers ({why})") from None
+    data = read_wrdata(path)
     if data.shape[1] != 2 or data.shape[0] < 2:
         raise BenchError(f"{path}: expected two columns (frequency, magnitude), found {data.shape[1]}")
     return fc_from_response(data[:, 0], data[:, 1])
@@ -218,12 +225,7 @@ SWEEP_HALF_V, SWEEP_STEP_V = 0.2, 0.25e-3  # the held-output sweep, architecture
 def read_transfer(folder: str) -> tuple[np.ndarray, np.ndarray]:
     """(V(IN), the held source's current) from the dc bench's `wrdata transfer.txt i(vhold)`."""
     path = os.path.join(folder, "transfer.txt")
-    if not os.path.isfile(path):
-        raise BenchError(f"ngspice wrote no {path}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as why:
-        raise BenchError(f"{path} is not a table of numbers ({why})") from None
+    data = read_wrdata(path)
     expected = int(round(2 * SWEEP_HALF_V / SWEEP_STEP_V)) + 1
     if data.shape != (expected, 2) or not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: expected {expected} finite rows of two columns, found {data.shape}")

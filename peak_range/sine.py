@@ -180,12 +180,8 @@ def read_waveform(path: str, f_hz: float = F_SINE_HZ, settle_periods: int = SETT
     window is the last `periods` periods without the end point (which repeats
     the window's first phase). A file off that grid is refused, not resampled.
     """
-    if not os.path.isfile(path):
-        raise SineError(f"ngspice wrote no {path}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as why:
-        raise SineError(f"{path} is not a table of numbers ({why})") from None
+    from peak_range import benches  # benches imports this module
+    data = benches.read_wrdata(path, SineError)
     if data.shape[1] != 3:
         raise SineError(f"{path}: expected three columns (time, i(vhold), v(in)), found {data.shape[1]}")
     if not np.all(np.isfinite(data)):

@@ -10,7 +10,6 @@ k), so the headroom is min(a, 1 - a) span/Ut and the floor span is
 = (k_low + k_high) span/(2 pi C).
 """
 
-import json
 import math
 import os
 
@@ -198,37 +197,6 @@ def test_1_khz_not_reached_by_1_8_v_is_read_there_with_a_note(tmp_path):
 
 
 # ---- The bench on the block's schematic (ngspice) --------------------------------------------
-
-def block_netlist(folder) -> str:
-    """The block's subcircuit with the design record's sizes, as the schematic draws them (m = fingers)."""
-    with open("design/gmc_integrator.json", encoding="utf-8") as stream:
-        record = json.load(stream)
-    template = (".subckt gmc_integrator IN OUT VP VN VNW VSUB\n"
-                "XMP OUT IN VP VNW sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 m=1\n"
-                "XMN OUT IN VN VSUB sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 m=1\n"
-                "XCI OUT VSUB sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1\n.ends\n")
-    path = os.path.join(folder, "cells.spice")
-    with open(path, "w", encoding="utf-8") as stream:
-        stream.write(study.sized_netlist(template, record))
-    return path
-
-
-@pytest.fixture
-def signoff_like(tmp_path, monkeypatch, characterised):
-    """The environment signoff gives a command bench at tt 27 C, with the block's schematic as the netlist."""
-    folder = tmp_path / "run"
-    folder.mkdir()
-    models = spice.write_models(str(folder), "tt")
-    header = folder / "header.spice"
-    header.write_text(f'.include "{models}"\n.option seed=1 gmin=1e-16\n.temp 27\n.param vdd=1.0\n')
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", block_netlist(str(folder)))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_27c")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
-    monkeypatch.setenv("PEAK_RANGE_PROCESS_DATA", os.path.dirname(characterised))
-    return folder
-
 
 def run_bench(name, capsys) -> dict:
     """Run one bench as signoff would; it must launch ngspice once. Returns its printed figures."""

@@ -6,9 +6,7 @@ from the formula: a transconductance G answers A sin(wt) with
 |G| A sin(wt + arg G). Hand values are in the comments.
 """
 
-import json
 import math
-import os
 import types
 
 import numpy as np
@@ -327,31 +325,11 @@ def test_the_bench_reads_the_hand_circuits_distortion(tmp_path):
 
 # ---- The bench on the block's schematic at tt 27 C (ngspice) ------------------------------------
 
-def block_netlist(folder) -> str:
-    """The block's subcircuit with the design record's sizes, as tests/test_benches.py draws it."""
-    with open("design/gmc_integrator.json", encoding="utf-8") as stream:
-        record = json.load(stream)
-    template = (".subckt gmc_integrator IN OUT VP VN VNW VSUB\n"
-                "XMP OUT IN VP VNW sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 m=1\n"
-                "XMN OUT IN VN VSUB sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 m=1\n"
-                "XCI OUT VSUB sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1\n.ends\n")
-    path = os.path.join(folder, "cells.spice")
-    with open(path, "w", encoding="utf-8") as stream:
-        stream.write(study.sized_netlist(template, record))
-    return path
-
-
 @pytest.mark.ngspice
-def test_the_sine_bench_on_the_block_launches_once(tmp_path, characterised):
-    # The environment signoff gives a bench at tt 27 C (tests/test_benches.py, signoff_like).
-    folder = tmp_path / "run"
-    folder.mkdir()
-    models = spice.write_models(str(folder), "tt")
-    header = folder / "header.spice"
-    header.write_text(f'.include "{models}"\n.option seed=1 gmin=1e-16\n.temp 27\n.param vdd=1.0\n')
-    tool = benches.Tool("tt_27c", data_folder=os.path.dirname(characterised))
+def test_the_sine_bench_on_the_block_launches_once(signoff_like):
+    # The environment signoff gives a bench at tt 27 C (tests/conftest.py, signoff_like).
     benches.LAUNCHES.clear()
-    lines = sine.run_sine(settings_for(folder, header, block_netlist(str(folder))), tool)
+    lines = sine.run_sine(benches.environment(), benches.Tool("tt_27c"))
     assert benches.LAUNCHES == ["sine"]
     printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
     for name in ("a2pct_mv", "dldr_db", "dfdr_db", "vn_rms_uv", "span_1khz_v", "fc_used_hz"):
