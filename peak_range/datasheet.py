@@ -43,7 +43,7 @@ import sys
 
 import numpy as np
 
-from peak_range import benches, mc, sine, spec
+from peak_range import benches, inputs, mc, sine, spec
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "gmc_integrator"
@@ -90,13 +90,7 @@ def _text(path: str, what: str) -> str:
 
 
 def _number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: {text} is not finite")
-    return value
+    return inputs.cell(text, f"{where}:", DatasheetError)
 
 
 def read_report(run: str) -> dict:

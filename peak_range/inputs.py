@@ -1,4 +1,4 @@
-"""Input checks shared by the equation modules: a clear ValueError for bad input."""
+"""Input checks shared by the modules: a clear error for bad input."""
 
 from __future__ import annotations
 
@@ -26,4 +26,15 @@ def kappa(value) -> float:
     number = real("kappa", value)
     if not 0.0 < number <= 1.0:
         raise ValueError(f"kappa must lie in (0, 1], got {value!r}")
+    return number
+
+
+def cell(text: str, where: str, error=ValueError) -> float:
+    """A table's cell as a finite number; otherwise error names where it stands and what it holds."""
+    try:
+        number = float(text)
+    except ValueError:
+        raise error(f"{where} {text!r} is not a number") from None
+    if not math.isfinite(number):
+        raise error(f"{where} {text} is not finite")
     return number

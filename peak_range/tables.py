@@ -15,12 +15,12 @@ the command that wrote it.
 
 from __future__ import annotations
 
-import math
 import os
 
 import numpy as np
 
 from peak_range import characterise as ch
+from peak_range import inputs
 
 # The sweeps' axes are printed to 10 digits (numdgt=10); 1 uV is far below a step and far above the rounding.
 AXIS_MATCH_V = 1e-6
@@ -90,14 +90,7 @@ def _csv(path: str, columns: tuple, what: str) -> list[tuple[int, dict]]:
 def _numbers(path: str, number: int, row: dict, keys) -> None:
     """Turn the named cells into finite floats in place."""
     for key in keys:
-        text = row[key]
-        try:
-            value = float(text)
-        except ValueError:
-            raise TableError(f"{path} line {number}: {key} {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise TableError(f"{path} line {number}: {key} {text} is not finite")
-        row[key] = value
+        row[key] = inputs.cell(row[key], f"{path} line {number}: {key}", TableError)
 
 
 def _positive(path: str, number: int, row: dict, keys) -> None:

@@ -51,7 +51,7 @@ import shutil
 import subprocess
 import sys
 
-from peak_range import benches, characterise as ch, sizing, spice, study, tables
+from peak_range import benches, characterise as ch, inputs, sizing, spice, study, tables
 from peak_range.layout import gmc_integrator as block
 from peak_range.layout import primitives
 
@@ -205,13 +205,7 @@ def read_params(path: str, corner: str) -> dict:
             raise VaModelError(f"{path} line {number}: a second row for {corner}")
         row = {"corner": cells[0], "process": cells[1]}
         for name, text in zip(COLUMNS[2:], cells[2:]):
-            try:
-                value = float(text)
-            except ValueError:
-                raise VaModelError(f"{path} line {number}: {name} {text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise VaModelError(f"{path} line {number}: {name} {text} is not finite")
-            row[name] = value
+            row[name] = inputs.cell(text, f"{path} line {number}: {name}", VaModelError)
         for name in PARAM_NAMES:
             low_ok = row[name] >= 0 if name.startswith(("c_", "kf_")) else row[name] > 0
             if not low_ok or (name.startswith("kappa_") and row[name] > 1):

@@ -21,8 +21,12 @@ FIGURE_NAMES = ("fc_against_span", "noise_tt_27c", "distortion_against_amplitude
 
 
 def run_copy(tmp_path):
+    """The fixture run laid out as signoff leaves it: its bench logs are committed as command_log.txt (the
+    project commits no .log file) and take their run's name, command.log, here."""
     run = tmp_path / "run"
     shutil.copytree(FIXTURE, run)
+    for path in run.rglob("command_log.txt"):
+        path.rename(path.with_name("command.log"))
     os.utime(run / "report.json", (RUN_END_S, RUN_END_S))
     return run
 
