@@ -26,7 +26,7 @@ $(BUILD)/.installed: pyproject.toml
 	touch $@
 
 test: install
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS)
 
 # kappa and I0 of the lvt devices at the 15 corners (one ngspice launch a corner).
 CHAR_TABLES := kappa_i0.csv device_caps.csv flicker.csv drain.csv threshold_moves.csv
@@ -79,10 +79,10 @@ $(OSDI): views/$(CELL).va
 va-check: install $(OSDI)
 	$(PYTHON) -m peak_range.vamodel check --osdi $(OSDI) --work $(BUILD)/va_check
 
-# The bank of tests/cases/bank_100.txt tuned by the tool at the 15 corners, then channels 1, 25, 50, 75
-# and 100 at tt_27c, ss_m20c and fs_85c by ngspice's bisection on the schematic (one launch a corner):
-# both spans, their difference in mV, both CPU times (issue 11, item 6). Not a timed test; exits 1
-# while a channel misses 5 mV or the two flag it differently.
+# The bank of tests/cases/bank_100.txt tuned by the tool at the 15 corners, then at tt_27c, ss_m20c and
+# fs_85c five channels by ngspice's bisection on the schematic (one launch a corner), picked at each corner
+# between the tool's floor and top there: both spans, their difference in mV, both CPU times. Not a timed
+# test; exits 1 while a channel misses 5 mV, the two flag it differently, or a corner compares nothing.
 bench-tune: install $(NETLIST)
 	$(PYTHON) -m peak_range.tune bench $(DESIGN) --fc-list tests/cases/bank_100.txt --netlist $(NETLIST) \
 	  --work $(BUILD)/tune --out $(BUILD)/tune/bank_100.csv
@@ -97,7 +97,8 @@ $(PROCESS_DATA)/complete: peak_range/characterise.py peak_range/templates/charac
 	$(PYTHON) -m peak_range.characterise --out $(PROCESS_DATA)/data --work $(PROCESS_DATA)/runs --jobs $(JOBS)
 	touch $@
 
-# Remake the committed tables (in build/process_data) and compare them with data/.
+# Remake the committed tables (in build/process_data) and compare them with data/ by value
+# (peak_range.generated: numbers to a relative 1e-5, text and comment lines exactly).
 check-generated: install process-data
 	$(PYTHON) -m peak_range.generated data $(PROCESS_DATA)/data $(CHAR_TABLES)
 
@@ -150,18 +151,36 @@ check-layout: $(GDS)
 
 # 300 mismatch samples of the ac bench at tt 27 C on the extracted block, and their summary (mean, sigma,
 # sigma/mean of fc at the tool's 1 kHz span, a histogram in build/mc/); CI draws the locked 30 in signoff run.
+# The summary is given the same count, and fails on any other count of samples or a gap in their numbers.
 mc: all
 	signoff sim signoff/$(CELL).toml ac --corner tt_27c --samples 300
-	$(PYTHON) -m peak_range.mc --spec $(BUILD)/signoff/$(CELL).sim.ac/spec --png $(BUILD)/mc/fc_fixed_span.png
+	$(PYTHON) -m peak_range.mc --samples 300 --spec $(BUILD)/signoff/$(CELL).sim.ac/spec \
+	  --png $(BUILD)/mc/fc_fixed_span.png
 
 signoff: all
 	signoff run signoff/$(CELL).toml
 
-# The datasheet, docs/datasheet.md and its plots docs/datasheet/*.png, from the last signoff run's
-# tables and the benches' printed sweeps (peak_range.datasheet); it names that run. It runs no
-# simulation: `make signoff` first. A missing or garbled table stops it, and nothing is written.
+# The datasheet, build/datasheet/datasheet.md with each plot's PNG and its points' CSV in
+# build/datasheet/datasheet/, from the last signoff run's tables and the benches' printed sweeps
+# (peak_range.datasheet); it names that run. It runs no simulation: `make signoff` first. A missing
+# or garbled table stops it, and nothing is written.
+DATASHEET := $(BUILD)/datasheet/datasheet.md
+.PHONY: datasheet-check datasheet-update
 datasheet: install
-	$(PYTHON) -m peak_range.cli datasheet $(BUILD)/signoff/$(CELL) --out docs/datasheet.md
+	rm -rf $(BUILD)/datasheet
+	$(PYTHON) -m peak_range.cli datasheet $(BUILD)/signoff/$(CELL) --out $(DATASHEET)
+
+# The built datasheet against the committed docs/datasheet.md: figures to 1e-4, plots by their points,
+# the run and date lines left out (peak_range.datasheet_check). Exits 1 while the committed copy is stale.
+datasheet-check: datasheet
+	$(PYTHON) -m peak_range.datasheet_check $(DATASHEET) docs/datasheet.md
+
+# The only target that rewrites docs/datasheet.md and docs/datasheet/.
+datasheet-update: datasheet
+	rm -rf docs/datasheet
+	mkdir -p docs/datasheet
+	cp $(BUILD)/datasheet/datasheet/*.png $(BUILD)/datasheet/datasheet/*.csv docs/datasheet/
+	cp $(DATASHEET) docs/datasheet.md
 
 clean:
 	rm -rf $(BUILD)

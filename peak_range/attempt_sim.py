@@ -2,26 +2,30 @@
 
     python3 -m peak_range.attempt_sim ATTEMPT_DIR [...]
 
-Architecture, section 3 ("Rows out of reach"): a row is named out of reach
-only on signoff's own figures, each attempt measured by `signoff sim` with
-that row's bench. For each attempt folder (holding design.json, written by
-`peak-range size --candidate`) this
+A row is named out of reach only on signoff's own figures, each attempt
+measured by `signoff sim` with that row's bench. For each attempt folder
+(holding design.json, written by `peak-range size --candidate`) this
 
 1. copies the project's tracked sources (`git ls-files`) to a scratch copy
    build/attempt_sim/NAME/, and links build/process_data into it, so that the
    bench's tool reads its tables without characterising again;
 2. puts the attempt's design.json there as design/gmc_integrator.json and
    redraws xschem/gmc_integrator.sch with its sizes (resize_schematic);
-3. runs `make netlist layout check-layout` in the copy;
+3. runs `make netlist layout check-layout` in the copy, which must leave the
+   netlist and the GDS;
 4. runs `signoff sim signoff/gmc_integrator.toml ac --samples 0` in the copy
-   (all 15 corners, on the extracted netlist, after LVS);
+   (all 15 corners, on the extracted netlist, after LVS), which must leave one
+   run folder a corner and print one line a corner, one verdict (met or
+   missed) for each of the specification's ac rows and its closing line on
+   extracted netlists;
 5. writes into the attempt folder signoff_sim_ac.txt (the command's output)
    and measured_ac.csv (corner, fc_top_hz, fc_floor_hz, floor_span_v,
    fc_error_pct), read from each corner's command.log.
 
 The project's own design record, schematic and signoff files are never
 touched. A failed step stops with its reason and exit 1; the row's misses are
-figures, not failures.
+figures, not failures. No step has a clock: each is held by what it must
+leave, and signoff bounds its own tool runs.
 """
 
 from __future__ import annotations
@@ -46,19 +50,23 @@ DESIGN = os.path.join("design", f"{CELL}.json")
 CONFIG = os.path.join("signoff", f"{CELL}.toml")
 SIGNOFF_SIM = ["signoff", "sim", CONFIG, "ac", "--samples", "0"]
 MAKE = ["make", "netlist", "layout", "check-layout"]
+# What the make step must leave in the copy.
+MAKE_LEAVES = (os.path.join("build", "netlist", f"{CELL}.spice"), os.path.join("build", "gds", f"{CELL}.gds"))
 # Where signoff sim leaves each corner's run and its LVS (in the copy).
 SIM_FOLDER = os.path.join("build", "signoff", f"{CELL}.sim.ac")
 RUNS = os.path.join(SIM_FOLDER, "spec", "ac")
 NETGEN_OUT = os.path.join(SIM_FOLDER, "cells", CELL, "netgen.out")
 LVS_MATCH = "Final result: Circuits match uniquely."
 ROW_MISSED = re.compile(r"^row \S+, missed:", re.M)
+CORNER_LINE = re.compile(r"^ac (\S+): ", re.M)
+VERDICT_LINE = re.compile(r"^row (\S+), ([^:]+): ", re.M)
+VERDICTS = ("met", "missed")
+CLOSING_LINE = re.compile(r"^Not a sign-off\. Extracted netlists; ", re.M)
 FIGURES = ("fc_top_hz", "fc_floor_hz", "floor_span_v", "fc_error_pct")
 # The bench's tool figure that must equal the attempt's own prediction: it shows the bench read the
 # attempt's record, not the project's.
 TOOL_TOP = "top_fc_tool_hz"
 TOOL_TOP_TOLERANCE = 1e-3  # relative; the bench prints six digits
-MAKE_TIMEOUT_S = 30 * 60
-SIGNOFF_TIMEOUT_S = 90 * 60
 
 
 class AttemptSimError(RuntimeError):
@@ -208,6 +216,53 @@ def check_tool_read_the_attempt(figures: dict[str, dict[str, float]], design: di
                                   f"record {want:.6g} Hz: the bench did not read the attempt's design record")
 
 
+def ac_rows(table: dict | None = None) -> list[str]:
+    """The specification's rows that signoff sim of the ac bench with --samples 0 judges: every ac row
+    that draws no mismatch samples."""
+    table = spec.read() if table is None else table
+    return [entry["name"] for entry in table.get("spec", [])
+            if str(entry.get("figure", "")).startswith("ac.") and not entry.get("samples")]
+
+
+def _counted(found: list[str], wanted: list[str], what: str) -> None:
+    missing = [name for name in wanted if name not in found]
+    extra = sorted({name for name in found if name not in wanted})
+    twice = sorted({name for name in found if found.count(name) > 1})
+    if missing or extra or twice:
+        said = [f"no {what} for {', '.join(missing)}"] * bool(missing) + \
+               [f"{what} for {', '.join(extra)}, which were not asked for"] * bool(extra) + \
+               [f"{what} twice for {', '.join(twice)}"] * bool(twice)
+        raise AttemptSimError(f"{len(found)} {what}s where {len(wanted)} were wanted: {'; '.join(said)}")
+
+
+def check_runs(runs_folder: str, corners: list[str]) -> None:
+    """signoff sim left one run folder a corner, no more and no fewer."""
+    if not os.path.isdir(runs_folder):
+        raise AttemptSimError(f"no run folders at {runs_folder}")
+    _counted(sorted(os.listdir(runs_folder)), corners, "run folder")
+
+
+def check_sim_output(text: str, corners: list[str], rows: list[str]) -> None:
+    """signoff sim printed one line a corner, one verdict (met or missed) a row, and its closing line on
+    extracted netlists: the run finished and its verdicts were read."""
+    _counted(CORNER_LINE.findall(text), corners, "corner line")
+    verdicts = VERDICT_LINE.findall(text)
+    _counted([name for name, _ in verdicts], rows, "verdict line")
+    for name, verdict in verdicts:
+        if verdict not in VERDICTS:
+            raise AttemptSimError(f"row {name}: verdict {verdict!r}, not one of {', '.join(VERDICTS)}")
+    if len(CLOSING_LINE.findall(text)) != 1:
+        raise AttemptSimError("no closing line 'Not a sign-off. Extracted netlists; ...': the run did not finish "
+                              "on the extracted netlist")
+
+
+def check_make_left(copy: str) -> None:
+    missing = [name for name in MAKE_LEAVES if not os.path.isfile(os.path.join(copy, name))
+               or os.path.getsize(os.path.join(copy, name)) == 0]
+    if missing:
+        raise AttemptSimError(f"`{' '.join(MAKE)}` left no {', '.join(missing)}")
+
+
 def lvs_result(path: str) -> str:
     """netgen's final line ("Final result: ...") of signoff's LVS in the copy."""
     try:
@@ -236,21 +291,18 @@ def _relative(path: str) -> str:
     return os.path.relpath(os.path.abspath(path), ROOT)
 
 
-def _run(argv: list[str], cwd: str, timeout_s: float, what: str) -> subprocess.CompletedProcess:
+def _run(argv: list[str], cwd: str, what: str) -> subprocess.CompletedProcess:
     # The copy's make is its own: no flags or job server from a make that may have started this one.
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     try:
-        done = subprocess.run(argv, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              timeout=timeout_s)
+        done = subprocess.run(argv, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise AttemptSimError(f"{what}: {argv[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise AttemptSimError(f"{what}: no answer in {timeout_s:g} s") from None
     return done
 
 
 def tracked_files(root: str) -> list[str]:
-    done = _run(["git", "ls-files", "-z"], root, 60, "git ls-files")
+    done = _run(["git", "ls-files", "-z"], root, "git ls-files")
     if done.returncode != 0:
         raise AttemptSimError(f"git ls-files failed in the project: {done.stdout.strip()}")
     return [name for name in done.stdout.split("\0") if name]
@@ -299,15 +351,19 @@ def measure(attempt: str, corners: list[str]) -> dict[str, dict[str, float]]:
         stream.write(schematic)
 
     print(f"{name}: {' '.join(MAKE)}")
-    done = _run(MAKE, copy, MAKE_TIMEOUT_S, " ".join(MAKE))
+    done = _run(MAKE, copy, " ".join(MAKE))
     with open(os.path.join(copy, "build", "make.log"), "w", encoding="utf-8") as stream:
         stream.write(done.stdout)
     if done.returncode != 0:
         tail = "\n".join(done.stdout.strip().splitlines()[-15:])
         raise AttemptSimError(f"{name}: `{' '.join(MAKE)}` failed (exit {done.returncode}) in {copy_name}:\n{tail}")
+    try:
+        check_make_left(copy)
+    except AttemptSimError as why:
+        raise AttemptSimError(f"{name}: {why} in {copy_name}") from None
 
     print(f"{name}: {' '.join(SIGNOFF_SIM)}")
-    done = _run(SIGNOFF_SIM, copy, SIGNOFF_TIMEOUT_S, " ".join(SIGNOFF_SIM))
+    done = _run(SIGNOFF_SIM, copy, " ".join(SIGNOFF_SIM))
     output = shorten_paths(done.stdout, copy, copy_name)
     with open(os.path.join(attempt, "signoff_sim_ac.txt"), "w", encoding="utf-8") as stream:
         stream.write(f"# `{' '.join(SIGNOFF_SIM)}` in the scratch copy {copy_name} "
@@ -320,6 +376,8 @@ def measure(attempt: str, corners: list[str]) -> dict[str, dict[str, float]]:
         raise AttemptSimError(f"{name}: `{' '.join(SIGNOFF_SIM)}` failed (exit {done.returncode}) with no row "
                               f"missed; {kept}")
     try:
+        check_runs(os.path.join(copy, RUNS), corners)
+        check_sim_output(done.stdout, corners, ac_rows())
         figures = read_runs(os.path.join(copy, RUNS), corners)
         lvs = lvs_result(os.path.join(copy, NETGEN_OUT))
     except AttemptSimError as why:

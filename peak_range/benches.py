@@ -1,7 +1,6 @@
-"""The signoff benches of gmc_integrator, in command form: `python3 -m peak_range.benches ac|noise`.
+"""The signoff benches of gmc_integrator, in command form: `python3 -m peak_range.benches ac|noise|dc|sine`.
 
-Architecture, sections 4 (measurement definitions) and 5 (benches). signoff
-runs each bench once a corner and a mismatch sample, from the project's root,
+signoff runs each bench once a corner and a mismatch sample, from the project's root,
 with SIGNOFF_HEADER (its models, seed, options and temperature), SIGNOFF_NETLIST
 (the netlist under test: the extracted one in a full run), SIGNOFF_DIR (the run
 folder) and SIGNOFF_CORNER set. Each bench renders its deck template from
@@ -15,7 +14,9 @@ data of the corner named by SIGNOFF_CORNER (peak_range.sizing.predict_at),
 never from the netlist under test: the half-area MiM fault changes the netlist
 and not the record, so the measured fc moves and the prediction does not.
 The process data is build/process_data (`make process-data`), or the folder
-named by PEAK_RANGE_PROCESS_DATA.
+named by PEAK_RANGE_PROCESS_DATA. Where a span lies past the tables (a floor
+or a 1 kHz span read at 1.8 V), the measured figures print and the tool's
+prediction there is a note; a row-5 figure then names the point it leaves out.
 """
 
 from __future__ import annotations
@@ -28,20 +29,24 @@ import sys
 import numpy as np
 
 from peak_range import characterise as ch
-from peak_range import physics, process_data, sizing, spice
+from peak_range import distortion, physics, process_data, ratios, sine, sizing, spice
 from peak_range.layout import gmc_integrator as block
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = ("ac", "noise", "dc", "sine")
 DESIGN = os.path.join(ROOT, "design", "gmc_integrator.json")
 PROCESS_DATA = os.path.join(ROOT, "build", "process_data")
-# Architecture, section 4.
+# the ac sweep and the searches
 F_START_HZ, F_STOP_HZ, POINTS_PER_DECADE = 1e-3, 10e6, 20
 SPAN_MIN_V, SPAN_MAX_V = 1e-3, 1.8
 SEARCH_STEPS = 40
 HEADROOM_UT = 4.0
 READ_FC_HZ = 1e3
 NOISE_BAND_HZ = (1.0, 1e5)
+# Refuse a response whose log-log slope between its first two points exceeds this: a single pole at
+# 15 mHz has that slope at 1 mHz and reads 0.45% high, inside the 1 kHz search's 0.5% (2 mHz reads 22%).
+FLAT_SLOPE = 5e-3
+FC_POINTS = (("floor", "floor span"), ("khz", "1 kHz span"), ("top", "1.0 V span"))
 
 
 class BenchError(RuntimeError):
@@ -58,6 +63,10 @@ def fc_from_response(freq_hz, mag) -> float:
         raise BenchError("a response holds a value that is not finite and positive")
     if np.any(np.diff(freq) <= 0):
         raise BenchError("a response's frequencies must rise")
+    slope = math.log(mag[1] / mag[0]) / math.log(freq[1] / freq[0])
+    if abs(slope) > FLAT_SLOPE:
+        raise BenchError(f"the response has not flattened at {freq[0]:g} Hz (log-log slope {slope:.3g} to the next "
+                         f"point, past {FLAT_SLOPE:g}): a pole this near the sweep's start reads fc high")
     target = mag[0] / math.sqrt(2)
     below = np.flatnonzero(mag < target)
     if not len(below):
@@ -81,16 +90,15 @@ def fc_from_response(freq_hz, mag) -> float:
     return float(math.exp(x[0] + (a_x + b_x) / 2))
 
 
-def read_wrdata(path: str, error=None) -> np.ndarray:
+def read_wrdata(path: str) -> np.ndarray:
     """The numbers of a `wrdata` file (single scale, vector names on the first line); a missing file or a
-    cell that is not a number raises error (BenchError unless told)."""
-    error = error or BenchError
+    cell that is not a number raises BenchError."""
     if not os.path.isfile(path):
-        raise error(f"ngspice wrote no {path}")
+        raise BenchError(f"ngspice wrote no {path}")
     try:
         return np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as why:
-        raise error(f"{path} is not a table of numbers ({why})") from None
+        raise BenchError(f"{path} is not a table of numbers ({why})") from None
 
 
 def read_response(folder: str, name: str) -> float:
@@ -154,12 +162,27 @@ class Tool:
     def at(self, span_v: float) -> dict:
         return sizing.predict_at(self.candidate, self.tables, self.flicker, self.c_mim_um, self.corner, span_v)
 
+    def prediction(self, span_v: float) -> dict | None:
+        """The tool's figures at a span, or None where the span lies past its tables.
+
+        The tables sweep each device's Vsb from 0 V up: with the fixed-well tie
+        the well sits at vdd, so a span past it takes VP above the well and
+        forward-biases MP's body, where predict_at refuses the span.
+        """
+        n, p, _ = sizing.corner_devices(self.candidate, self.tables, self.corner, self.c_mim_um)
+        inside, _ = sizing.spans_inside(self.candidate["tie"], np.array([span_v]), n, p)
+        return self.at(span_v) if inside[0] else None
+
     def span_for_1khz(self) -> float:
         figures = sizing.evaluate(self.candidate, self.tables, self.flicker, self.c_mim_um, corners={self.corner})
         span = figures[0].span_fc_v
         if span is None:
             raise BenchError(f"{self.corner}: the tool has no 1 kHz span")
         return span
+
+
+def no_prediction(label: str, span_v: float) -> str:
+    return f"note: the tool has no prediction at the {label} ({span_v:.6g} V), past its tables' span"
 
 
 def deck(name: str, settings: dict, tie: str, **extra) -> str:
@@ -173,9 +196,50 @@ def deck(name: str, settings: dict, tie: str, **extra) -> str:
                         f_stop_hz=f"{F_STOP_HZ:g}", points_per_decade=POINTS_PER_DECADE, **extra)
 
 
+def worst_fc_error(errors: dict) -> tuple[str, float]:
+    """The point whose signed fc error in percent is largest in size, and that size."""
+    if not errors:
+        raise BenchError("no fc error to take the worst of")
+    for name, error in errors.items():
+        if not math.isfinite(error):
+            raise BenchError(f"the fc error at {name} is {error}")
+    worst = max(errors, key=lambda name: abs(errors[name]))
+    return worst, abs(errors[worst])
+
+
+def fc_error_lines(spans: dict, fc: dict, isum: dict, predicted: dict) -> list[str]:
+    """Row 5's lines at the floor, 1 kHz and 1.0 V spans; predicted holds the tool's fc, None past its tables.
+
+    fc_error_pct is the worst of the points the tool predicts, and a note names
+    any point left out; where it predicts none, fc_error_pct is not printed.
+    """
+    labels = dict(FC_POINTS)
+    lines, errors, left_out = [], {}, []
+    for name, label in FC_POINTS:
+        lines.append(f"{name}_isum_a = {isum[name]:.6g}")
+        if predicted[name] is None:
+            left_out.append(name)
+            lines.append(no_prediction(label, spans[name]))
+            continue
+        errors[name] = (predicted[name] / fc[name] - 1) * 100
+        lines.append(f"{name}_fc_tool_hz = {predicted[name]:.6g}")
+        lines.append(f"{name}_fc_tool_pct = {errors[name]:+.4g}")
+    if errors:
+        worst, error_pct = worst_fc_error(errors)
+        lines.append(f"fc_error_pct = {error_pct:.6g}")
+        lines.append(f"note: the tool's worst fc is at the {labels[worst]}")
+    points = " and ".join(f"the {labels[name]} ({spans[name]:.6g} V)" for name in left_out)
+    if left_out and errors:
+        lines.append(f"note: fc_error_pct leaves out {points}, where the tool has no prediction")
+    elif left_out:
+        lines.append(f"note: fc_error_pct is not printed: the tool has no prediction at {points}")
+    return lines
+
+
 def run_ac(settings: dict, tool: Tool) -> list[str]:
     fixed_span_v = tool.span_for_1khz()
-    run = launch(deck("ac", settings, tool.record["body_tie"], fixed_span_v=f"{fixed_span_v:.9g}"), settings["SIGNOFF_DIR"], "ac")
+    run = launch(deck("ac", settings, tool.record["body_tie"], fixed_span_v=f"{fixed_span_v:.9g}"),
+                 settings["SIGNOFF_DIR"], "ac")
     folder = settings["SIGNOFF_DIR"]
     spans = {"floor": value(run.values, "floor_span_v"), "khz": value(run.values, "span_1khz_v"),
              "top": settings["vdd_v"], "fixed": fixed_span_v}
@@ -185,16 +249,12 @@ def run_ac(settings: dict, tool: Tool) -> list[str]:
              f"floor_headroom_ut = {value(run.values, 'floor_headroom_ut'):.6g}",
              f"span_1khz_v = {spans['khz']:.6g}", f"fc_used_hz = {fc['khz']:.6g}",
              f"fc_fixed_span_hz = {fc['fixed']:.6g}", f"fixed_span_v = {fixed_span_v:.6g}"]
-    errors = {}
-    for name in ("floor", "khz", "top"):
-        lines.append(f"{name}_isum_a = {value(run.values, f'{name}_isum_a'):.6g}")
-        predicted = tool.at(spans[name])["fc_hz"]
-        errors[name] = (predicted / fc[name] - 1) * 100
-        lines.append(f"{name}_fc_tool_hz = {predicted:.6g}")
-        lines.append(f"{name}_fc_tool_pct = {errors[name]:+.4g}")
-    worst = max(errors, key=lambda k: abs(errors[k]))
-    lines.append(f"fc_error_pct = {abs(errors[worst]):.6g}")
-    lines.append(f"note: the tool's worst fc is at the {dict(floor='floor span', khz='1 kHz span', top='1.0 V span')[worst]}")
+    isum, predicted = {}, {}
+    for name, _ in FC_POINTS:
+        isum[name] = value(run.values, f"{name}_isum_a")
+        figures = tool.prediction(spans[name])
+        predicted[name] = None if figures is None else figures["fc_hz"]
+    lines += fc_error_lines(spans, fc, isum, predicted)
     lines += [line for line in run.log.splitlines() if line.startswith("note:")]
     return lines
 
@@ -207,19 +267,23 @@ def run_noise(settings: dict, tool: Tool) -> list[str]:
     if not measured_v2 > 0:
         raise BenchError(f"the .noise run gave {measured_v2} V^2")
     fc_used = read_response(settings["SIGNOFF_DIR"], "khz")
-    predicted = tool.at(span)
-    predicted_v2 = predicted["noise_shot_v2"] + predicted["noise_flicker_v2"]
-    error_db = abs(10 * math.log10(predicted_v2 / measured_v2))
-    lines = [f"vn_rms_uv = {math.sqrt(measured_v2) * 1e6:.6g}", f"error_db = {error_db:.6g}",
-             f"span_1khz_v = {span:.6g}", f"fc_used_hz = {fc_used:.6g}",
-             f"tool_rms_uv = {math.sqrt(predicted_v2) * 1e6:.6g}",
-             f"tool_shot_uv = {math.sqrt(predicted['noise_shot_v2']) * 1e6:.6g}",
-             f"tool_flicker_uv = {math.sqrt(predicted['noise_flicker_v2']) * 1e6:.6g}"]
+    lines = [f"vn_rms_uv = {math.sqrt(measured_v2) * 1e6:.6g}"]
+    predicted = tool.prediction(span)
+    if predicted is None:
+        lines += [f"span_1khz_v = {span:.6g}", f"fc_used_hz = {fc_used:.6g}",
+                  f"{no_prediction('1 kHz span', span)}; error_db is not printed"]
+    else:
+        predicted_v2 = predicted["noise_shot_v2"] + predicted["noise_flicker_v2"]
+        error_db = abs(10 * math.log10(predicted_v2 / measured_v2))
+        lines += [f"error_db = {error_db:.6g}", f"span_1khz_v = {span:.6g}", f"fc_used_hz = {fc_used:.6g}",
+                  f"tool_rms_uv = {math.sqrt(predicted_v2) * 1e6:.6g}",
+                  f"tool_shot_uv = {math.sqrt(predicted['noise_shot_v2']) * 1e6:.6g}",
+                  f"tool_flicker_uv = {math.sqrt(predicted['noise_flicker_v2']) * 1e6:.6g}"]
     lines += [line for line in run.log.splitlines() if line.startswith("note:")]
     return lines
 
 
-SWEEP_HALF_V, SWEEP_STEP_V = 0.2, 0.25e-3  # the held-output sweep, architecture section 4
+SWEEP_HALF_V, SWEEP_STEP_V = 0.2, 0.25e-3  # the held-output sweep
 
 
 def read_transfer(folder: str) -> tuple[np.ndarray, np.ndarray]:
@@ -235,7 +299,6 @@ def read_transfer(folder: str) -> tuple[np.ndarray, np.ndarray]:
 def transfer_figures(vin_v: np.ndarray, i_a: np.ndarray, vo_v: float) -> tuple[dict, list[str]]:
     """Row 3's figures from the held-output transfer (Equation 8 of the reference paper, DC part included):
     the 2% sine amplitude, the uniform and normal inputs' 2% rms, and the sine's with the mean removed."""
-    from peak_range import distortion
     g = i_a - float(np.interp(vo_v, vin_v, i_a))
     found, notes = {}, []
     for key, kind, remove_mean in (("sine", "sine", False), ("uniform", "uniform", False),
@@ -247,10 +310,11 @@ def transfer_figures(vin_v: np.ndarray, i_a: np.ndarray, vo_v: float) -> tuple[d
     return found, notes
 
 
-def sinh_reference(predicted: dict, temp_c: float) -> list[str]:
-    """The reference paper's symmetric-sinh 2% sine input from the tool's local kappas at the span (their mean),
-    printed beside the dc and sine benches' figures (architecture, section 4)."""
-    from peak_range import ratios
+def sinh_reference(predicted: dict | None, temp_c: float, span_v: float) -> list[str]:
+    """The reference paper's symmetric-sinh 2% sine input from the tool's local kappas at the span (their
+    mean), printed beside the dc and sine benches' figures for comparison; a note past the tool's tables."""
+    if predicted is None:
+        return [no_prediction("1 kHz span", span_v)]
     ut_v = physics.ut(physics.kelvin(temp_c))
     kappa = (predicted["kappa_n"] + predicted["kappa_p"]) / 2
     symmetric = ratios.dldr("sine", kappa, 1e-12, ut_v).amplitude_v  # the 2% input does not depend on C
@@ -265,14 +329,71 @@ def run_dc(settings: dict, tool: Tool) -> list[str]:
     vo = value(run.values, "vo_v")
     vin, i_a = read_transfer(settings["SIGNOFF_DIR"])
     sigmas, notes = transfer_figures(vin, i_a, vo)
-    predicted = tool.at(span)
+    predicted = tool.prediction(span)
     lines = [f"a2pct_mv = {math.sqrt(2) * sigmas['sine'] * 1e3:.6g}",
              f"uniform_2pct_rms_mv = {sigmas['uniform'] * 1e3:.6g}",
              f"normal_2pct_rms_mv = {sigmas['normal'] * 1e3:.6g}",
              f"a2pct_mean_removed_mv = {math.sqrt(2) * sigmas['sine_mean_removed'] * 1e3:.6g}",
-             f"span_1khz_v = {span:.6g}", f"vo_v = {vo:.6g}",
-             f"tool_a2pct_mv = {predicted['a2pct_v'] * 1e3:.6g}"] + sinh_reference(predicted, settings["temp_c"])
+             f"span_1khz_v = {span:.6g}", f"vo_v = {vo:.6g}"]
+    if predicted is not None:
+        lines.append(f"tool_a2pct_mv = {predicted['a2pct_v'] * 1e3:.6g}")
+    lines += sinh_reference(predicted, settings["temp_c"], span)
     lines += notes + [line for line in run.log.splitlines() if line.startswith("note:")]
+    return lines
+
+
+def read_waveform(path: str) -> tuple[np.ndarray, np.ndarray]:
+    """(i_a, vin_v) of the sine bench's window from its `wrdata` file of time, i(vhold), v(in)."""
+    try:
+        return sine.waveform_window(read_wrdata(path))
+    except sine.SineError as why:
+        raise BenchError(f"{path}: {why}") from None
+
+
+def run_sine(settings: dict, tool: Tool) -> list[str]:
+    """The sine bench at one corner: one ngspice launch, then the ladder's distortions, DLDR and DFDR."""
+    ladder = [f"{a:.9g}" for a in sine.ladder_v()]
+    step_s = 1 / (sine.F_SINE_HZ * sine.POINTS_PER_PERIOD)
+    periods_total = sine.SETTLE_PERIODS + sine.PERIODS
+    text = deck("sine", settings, tool.record["body_tie"], f_noise_start_hz=f"{NOISE_BAND_HZ[0]:g}",
+                f_noise_stop_hz=f"{NOISE_BAND_HZ[1]:g}", f_sine_hz=f"{sine.F_SINE_HZ:g}", ladder=ladder,
+                step_s=f"{step_s:.9g}", stop_s=f"{periods_total / sine.F_SINE_HZ:.9g}",
+                periods_total=periods_total, points_per_period=sine.POINTS_PER_PERIOD)
+    folder = settings["SIGNOFF_DIR"]
+    run = launch(text, folder, "sine")
+    if value(run.values, "sine_rungs") != len(ladder):
+        raise BenchError(f"the deck's ladder has {run.values['sine_rungs']:g} rungs, not {len(ladder)}")
+    span_v = value(run.values, "span_1khz_v")
+    vn2_v2 = value(run.values, "onoise_total_v2")
+    if not vn2_v2 > 0:
+        raise BenchError(f"the .noise run gave {vn2_v2} V^2")
+    vn_v = math.sqrt(vn2_v2)
+    vo_v = value(run.values, "sine_vo_v")
+    g_s = complex(value(run.values, "g_re_s"), value(run.values, "g_im_s"))
+    dc0_a = value(run.values, "dc0_a")
+    fc_used_hz = read_response(folder, "khz")
+    amplitudes = np.array([float(a) for a in ladder])
+    windows = [read_waveform(os.path.join(folder, f"sine_{k}.txt")) for k in range(1, len(ladder) + 1)]
+    try:
+        distortions = np.array([sine.distortion_of(i_a, vin_v, vo_v, g_s, amplitude, dc0_a)
+                                for (i_a, vin_v), amplitude in zip(windows, amplitudes)])
+        a2pct = sine.two_percent_amplitude_v(amplitudes, distortions)
+        dfdr = sine.dfdr_amplitude_v(amplitudes, distortions, vn_v)
+    except sine.SineError as why:
+        raise BenchError(str(why)) from None
+    lines = [f"a2pct_mv = {a2pct.amplitude_v * 1e3:.6g}",
+             f"dldr_db = {sine.dynamic_range_db(a2pct.amplitude_v, vn_v):.6g}",
+             f"dfdr_db = {sine.dynamic_range_db(dfdr.amplitude_v, vn_v):.6g}",
+             f"dfdr_amplitude_mv = {dfdr.amplitude_v * 1e3:.6g}",
+             f"vn_rms_uv = {vn_v * 1e6:.6g}", f"span_1khz_v = {span_v:.6g}", f"fc_used_hz = {fc_used_hz:.6g}",
+             f"vo_v = {vo_v:.6g}", f"g_abs_s = {abs(g_s):.6g}",
+             f"g_phase_deg = {math.degrees(math.atan2(g_s.imag, g_s.real)):.6g}", f"dc0_a = {dc0_a:.6g}"]
+    lines += sinh_reference(tool.prediction(span_v), settings["temp_c"], span_v)
+    for k, (amplitude, dist) in enumerate(zip(amplitudes, distortions), start=1):
+        lines.append(f"amp_mv_{k} = {amplitude * 1e3:.6g}")
+        lines.append(f"dist_pct_{k} = {dist * 100:.6g}")
+    lines += [f"note: {crossing.note}" for crossing in (a2pct, dfdr) if crossing.note]
+    lines += [line for line in run.log.splitlines() if line.startswith("note:")]
     return lines
 
 
@@ -295,11 +416,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         settings = environment()
         tool = Tool(settings["SIGNOFF_CORNER"])
-        if args[0] == "sine":
-            from peak_range import sine
-            run = sine.run_sine
-        else:
-            run = {"ac": run_ac, "noise": run_noise, "dc": run_dc}[args[0]]
+        run = {"ac": run_ac, "noise": run_noise, "dc": run_dc, "sine": run_sine}[args[0]]
         lines = run(settings, tool)
     except (BenchError, sizing.SizingError, ValueError) as why:
         print(f"bench {args[0]} stopped: {why}", file=sys.stderr)

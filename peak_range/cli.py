@@ -3,7 +3,7 @@
 `paper` prints the reference paper's Section VI figures beside the tool's own;
 `characterise`, `size` and `tune` run peak_range.characterise, peak_range.sizing
 and peak_range.tune (the channels of a bank on one design); `datasheet` runs
-peak_range.datasheet (docs/datasheet.md from a signoff run's tables).
+peak_range.datasheet (the datasheet from a signoff run's tables, into build/datasheet/).
 """
 
 from __future__ import annotations
@@ -24,7 +24,8 @@ def _parser() -> argparse.ArgumentParser:
     commands.add_parser("characterise", help="kappa and I0 per corner from ngspice sweeps", add_help=False)
     commands.add_parser("size", help="size the integrator for one fc or a band, C and dynamic range", add_help=False)
     commands.add_parser("tune", help="the span and Isum of each channel of a bank, at every corner", add_help=False)
-    commands.add_parser("datasheet", help="write docs/datasheet.md and its plots from a signoff run", add_help=False)
+    commands.add_parser("datasheet", help="write the datasheet and its plots from a signoff run into build/datasheet/",
+                        add_help=False)
     return parser
 
 

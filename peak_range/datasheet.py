@@ -1,13 +1,13 @@
 """The datasheet of gmc_integrator, generated from one signoff run.
 
-    peak-range datasheet [RUN] [--out docs/datasheet.md]      (make datasheet)
+    peak-range datasheet [RUN] [--out build/datasheet/datasheet.md]      (make datasheet)
 
 RUN is the folder of a `signoff run` (default build/signoff/gmc_integrator).
 From it this reads:
 
     report.json              the verdict and each check's status (the verdict line is
-                             rebuilt from them as signoff prints it), each row's pending reason;
-                             the run's date is this file's modification time (it holds none)
+                             rebuilt from them as signoff prints it), each row's result and
+                             pending reason; the run's date is this file's modification time
     spec/table.md            the specification's table: each row's worst figure and corner
     spec/values.csv          every figure at every corner, held against table.md
     spec/ac/CORNER/          the ac bench's command.log: fc and span at the floor, the 1 kHz,
@@ -19,13 +19,16 @@ From it this reads:
 
 and from the project: the specification (peak_range.spec), the design record
 (design/gmc_integrator.json) for the pin table and the sizes, and, for each row
-out of reach, the attempt folders that its pending reason names
-(docs/attempts/floor_*: design.json and measured_ac.csv).
+whose specification lists attempts as out of reach (out_of_reach), each
+listed record and the design.json and measured_ac.csv beside it.
 
-It writes the markdown file and its figures (PNG, in the folder named as the
-file without .md: docs/datasheet/). Everything is read, checked and drawn
+It writes the markdown file and, in the folder named as the file without .md,
+each figure as PNG with its data as CSV (the points it plots), so that a
+datasheet can be compared with another by its figures. Every line that names
+the run or its date starts with "Run: ". Everything is read, checked and drawn
 before anything is written: a missing or garbled file stops with its name,
-exit 2, and nothing is written.
+exit 2, and nothing is written. make datasheet writes into build/datasheet/;
+only make datasheet-update copies that into docs/.
 """
 
 from __future__ import annotations
@@ -33,7 +36,6 @@ from __future__ import annotations
 import argparse
 import csv
 import datetime
-import glob
 import io
 import json
 import math
@@ -48,7 +50,7 @@ from peak_range import benches, inputs, mc, sine, spec
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "gmc_integrator"
 DEFAULT_RUN = os.path.join("build", "signoff", CELL)
-DEFAULT_OUT = os.path.join("docs", "datasheet.md")
+DEFAULT_OUT = os.path.join("build", "datasheet", "datasheet.md")
 DESIGN = os.path.join(ROOT, "design", f"{CELL}.json")
 TYPICAL = "tt_27c"
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -68,8 +70,8 @@ NOISE_NAMES = ("vn_rms_uv", "error_db", "span_1khz_v", "fc_used_hz", "tool_rms_u
 SINE_NAMES = ("a2pct_mv", "dldr_db", "dfdr_db")
 NOISE_SPECTRUM = ("noise_spectrum.txt", "onoise_spectrum")
 NOISE_RESPONSE = ("ac_khz.txt", "mag")
-ATTEMPTS_NAMED = re.compile(r"docs/attempts/[A-Za-z0-9_*?\[\]-]+")
-OUT_OF_REACH = "out of reach"
+# an attempt's record prints six digits, its measured_ac.csv the same .6g
+RECORD_REL = 1e-5
 PROCESS_COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:purple"}
 TEMP_STYLES = {-20.0: ":", 27.0: "-", 85.0: "--"}
 POINT_MARKERS = {"floor": "v", "1 kHz": "o", "fixed": "x", "top": "^"}
@@ -131,10 +133,23 @@ def verdict_line(report: dict) -> str:
     return f"SIGNOFF {verdict} {report['name']}{'' if verdict == 'PASS' else ' (not signed off)'}: {'; '.join(parts)}"
 
 
-def pending_reasons(report: dict) -> dict[str, str]:
-    """The pending reason of each spec row that signoff counted open."""
-    return {item["name"]: item["pending"] for item in report["checks"]["spec"].get("items", [])
-            if isinstance(item, dict) and "pending" in item}
+def pending_reasons(report: dict, entries: list[dict]) -> dict[str, str]:
+    """The pending reason of each spec row that signoff counted open. Every row of the specification must
+    have its result in the spec check: a binding row as an item of its name, a stretch row as signoff's
+    note "stretch row NAME, ...". A row missing there stops the datasheet, naming it."""
+    check = report["checks"]["spec"]
+    items, notes = check.get("items", []), check.get("notes", [])
+    if not (isinstance(items, list) and all(isinstance(i, dict) and isinstance(i.get("name"), str) for i in items)):
+        raise DatasheetError("report.json: the spec check's items are not named results")
+    if not (isinstance(notes, list) and all(isinstance(note, str) for note in notes)):
+        raise DatasheetError("report.json: the spec check's notes are not lines of text")
+    named = {item["name"] for item in items}
+    missing = [entry["name"] for entry in entries
+               if not (any(note.startswith(f"stretch row {entry['name']}, ") for note in notes) if entry["stretch"]
+                       else entry["name"] in named)]
+    if missing:
+        raise DatasheetError(f"report.json: the spec check holds no result for row {', '.join(missing)}")
+    return {item["name"]: item["pending"] for item in items if "pending" in item}
 
 
 def _limit_words(entry: dict) -> str:
@@ -154,8 +169,16 @@ def spec_entries() -> list[dict]:
                     "unit": row.unit, "stretch": row.stretch, "corners": list(row.corners),
                     "about": entry.get("about", row.name), "samples": int(entry.get("samples", 0)),
                     "statistic": entry.get("statistic", ""), "reason": entry.get("reason", ""),
-                    "limit_words": _limit_words(entry), "every_corner": list(row.corners) == corners})
+                    "limit_words": _limit_words(entry), "every_corner": list(row.corners) == corners,
+                    "out_of_reach": _records(entry)})
     return out
+
+
+def _records(entry: dict) -> list[str]:
+    records = entry.get("out_of_reach", [])
+    if not (isinstance(records, list) and all(isinstance(record, str) for record in records)):
+        raise DatasheetError(f"the specification's out_of_reach of row {entry['name']} is not a list of paths")
+    return list(records)
 
 
 def is_size(entry: dict) -> bool:
@@ -381,21 +404,37 @@ def read_attempt(folder: str, corners: list[str]) -> dict:
             "columns": [key for key in reader.fieldnames if key != "corner"]}
 
 
+def record_worst(path: str, entry: dict) -> tuple[float, str]:
+    """An attempt's record (the output of its signoff sim): the row's worst figure and its corner."""
+    line = re.search(rf"^row {re.escape(entry['name'])}, [a-z ]+: (\S+) .*? at ([A-Za-z0-9_]+)(;|$)",
+                     _text(path, "attempt's record"), re.M)
+    if line is None:
+        raise DatasheetError(f"{path}: no line 'row {entry['name']}, ...' of signoff's")
+    return _number(line[1], f"{path}, row {entry['name']}"), line[2]
+
+
 def out_of_reach(entries: list[dict], table: dict, reasons: dict, corners: list[str]) -> list[dict]:
-    """Each row that signoff counted open as out of reach, with the attempts its reason names."""
+    """Each row whose specification lists attempts' records as out of reach (out_of_reach), with each attempt
+    read from the folder of its record; the record's worst figure of the row must be its measured_ac.csv's."""
     found = []
     for entry in entries:
-        reason = reasons.get(entry["name"], "")
-        if not reason.startswith(OUT_OF_REACH):
+        if not entry["out_of_reach"]:
             continue
-        folders = []
-        for pattern in ATTEMPTS_NAMED.findall(reason):
-            named = sorted(path for path in glob.glob(os.path.join(ROOT, pattern)) if os.path.isdir(path))
-            if not named:
-                raise DatasheetError(f"the pending reason of row {entry['name']} names {pattern}, which holds no folder")
-            folders += named
-        found.append({"entry": entry, "reason": reason, "printed": table[entry["name"]],
-                      "attempts": [read_attempt(folder, corners) for folder in folders]})
+        attempts = []
+        for record in entry["out_of_reach"]:
+            path = os.path.join(ROOT, record)
+            printed, corner = record_worst(path, entry)
+            attempt = read_attempt(os.path.dirname(path), corners)
+            name = entry["figure"].partition(".")[2]
+            if name in attempt["columns"]:
+                by_corner = {c: f[name] for c, f in attempt["figures"].items()}
+                worst = min(by_corner, key=lambda c: margin(entry, by_corner[c]))
+                if worst != corner or not math.isclose(by_corner[worst], printed, rel_tol=RECORD_REL, abs_tol=0):
+                    raise DatasheetError(f"{record} gives row {entry['name']} {printed:.6g} at {corner}, its "
+                                         f"measured_ac.csv {by_corner[worst]:.6g} at {worst}")
+            attempts.append(attempt)
+        found.append({"entry": entry, "reason": reasons.get(entry["name"], ""), "printed": table[entry["name"]],
+                      "attempts": attempts})
     return found
 
 
@@ -421,7 +460,7 @@ def read_run(run: str) -> dict:
             "rows": {entry["name"]: entry for entry in entries},
             "mismatch": read_mismatch(run, mismatch[0], values), "mismatch_row": mismatch[0],
             "design": read_design(),
-            "out_of_reach": out_of_reach(entries, table, pending_reasons(report), names)}
+            "out_of_reach": out_of_reach(entries, table, pending_reasons(report, entries), names)}
 
 
 # ---- figures ------------------------------------------------------------------------------------
@@ -549,6 +588,41 @@ FIGURES = (("fc_against_span", figure_fc_against_span), ("noise_tt_27c", figure_
            ("distortion_against_amplitude", figure_distortion), ("fc_mismatch_histogram", figure_mismatch))
 
 
+def series_fc_against_span(data: dict) -> tuple[list[str], list[list]]:
+    return (["corner", "point", "span_v", "fc_hz"],
+            [[corner, *point] for corner, points in ac_points(data).items() for point in points])
+
+
+def series_noise(data: dict) -> tuple[list[str], list[list]]:
+    noise = data["noise"]
+    column = "noise_v_per_rthz" if noise["kind"] == "spectrum" else "response_v_per_a"
+    return ["frequency_hz", column], [[f, v] for f, v in zip(noise["freq_hz"], noise["column"])]
+
+
+def series_distortion(data: dict) -> tuple[list[str], list[list]]:
+    rows = []
+    for corner in data["corners"]:
+        amp_v, dist = data["ladders"][corner.name]
+        rows += [[corner.name, a * 1e3, d * 100] for a, d in zip(amp_v, dist)]
+    return ["corner", "amp_mv", "dist_pct"], rows
+
+
+def series_mismatch(data: dict) -> tuple[list[str], list[list]]:
+    return ["sample", "fc_fixed_span_hz"], [[k, v] for k, v in enumerate(data["mismatch"]["samples_hz"], start=1)]
+
+
+SERIES = {"fc_against_span": series_fc_against_span, "noise_tt_27c": series_noise,
+          "distortion_against_amplitude": series_distortion, "fc_mismatch_histogram": series_mismatch}
+
+
+def series_csv(name: str, header: list[str], rows: list[list]) -> bytes:
+    """A figure's points as CSV, numbers to six digits as the benches print them."""
+    lines = [f"# the points of {name}.png, written with it by `peak-range datasheet`; do not edit.",
+             ",".join(header)]
+    lines += [",".join(f"{cell:.6g}" if isinstance(cell, float) else str(cell) for cell in row) for row in rows]
+    return ("\n".join(lines) + "\n").encode("utf-8")
+
+
 def png(fig) -> bytes:
     buffer = io.BytesIO()
     fig.savefig(buffer, format="png", dpi=FIGURE_DPI, metadata={"Software": None})
@@ -566,18 +640,14 @@ def _signed(value: float, digits: int = 5) -> str:
     return f"{value:+.{digits}g}"
 
 
-def _ratio(value: float) -> str:
-    return f"{value:.3g}" if abs(value) < 1e3 else f"{value:.0f}"
-
-
 def pin_rows(data: dict) -> list[list[str]]:
     """IN, OUT, VP, VN, VNW, VSUB: what each is, its type and direction, the specification's range and the
-    tie the benches apply (architecture, section 1; benches/macros.inc)."""
+    tie the benches apply (benches/macros.inc)."""
     vdd_v = max(c.vdd_v for c in data["corners"])
     tie = data["design"]["tie"]
     spans_v = [data["ac"][c.name]["floor_span_v"] for c in data["corners"]]
     vdd = f"{vdd_v:.1f} V"
-    span = f"the rail span, from {min(spans_v):.3f} V (the least floor span) to {vdd}"
+    span = f"the rail span, from {_g(min(spans_v))} V (the least floor span) to {vdd}"
     rails = {"fixed_well": ("0", span, vdd), "source": ("0", span, "VP"),
              "centred": (f"({vdd} - span)/2", f"({vdd} + span)/2", vdd)}
     if tie not in rails:
@@ -621,7 +691,7 @@ def spec_rows(data: dict) -> list[list[str]]:
             continue
         where, worst = min(data["values"][entry["name"]], key=lambda pair: margin(entry, pair[1]))
         rows.append([entry["name"], entry["about"], _conditions(entry), f"{printed['limit']}", _g(worst),
-                     entry["unit"], where, _signed(margin(entry, worst)), _ratio(worst / entry["limit"]),
+                     entry["unit"], where, _signed(margin(entry, worst)), _g(worst / entry["limit"]),
                      printed["status"]])
     return rows
 
@@ -695,15 +765,16 @@ def _capacitor(design: dict) -> str:
         raise DatasheetError(f"design record: ci has no {missing}") from None
 
 
-def render(data: dict, command: str, figure_folder: str) -> str:
+def render(data: dict, figure_folder: str) -> str:
     report, design, shown_run = data["report"], data["design"], data["run"]
     (wn, ln, fn), (wp, lp, fp) = design["sizes"]["mn"], design["sizes"]["mp"]
     lines = [
         f"# {CELL} datasheet",
         "",
-        f"Generated by `{command}`; do not edit. It is made again from the last signoff run by `make datasheet`.",
-        f"Tables and figures are from the signoff run of {report['date']} in {shown_run}, whose verdict line is "
-        f"`{report['verdict_line']}`.",
+        "Generated by `peak-range datasheet`; do not edit. `make datasheet` makes it again from the last signoff "
+        "run into build/datasheet/, `make datasheet-check` compares that with this copy by its figures, and "
+        "`make datasheet-update` replaces this copy. Tables and figures are from the signoff run below.",
+        f"Run: {report['date']}, {shown_run}, `{report['verdict_line']}`.",
         "",
         f"The block, on sky130A: the self-biased transconductor of MN ({_model(design, 'mn')}, "
         f"{_g(wn)}/{_g(ln)} um x{fn}) and MP ({_model(design, 'mp')}, {_g(wp)}/{_g(lp)} um x{fp}), "
@@ -720,7 +791,7 @@ def render(data: dict, command: str, figure_folder: str) -> str:
     ]
     lines += _table(["pin", "description", "type", "direction", "allowed range", "in the benches"], pin_rows(data))
     lines += ["", "## The specification's rows", "",
-              f"Read from {shown_run}/spec/table.md and spec/values.csv (the signoff run of {report['date']}). "
+              "Read from the run's spec/table.md and spec/values.csv. "
               "Worst is the figure of least margin "
               "(signoff's: worst - limit for a least, limit - worst for a most, in the row's unit); a margin "
               "is positive where the row is met.", ""]
@@ -737,7 +808,7 @@ def render(data: dict, command: str, figure_folder: str) -> str:
             "The ac bench prints four points a corner, and this plots those four: the floor span (4 Ut of "
             "headroom), the span that gives 1 kHz, the tool's predicted 1 kHz span (the fixed span of the "
             "mismatch row) and the corner's vdd, 1.0 V. Lines join them; no curve between them was measured. "
-            f"Read from {shown_run}/spec/ac/CORNER/command.log (fc_floor_hz, floor_span_v, fc_used_hz, "
+            "Read from the run's spec/ac/CORNER/command.log (fc_floor_hz, floor_span_v, fc_used_hz, "
             "span_1khz_v, fc_fixed_span_hz, fixed_span_v, fc_top_hz). Where the floor lies above 1 kHz "
             "(the hot corners) the 1 kHz point is the floor point."),
         "noise_tt_27c": (
@@ -748,9 +819,9 @@ def render(data: dict, command: str, figure_folder: str) -> str:
              "folder holds no spectrum. The plot is what there is: |v(OUT)| for an AC current of 1 A into OUT at "
              "the bench's 1 kHz span (noise/tt_27c/ac_khz.txt), the impedance that shapes the noise, with the "
              "printed totals (noise/tt_27c/command.log).")
-            + f" noise_1khz: {noise['figures']['vn_rms_uv']:.4g} uV rms against "
+            + f" noise_1khz: {_g(noise['figures']['vn_rms_uv'])} uV rms against "
             f"{data['rows']['noise_1khz']['limit_words']}; the tool "
-            f"{noise['figures']['tool_rms_uv']:.4g} uV rms, {noise['figures']['error_db']:.3g} dB apart "
+            f"{_g(noise['figures']['tool_rms_uv'])} uV rms, {_g(noise['figures']['error_db'])} dB apart "
             "(noise_prediction)."),
         "distortion_against_amplitude": (
             "Amplitude distortion against amplitude",
@@ -760,23 +831,27 @@ def render(data: dict, command: str, figure_folder: str) -> str:
         "fc_mismatch_histogram": (
             "Mismatch histogram",
             f"fc_fixed_span_hz of the ac bench over the {m['count']} mismatch samples at tt_27c "
-            f"(spec/ac/tt_27c_sample_N/command.log): mean {m['mean_hz']:.4g} Hz, sigma {m['sigma_hz']:.4g} Hz, "
-            f"sigma/mean {m['sigma_over_mean']:.4f}, as values.csv's {data['mismatch_row']['name']} row, against "
+            f"(spec/ac/tt_27c_sample_N/command.log): mean {_g(m['mean_hz'])} Hz, sigma {_g(m['sigma_hz'])} Hz, "
+            f"sigma/mean {_g(m['sigma_over_mean'])}, as values.csv's {data['mismatch_row']['name']} row, against "
             f"{data['mismatch_row']['limit_words']}" + (" (a stretch row)." if data["mismatch_row"]["stretch"] else ".")),
     }
     for name, _ in FIGURES:
         title, words = figure_text[name]
         lines += ["", f"## {title}", "", words, "",
                   f"![{title}]({figure_folder}/{name}.png)", "",
+                  f"The points plotted are in {figure_folder}/{name}.csv.",
                   f"Run: {report['date']}, `{report['verdict_line']}`."]
     lines += ["", "## Rows out of reach", ""]
     if not data["out_of_reach"]:
-        lines.append("No row is named out of reach in this run's pending reasons.")
+        lines += ["No row of the specification lists attempts as out of reach (out_of_reach).", ""]
     for row in data["out_of_reach"]:
         entry, printed = row["entry"], row["printed"]
-        lines += [f"**{entry['name']}** ({entry['about']}, {printed['limit']} {entry['unit']}): worst "
-                  f"{_g(printed['worst'])} {entry['unit']} at {printed['where']}, {printed['status']}. "
-                  f"signoff's pending reason: {row['reason']}", ""]
+        worst = ("not measured" if printed["worst"] is None else
+                 f"worst {_g(printed['worst'])} {entry['unit']} at {printed['where']}, {printed['status']}")
+        lines += [f"**{entry['name']}** ({entry['about']}, {printed['limit']} {entry['unit']}) is out of reach: "
+                  f"{worst}. The specification lists the records of {len(row['attempts'])} attempts for it "
+                  f"(out_of_reach: {', '.join(entry['out_of_reach'])})."
+                  + (f" signoff's pending reason: {row['reason']}" if row["reason"] else ""), ""]
         best = best_attempt(row)
         if best:
             lines += [f"Best attempt: {best[0]}, {_g(best[1])} {entry['unit']} at {best[2]} "
@@ -786,9 +861,9 @@ def render(data: dict, command: str, figure_folder: str) -> str:
             header, rows = attempt_rows(row, data)
             lines += _table(header, rows) + [""]
         else:
-            lines += ["Its pending reason names no attempt folder.", ""]
+            lines += [f"No listed attempt measured {entry['figure']}.", ""]
     lines += ["## What was read", "",
-              f"From {shown_run}: report.json, spec/table.md, spec/values.csv, each corner's "
+              "From the run's folder: report.json, spec/table.md, spec/values.csv, each corner's "
               "spec/ac/CORNER/command.log and spec/sine/CORNER/command.log, the mismatch samples' "
               f"command.log, and spec/noise/tt_27c/command.log with {noise['file']}. Each figure that a log "
               "prints and values.csv holds was checked to be the same number. Not read: the dc bench's "
@@ -805,13 +880,16 @@ def shown_path(path: str) -> str:
     return relative if not relative.startswith("..") else path
 
 
-def build(run: str, out: str, command: str) -> dict[str, bytes]:
-    """The datasheet's files (path: bytes), all made in memory."""
+def build(run: str, out: str) -> dict[str, bytes]:
+    """The datasheet's files (path: bytes), all made in memory: each figure's PNG and CSV, then the text."""
     data = read_run(run)
     data["run"] = shown_path(run)
     folder = os.path.splitext(out)[0]
-    files = {os.path.join(folder, f"{name}.png"): png(draw(data)) for name, draw in FIGURES}
-    text = render(data, command, os.path.basename(folder))
+    files = {}
+    for name, draw in FIGURES:
+        files[os.path.join(folder, f"{name}.png")] = png(draw(data))
+        files[os.path.join(folder, f"{name}.csv")] = series_csv(name, *SERIES[name](data))
+    text = render(data, os.path.basename(folder))
     files[out] = (text + "\n").encode("utf-8")
     return files
 
@@ -822,10 +900,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", default=DEFAULT_OUT, help=f"the markdown file (default {DEFAULT_OUT}); "
                                                            "its figures go in the folder of its name")
     args = parser.parse_args(argv)
-    command = "peak-range datasheet" + (f" {shown_path(args.run)}" if args.run != DEFAULT_RUN else "") + (
-        f" --out {shown_path(args.out)}" if args.out != DEFAULT_OUT else "")
     try:
-        files = build(args.run, args.out, command)
+        files = build(args.run, args.out)
     except (DatasheetError, spec.SpecError, OSError) as why:
         print(f"peak-range datasheet: stopped, nothing written: {why}", file=sys.stderr)
         return 2
@@ -833,7 +909,7 @@ def main(argv: list[str] | None = None) -> int:
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         with open(path, "wb") as stream:
             stream.write(content)
-    print(f"datasheet: {args.out}, {len(files) - 1} figures")
+    print(f"datasheet: {args.out}, {len(FIGURES)} figures")
     return 0
 
 

@@ -13,11 +13,14 @@ and the arcsine density, the normal is Gaussian. SI units throughout.
 
 from __future__ import annotations
 
+import bisect
 import math
 import numbers
 
 import numpy as np
 from scipy import integrate, interpolate
+
+from peak_range import roots
 from peak_range.inputs import kappa as _kappa
 from peak_range.inputs import positive as _positive
 from peak_range.inputs import real as _real
@@ -142,8 +145,10 @@ def _normal_weighted_excess_sq(u: float, s: float) -> float:
 
 
 def _quad(func, lo: float, hi: float, points=None, epsabs: float = 0.0) -> float:
+    # each break point opens a subinterval, and the limit counts them
+    limit = _QUAD_LIMIT if points is None else _QUAD_LIMIT + len(points)
     value, _ = integrate.quad(func, lo, hi, epsabs=epsabs, epsrel=_QUAD_EPSREL,
-                              limit=_QUAD_LIMIT, points=points)
+                              limit=limit, points=points)
     return value
 
 
@@ -207,6 +212,25 @@ def _table(vin_v, g_a) -> tuple[np.ndarray, np.ndarray]:
     return vin, g
 
 
+def _scalar_spline(spline: interpolate.CubicSpline):
+    """The spline at one point, in plain floats.
+
+    The quadrature calls it hundreds of thousands of times a root; the
+    spline's own call spends most of its time on array handling.
+    """
+    knots = spline.x.tolist()
+    pieces = spline.c.T.tolist()
+    last = len(knots) - 2
+
+    def g_at(x: float) -> float:
+        i = min(max(bisect.bisect_right(knots, x) - 1, 0), last)
+        c3, c2, c1, c0 = pieces[i]
+        dx = x - knots[i]
+        return ((c3 * dx + c2) * dx + c1) * dx + c0
+
+    return g_at
+
+
 def mean_square_distortion_table_v2(sigma_v: float, kind: str, vin_v, g_a,
                                     vin_o_v: float = 0.0, remove_mean: bool = False) -> float:
     """Mean-square distortion in V^2 of a tabulated transfer g(Vin) (Equation 8).
@@ -235,9 +259,10 @@ def mean_square_distortion_table_v2(sigma_v: float, kind: str, vin_v, g_a,
     if not math.isfinite(slope) or slope == 0.0 or abs(slope) <= 1e-9 * g_scale:
         raise ValueError(f"the slope g'o at the bias point {vin_o!r} V is zero")
     g_o = float(spline(vin_o))
+    g_at = _scalar_spline(spline)
 
     def residual(v: float) -> float:
-        return v - (float(spline(vin_o + v)) - g_o) / slope
+        return v - (g_at(vin_o + v) - g_o) / slope
 
     def residual_sq(v: float) -> float:
         return residual(v) ** 2
@@ -249,59 +274,64 @@ def mean_square_distortion_table_v2(sigma_v: float, kind: str, vin_v, g_a,
             return (residual(v) - mean_v) ** 2
 
     # The residual of a linear table is rounding alone; stop there.
-    epsabs = 1e-16 * sigma**2
-    if kind == "uniform":
-        half_span = UNIFORM_HALF_SPAN_PER_SIGMA * sigma
-        return _quad(residual_sq, -half_span, half_span, epsabs=epsabs) / (2.0 * half_span)
-    if kind == "sine":
-        amp = SINE_AMPLITUDE_PER_SIGMA * sigma
-        return _quad(lambda theta: residual_sq(amp * math.sin(theta)),
-                     -math.pi / 2.0, math.pi / 2.0, epsabs=epsabs) / math.pi
-    lo = max(-NORMAL_LIMIT_SIGMAS * sigma, vin[0] - vin_o)
-    hi = min(NORMAL_LIMIT_SIGMAS * sigma, vin[-1] - vin_o)
-    norm = 1.0 / (sigma * math.sqrt(2.0 * math.pi))
-    return _quad(lambda v: residual_sq(v) * norm * math.exp(-0.5 * (v / sigma) ** 2),
-                 lo, hi, points=[0.0], epsabs=epsabs)
+    return _table_expectation(kind, sigma, residual_sq, vin, vin_o, epsabs=1e-16 * sigma**2)
 
 
 def _table_mean(kind: str, sigma: float, func, vin, vin_o: float) -> float:
     """The mean of func(v) over the input's density, as mean_square_distortion_table_v2 integrates."""
-    epsabs = 1e-12 * sigma  # a residual's mean is a small part of sigma; stop at rounding
+    # a residual's mean is a small part of sigma; stop at rounding
+    return _table_expectation(kind, sigma, func, vin, vin_o, epsabs=1e-12 * sigma)
+
+
+def _table_expectation(kind: str, sigma: float, func, vin, vin_o: float, epsabs: float) -> float:
+    """E[func(v)] over the input's density, func built on the spline through the table.
+
+    The quadrature breaks at the spline's knots, where the integrand changes
+    form: a measured table's noise bends the spline there, and one interval
+    across many knots ends in roundoff short of the tolerance.
+    """
+    knots_v = np.asarray(vin, dtype=float) - vin_o
     if kind == "uniform":
         half_span = UNIFORM_HALF_SPAN_PER_SIGMA * sigma
-        return _quad(func, -half_span, half_span, epsabs=epsabs) / (2.0 * half_span)
+        inside = knots_v[np.abs(knots_v) < half_span]
+        return _quad(func, -half_span, half_span, points=list(inside), epsabs=epsabs) / (2.0 * half_span)
     if kind == "sine":
         amp = SINE_AMPLITUDE_PER_SIGMA * sigma
-        return _quad(lambda theta: func(amp * math.sin(theta)), -math.pi / 2.0, math.pi / 2.0, epsabs=epsabs) / math.pi
+        phases = np.arcsin(knots_v[np.abs(knots_v) < amp] / amp)
+        return _quad(lambda theta: func(amp * math.sin(theta)), -math.pi / 2.0, math.pi / 2.0,
+                     points=list(phases), epsabs=epsabs) / math.pi
     lo = max(-NORMAL_LIMIT_SIGMAS * sigma, vin[0] - vin_o)
     hi = min(NORMAL_LIMIT_SIGMAS * sigma, vin[-1] - vin_o)
+    inside = knots_v[(knots_v > lo) & (knots_v < hi)]
     norm = 1.0 / (sigma * math.sqrt(2.0 * math.pi))
-    return _quad(lambda v: func(v) * norm * math.exp(-0.5 * (v / sigma) ** 2), lo, hi, points=[0.0], epsabs=epsabs)
+    return _quad(lambda v: func(v) * norm * math.exp(-0.5 * (v / sigma) ** 2), lo, hi,
+                 points=[0.0, *inside], epsabs=epsabs)
 
 
 def two_percent_sigma_table(kind: str, vin_v, g_a, vin_o_v: float = 0.0, remove_mean: bool = False,
                             sdr_min: float = 2500.0, max_steps: int = 80) -> tuple[float, str]:
     """(The input rms whose amplitude distortion through a tabulated g is 2%, a note) for one input kind.
 
-    SDR = sigma^2 / distortion = sdr_min (2500 is 2%), by the bounded root finder of peak_range.ratios over
+    SDR = sigma^2 / distortion = sdr_min (2500 is 2%), by the bounded root finder of peak_range.roots over
     sigma from 0.1 mV to the largest the table holds for that input (its reach inside the table). Where
     the table's largest input still distorts less, that sigma is given with a note (a lower bound).
     """
-    from peak_range import ratios
     vin, g = _table(vin_v, g_a)
     vin_o = _real("vin_o_v", vin_o_v)
     room = min(vin_o - vin[0], vin[-1] - vin_o)
     sigma_max = 0.99 * room / _reach_v(_kind(kind), 1.0)
 
     def gap(sigma):
-        return ratios.sdr(sigma, mean_square_distortion_table_v2(sigma, kind, vin, g, vin_o, remove_mean)) - sdr_min
+        distortion_v2 = mean_square_distortion_table_v2(sigma, kind, vin, g, vin_o, remove_mean)
+        # SDR, as peak_range.ratios.sdr forms it
+        return sigma**2 / _positive("distortion_v2", distortion_v2) - sdr_min
 
     if gap(sigma_max) > 0:
         return sigma_max, f"2% is not reached by the table's largest {kind} input: {sigma_max * 1e3:.4g} mV rms is a lower bound"
-    return ratios.find_root(gap, 1e-4, sigma_max, max_steps=max_steps), ""
+    return roots.find_root(gap, 1e-4, sigma_max, max_steps=max_steps), ""
 
 
-# ---- The unequal-kappa law (architecture, section 1) ------------------------
+# unequal-kappa law
 
 # Fixed quadrature for the sizing's many calls: the integrands below are smooth
 # (polynomial times exponentials), so 96 points hold them to better than 1e-9
@@ -327,8 +357,8 @@ def mean_square_distortion_unequal_v2(sigma_v: float, kind: str, kappa_n: float,
                                       ut_v: float) -> float:
     """Equation 8 of the reference paper through the unequal-kappa law, DC part included, in V^2.
 
-    kappa_n = kappa_p gives Equation 9's sinh law (the even-order term of
-    unequal kappas is what the symmetric law lacks: design review, finding 4).
+    kappa_n = kappa_p gives Equation 9's sinh law; unequal kappas add the
+    even-order term that the symmetric law lacks.
     """
     sigma = _positive("sigma_v", sigma_v)
     kind = _kind(kind)

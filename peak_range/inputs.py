@@ -22,6 +22,12 @@ def positive(name: str, value) -> float:
     return number
 
 
+def steps(value) -> int:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise ValueError(f"max_steps must be a whole number >= 1, got {value!r}")
+    return int(value)
+
+
 def kappa(value) -> float:
     number = real("kappa", value)
     if not 0.0 < number <= 1.0:

@@ -4,7 +4,7 @@ Reference paper, Dynamic Range of Subthreshold Transconductance-C Integrators,
 Section VI: SNR, DNR and SDR (Equations 10 to 12), the distortion-free dynamic
 range, SNR where DNR = 1 (Equation 13), and the distortion-limited dynamic
 range, SNR where SDR = SDR_min (Equation 14). 2% amplitude distortion is
-SDR_min = 1/0.02^2 = 2500 (architecture, section 4).
+SDR_min = 1/0.02^2 = 2500.
 
 The noise is the sinh law's total, kT/(2 kappa C) with kT = q Ut; in unity
 feedback the output noise is the input-referred noise. SI units throughout.
@@ -13,7 +13,6 @@ feedback the output noise is the input-referred noise. SI units throughout.
 from __future__ import annotations
 
 import math
-import numbers
 from dataclasses import dataclass
 from typing import Callable
 
@@ -24,9 +23,11 @@ from peak_range.distortion import (
     mean_square_distortion_v2,
 )
 from peak_range.noise import total_output_noise_v2
-from peak_range.inputs import kappa as _kappa
 from peak_range.inputs import positive as _positive
 from peak_range.inputs import real as _real
+from peak_range.inputs import steps as _steps
+# root finder, also reached as ratios.find_root
+from peak_range.roots import RootNotBracketed, RootNotConverged, bisection, find_root  # noqa: F401
 
 SDR_MIN_2PCT = 1.0 / 0.02**2
 
@@ -35,25 +36,11 @@ SEARCH_LO_UT_PER_KAPPA = 1e-6
 SEARCH_HI_UT_PER_KAPPA = 10.0
 
 
-class RootNotBracketed(ValueError):
-    """func(lo) and func(hi) have the same sign."""
-
-
-class RootNotConverged(RuntimeError):
-    """The bracket did not close to rel_tol within max_steps."""
-
-
 def _not_negative(name: str, value) -> float:
     number = _real(name, value)
     if number < 0.0:
         raise ValueError(f"{name} must not be negative, got {value!r}")
     return number
-
-
-def _steps(value) -> int:
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
-        raise ValueError(f"max_steps must be a whole number >= 1, got {value!r}")
-    return int(value)
 
 
 def snr(sigma_v: float, noise_v2: float) -> float:
@@ -74,60 +61,6 @@ def sdr(sigma_v: float, distortion_v2: float) -> float:
 def to_db(ratio: float) -> float:
     """A power ratio in dB, 10 log10(ratio)."""
     return 10.0 * math.log10(_positive("ratio", ratio))
-
-
-def _bisect(func: Callable[[float], float], lo: float, hi: float, max_steps: int,
-            rel_tol: float) -> tuple[float, int]:
-    """Bisection; returns the root and the number of midpoints evaluated."""
-    lo = _real("lo", lo)
-    hi = _real("hi", hi)
-    if not lo < hi:
-        raise ValueError(f"lo must be below hi, got lo {lo!r} and hi {hi!r}")
-    max_steps = _steps(max_steps)
-    rel_tol = _positive("rel_tol", rel_tol)
-
-    def value(x: float) -> float:
-        y = float(func(x))
-        if math.isnan(y):
-            raise ValueError(f"func({x!r}) is NaN")
-        return y
-
-    f_lo = value(lo)
-    f_hi = value(hi)
-    if f_lo == 0.0:
-        return lo, 0
-    if f_hi == 0.0:
-        return hi, 0
-    if (f_lo > 0.0) == (f_hi > 0.0):
-        raise RootNotBracketed(f"no sign change over [{lo!r}, {hi!r}]: "
-                               f"func is {f_lo!r} and {f_hi!r} at the ends")
-    for step in range(1, max_steps + 1):
-        mid = 0.5 * (lo + hi)
-        f_mid = value(mid)
-        if f_mid == 0.0:
-            return mid, step
-        if (f_mid > 0.0) == (f_lo > 0.0):
-            lo, f_lo = mid, f_mid
-        else:
-            hi = mid
-        # Converged, or the bracket can no longer be split in floating point.
-        if hi - lo <= rel_tol * max(abs(lo), abs(hi)) or not lo < 0.5 * (lo + hi) < hi:
-            return 0.5 * (lo + hi), step
-    raise RootNotConverged(f"bracket [{lo!r}, {hi!r}] still open after {max_steps} steps "
-                           f"(rel_tol {rel_tol!r})")
-
-
-def find_root(func: Callable[[float], float], lo: float, hi: float, max_steps: int = 200,
-              rel_tol: float = 1e-10) -> float:
-    """Root of func between lo and hi by bisection, at most max_steps midpoints.
-
-    Converged when the bracket is within rel_tol of |x|. A root at exactly 0
-    is found only if a midpoint lands on it: bracket such roots away from 0.
-    Raises RootNotBracketed when func(lo) and func(hi) have the same sign,
-    RootNotConverged when max_steps pass first.
-    """
-    root, _ = _bisect(func, lo, hi, max_steps, rel_tol)
-    return root
 
 
 @dataclass(frozen=True)
@@ -175,7 +108,7 @@ def _range_at(kind: str, kappa: float, c_f: float, ut_v: float, max_steps: int,
     """
     noise_v2 = total_output_noise_v2(kappa, c_f, ut_v=ut_v)
     origin_v = 0.1 * SEARCH_LO_UT_PER_KAPPA * ut_v / kappa
-    x, steps = _bisect(
+    x, steps = bisection(
         lambda x: log_gap(origin_v * math.exp(x), noise_v2),
         math.log(SEARCH_LO_UT_PER_KAPPA * ut_v / kappa / origin_v),
         math.log(SEARCH_HI_UT_PER_KAPPA * ut_v / kappa / origin_v),

@@ -1,21 +1,19 @@
-"""The sine bench of gmc_integrator: amplitude distortion by coherent FFT, DLDR and DFDR (row 4, a stretch row).
+"""The sine bench's numbers: amplitude distortion by coherent FFT, the ladder, DLDR and DFDR (row 4).
 
-Architecture, section 4 ("Coherent FFT", "DLDR, DFDR (sine)"). One ngspice
-launch (benches/sine.sp) finds the 1 kHz span, gives Vo, the band noise, the
-small-signal transconductance G at 1 kHz and the held source's current at
-A = 0, then steps the sine amplitude A over a fixed ladder and writes each
-waveform on a fixed grid. numpy then reads, per rung, the distortion referred
-to the input, and interpolates the amplitudes of DLDR and DFDR on the ladder.
-G is compared with G X_in, X_in the FFT bin of v(IN) - Vo, never with G A: G is
-the response to a cosine and the input is a sine (design review, round 2,
-finding 14). SI units throughout.
+The bench (peak_range.benches.run_sine, benches/sine.sp) finds the 1 kHz span
+in one ngspice launch, gives Vo, the band noise, the small-signal
+transconductance G at 1 kHz and the held source's current at A = 0, then
+steps the sine amplitude A over a fixed ladder and writes each waveform on a
+fixed grid. Here numpy reads, per rung, the distortion referred to the input,
+and interpolates the amplitudes of DLDR and DFDR on the ladder. G is compared
+with G X_in, X_in the FFT bin of v(IN) - Vo, never with G A: G is the response
+to a cosine and the input is a sine. SI units throughout.
 """
 
 from __future__ import annotations
 
 import math
 import numbers
-import os
 from typing import NamedTuple
 
 import numpy as np
@@ -27,7 +25,7 @@ POINTS_PER_PERIOD = 1024
 LADDER_RUNGS = 16
 LADDER_FIRST_V, LADDER_LAST_V = 0.5e-3, 40e-3
 DISTORTION_2PCT = 0.02
-NOISE_BAND_HZ = (1.0, 1e5)
+GRID_TOLERANCE = 1e-3  # of a step: wrdata keeps numdgt digits
 
 
 class SineError(ValueError):
@@ -72,7 +70,7 @@ def distortion_of(i_a, vin_v, vo_v, g_s, amplitude_v, dc0_a, periods: int = PERI
     g_s: the complex transconductance at the sine's frequency from .ac (current
     into the held source over v(IN)); dc0_a: the held source's current at A = 0.
     With X the FFT of i_a over N samples and X_in the fundamental's bin of
-    vin_v - vo_v, it is (architecture, section 4)
+    vin_v - vo_v, it is
     sqrt(H_0^2 + (|X_1 - G X_in|^2 + sum_k>=2 |X_k|^2) (2/N)^2 / 2) / (|G| A / sqrt 2),
     H_0 = X_0/N - dc0_a, the sum over the harmonic bins below Nyquist.
     """
@@ -101,7 +99,7 @@ def distortion_of(i_a, vin_v, vo_v, g_s, amplitude_v, dc0_a, periods: int = PERI
 
 
 def ladder_v() -> np.ndarray:
-    """The sine amplitudes of one run: 16 from 0.5 to 40 mV peak, logarithmic (architecture, section 4)."""
+    """The sine amplitudes of one run: 16 from 0.5 to 40 mV peak, logarithmic."""
     return np.logspace(math.log10(LADDER_FIRST_V), math.log10(LADDER_LAST_V), LADDER_RUNGS)
 
 
@@ -166,83 +164,31 @@ def dfdr_amplitude_v(amplitudes, distortions, vn_v) -> Crossing:
 
 
 def dynamic_range_db(amplitude_v, vn_v) -> float:
-    """10 log10((A^2/2) / vn^2): the sine's power over the noise's (architecture, section 4)."""
+    """10 log10((A^2/2) / vn^2): the sine's power over the noise's."""
     amplitude = _positive("amplitude_v", amplitude_v)
     vn = _positive("vn_v", vn_v)
     return 10 * math.log10((amplitude ** 2 / 2) / vn ** 2)
 
 
-def read_waveform(path: str, f_hz: float = F_SINE_HZ, settle_periods: int = SETTLE_PERIODS,
-                  periods: int = PERIODS, points_per_period: int = POINTS_PER_PERIOD) -> tuple[np.ndarray, np.ndarray]:
-    """(i_a, vin_v) of the window from a `wrdata` file of time, i(vhold), v(in) on the linearized grid.
+def waveform_window(data, f_hz: float = F_SINE_HZ, settle_periods: int = SETTLE_PERIODS, periods: int = PERIODS,
+                    points_per_period: int = POINTS_PER_PERIOD) -> tuple[np.ndarray, np.ndarray]:
+    """(i_a, vin_v) of the window from a table of time, i(vhold), v(in) on the linearized grid.
 
-    The file holds every grid point from 0 to the end, both ends included; the
+    The table holds every grid point from 0 to the end, both ends included; the
     window is the last `periods` periods without the end point (which repeats
-    the window's first phase). A file off that grid is refused, not resampled.
+    the window's first phase). A table off that grid is refused, not resampled.
     """
-    from peak_range import benches  # benches imports this module
-    data = benches.read_wrdata(path, SineError)
-    if data.shape[1] != 3:
-        raise SineError(f"{path}: expected three columns (time, i(vhold), v(in)), found {data.shape[1]}")
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise SineError(f"expected three columns (time, i(vhold), v(in)), found shape {data.shape}")
     if not np.all(np.isfinite(data)):
-        raise SineError(f"{path}: a value is not finite")
+        raise SineError("a value is not finite")
     rows = (settle_periods + periods) * points_per_period + 1
     if data.shape[0] != rows:
-        raise SineError(f"{path}: {data.shape[0]} time points where the fixed grid has {rows} "
-                        "(linearize before wrdata)")
+        raise SineError(f"{data.shape[0]} time points where the fixed grid has {rows} (linearize before wrdata)")
     step_s = 1 / (f_hz * points_per_period)
     grid_s = np.arange(rows) * step_s
-    if np.max(np.abs(data[:, 0] - grid_s)) > 1e-3 * step_s:  # wrdata keeps numdgt digits
-        raise SineError(f"{path}: the time points are not the fixed grid of {step_s:.6g} s")
+    if np.max(np.abs(data[:, 0] - grid_s)) > GRID_TOLERANCE * step_s:
+        raise SineError(f"the time points are not the fixed grid of {step_s:.6g} s")
     window = slice(settle_periods * points_per_period, (settle_periods + periods) * points_per_period)
     return data[window, 1], data[window, 2]
-
-
-def run_sine(settings: dict, tool) -> list[str]:
-    """The sine bench at one corner: one ngspice launch, then the ladder's distortions, DLDR and DFDR."""
-    # Imported here: peak_range.benches imports this module for its sine bench.
-    from peak_range import benches
-
-    ladder = [f"{a:.9g}" for a in ladder_v()]
-    step_s = 1 / (F_SINE_HZ * POINTS_PER_PERIOD)
-    periods_total = SETTLE_PERIODS + PERIODS
-    text = benches.deck("sine", settings, tool.record["body_tie"], f_noise_start_hz=f"{NOISE_BAND_HZ[0]:g}",
-                        f_noise_stop_hz=f"{NOISE_BAND_HZ[1]:g}", f_sine_hz=f"{F_SINE_HZ:g}", ladder=ladder,
-                        step_s=f"{step_s:.9g}", stop_s=f"{periods_total / F_SINE_HZ:.9g}",
-                        periods_total=periods_total, points_per_period=POINTS_PER_PERIOD)
-    folder = settings["SIGNOFF_DIR"]
-    run = benches.launch(text, folder, "sine")
-    if benches.value(run.values, "sine_rungs") != len(ladder):
-        raise benches.BenchError(f"the deck's ladder has {run.values['sine_rungs']:g} rungs, not {len(ladder)}")
-    span_v = benches.value(run.values, "span_1khz_v")
-    vn2_v2 = benches.value(run.values, "onoise_total_v2")
-    if not vn2_v2 > 0:
-        raise benches.BenchError(f"the .noise run gave {vn2_v2} V^2")
-    vn_v = math.sqrt(vn2_v2)
-    vo_v = benches.value(run.values, "sine_vo_v")
-    g_s = complex(benches.value(run.values, "g_re_s"), benches.value(run.values, "g_im_s"))
-    dc0_a = benches.value(run.values, "dc0_a")
-    fc_used_hz = benches.read_response(folder, "khz")
-    amplitudes = np.array([float(a) for a in ladder])
-    try:
-        distortions = np.array([distortion_of(*read_waveform(os.path.join(folder, f"sine_{k}.txt")), vo_v, g_s,
-                                              amplitude, dc0_a)
-                                for k, amplitude in enumerate(amplitudes, start=1)])
-        a2pct = two_percent_amplitude_v(amplitudes, distortions)
-        dfdr = dfdr_amplitude_v(amplitudes, distortions, vn_v)
-    except SineError as why:
-        raise benches.BenchError(str(why)) from None
-    lines = [f"a2pct_mv = {a2pct.amplitude_v * 1e3:.6g}",
-             f"dldr_db = {dynamic_range_db(a2pct.amplitude_v, vn_v):.6g}",
-             f"dfdr_db = {dynamic_range_db(dfdr.amplitude_v, vn_v):.6g}",
-             f"dfdr_amplitude_mv = {dfdr.amplitude_v * 1e3:.6g}",
-             f"vn_rms_uv = {vn_v * 1e6:.6g}", f"span_1khz_v = {span_v:.6g}", f"fc_used_hz = {fc_used_hz:.6g}",
-             f"vo_v = {vo_v:.6g}", f"g_abs_s = {abs(g_s):.6g}",
-             f"g_phase_deg = {math.degrees(math.atan2(g_s.imag, g_s.real)):.6g}", f"dc0_a = {dc0_a:.6g}"]
-    lines += benches.sinh_reference(tool.at(span_v), settings["temp_c"])
-    for k, (amplitude, distortion) in enumerate(zip(amplitudes, distortions), start=1):
-        lines.append(f"amp_mv_{k} = {amplitude * 1e3:.6g}")
-        lines.append(f"dist_pct_{k} = {distortion * 100:.6g}")
-    lines += [f"note: {crossing.note}" for crossing in (a2pct, dfdr) if crossing.note]
-    lines += [line for line in run.log.splitlines() if line.startswith("note:")]
-    return lines

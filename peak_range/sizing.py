@@ -790,9 +790,11 @@ def score_of(margins_by_row: dict) -> tuple:
 
     Compared as a tuple: a design that meets more rows wins; among those, the
     largest worst-corner margin, then the next. So where a row is out of reach
-    for every size, it does not buy its small gain with a row that can be met."""
-    values = [round(v, 6) for v in margins_by_row.values()]
-    return (sum(v >= 0 for v in values),) + tuple(sorted(values))
+    for every size, it does not buy its small gain with a row that can be met.
+    Met or missed is read from the margins as computed: rounding them to 1e-6,
+    done only for the order, would count a margin of -4e-7 as met."""
+    met = sum(v >= 0 for v in margins_by_row.values())
+    return (met,) + tuple(sorted(round(v, 6) for v in margins_by_row.values()))
 
 
 def search_space(ties=laws.TIES) -> list[dict]:

@@ -329,8 +329,9 @@ def measured_score(rows: list[dict]) -> tuple:
     margins = []
     for key, (sense, limit) in LIMITS.items():
         value, _ = worst(rows, key)
-        margins.append(round(math.log10(value / limit) if sense == "min" else math.log10(limit / value), 6))
-    return (sum(m >= 0 for m in margins),) + tuple(sorted(margins))
+        margins.append(math.log10(value / limit) if sense == "min" else math.log10(limit / value))
+    # met from the margins as computed; rounded only for the order
+    return (sum(m >= 0 for m in margins),) + tuple(sorted(round(m, 6) for m in margins))
 
 
 def best_attempt(attempts: list[str]) -> str:

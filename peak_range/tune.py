@@ -4,7 +4,7 @@
     python3 -m peak_range.tune DESIGN --fc-list FILE [--out CSV]
     python3 -m peak_range.tune bench DESIGN --fc-list FILE --netlist NETLIST --work DIR [--out CSV]
 
-Issue 11, item 3. DESIGN is a design record (peak_range.layout.gmc_integrator.read_design):
+DESIGN is a design record (peak_range.layout.gmc_integrator.read_design):
 its body tie, MN and MP (finger W, L, fingers, on the characterisation grid) and the MiM's
 sides. FILE holds one corner frequency a line, in Hz, with the SI prefixes of
 sizing.parse_si (200, 1.5k); a `#` starts a comment and a line that is only a comment is
@@ -24,10 +24,12 @@ A channel under the floor is flagged below_floor, one over the top above_top, an
 refinement misses 0.5% not_converged; its span, Isum and headroom are left empty, never
 clamped to an end, and the terminal counts the flags per corner.
 
-Issue 11, item 6: `bench` tunes the bank with the tool, then a few of its channels at a few
-corners by ngspice on the schematic (templates/tune_bisect.sp.j2): the span bisected in log fc,
-a fixed count of steps, over [the tool's floor span, 1.0 V], one launch a corner. It prints
-both spans, their difference in mV, and both CPU times.
+`bench` tunes the bank with the tool, then a few of its channels at a few corners by ngspice
+on the schematic (templates/tune_bisect.sp.j2): the span bisected in log fc, a fixed count of
+steps, over [the tool's floor span, 1.0 V], one launch a corner. At each corner it picks, spread
+over the bank, channels between the tool's floor and top there, so that something is compared
+at every corner; a corner where nothing is compared is a miss. It prints both spans, their
+difference in mV, and both CPU times.
 """
 
 from __future__ import annotations
@@ -56,13 +58,13 @@ FC_TOL = sizing.FC_1KHZ_TOL  # a tuned channel's fc is within 0.5% of its own
 FLAGS = ("below_floor", "above_top", "not_converged")
 TEMPLATE = os.path.join(os.path.dirname(__file__), "templates", "tune_bisect.sp.j2")
 
-# The bench's defaults (issue 11, item 6).
-BENCH_CHANNELS = (1, 25, 50, 75, 100)
+# the bench's defaults
+BENCH_CHANNELS_A_CORNER = 5
 BENCH_CORNERS = ("tt_27c", "ss_m20c", "fs_85c")
 BISECTION_STEPS = 30        # 0.8 V / 2^30 is under 1 nV; ngspice prints 6 digits, 1 uV at 0.5 V
 POINTS_PER_DECADE = 50      # the .ac sweep from 1 mHz; 20 or 200 a decade move the span under 1 uV
 F_STOP_HZ = 1e8             # the top at 1.0 V is under 1 MHz at every corner (docs/study.md)
-BENCH_LIMIT_MV = 5.0        # the tool's span against ngspice's (issue 11, item 6)
+BENCH_LIMIT_MV = 5.0        # the tool's span against ngspice's
 
 
 class TuneError(ValueError):
@@ -162,9 +164,16 @@ class CornerTuning:
     fc_top_hz: float
     channels: list[Channel]
     notes: list[str] = field(default_factory=list)
+    ctot_f: float | None = None
 
     def count(self, flag: str) -> int:
         return sum(c.flag == flag for c in self.channels)
+
+
+def node_capacitance_f(design: Design, n: sizing.DeviceTable, p: sizing.DeviceTable, corner: str) -> float:
+    """Ctot at OUT: the MiM at the corner's passive corner plus each device's cgg and cdd (fingers in)."""
+    mim_f = primitives.mim_capacitance_f(design.ci_w_um, design.ci_l_um, ch.PASSIVE[corner])
+    return mim_f + n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
 
 
 def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: list[float]) -> CornerTuning:
@@ -176,8 +185,7 @@ def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: l
         p = tables[(corner, "pfet", design.wp_um, design.lp_um)].fingers(design.fp)
     except KeyError as missing:
         raise TuneError(f"{corner}: the process data has no device table {missing}") from None
-    ctot = primitives.mim_capacitance_f(design.ci_w_um, design.ci_l_um, ch.PASSIVE[corner]) + \
-        n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
+    ctot = node_capacitance_f(design, n, p, corner)
     grid = sizing.span_grid()
     grid = grid[grid <= TOP_SPAN_V]
     inside, left_out = sizing.spans_inside(tie, grid, n, p)
@@ -208,7 +216,7 @@ def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: l
         notes.append(f"no span up to {TOP_SPAN_V:g} V gives {HEADROOM_UT:g} Ut on each device: every channel "
                      "is below the floor")
         channels = [Channel(f, flag="below_floor") for f in fcs]
-        return CornerTuning(corner, None, None, fc_top, channels, notes)
+        return CornerTuning(corner, None, None, fc_top, channels, notes, ctot)
     crossings = {k: spans.span_for_fc(span_v, fc, floor.span_v, floor.fc_hz, fc_hz)
                  for k, fc_hz in enumerate(fcs) if floor.fc_hz <= fc_hz <= fc_top}
     # refine_1khz's first solve of every channel in one vectorised call (solve_many is solve_at row by row).
@@ -230,7 +238,7 @@ def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: l
                                     note=note or f"fc {point.fc_hz} Hz at {point.span_v:.6g} V"))
             continue
         channels.append(Channel(fc_hz, point.span_v, 2 * point.i_n_a, point.headroom_ut, point.fc_hz))
-    return CornerTuning(corner, floor.span_v, floor.fc_hz, fc_top, channels, notes)
+    return CornerTuning(corner, floor.span_v, floor.fc_hz, fc_top, channels, notes, ctot)
 
 
 def tune(design: Design, tables: dict, fcs: list[float], corners=ch.CORNERS) -> list[CornerTuning]:
@@ -430,16 +438,37 @@ def children_cpu_s() -> float:
     return usage.ru_utime + usage.ru_stime
 
 
+def pick_channels(fcs: list[float], floor_hz: float | None, top_hz: float, count: int) -> list[int]:
+    """Up to count channel numbers (from 1) spread evenly over those strictly between the floor and the top:
+    the first, the last and the rest between; none where no channel lies there."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise TuneError(f"the bench needs a whole count of channels a corner, got {count!r}")
+    if floor_hz is None:
+        return []
+    inside = [k for k, fc_hz in enumerate(fcs, start=1) if floor_hz < fc_hz < top_hz]
+    if len(inside) <= count:
+        return inside
+    if count == 1:
+        return [inside[len(inside) // 2]]
+    return sorted({inside[round(i * (len(inside) - 1) / (count - 1))] for i in range(count)})
+
+
+def bench_picks(fcs: list[float], result: list[CornerTuning], corners, count: int) -> dict[str, list[int]]:
+    """Each bench corner's channels, picked against the tool's own floor and top at that corner."""
+    tuned = {r.corner: r for r in result}
+    return {corner: pick_channels(fcs, tuned[corner].fc_floor_hz, tuned[corner].fc_top_hz, count)
+            for corner in corners}
+
+
 def bench(design_path: str, fc_list: str, netlist_path: str, work: str, out: str | None,
-          channels=BENCH_CHANNELS, corners=BENCH_CORNERS, steps: int = BISECTION_STEPS, tables: dict | None = None,
-          command: str = "") -> dict:
+          per_corner: int = BENCH_CHANNELS_A_CORNER, corners=BENCH_CORNERS, steps: int = BISECTION_STEPS,
+          tables: dict | None = None, command: str = "") -> dict:
     """The bank by the tool at every corner, then a few channel-corner pairs by ngspice; both spans and CPU times."""
     design = read_design(design_path)
     record = block.read_design(design_path)
     fcs = read_fc_list(fc_list)
-    for number in channels:
-        if not 1 <= number <= len(fcs):
-            raise TuneError(f"channel {number} is not in {fc_list} ({len(fcs)} channels)")
+    if isinstance(per_corner, bool) or not isinstance(per_corner, int) or per_corner < 1:
+        raise TuneError(f"the bench needs a whole count of channels a corner, got {per_corner!r}")
     by_name = {c[0]: c for c in ch.CORNERS}
     for corner in corners:
         if corner not in by_name:
@@ -464,19 +493,19 @@ def bench(design_path: str, fc_list: str, netlist_path: str, work: str, out: str
         if r.floor_span_v is None:
             raise TuneError(f"{corner}: the tool has no floor span to start the bisection from")
         jobs.append((corner, by_name[corner][1], by_name[corner][2], r.floor_span_v))
+    picks = bench_picks(fcs, result, corners, per_corner)
     before = children_cpu_s()
     start_wall = time.perf_counter()
-    picked = [(k, fcs[k - 1]) for k in channels]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {corner: pool.submit(bisect_corner, record, netlist_text, corner, process, temp_c, lo_v, picked,
-                                       work, steps)
+        futures = {corner: pool.submit(bisect_corner, record, netlist_text, corner, process, temp_c, lo_v,
+                                       [(k, fcs[k - 1]) for k in picks[corner]], work, steps)
                    for corner, process, temp_c, lo_v in jobs}
         measured = {corner: future.result() for corner, future in futures.items()}
     spice_cpu = children_cpu_s() - before
     spice_wall = time.perf_counter() - start_wall
     rows = []
     for corner in corners:
-        for number in channels:
+        for number in picks[corner]:
             tool = tuned[corner].channels[number - 1]
             span, fc_sim, flag = measured[corner]["channels"][number]
             diff_mv = None if tool.span_v is None or span is None else (tool.span_v - span) * 1e3
@@ -485,7 +514,8 @@ def bench(design_path: str, fc_list: str, netlist_path: str, work: str, out: str
                          "diff_mv": diff_mv})
     return {"rows": rows, "result": result, "measured": measured, "load_cpu_s": load_cpu, "tune_cpu_s": tune_cpu,
             "spice_cpu_s": spice_cpu, "spice_wall_s": spice_wall, "channels": len(fcs), "corners": len(result),
-            "launches": len(jobs), "pairs": len(rows), "steps": steps}
+            "launches": len(jobs), "pairs": len(rows), "steps": steps, "bench_corners": list(corners),
+            "picks": picks}
 
 
 def bench_lines(report: dict) -> list[str]:
@@ -506,6 +536,9 @@ def bench_lines(report: dict) -> list[str]:
                      f"{row['spice_flag'] or 'tuned'}{mark}")
     for corner, m in report["measured"].items():
         r = next(x for x in report["result"] if x.corner == corner)
+        picked = report["picks"][corner]
+        lines.append(f"{corner}: channels {', '.join(map(str, picked)) or 'none'} picked between the tool's floor "
+                     f"and top there")
         lines.append(f"{corner}: fc at the tool's floor span {r.floor_span_v:.4f} V: tool {r.fc_floor_hz:.5g} Hz, "
                      f"ngspice {m['lo_fc_hz']:.5g} Hz; at {TOP_SPAN_V:g} V: tool {r.fc_top_hz:.5g} Hz, "
                      f"ngspice {m['hi_fc_hz']:.5g} Hz")
@@ -522,15 +555,33 @@ def bench_lines(report: dict) -> list[str]:
         f"({report['launches']} launches, models loaded once a launch, {report['steps']} steps a channel; "
         f"{report['spice_wall_s']:.1f} s wall); {1e3 * spice_cpu / report['pairs']:.1f} ms a channel-corner"
         + (f", {1e3 * spice_cpu / bisected:.1f} ms a bisected one" if bisected else ""),
-        f"CPU ratio ngspice / tool: {spice_cpu / tool_cpu:.3g} as run (15 channel-corners against {bank}); "
+        f"CPU ratio ngspice / tool: {spice_cpu / tool_cpu:.3g} as run ({report['pairs']} channel-corners against "
+        f"{bank}); "
         f"{(spice_cpu / report['pairs']) / (tool_cpu / bank):.3g} a channel-corner",
     ]
     return lines
 
 
 def bench_misses(report: dict) -> list[dict]:
-    return [row for row in report["rows"] if row["tool_flag"] != row["spice_flag"]
-            or (row["diff_mv"] is not None and abs(row["diff_mv"]) > BENCH_LIMIT_MV)]
+    """Each channel-corner past the limit or flagged differently, and each bench corner where nothing was
+    compared: {corner, channel (None for a corner), reason}."""
+    misses = []
+    for row in report["rows"]:
+        if row["tool_flag"] != row["spice_flag"]:
+            reason = f"flags differ: tool {row['tool_flag'] or 'tuned'}, ngspice {row['spice_flag'] or 'tuned'}"
+        elif row["diff_mv"] is not None and abs(row["diff_mv"]) > BENCH_LIMIT_MV:
+            reason = f"spans differ by {row['diff_mv']:+.3f} mV, past {BENCH_LIMIT_MV:g} mV"
+        else:
+            continue
+        misses.append({"corner": row["corner"], "channel": row["channel"], "reason": reason})
+    for corner in report["bench_corners"]:
+        rows = [row for row in report["rows"] if row["corner"] == corner]
+        compared = [row for row in rows if row["diff_mv"] is not None]
+        if not compared:
+            why = (f"{len(rows)} channel{'s' * (len(rows) > 1)} picked, none tuned by both" if rows
+                   else "no channel of the bank lies between the tool's floor and top there")
+            misses.append({"corner": corner, "channel": None, "reason": f"nothing compared at {corner}: {why}"})
+    return misses
 
 
 def bench_main(argv: list[str] | None = None) -> int:
@@ -542,17 +593,14 @@ def bench_main(argv: list[str] | None = None) -> int:
     parser.add_argument("--netlist", default=study.NETLIST)
     parser.add_argument("--work", default="build/tune")
     parser.add_argument("--out", metavar="CSV", help="also write the tool's CSV of the bank here")
-    parser.add_argument("--channels", default=",".join(map(str, BENCH_CHANNELS)))
+    parser.add_argument("--per-corner", type=int, default=BENCH_CHANNELS_A_CORNER,
+                        help="channels picked at each corner between the tool's floor and top there")
     parser.add_argument("--corners", default=",".join(BENCH_CORNERS))
     parser.add_argument("--steps", type=int, default=BISECTION_STEPS)
     args = parser.parse_args(argv)
     prog = "peak-range tune bench"
     try:
-        try:
-            channels = tuple(int(text) for text in args.channels.split(","))
-        except ValueError:
-            raise TuneError(f"--channels wants channel numbers joined by commas, got {args.channels!r}") from None
-        report = bench(args.design, args.fc_list, args.netlist, args.work, args.out, channels,
+        report = bench(args.design, args.fc_list, args.netlist, args.work, args.out, args.per_corner,
                        tuple(args.corners.split(",")), args.steps,
                        command=" ".join(["python3 -m peak_range.tune bench"] + argv))
     except TuneError as error:
@@ -568,11 +616,14 @@ def bench_main(argv: list[str] | None = None) -> int:
     for line in bench_lines(report):
         print(line)
     misses = bench_misses(report)
+    for miss in misses:
+        print(f"MISSED {miss['corner']}" + (f" channel {miss['channel']}" if miss["channel"] else "")
+              + f": {miss['reason']}")
     if misses:
-        print(f"{len(misses)} of {len(report['rows'])} channel-corners miss: past {BENCH_LIMIT_MV:g} mV or flags "
-              "that differ")
+        print(f"{len(misses)} misses over {len(report['rows'])} channel-corners at {len(report['bench_corners'])} "
+              f"corners: past {BENCH_LIMIT_MV:g} mV, flags that differ or nothing compared")
         return 1
-    print(f"every channel-corner within {BENCH_LIMIT_MV:g} mV, flags alike")
+    print(f"every channel-corner within {BENCH_LIMIT_MV:g} mV, flags alike, something compared at every corner")
     return 0
 
 

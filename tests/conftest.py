@@ -1,5 +1,6 @@
 """Fixtures shared by the test files."""
 
+import fcntl
 import json
 import os
 
@@ -11,9 +12,22 @@ from peak_range import characterise, spice, study
 @pytest.fixture(scope="session")
 def characterised(tmp_path_factory):
     """The characterisation's runs folder, made once a session (15 ngspice launches) for the sizing's and
-    the tuning's tests; data/ beside it holds its tables, as a process data set lays them out."""
-    work = tmp_path_factory.mktemp("characterise")
-    characterise.characterise(str(work / "data"), str(work / "runs"), os.cpu_count() or 1)
+    the tuning's tests; data/ beside it holds its tables, as a process data set lays them out.
+
+    Side by side (pytest-xdist) the workers share one: the first to ask makes it under a lock in the
+    run's common temporary folder, the others wait for it and read it.
+    """
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        work = tmp_path_factory.getbasetemp().parent / "characterise"
+    else:
+        work = tmp_path_factory.mktemp("characterise")
+    work.mkdir(exist_ok=True)
+    with open(work.parent / "characterise.lock", "w", encoding="utf-8") as lock:
+        # one worker makes it; the lock is let go when the file closes
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (work / "complete").is_file():
+            characterise.characterise(str(work / "data"), str(work / "runs"), os.cpu_count() or 1)
+            (work / "complete").write_text("")
     return str(work / "runs")
 
 

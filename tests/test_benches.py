@@ -16,7 +16,7 @@ import os
 import numpy as np
 import pytest
 
-from peak_range import benches, physics, spice, study
+from peak_range import benches, physics, sizing, spice, study
 
 TEMP_C = 27.0
 UT_V = physics.ut(physics.kelvin(TEMP_C))
@@ -44,7 +44,7 @@ def test_two_equal_poles_read_their_minus_3_db_point():
 
 
 def test_the_reference_is_the_first_point_not_the_peak():
-    # A response that rises 10% before it falls: the 3 dB is taken from the 1 mHz value, as section 4 says.
+    # A response that rises 10% before it falls: the 3 dB is taken from the 1 mHz value, not the peak.
     f = sweep()
     mag = (1 + 0.1 * (f / (f + 1.0))) / np.sqrt(1 + (f / 1e3) ** 2)
     fc = benches.fc_from_response(f, mag)
@@ -59,6 +59,30 @@ def test_a_response_that_never_falls_3_db_fails():
     # Just past the end: the fall lands one point before the sweep's end, and is read.
     edge = f[-2] * 0.999
     assert benches.fc_from_response(f, 1 / np.sqrt(1 + (f / edge) ** 2)) == pytest.approx(edge, rel=2e-3, abs=0)
+
+
+def single_pole(pole_hz):
+    return 1 / np.sqrt(1 + (sweep() / pole_hz) ** 2)
+
+
+@pytest.mark.parametrize("pole_hz", [2e-3, 10e-3, 14.5e-3])
+def test_a_pole_near_the_sweeps_start_fails(pole_hz):
+    # 2 mHz would read 22% high, 10 mHz 1%; 14.5 mHz is just past the 5e-3 slope (0.42% high)
+    with pytest.raises(benches.BenchError, match="has not flattened at 0.001 Hz"):
+        benches.fc_from_response(sweep(), single_pole(pole_hz))
+
+
+@pytest.mark.parametrize("pole_hz", [15.5e-3, 0.1, 0.5])
+def test_a_pole_a_decade_or_more_above_the_start_reads_within_half_a_percent(pole_hz):
+    # 15.5 mHz is just inside the slope limit; 0.5 Hz is near the block's cold floors
+    assert benches.fc_from_response(sweep(), single_pole(pole_hz)) == pytest.approx(pole_hz, rel=5e-3, abs=0)
+
+
+def test_a_rising_start_fails_too():
+    mag = single_pole(1e3)
+    mag[0] *= 0.99
+    with pytest.raises(benches.BenchError, match="has not flattened"):
+        benches.fc_from_response(sweep(), mag)
 
 
 @pytest.mark.parametrize("freq,mag,message", [
@@ -196,6 +220,61 @@ def test_1_khz_not_reached_by_1_8_v_is_read_there_with_a_note(tmp_path):
     assert fc["khz"] == pytest.approx(900.0, rel=5e-3, abs=0)
 
 
+class ToolToOneVolt:
+    """A stand-in tool for the hand circuit: fc 5% high up to 1.0 V, no prediction past its tables there."""
+
+    record = {"body_tie": "source"}
+
+    def __init__(self, k_total):
+        self.k_total = k_total
+
+    def span_for_1khz(self):
+        return 0.5
+
+    def prediction(self, span_v):
+        if span_v > 1.0:
+            return None
+        return {"fc_hz": 1.05 * self.k_total * span_v / (2 * math.pi * C_F)}
+
+
+@pytest.mark.ngspice
+def test_spans_past_the_tables_print_their_figures_and_row_5_names_what_it_leaves_out(tmp_path):
+    # a = 0.01: the floor reads at 1.8 V, and its fc (3.6 kHz) above 1 kHz puts the 1 kHz span there too; only
+    # the 1.0 V point is inside the stand-in's tables
+    k = k_for(1e3, 0.5)
+    header, netlist = hand_circuit(str(tmp_path), 0.99 * k, 0.01 * k)
+    settings = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": str(tmp_path),
+                "SIGNOFF_CORNER": "tt_27c", "temp_c": TEMP_C, "vdd_v": 1.0}
+    lines = benches.run_ac(settings, ToolToOneVolt(k))
+    printed = {}
+    for line in lines:
+        if not line.startswith("note:"):
+            name, number = line.split(" = ")
+            printed[name] = float(number)
+    assert printed["floor_span_v"] == pytest.approx(1.8, rel=1e-12, abs=0)
+    assert printed["span_1khz_v"] == pytest.approx(1.8, rel=1e-12, abs=0)
+    assert printed["fc_floor_hz"] == pytest.approx(1e3 * 1.8 / 0.5, rel=5e-3, abs=0)
+    assert printed["fc_used_hz"] == pytest.approx(1e3 * 1.8 / 0.5, rel=5e-3, abs=0)
+    assert printed["fc_top_hz"] == pytest.approx(2e3, rel=5e-3, abs=0)
+    assert not [name for name in printed if name.startswith(("floor_fc_tool", "khz_fc_tool"))]
+    assert "note: the tool has no prediction at the floor span (1.8 V), past its tables' span" in lines
+    assert "note: the tool has no prediction at the 1 kHz span (1.8 V), past its tables' span" in lines
+    assert printed["top_fc_tool_pct"] == pytest.approx(5.0, abs=0.6)
+    assert printed["fc_error_pct"] == pytest.approx(5.0, abs=0.6)
+    assert ("note: fc_error_pct leaves out the floor span (1.8 V) and the 1 kHz span (1.8 V), where the tool has "
+            "no prediction") in lines
+
+
+@pytest.mark.ngspice
+def test_the_tool_stops_at_1_v_with_the_fixed_well(characterised):
+    # the well sits at vdd: a span past 1.0 V takes VP above it, and the tables start at Vsb = 0
+    tool = benches.Tool("tt_27c", data_folder=os.path.dirname(characterised))
+    assert tool.prediction(1.0)["fc_hz"] > 0
+    assert tool.prediction(1.01) is None
+    with pytest.raises(sizing.SizingError, match="forward-biases MP's body"):
+        tool.at(1.01)
+
+
 # ---- The bench on the block's schematic (ngspice) --------------------------------------------
 
 def run_bench(name, capsys) -> dict:
@@ -223,8 +302,22 @@ def test_the_ac_bench_launches_once_and_agrees_with_the_study(signoff_like, caps
 @pytest.mark.ngspice
 def test_the_noise_bench_launches_once_and_prints_its_parts(signoff_like, capsys):
     printed = run_bench("noise", capsys)
-    # By hand: kT/(2 kappa C) over the band at 1 kHz is near 51 uV for kappa 0.7 and 1.09 pF.
-    assert 30.0 < printed["vn_rms_uv"] < 90.0
+    # By hand, tt 27 C: kT = 1.380649e-23 x 300.15 K = 4.1441e-21 J. kappa 0.7125 is the mean of the design
+    # record's tt_27c kappa_n 0.7134 and kappa_p 0.7115. C 1.076 pF is the record's MiM, 1.0004 pF (ci.c_typ_f),
+    # and 76 fF of the two devices, read off the bench's own response as 1/(2 pi f |v|) at 100 kHz.
+    # kT/(2 kappa C) = 2.7028e-9 V^2; at fc_used_hz = 1000 the band is (2/pi)(atan 100 - atan 0.001) = 0.99300,
+    # so 2.6839e-9 V^2; with tool_flicker_uv 4.579 uV it is 52.0 uV. The bench reads 56.3: the kit's channel
+    # noise lies 19% above 2qI in power here (1.42 against 1.30 uV/rtHz at 100 Hz).
+    kappa, c_f = 0.7125, 1.076e-12
+    mag_100khz = np.loadtxt(signoff_like / "ac_khz.txt", skiprows=1)[160]
+    assert mag_100khz[0] == pytest.approx(1e5, rel=1e-6, abs=0)
+    assert 1 / (2 * math.pi * 1e5 * mag_100khz[1]) == pytest.approx(c_f, rel=0.01, abs=0)
+    fc_hz = printed["fc_used_hz"]
+    band = 2 / math.pi * (math.atan(1e5 / fc_hz) - math.atan(1.0 / fc_hz))
+    shot_v2 = 1.380649e-23 * 300.15 / (2 * kappa * c_f) * band
+    hand_uv = math.sqrt(shot_v2 + (printed["tool_flicker_uv"] * 1e-6) ** 2) * 1e6
+    assert hand_uv == pytest.approx(52.0, abs=0.1)
+    assert printed["vn_rms_uv"] == pytest.approx(hand_uv, rel=0.10, abs=0)
     parts = math.hypot(printed["tool_shot_uv"], printed["tool_flicker_uv"])
     assert printed["tool_rms_uv"] == pytest.approx(parts, rel=1e-4, abs=0)
     assert printed["error_db"] == pytest.approx(abs(20 * math.log10(printed["tool_rms_uv"] / printed["vn_rms_uv"])),
@@ -284,7 +377,7 @@ def test_the_dc_bench_launches_once_and_agrees_with_the_study(signoff_like, caps
 
 @pytest.mark.ngspice
 def test_static_and_dynamic_2pct_inputs_agree_at_tt_27c(signoff_like, capsys):
-    # Architecture, section 4: the dc bench (held-output transfer through Equation 8) and the sine bench
+    # The dc bench (held-output transfer through Equation 8) and the sine bench
     # (coherent FFT of the .tran) measure one figure two ways; at tt 27 C they agree within 5%.
     static = run_bench("dc", capsys)["a2pct_mv"]
     dynamic = run_bench("sine", capsys)["a2pct_mv"]

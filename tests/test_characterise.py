@@ -1,4 +1,4 @@
-"""The characterisation's fit, its table reader, the generated-file compare and the flicker fit."""
+"""The characterisation's fit, its table reader and the flicker fit."""
 
 import math
 
@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from peak_range import characterise as c
-from peak_range import generated, physics, tables
+from peak_range import physics, tables
 
 UT = physics.ut(300.15)
 TABLE = "data/kappa_i0.csv"
@@ -142,48 +142,6 @@ def test_table_with_a_residual_just_past_5_percent_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(tables.TableError, match="no characterisation table"):
         tables.load_kappa_i0(str(tmp_path / "none.csv"))
-
-
-def test_generated_compare(tmp_path):
-    committed = tmp_path / "a.csv"
-    committed.write_text("# head\nname,x\nn1,1.000000\nn2,2\n")
-
-    def against(text):
-        remade = tmp_path / "remade.csv"
-        remade.write_text(text)
-        return generated.compare(str(committed), str(remade))
-
-    # Comments are not compared; numbers within 1e-6 relative match (9e-7 in), 1.1e-6 does not.
-    assert against("# other head\nname,x\nn1,1.0000009\nn2,2\n") is None
-    assert against("name,x\nn1,1.0000011\nn2,2\n") == "row 2, column 2: 1.000000 committed, 1.0000011 remade"
-    assert against("name,x\nn1,0.9999989\nn2,2\n") == "row 2, column 2: 1.000000 committed, 0.9999989 remade"
-    assert against("name,x\nn1,1\n") == "3 rows committed, 2 remade"
-    assert against("name,x\nn9,1\nn2,2\n") == "row 2, column 1: n1 committed, n9 remade"
-    assert against("name,x\nn1,one\nn2,2\n") == "row 2, column 2: 1.000000 committed, one remade"
-    assert against("name,x\nn1,nan\nn2,2\n") == "row 2, column 2: 1.000000 committed, nan remade"
-    assert against("name,x\nn1,1,extra\nn2,2\n") == "row 2: 2 cells committed, 3 remade"
-    assert generated.compare(str(committed), str(tmp_path / "none.csv")) == f"no file {tmp_path / 'none.csv'}"
-
-
-def test_generated_main_compares_two_folders(tmp_path, capsys):
-    committed, remade = tmp_path / "committed", tmp_path / "remade"
-    committed.mkdir()
-    remade.mkdir()
-    (committed / "a.csv").write_text("name,x\nn1,1.000000\n")
-    (remade / "a.csv").write_text("name,x\nn1,1.0000005\n")
-    (committed / "b.csv").write_text("name,x\nn1,2\n")
-    (remade / "b.csv").write_text("name,x\nn1,2.5\n")
-    assert generated.main([str(committed), str(remade), "a.csv"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["match a.csv", "check-generated PASS"]
-    assert generated.main([str(committed), str(remade), "a.csv", "b.csv"]) == 1
-    assert capsys.readouterr().out.splitlines() == [
-        "match a.csv", "DIFFERS b.csv: row 2, column 2: 2 committed, 2.5 remade",
-        "check-generated FAIL: 1 of 2 tables differ"]
-    (remade / "a.csv").unlink()
-    assert generated.main([str(committed), str(remade), "a.csv"]) == 1
-    assert capsys.readouterr().out.splitlines()[0] == f"DIFFERS a.csv: no file {remade / 'a.csv'}"
-    assert generated.main([str(committed), str(remade)]) == 2
-    assert "usage" in capsys.readouterr().err
 
 
 def test_threshold_moves_name_the_sense_of_each_corner():

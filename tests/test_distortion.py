@@ -6,10 +6,11 @@ Section III (the three inputs, each of rms sigma), Section V (Equations 8 and
 """
 
 import math
+import warnings
 
 import numpy as np
 import pytest
-from scipy import integrate, special
+from scipy import integrate, interpolate, special
 
 from peak_range import distortion as d
 
@@ -214,6 +215,29 @@ def test_table_sees_even_order_distortion():
     g_a = IB_A * np.expm1(TABLE_VIN_V / SCALE_V)
     leading = SCALE_V**2 * d.moment("sine", s, 4) / 4.0
     assert d.mean_square_distortion_table_v2(sigma_v, "sine", TABLE_VIN_V, g_a) == pytest.approx(leading, rel=0.02)
+
+
+@pytest.mark.parametrize("kind", d.DISTRIBUTIONS)
+@pytest.mark.parametrize("remove_mean", [False, True])
+def test_a_table_of_six_digits_integrates_without_a_warning(kind, remove_mean):
+    # A measured table's last digit bends the spline at each knot, as the dc bench's does.
+    exact_a = IB_A * np.expm1(TABLE_VIN_V / SCALE_V)
+    rounded_a = np.array([float(f"{x:.5e}") for x in exact_a])
+    with warnings.catch_warnings():
+        warnings.simplefilter("error", integrate.IntegrationWarning)
+        sigma_v, note = d.two_percent_sigma_table(kind, TABLE_VIN_V, rounded_a, remove_mean=remove_mean)
+    exact_v, _ = d.two_percent_sigma_table(kind, TABLE_VIN_V, exact_a, remove_mean=remove_mean)
+    assert note == ""
+    assert sigma_v == pytest.approx(exact_v, rel=1e-4, abs=0)
+
+
+def test_scalar_spline_is_the_spline():
+    spline = interpolate.CubicSpline(TABLE_VIN_V, TABLE_SINH_A)
+    g_at = d._scalar_spline(spline)
+    # the ends, a knot, and points between knots
+    points_v = [TABLE_VIN_V[0], TABLE_VIN_V[-1], TABLE_VIN_V[400], 1.3e-4, -0.1234567, 0.1999]
+    for v in points_v:
+        assert g_at(v) == pytest.approx(float(spline(v)), rel=1e-13, abs=1e-24)
 
 
 # Bad input.

@@ -6,11 +6,14 @@ The paper's documented ranges (39.0-41.6 dB and 41.5-45.5 dB) are compared
 elsewhere (peak_range.paper); here they are only printed.
 """
 
+import ast
 import math
+import pathlib
 
 import pytest
 
-from peak_range import distortion, noise, ratios
+import peak_range
+from peak_range import distortion, noise, ratios, roots
 from peak_range.physics import kelvin, ut
 from peak_range.ratios import RootNotBracketed, RootNotConverged
 
@@ -263,3 +266,65 @@ def test_bad_range_input_is_refused(measure):
 def test_bad_sdr_min_is_refused(sdr_min):
     with pytest.raises(ValueError, match="sdr_min"):
         ratios.dldr("sine", KAPPA, C_F, UT_V, sdr_min=sdr_min)
+
+
+# Imports.
+
+def package_imports() -> dict:
+    """Each module of the package and the package modules it imports, at module or call level."""
+    root = pathlib.Path(peak_range.__file__).parent
+    names = {}
+    for path in root.rglob("*.py"):
+        parts = path.relative_to(root.parent).with_suffix("").parts
+        names[".".join(parts[:-1] if parts[-1] == "__init__" else parts)] = path
+    graph = {}
+    for name, path in names.items():
+        targets = set()
+        for node in ast.walk(ast.parse(path.read_text(encoding="utf-8"))):
+            if isinstance(node, ast.Import):
+                targets.update(alias.name for alias in node.names)
+            elif isinstance(node, ast.ImportFrom):
+                assert node.level == 0, f"{name}: relative import"
+                for alias in node.names:
+                    submodule = f"{node.module}.{alias.name}"
+                    targets.add(submodule if submodule in names else node.module)
+        graph[name] = {target for target in targets if target in names and target != name}
+    return graph
+
+
+def import_circles(graph: dict) -> list:
+    circles, done = [], set()
+
+    def visit(name, path):
+        for target in sorted(graph[name]):
+            if target in path:
+                circles.append(path[path.index(target):] + [target])
+            elif target not in done:
+                visit(target, path + [target])
+        done.add(name)
+
+    for name in sorted(graph):
+        if name not in done:
+            visit(name, [name])
+    return circles
+
+
+def test_no_module_of_the_package_imports_itself_round_a_circle():
+    graph = package_imports()
+    assert "peak_range.ratios" not in graph["peak_range.distortion"]
+    assert "peak_range.distortion" in graph["peak_range.ratios"]
+    assert import_circles(graph) == []
+
+
+def test_a_circle_of_imports_is_found():
+    # distortion to ratios and back, either way round; a chain is no circle
+    assert import_circles({"a": {"b"}, "b": {"a"}}) == [["a", "b", "a"]]
+    assert import_circles({"b": {"a"}, "a": {"b"}}) == [["a", "b", "a"]]
+    assert import_circles({"a": {"b"}, "b": {"c"}, "c": set()}) == []
+    assert import_circles({"a": {"b"}, "b": {"c"}, "c": {"a"}}) == [["a", "b", "c", "a"]]
+
+
+def test_the_root_finder_is_reached_from_ratios_too():
+    assert ratios.find_root is roots.find_root
+    assert ratios.RootNotBracketed is roots.RootNotBracketed
+    assert ratios.RootNotConverged is roots.RootNotConverged

@@ -1,9 +1,8 @@
 """The sine bench: the coherent-FFT distortion, the ladder's crossings, the waveform reader, the deck.
 
-Architecture, section 4 ("Coherent FFT", "DLDR, DFDR (sine)"); design review,
-round 2, finding 14. The synthetic currents are built from the physics, not
-from the formula: a transconductance G answers A sin(wt) with
-|G| A sin(wt + arg G). Hand values are in the comments.
+The synthetic currents are built from the physics, not from the formula: a
+transconductance G answers A sin(wt) with |G| A sin(wt + arg G), and G is the
+response to a cosine while the input is a sine. Hand values are in the comments.
 """
 
 import math
@@ -192,7 +191,7 @@ def write_waveform(path, time_s):
 def test_the_window_is_the_last_eight_periods_cut_exactly(tmp_path):
     path = tmp_path / "sine_1.txt"
     write_waveform(path, np.arange(ROWS) * STEP_S)
-    i_a, vin = sine.read_waveform(str(path))
+    i_a, vin = benches.read_waveform(str(path))
     assert len(i_a) == len(vin) == N
     assert i_a[0] == pytest.approx(2048e-15, rel=1e-9, abs=0)       # the sample at 2 ms
     assert i_a[-1] == pytest.approx(10239e-15, rel=1e-9, abs=0)     # the last before 10 ms
@@ -201,22 +200,47 @@ def test_the_window_is_the_last_eight_periods_cut_exactly(tmp_path):
 
 def test_a_waveform_off_the_fixed_grid_fails(tmp_path):
     path = tmp_path / "sine_1.txt"
-    with pytest.raises(sine.SineError, match="wrote no"):
-        sine.read_waveform(str(path))
-    # ngspice's own time points (10,248 where the grid has 10,241: design review, round 2, finding 14).
+    with pytest.raises(benches.BenchError, match="wrote no"):
+        benches.read_waveform(str(path))
+    # ngspice's own time points: 10,248 where the grid has 10,241
     write_waveform(path, np.linspace(0, 10e-3, 10248))
-    with pytest.raises(sine.SineError, match="10248 time points where the fixed grid has 10241"):
-        sine.read_waveform(str(path))
-    # The right count, but not on the grid.
+    with pytest.raises(benches.BenchError, match="10248 time points where the fixed grid has 10241"):
+        benches.read_waveform(str(path))
+    # the right count, off the grid
     write_waveform(path, np.arange(ROWS) * STEP_S * 1.001)
-    with pytest.raises(sine.SineError, match="not the fixed grid"):
-        sine.read_waveform(str(path))
+    with pytest.raises(benches.BenchError, match="not the fixed grid"):
+        benches.read_waveform(str(path))
     path.write_text(" time i(vhold) v(in)\n0 1 x\n")
-    with pytest.raises(sine.SineError, match="not a table of numbers"):
-        sine.read_waveform(str(path))
+    with pytest.raises(benches.BenchError, match="not a table of numbers"):
+        benches.read_waveform(str(path))
     path.write_text(" time i(vhold)\n0 1\n1 2\n")
-    with pytest.raises(sine.SineError, match="three columns"):
-        sine.read_waveform(str(path))
+    with pytest.raises(benches.BenchError, match="three columns"):
+        benches.read_waveform(str(path))
+
+
+def grid_table(offset_steps):
+    """A waveform table on the fixed grid with its last time point moved by offset_steps of a step."""
+    time_s = np.arange(ROWS) * STEP_S
+    time_s[-1] += offset_steps * STEP_S
+    return np.column_stack([time_s, np.zeros(ROWS), np.full(ROWS, VO_V)])
+
+
+def test_the_grid_holds_to_a_thousandth_of_a_step():
+    assert len(sine.waveform_window(grid_table(0.5e-3))[0]) == N
+    assert len(sine.waveform_window(grid_table(-0.5e-3))[0]) == N
+    for offset in (1.5e-3, -1.5e-3):
+        with pytest.raises(sine.SineError, match="not the fixed grid"):
+            sine.waveform_window(grid_table(offset))
+
+
+@pytest.mark.parametrize("table,message", [
+    (np.zeros((ROWS, 2)), "three columns"),
+    (np.zeros(ROWS), "three columns"),
+    (np.where(np.arange(ROWS)[:, None] == 7, math.nan, grid_table(0.0)), "not finite"),
+])
+def test_a_garbled_waveform_table_fails(table, message):
+    with pytest.raises(sine.SineError, match=message):
+        sine.waveform_window(table)
 
 
 # ---- The deck ----------------------------------------------------------------------------------
@@ -252,7 +276,7 @@ wrdata wave.txt i(vin) v(in)
     run = spice.run(deck, str(tmp_path), "alter")
     assert run.value("raw_points") != ROWS  # ngspice's own steps are not the grid
     assert run.value("grid_points") == ROWS
-    _, vin = sine.read_waveform(str(tmp_path / "wave.txt"))
+    _, vin = benches.read_waveform(str(tmp_path / "wave.txt"))
     # linearize draws straight lines between ngspice's own points: up to (w h)^2/8 = 4.7e-6 of A off the sine.
     assert vin == pytest.approx(0.3 + 0.01 * np.sin(WT), rel=0, abs=0.01 * 1e-5)
 
@@ -293,8 +317,8 @@ def test_the_bench_reads_the_hand_circuits_distortion(tmp_path):
     # The hand circuit has no design record: a stand-in tool gives the tie and, for the symmetric-sinh line the
     # bench prints beside its figure, a kappa of 0.7 for both devices.
     tool = types.SimpleNamespace(record={"body_tie": "source"},
-                                 at=lambda span_v: {"kappa_n": 0.7, "kappa_p": 0.7})
-    lines = sine.run_sine(settings_for(tmp_path, header, netlist), tool)
+                                 prediction=lambda span_v: {"kappa_n": 0.7, "kappa_p": 0.7})
+    lines = benches.run_sine(settings_for(tmp_path, header, netlist), tool)
     assert benches.LAUNCHES == ["sine"]
     printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
     assert printed["span_1khz_v"] == pytest.approx(HAND_SPAN_V, rel=1e-4, abs=0)
@@ -329,14 +353,14 @@ def test_the_bench_reads_the_hand_circuits_distortion(tmp_path):
 def test_the_sine_bench_on_the_block_launches_once(signoff_like):
     # The environment signoff gives a bench at tt 27 C (tests/conftest.py, signoff_like).
     benches.LAUNCHES.clear()
-    lines = sine.run_sine(benches.environment(), benches.Tool("tt_27c"))
+    lines = benches.run_sine(benches.environment(), benches.Tool("tt_27c"))
     assert benches.LAUNCHES == ["sine"]
     printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
     for name in ("a2pct_mv", "dldr_db", "dfdr_db", "vn_rms_uv", "span_1khz_v", "fc_used_hz"):
         assert name in printed, name
     assert 5.0 < printed["a2pct_mv"] < 40.0
     assert printed["fc_used_hz"] == pytest.approx(1e3, rel=5e-3, abs=0)
-    # The project's second simulation of a2pct: the study's dc transfer at tt 27 C, within 5% (section 4).
+    # The project's second simulation of a2pct: the study's dc transfer at tt 27 C, within 5%.
     measured = {r["corner"]: r for r in study.read_measured("docs/attempts/row3_long_mn_short_mp")}
     assert printed["a2pct_mv"] == pytest.approx(measured["tt_27c"]["a2pct_mv"], rel=0.05, abs=0)
     assert not [line for line in lines if "error" in line.lower()]

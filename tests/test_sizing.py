@@ -8,7 +8,7 @@ import pytest
 
 from peak_range.layout import primitives
 
-from peak_range import characterise, distortion, laws, ratios, sizing
+from peak_range import characterise, distortion, laws, ratios, sizing, spec
 from peak_range.sizing import CornerFigures
 
 FIRST_SIZES = {"tie": "fixed_well", "ln": 4.0, "lp": 8.0, "wn": 1.0, "wp": 0.42}
@@ -59,6 +59,20 @@ def test_best_design_is_the_largest_worst_margin_in_both_orders(order):
     assert sizing.score_of({"a": 0.3, "b": -0.1, "c": 0.0}) == (2, -0.1, 0.0, 0.3)
     with pytest.raises(sizing.SizingError):
         sizing.pick_best([])
+
+
+def test_a_margin_just_past_a_limit_is_a_miss_in_the_score():
+    # each a margin under 1e-6 decade, which rounds to -0.0
+    top, linear, noise = (spec.row(name).limit for name in ("tuning_top", "linear_input", "noise_1khz"))
+    band = (spec.row("tuning_floor").limit, top)
+    met = sizing.margins([figure("a", fc_top=top, a2=linear * 1e-3)], band, 38.0, 1000.0)
+    assert sizing.score_of(met)[0] == 5
+    just_past = sizing.margins([figure("a", fc_top=top - 0.01)], band, 38.0, 1000.0)
+    assert sizing.score_of(just_past)[0] == 4
+    just_past = sizing.margins([figure("a", a2=(linear - 1e-5) * 1e-3)], band, 38.0, 1000.0)
+    assert sizing.score_of(just_past)[0] == 4
+    assert sizing.score_of({"noise_1khz": math.log10(noise / (noise + 1e-5))})[0] == 0
+    assert sizing.score_of({"noise_1khz": math.log10(noise / noise)})[0] == 1
 
 
 @pytest.mark.ngspice

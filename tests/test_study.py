@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from peak_range import pair_check, physics, spans, study, tables
+from peak_range import pair_check, physics, spans, spec, study, tables
 from peak_range.layout import gmc_integrator
 
 def makefile_attempts() -> list[str]:
@@ -167,3 +167,16 @@ def test_the_measured_score_ranks_rows_met_then_the_least_margin(order):
     a, b = study.measured_score(rows(30e3, 2000.0, 12.0)), study.measured_score(rows(30e3, 20000.0, 15.0))
     assert sorted([a, b][::order])[-1] == a
     assert a[1] == pytest.approx(-1.0, rel=1e-9, abs=0)
+
+
+def test_a_worst_figure_just_past_its_limit_is_a_miss_in_the_score():
+    # each a margin under 1e-6 decade, which rounds to -0.0
+    top, floor, linear = (spec.row(name).limit for name in ("tuning_top", "tuning_floor", "linear_input"))
+
+    def rows(top_hz, floor_hz, a2_mv):
+        return [{"corner": "a", "fc_top_hz": top_hz, "fc_floor_hz": floor_hz, "a2pct_mv": a2_mv},
+                {"corner": "b", "fc_top_hz": 10 * top, "fc_floor_hz": floor / 10, "a2pct_mv": 10 * linear}]
+    assert study.measured_score(rows(top, floor, linear))[0] == 3
+    assert study.measured_score(rows(top - 0.01, floor, linear))[0] == 2
+    assert study.measured_score(rows(top, floor + 2e-4, linear))[0] == 2
+    assert study.measured_score(rows(top, floor, linear - 1e-5))[0] == 2

@@ -260,13 +260,131 @@ def test_bad_input_writes_nothing_and_exits_2(tmp_path, monkeypatch, capsys, pri
     assert not private_cache.exists()
 
 
-def test_the_bench_refuses_a_channel_or_corner_it_does_not_have(tmp_path):
+def test_the_bench_refuses_a_count_or_corner_it_cannot_use(tmp_path):
     out = tmp_path / "bank.csv"
-    with pytest.raises(tune.TuneError, match="channel 101 is not in"):
-        tune.bench(DESIGN, BANK, "none.spice", str(tmp_path), str(out), channels=(1, 101), tables={})
+    for count in (0, -1, 2.5, True):
+        with pytest.raises(tune.TuneError, match="whole count of channels a corner"):
+            tune.bench(DESIGN, BANK, "none.spice", str(tmp_path), str(out), per_corner=count, tables={})
     with pytest.raises(tune.TuneError, match="unknown corner 'nokit_27c'"):
         tune.bench(DESIGN, BANK, "none.spice", str(tmp_path), str(out), corners=("nokit_27c",), tables={})
     assert not out.exists()
+
+
+# ---- The bench's picks and misses, on made-up reports ------------------------
+
+def bench_row(corner, channel, diff_mv, tool_flag="", spice_flag=""):
+    tool = None if tool_flag else 0.5
+    spice = None if spice_flag else (None if tool is None else tool - diff_mv * 1e-3)
+    return {"corner": corner, "channel": channel, "fc_hz": 1e3, "tool_span_v": tool, "tool_flag": tool_flag,
+            "spice_span_v": spice, "spice_fc_hz": None if spice is None else 1e3, "spice_flag": spice_flag,
+            "diff_mv": None if tool is None or spice is None else diff_mv}
+
+
+def bench_report(rows, corners=("tt_27c", "fs_85c")):
+    return {"rows": rows, "bench_corners": list(corners)}
+
+
+def test_a_corner_where_nothing_is_compared_is_a_miss():
+    rows = [bench_row("tt_27c", 50, 1.0), bench_row("fs_85c", 1, None, "below_floor", "below_floor"),
+            bench_row("fs_85c", 100, None, "below_floor", "below_floor")]
+    misses = tune.bench_misses(bench_report(rows))
+    assert misses == [{"corner": "fs_85c", "channel": None,
+                       "reason": "nothing compared at fs_85c: 2 channels picked, none tuned by both"}]
+    misses = tune.bench_misses(bench_report(rows[:1]))
+    assert [(m["corner"], m["channel"]) for m in misses] == [("fs_85c", None)]
+    assert misses[0]["reason"].startswith("nothing compared at fs_85c: no channel of the bank lies between")
+    assert tune.bench_misses(bench_report(rows[:1] + [bench_row("fs_85c", 99, -2.0)])) == []
+
+
+def test_a_flag_disagreement_is_a_miss():
+    rows = [bench_row("tt_27c", 50, 1.0), bench_row("tt_27c", 1, None, "", "below_floor"),
+            bench_row("fs_85c", 99, 0.5)]
+    misses = tune.bench_misses(bench_report(rows))
+    assert misses == [{"corner": "tt_27c", "channel": 1, "reason": "flags differ: tool tuned, ngspice below_floor"}]
+
+
+@pytest.mark.parametrize("diff_mv, missed", [(5.01, True), (-5.01, True), (4.99, False), (-4.99, False)])
+def test_a_span_difference_just_past_5_mv_is_a_miss(diff_mv, missed):
+    rows = [bench_row("tt_27c", 50, diff_mv), bench_row("fs_85c", 99, 0.5)]
+    misses = tune.bench_misses(bench_report(rows))
+    assert [m["channel"] for m in misses] == ([50] if missed else [])
+    if missed:
+        assert misses[0]["reason"] == f"spans differ by {diff_mv:+.3f} mV, past 5 mV"
+
+
+def corner_tuning(corner, floor_hz, top_hz):
+    return tune.CornerTuning(corner, None if floor_hz is None else 0.3, floor_hz, top_hz, [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_pick_at_each_corner_lies_above_that_corners_own_floor(order):
+    fcs = tune.read_fc_list(BANK)
+    result = [corner_tuning("tt_27c", 3.1, 266e3), corner_tuning("tt_85c", 5000.0, 420e3),
+              corner_tuning("ss_m20c", 0.04, 10e3)][::order]
+    picks = tune.bench_picks(fcs, result, ("tt_27c", "tt_85c", "ss_m20c"), 5)
+    # indices round(k 99/4): 0, 24.75, 49.5 (to even), 74.25, 99
+    assert picks["tt_27c"] == [1, 26, 51, 75, 100]
+    assert [fcs[k - 1] for k in picks["tt_85c"]][0] > 5000.0
+    assert picks["tt_85c"][0] == next(k for k, f in enumerate(fcs, start=1) if f > 5000.0)
+    assert picks["tt_85c"][-1] == 100 and len(picks["tt_85c"]) == 5
+    assert picks["ss_m20c"][0] == 1 and fcs[picks["ss_m20c"][-1] - 1] < 10e3 < fcs[picks["ss_m20c"][-1]]
+
+
+def test_the_pick_takes_only_channels_strictly_between_floor_and_top():
+    fcs = [100.0, 200.0, 300.0, 400.0, 500.0]
+    assert tune.pick_channels(fcs, 200.0, 500.0, 5) == [3, 4]
+    assert tune.pick_channels(fcs, 99.0, 501.0, 3) == [1, 3, 5]
+    assert tune.pick_channels(fcs, 99.0, 501.0, 1) == [3]
+    assert tune.pick_channels(fcs, 33e3, 566e3, 5) == []       # a floor above the whole bank
+    assert tune.pick_channels(fcs, None, 566e3, 5) == []
+    with pytest.raises(tune.TuneError, match="whole count"):
+        tune.pick_channels(fcs, 99.0, 501.0, 0)
+
+
+def made_up_report(rows, corners=("tt_27c",)):
+    return {"rows": rows, "result": [corner_tuning(corner, 3.1, 266e3) for corner in corners],
+            "measured": {corner: {"lo_fc_hz": 3.0, "hi_fc_hz": 260e3} for corner in corners},
+            "picks": {corner: [row["channel"] for row in rows if row["corner"] == corner] for corner in corners},
+            "load_cpu_s": 4.0, "tune_cpu_s": 1.2, "spice_cpu_s": 36.0, "spice_wall_s": 40.0, "channels": 100,
+            "corners": 15, "launches": len(corners), "pairs": len(rows), "steps": 30, "bench_corners": list(corners)}
+
+
+def test_the_cpu_lines_against_a_hand_computed_ratio():
+    # tool 1.2 s for 100 x 15 = 1500 channel-corners, 0.8 ms each; ngspice 36 s for 12, 3000 ms each.
+    # Ratio as run 36/1.2 = 30; a channel-corner 3000/0.8 = 3750.
+    report = made_up_report([bench_row("tt_27c", k, 0.1) for k in range(1, 13)])
+    lines = tune.bench_lines(report)
+    assert lines[-3].startswith("tool CPU: 1.20 s for the bank (100 channels x 15 corners, 0 tuned; 0.80 ms a "
+                                "channel-corner)")
+    assert lines[-2].startswith("ngspice CPU: 36.00 s for 12 channel-corners, 12 of them bisected")
+    assert "3000.0 ms a channel-corner" in lines[-2]
+    assert lines[-1] == "CPU ratio ngspice / tool: 30 as run (12 channel-corners against 1500); 3.75e+03 a channel-corner"
+
+
+def test_bench_main_fails_on_a_corner_that_compares_nothing(monkeypatch, capsys):
+    rows = [bench_row("tt_27c", 50, 1.0), bench_row("fs_85c", 1, None, "below_floor", "below_floor")]
+    monkeypatch.setattr(tune, "bench", lambda *args, **kwargs: made_up_report(rows, ("tt_27c", "fs_85c")))
+    assert tune.bench_main([DESIGN, "--fc-list", BANK]) == 1
+    out = capsys.readouterr().out
+    assert "MISSED fs_85c: nothing compared at fs_85c: 1 channel picked, none tuned by both" in out
+    monkeypatch.setattr(tune, "bench", lambda *args, **kwargs: made_up_report(rows[:1]))
+    assert tune.bench_main([DESIGN, "--fc-list", BANK]) == 0
+
+
+def test_ctot_against_a_hand_sum_of_the_table_values():
+    # tt_27c, device_caps.csv: nfet 1/1 cgg 2.968e-15 cdd 1.65742e-18, pfet 1/1 cgg 2.1742e-15 cdd 1.99275e-19;
+    # the MiM 22.215 um square at typ 1.00038645e-12 F. Sum 1.005530506695e-12 F.
+    import dataclasses
+    assert primitives.mim_capacitance_f(CI_UM, CI_UM, characterise.PASSIVE["tt_27c"]) == pytest.approx(
+        1.00038645e-12, rel=1e-9, abs=0)
+    law = law_table(ut_of("tt_27c"))
+    tables = {("tt_27c", "nfet", 1.0, 1.0): dataclasses.replace(law, cgg_f=2.968e-15, cdd_f=1.65742e-18),
+              ("tt_27c", "pfet", 1.0, 1.0): dataclasses.replace(law, cgg_f=2.1742e-15, cdd_f=1.99275e-19)}
+    r = tune.tune_corner(LAW_DESIGN, tables, "tt_27c", 27.0, [1e3])
+    hand_f = 1.005530506695e-12
+    assert r.ctot_f == pytest.approx(hand_f, rel=1e-12, abs=0)
+    # fc at the 1.0 V span: the law's g_out over 2 pi times that sum
+    assert r.fc_top_hz == pytest.approx(law_fc_hz(1.0, "tt_27c") * ctot_f("tt_27c") / hand_f, rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("tie", ["source", "fixed_well", "centred"])

@@ -22,6 +22,8 @@ CI. Each names the test or run that shows it.
 | row 1's floor on the extracted block | 33.18 kHz at fs_85c (worst), missed at the five 85 C corners and fs 27 C; the stretch row's 20 Hz is missed at seven corners. Out of reach within the searched space (docs/design.md); signoff/pending keeps the row | `signoff run` of 2026-12-24 |
 | the three attempts for row 1's floor | floor_long_pair_top_kept: floor 626.3 Hz worst (sf_85c), missed at 4 corners; floor_narrowest_pair: floor 220.7 Hz (fs_85c), missed at 1 corner, top 3861 Hz (ss_m20c), missed at 5; floor_centred_wide_mn: floor 729.2 Hz (sf_85c), missed at 4, top 10493 Hz, missed at 2, and row 5 28.9% (ff_85c), missed at 13 corners (the tool reads its fc 12 to 29% low, likely MN's gate capacitance taken at one operating point) | `make attempt-sims` (signoff sim ac at 15 corners), each attempt's measured_ac.csv |
 | the Verilog-A model against the transistor netlist | 1 of 27 figures met (a2pct at tt_27c's floor span, +0.7%); the bars are the issue's: fc 5%, noise 0.5 dB, a2pct 5%. Worst: fc +3241% (fs_85c, 1.0 V, out of weak inversion), noise +36.6 dB (ss_m20c, floor: the kit's channel noise is far below 2qI at sub-pA), a2pct +149% (fs_85c, 1.0 V). Away from 1.0 V: fc +5 to +38%, a2pct -22 to +6%, noise -0.9 to -2 dB at 1 kHz. The model takes one window-fitted kappa a device (0.774 and 0.744 at tt_27c against local 0.713 and 0.712), so its current and fc run high; three tt_27c figures are strict xfails | `make va-check` (peak_range.vamodel check), tests/test_vamodel.py |
+| bank tuning against ngspice at fs_85c | `make bench-tune` picks, at each corner, channels between the tool's own floor and top there; at fs_85c the block's floor (33.4 kHz by the tool, 35.0 kHz by ngspice on the schematic) lies above the whole 200 Hz to 20 kHz bank, so nothing can be compared there and the target exits 1 with 'nothing compared at fs_85c'. tt_27c and ss_m20c compare five channels each, within 1.2 mV | `make bench-tune` (peak_range.tune bench), tests/test_tune.py::test_a_corner_where_nothing_is_compared_is_a_miss |
+| the ac bench below a 15 mHz floor | fc_from_response refuses a response that has not flattened at the sweep's 1 mHz start (log-log slope between the first two points past 5e-3, a single pole at 15 mHz, read 0.45% high). The block's coldest floor is 37 mHz (ss_m20c, signoff run of 2026-12-24), slope 5.8e-4; a design whose floor lies below about 15 mHz at some corner stops the ac bench there with that message rather than printing a figure 0.5% or more high | tests/test_benches.py::test_a_pole_near_the_sweeps_start_fails |
 
 ## Mutants that lived (issue 9, item 10)
 
@@ -44,3 +46,21 @@ apart (a, b).
 | study's crossing: `ys[k - 1]` as `ys[k + 1]` (a: numerator, b: denominator), `xs[k] - xs[k - 1]` as a sum | study.crossing is gone: issue 9 moved the study's floor span and 1 kHz span to peak_range/spans.py. The same changes were made there: `head[k - 1]` as `head[k + 1]` (a, b), `(hi - lo)` as `(hi + lo)` in headroom_floor, `(s1 - s0)` as `(s1 + s0)` and `f0` as `f1` in span_for_fc | tests/test_study.py::test_the_studys_floor_span_is_linear_between_its_two_grid_neighbours, test_the_studys_1khz_span_is_log_fc_between_its_two_grid_neighbours (neighbours of unequal height either side); each fails on its mutant, and tests/test_spans.py fails too |
 | distortion, the normal integrand's log form: `log(2)` as `log(4)` | not alive on this tree: tests/test_distortion.py::test_sinh_form_matches_the_closed_form[5.0-normal] fails on it (at s = 5 the weight lies past u = 30, where the log form is used). The draw's report of it alive was not reproduced | that test, and test_normal_integrand_joins_its_log_form_at_u_30 (the join at u = 30, just past it, and at 31 and 40) (4 fail) |
 | ratios, the bisection origin: `* ut_v` as `/ ut_v` | shifts the search variable x = ln(sigma/origin) by a constant, so the same sigmas are tried; only the stop rule, relative to abs(x), changes: 35 steps instead of 34, and a root 1e-10 apart. No figure moves past its tolerance | tests/test_ratios.py::test_the_search_takes_the_hand_counted_steps_at_every_temperature (34 steps by hand at -20, 27 and 85 C) (1 fail) |
+
+## Mutants that lived (a second draw)
+
+A random draw of 24 single changes over benches, sine, tune, mc, spans, picks,
+vamodel, datasheet, attempt_sim, spec and inputs, the whole suite run on each,
+left eight alive. Each was applied again to a copy of the tree and the named
+test run there.
+
+| mutant | killed by, or why it is equivalent |
+|---|---|
+| datasheet.attempt_rows: `margin(entry, v) < 0` as `<= 0` | tests/test_datasheet.py::test_a_figure_at_its_limit_is_met_and_one_just_past_it_missed (a figure at its limit is met, one 1e-9 past it missed) |
+| mc.samples: `math.isfinite(value) and value > 0` as `or` | tests/test_mc.py::test_a_sample_fc_at_or_below_0_hz_or_not_finite_fails (0 and -1 Hz) |
+| tune: one `+` of the node capacitance as `-` | tests/test_tune.py::test_ctot_against_a_hand_sum_of_the_table_values (tt_27c, 1.005530506695e-12 F from device_caps.csv, written out); each of the four signs fails it |
+| sine: the fixed-grid tolerance `1e-3 * step_s` doubled | tests/test_sine.py::test_the_grid_holds_to_a_thousandth_of_a_step (1.5e-3 of a step fails, 0.5e-3 passes) |
+| benches: F_STOP_HZ 10 MHz doubled | tests/test_bench_figures.py::test_the_ac_deck_sweeps_1_mhz_to_10_mhz_at_20_points_a_decade (the rendered deck's .ac lines) |
+| benches.fc_from_response: `>` as `>=` in the bisection | equivalent. After 60 halvings the bracket is down to neighbouring floats, where the cubic can give exactly the goal; over 20,155 made-up responses the two forms differ in 4,353 cases, by at most 2.0e-15 relative, nine orders under the six-digit print. No test can tell them apart short of checking rounding bits |
+| tune: the rails' linearity tolerance 1e-12 doubled | equivalent. Every tie's rails are linear in the span by construction, and the residual over 20001 spans is 0 for each; the suite passes with 2e-12 |
+| tune: the CPU report line | not equivalent: the line said '15 channel-corners' whatever was run. It now counts them, and tests/test_tune.py::test_the_cpu_lines_against_a_hand_computed_ratio holds the ratios against a made-up report (30 as run, 3750 a channel-corner); an inverted ratio, a swapped per-channel ratio and the fixed 15 each fail it |
