@@ -56,7 +56,8 @@ L_GRID_UM = (0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 16.0, 20.0)
 NOISE_W_UM = 1.0
 KINDS = ("nfet", "pfet")
 
-VSB_V = (0.0, 0.25, 0.5, 0.75, 1.0)  # reverse body biases (fixed_well puts 1.0 V - span on MP)
+# body biases: reverse to 1.0 V (the fixed well at the smallest spans), forward past the well knee's 0.3 V
+VSB_V = (-0.4, -0.2, 0.0, 0.25, 0.5, 0.75, 1.0)
 VDS_SAT_V = 0.5
 VDS_LOW_V = 0.15                  # 4 Ut at 85 C is 0.123 V
 # Gate and drain sweeps reach the devices' 1.8 V rating, where the searches may go.

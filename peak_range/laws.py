@@ -20,7 +20,13 @@ from scipy.optimize import brentq
 
 # Searches may take the span up to the devices' 1.8 V rating (the specification's header).
 SPAN_MAX_V = 1.8
-TIES = ("source", "fixed_well", "centred")
+TIES = ("source", "fixed_well", "centred", "well_knee")
+# well_knee: VNW at vdd up to KNEE_SPAN_V, then falling linearly to vdd - KNEE_DROP_V at a span of vdd.
+# Every floor span lies below the knee, so the floors keep the fixed well's reverse bias; MP is
+# forward-biased by at most KNEE_DROP_V, because the well's junction current and the parasitic pnp
+# grow exponentially past it.
+KNEE_SPAN_V = 0.55
+KNEE_DROP_V = 0.3
 # Bounded step count of the bias-point search; about 50 steps reach a femtovolt from a rail.
 BIAS_SEARCH_STEPS = 200
 # Absolute floor only; brentq's relative tolerance sets the precision.
@@ -164,16 +170,39 @@ def rails(tie: str, span_v, vdd_v=1.0) -> Rails:
         return Rails(vn=0.0, vp=span_v, vnw=span_v, vsub=0.0)
     if tie == "fixed_well":
         return Rails(vn=0.0, vp=span_v, vnw=vdd_v, vsub=0.0)
+    if tie == "well_knee":
+        return Rails(vn=0.0, vp=span_v, vnw=knee_well_v(span_v, vdd_v), vsub=0.0)
     return Rails(vn=(vdd_v - span_v) / 2.0, vp=(vdd_v + span_v) / 2.0, vnw=vdd_v, vsub=0.0)
 
 
-def forward_biased(r: Rails) -> bool:
-    """Whether a tie's rails forward-bias a body junction: VN below VSUB, or VP above VNW.
+def knee_well_v(span_v: float, vdd_v: float = 1.0) -> float:
+    """VNW of the well_knee tie: vdd up to the knee span, then down to vdd - KNEE_DROP_V at vdd; above vdd
+    it follows VP at KNEE_DROP_V below, so that MP is never forward-biased by more."""
+    if vdd_v <= KNEE_SPAN_V:
+        raise ValueError(f"the well knee needs vdd above its knee span {KNEE_SPAN_V} V, got {vdd_v!r}")
+    if span_v <= KNEE_SPAN_V:
+        return vdd_v
+    if span_v <= vdd_v:
+        return vdd_v - KNEE_DROP_V * (span_v - KNEE_SPAN_V) / (vdd_v - KNEE_SPAN_V)
+    return span_v - KNEE_DROP_V
+
+
+def forward_bias_allowed_v(tie: str) -> float:
+    """The forward bias of MP's well that a tie applies by design (well_knee), else 0."""
+    if tie not in TIES:
+        raise ValueError(f"unknown body tie {tie!r}; the ties are {', '.join(TIES)}")
+    return KNEE_DROP_V if tie == "well_knee" else 0.0
+
+
+def forward_biased(r: Rails, allowed_v: float = 0.0) -> bool:
+    """Whether a tie's rails forward-bias a body junction past allowed_v: VN below VSUB, or VP above VNW.
 
     fixed_well above a span of vdd puts VP over the well, and centred puts VN
     under the substrate; neither is a legal operating point of the block.
+    well_knee forward-biases MP's well by design, up to KNEE_DROP_V.
     """
-    return r.vn < r.vsub or r.vp > r.vnw
+    slack_v = 1e-12
+    return r.vn < r.vsub - slack_v or r.vp > r.vnw + allowed_v + slack_v
 
 
 # ---- The pair and its self-bias point -------------------------------------

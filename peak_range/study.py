@@ -124,7 +124,8 @@ def rails_lines(tie: str, span_v: float) -> str:
 
 def spans_of(tie: str) -> tuple[float, ...]:
     """The grid's spans at which the tie forward-biases no body junction (laws.forward_biased)."""
-    return tuple(span for span in SPAN_GRID_V if not laws.forward_biased(rails_at(tie, span)))
+    allowed_v = laws.forward_bias_allowed_v(tie)
+    return tuple(span for span in SPAN_GRID_V if not laws.forward_biased(rails_at(tie, span), allowed_v))
 
 
 def span_deck(models: str, netlist: str, tie: str, temp_c: float) -> str:

@@ -62,7 +62,9 @@ PARAMS_CSV = os.path.join(ROOT, "views", "gmc_integrator_params.csv")
 MODULE = "gmc_integrator_va"
 GENERATOR = "python3 -m peak_range.vamodel params"
 
-VSB_POINTS = len(ch.VSB_V)
+# the model interpolates its fits over the reverse body biases only
+REVERSE_VSB_V = tuple(v for v in ch.VSB_V if v >= 0)
+VSB_POINTS = len(REVERSE_VSB_V)
 PARAM_NAMES = (("ut_v", "squares_n", "squares_p", "vsb_step_v")
                + tuple(f"kappa_n_{k}" for k in range(VSB_POINTS)) + tuple(f"i0_n_{k}_a" for k in range(VSB_POINTS))
                + tuple(f"kappa_p_{k}" for k in range(VSB_POINTS)) + tuple(f"i0_p_{k}_a" for k in range(VSB_POINTS))
@@ -91,9 +93,9 @@ class VaModelError(RuntimeError):
 
 def _vsb_steps() -> float:
     """The table's reverse body biases, which must be evenly spaced from 0 (the model's pwl5)."""
-    step = ch.VSB_V[1] - ch.VSB_V[0]
-    if ch.VSB_V[0] != 0 or any(abs(v - k * step) > 1e-12 for k, v in enumerate(ch.VSB_V)):
-        raise VaModelError(f"the characterisation's Vsb points {ch.VSB_V} are not evenly spaced from 0")
+    step = REVERSE_VSB_V[1] - REVERSE_VSB_V[0]
+    if REVERSE_VSB_V[0] != 0 or any(abs(v - k * step) > 1e-12 for k, v in enumerate(REVERSE_VSB_V)):
+        raise VaModelError(f"the characterisation's Vsb points {REVERSE_VSB_V} are not evenly spaced from 0")
     return step
 
 
@@ -106,11 +108,11 @@ def device_fits(rows: list[dict], corner: str, kind: str, w_um: float, l_um: flo
             if row["vsb_v"] in found:
                 raise tables.TableError(f"two fits for {corner} {kind} W {w_um:g} L {l_um:g} Vsb {row['vsb_v']:g} V")
             found[row["vsb_v"]] = (row["kappa"], row["i0_a"], row["ut_v"])
-    missing = [v for v in ch.VSB_V if v not in found]
+    missing = [v for v in REVERSE_VSB_V if v not in found]
     if missing:
         raise tables.TableError(f"no fit for {corner} {kind} W {w_um:g} L {l_um:g} at Vds {ch.VDS_SAT_V:g} V, "
                                 f"Vsb {', '.join(f'{v:g}' for v in missing)} V")
-    return [(v,) + found[v] for v in ch.VSB_V]
+    return [(v,) + found[v] for v in REVERSE_VSB_V]
 
 
 def corner_parameters(corner: str, design: dict, kappa_rows: list[dict], caps: dict, flicker: dict) -> dict:

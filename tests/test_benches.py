@@ -266,13 +266,13 @@ def test_spans_past_the_tables_print_their_figures_and_row_5_names_what_it_leave
 
 
 @pytest.mark.ngspice
-def test_the_tool_stops_at_1_v_with_the_fixed_well(characterised):
-    # the well sits at vdd: a span past 1.0 V takes VP above it, and the tables start at Vsb = 0
+def test_the_tool_stops_at_1_4_v_with_the_fixed_well(characterised):
+    # the well sits at vdd: a span past 1.0 V takes VP above it, and the tables stop at Vsb = -0.4 V
     tool = benches.Tool("tt_27c", data_folder=os.path.dirname(characterised))
-    assert tool.prediction(1.0)["fc_hz"] > 0
-    assert tool.prediction(1.01) is None
+    assert tool.prediction(1.4)["fc_hz"] > 0
+    assert tool.prediction(1.41) is None
     with pytest.raises(sizing.SizingError, match="forward-biases MP's body"):
-        tool.at(1.01)
+        tool.at(1.41)
 
 
 # ---- The bench on the block's schematic (ngspice) --------------------------------------------

@@ -47,10 +47,10 @@ def test_a_copy_matches(tmp_path, name):
 @pytest.mark.parametrize("factor", [1 + 2e-5, 1 - 2e-5])
 def test_a_cell_2e_5_apart_fails_and_is_named(tmp_path, factor):
     committed, remade = copies(tmp_path, "kappa_i0.csv")
-    # line 4 is row 1: tt_m20c nfet 0.42/0.35, kappa 0.759951
+    # line 4 is row 1: tt_m20c nfet 0.42/0.35 at Vsb -0.4 V, kappa 0.696794
     set_cell(remade, 4, "kappa", lambda text: f"{float(text) * factor:.7g}")
     why = against(committed, remade)
-    assert why is not None and why.startswith("row 1 (line 4), column kappa: 0.759951 committed")
+    assert why is not None and why.startswith("row 1 (line 4), column kappa: 0.696794 committed")
 
 
 @pytest.mark.parametrize("factor", [1 + 5e-6, 1 - 5e-6])

@@ -390,3 +390,32 @@ def test_kappa_of_exactly_one_is_accepted():
 def test_bad_device_raises(field, value):
     with pytest.raises(ValueError):
         device(**{field: value})
+
+
+@pytest.mark.parametrize("span_v,vnw_v", [(0.3, 1.0), (0.55, 1.0), (0.775, 0.85), (1.0, 0.7), (1.2, 0.9)])
+def test_the_well_knee_by_hand(span_v, vnw_v):
+    # vdd 1.0 V, knee 0.55 V, drop 0.3 V: halfway from the knee to vdd the well is 0.15 V down
+    r = laws.rails("well_knee", span_v, 1.0)
+    assert (r.vn, r.vp, r.vsub) == (0.0, span_v, 0.0)
+    assert r.vnw == pytest.approx(vnw_v, rel=0, abs=1e-12)
+
+
+def test_the_well_knee_is_continuous_and_never_forward_biases_mp_past_its_drop():
+    spans = np.linspace(0.01, laws.SPAN_MAX_V, 1791)
+    wells = np.array([laws.knee_well_v(s, 1.0) for s in spans])
+    assert np.max(np.abs(np.diff(wells))) <= 1e-3 * (1 + 1e-9)  # no step: slope at most 1 on a 1 mV grid
+    assert np.max(spans - wells) == pytest.approx(laws.KNEE_DROP_V, rel=0, abs=1e-12)
+    assert not any(laws.forward_biased(laws.rails("well_knee", s), laws.forward_bias_allowed_v("well_knee"))
+                   for s in spans)
+
+
+def test_a_forward_bias_past_the_ties_own_is_refused():
+    assert laws.forward_bias_allowed_v("fixed_well") == 0.0
+    assert laws.forward_biased(laws.rails("fixed_well", 1.01), laws.forward_bias_allowed_v("fixed_well"))
+    assert not laws.forward_biased(laws.rails("fixed_well", 1.0), 0.0)
+    assert laws.forward_biased(laws.Rails(vn=0.0, vp=1.0, vnw=0.69, vsub=0.0), laws.KNEE_DROP_V)
+    assert not laws.forward_biased(laws.Rails(vn=0.0, vp=1.0, vnw=0.71, vsub=0.0), laws.KNEE_DROP_V)
+    with pytest.raises(ValueError, match="knee span"):
+        laws.knee_well_v(0.3, 0.5)
+    with pytest.raises(ValueError, match="unknown body tie"):
+        laws.forward_bias_allowed_v("nokit")

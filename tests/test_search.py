@@ -74,9 +74,9 @@ def test_the_search_reaches_the_widths_and_lengths_the_issue_asks():
     assert min(wn) == min(wp) == 0.42
     assert {c["ln"] for c in space} == {c["lp"] for c in space} == set(characterise.L_GRID_UM)
     assert min(characterise.L_GRID_UM) == 0.35 and max(characterise.L_GRID_UM) == 20.0
-    assert {c["tie"] for c in space} == {"source", "fixed_well", "centred"}
+    assert {c["tie"] for c in space} == {"source", "fixed_well", "centred", "well_knee"}
     assert all(c["wn"] in characterise.W_GRID_UM and c["wp"] in characterise.W_GRID_UM for c in space)
-    assert len(space) == 3 * 9 * 9 * len(sizing.SEARCH_WN) * len(sizing.SEARCH_WP)
+    assert len(space) == 4 * 9 * 9 * len(sizing.SEARCH_WN) * len(sizing.SEARCH_WP)
 
 
 def test_limits_are_the_specifications():

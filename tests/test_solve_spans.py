@@ -58,6 +58,7 @@ PAIRS = {
     "source": (pair(1e-14, 1e-15), pair(1e-15, 1e-14)),
     "fixed_well": (pair(1e-15, 1e-11), pair(1e-15, 1e-9)),
     "centred": (pair(1e-14, 1e-15), pair(1e-15, 1e-14)),
+    "well_knee": (pair(1e-15, 1e-11), pair(1e-15, 1e-9)),
 }
 # 0.06 V is 2.3 Ut: both devices well inside their linear region. 1.0 V is the centred tie's
 # largest span at a 1.0 V supply (its rails reach VDD and 0).

@@ -330,7 +330,7 @@ def table(one_run, tmp_path_factory):
     (1.8001, 0.5, 0.0, "Vgs 1.8001 V is outside"),
     (0.2, -0.0001, 0.0, "Vds -0.0001 V is outside the table's 0 to 1.8 V"),
     (0.2, 1.8001, 0.0, "Vds 1.8001 V is outside"),
-    (0.2, 0.5, -0.0001, "Vsb -0.0001 V is outside the table's 0 to 1 V (a forward-biased body)"),
+    (0.2, 0.5, -0.4001, "Vsb -0.4001 V is outside the table's -0.4 to 1 V (a forward-biased body)"),
     (0.2, 0.5, 1.0001, "Vsb 1.0001 V is outside"),
     (0.2, 0.5, math.nan, "not a finite number"),
 ])
@@ -343,7 +343,7 @@ def test_a_query_outside_an_axis_is_refused(table, vgs, vds, vsb, message):
 
 
 @pytest.mark.parametrize("vgs,vds,vsb", [(-0.3, 0.5, 0.0), (1.8, 0.5, 0.0), (0.2, 0.0, 0.0), (0.2, 1.8, 0.0),
-                                         (0.2, 0.5, 0.0), (0.2, 0.5, 1.0), (0.2, 0.5, 0.6)])
+                                         (0.2, 0.5, 0.0), (0.2, 0.5, 1.0), (0.2, 0.5, 0.6), (0.2, 0.5, -0.4)])
 def test_a_query_just_inside_is_answered(table, vgs, vds, vsb):
     current = table.current(vgs, vds, vsb)
     assert np.all(np.isfinite(current)) and np.all(current >= 0)
@@ -355,21 +355,22 @@ def test_the_local_kappa_needs_its_2_mv_inside(table):
     assert 0 < table.local_kappa(-0.297, 0.0, UT) <= 1
     with pytest.raises(tables.OutsideAxes, match="local kappa"):
         table.local_kappa(-0.299, 0.0, UT)
+    assert 0 < table.local_kappa(0.2, -0.4, UT) <= 1
     with pytest.raises(tables.OutsideAxes, match="forward-biased"):
-        table.local_kappa(0.2, -0.01, UT)
+        table.local_kappa(0.2, -0.41, UT)
 
 
 def test_the_sizing_does_not_evaluate_a_span_that_forward_biases_a_well(table):
     grid = sizing.span_grid()
     inside, note = sizing.spans_inside("fixed_well", grid, table, table)
-    assert grid[inside][-1] == 1.0 and not inside[grid > 1.0].any()
-    assert note == ("80 spans from 1.01 to 1.8 V not evaluated: there tie fixed_well forward-biases MP's body "
-                    "(Vsb below 0 V), outside the device tables")
+    assert grid[inside][-1] == 1.4 and not inside[grid > 1.4].any()
+    assert note == ("40 spans from 1.41 to 1.8 V not evaluated: there tie fixed_well forward-biases MP's body "
+                    "(Vsb below -0.4 V), outside the device tables")
     inside, note = sizing.spans_inside("source", grid, table, table)
     assert inside.all() and note == ""
-    # Asked anyway, the solve refuses rather than reading Vsb = 0 in place of -0.2 V.
+    # Asked anyway, the solve refuses rather than reading Vsb = -0.4 V in place of -0.5 V.
     with pytest.raises(tables.OutsideAxes, match="forward-biased"):
-        sizing.solve_spans(table, table, "fixed_well", np.array([1.2]), UT)
+        sizing.solve_spans(table, table, "fixed_well", np.array([1.5]), UT)
 
 
 def test_every_corner_notes_the_spans_left_out(tmp_path, one_run):
@@ -377,5 +378,5 @@ def test_every_corner_notes_the_spans_left_out(tmp_path, one_run):
     candidate = {"tie": "fixed_well", "ln": 4.0, "lp": 8.0, "wn": 1.0, "wp": 0.42}
     figures = sizing.evaluate(candidate, tabled, sizing.load_flicker("data/flicker.csv"), 22.215)
     for f in figures:
-        assert any("1.01 to 1.8 V not evaluated" in note for note in f.notes), f.corner
+        assert any("1.41 to 1.8 V not evaluated" in note for note in f.notes), f.corner
         assert f.missed == []

@@ -20,7 +20,7 @@ from peak_range.layout import primitives as p
 from peak_range.layout import rules as r
 
 PORTS = ("IN", "OUT", "VP", "VN", "VNW", "VSUB")
-BODY_TIES = ("source", "fixed_well", "centred")
+BODY_TIES = ("source", "fixed_well", "centred", "well_knee")
 MODEL_PREFIX = "sky130_fd_pr__"
 KIND_OF_MODEL = {MODEL_PREFIX + "nfet_01v8_lvt": "nfet_01v8_lvt",
                  MODEL_PREFIX + "pfet_01v8_lvt": "pfet_01v8_lvt"}
