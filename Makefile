@@ -36,10 +36,11 @@ characterise: install
 	$(PYTHON) -m peak_range.characterise --out data --work $(BUILD)/characterise --jobs $(JOBS)
 
 # The sizing's default target (the specification's rows), written as the attempt sizing_default.
-# It reads the process data from the cache (made on first use); CI does not run it (80 CPU-minutes).
+# It reads the process data from the cache (made on first use); CI does not run it (about 110 CPU-minutes
+# over the four ties).
 size: install
 	$(PYTHON) -m peak_range.cli size --jobs $(JOBS) --out docs/attempts/sizing_default/design.json \
-	  > docs/attempts/sizing_default/size_output.txt
+	  --front docs/attempts/sizing_default/front.csv > docs/attempts/sizing_default/size_output.txt
 
 # The study: the body-tie attempts (docs/attempts/tie_*) and the row-3 attempts (docs/attempts/row3_*).
 ATTEMPTS := docs/attempts/sizing_default docs/attempts/tie_source docs/attempts/tie_fixed_well docs/attempts/tie_centred \
@@ -54,11 +55,13 @@ study: install
 study-runs: install $(NETLIST)
 	$(PYTHON) -m peak_range.study run $(ATTEMPTS) --netlist $(NETLIST) --work $(BUILD)/study --jobs $(JOBS)
 
-# Row 1's floor attempts (docs/attempts/floor_*) measured by signoff's ac bench at the 15 corners on their
-# extracted layouts, each in a scratch copy under build/attempt_sim/; writes each one's signoff_sim_ac.txt
-# and measured_ac.csv (peak_range.attempt_sim).
+# The attempts (default the floor_* and pick_* folders of docs/attempts; ATTEMPTS_SIM names others) measured
+# on their extracted layouts by signoff's ac and dc benches at the 15 corners and its noise bench at tt_27c,
+# each in a scratch copy under build/attempt_sim/; writes each one's signoff_sim_BENCH.txt and
+# measured_BENCH.csv and prints each row's worst figure (peak_range.attempt_sim).
+ATTEMPTS_SIM ?= $(sort $(wildcard docs/attempts/floor_*)) $(sort $(wildcard docs/attempts/pick_*))
 attempt-sims: install process-data
-	$(PYTHON) -m peak_range.attempt_sim $(sort $(wildcard docs/attempts/floor_*))
+	$(PYTHON) -m peak_range.attempt_sim $(ATTEMPTS_SIM)
 
 # Second simulation of the fits: the pair's Isum and gm against ngspice at tt 27 C.
 pair-check: install
@@ -86,6 +89,15 @@ va-check: install $(OSDI)
 bench-tune: install $(NETLIST)
 	$(PYTHON) -m peak_range.tune bench $(DESIGN) --fc-list tests/cases/bank_100.txt --netlist $(NETLIST) \
 	  --work $(BUILD)/tune --out $(BUILD)/tune/bank_100.csv
+
+# The ac bench at the corner crossings of signoff/gmc_integrator_crossings.toml (docs/crossings.md), on the
+# extracted layout, one run a crossing; not in CI (about 45 CPU-seconds). The corners are that file's own.
+# Prints each crossing's figures and each ac row met or missed, and fails while a row misses at a crossing.
+CROSSINGS_CONFIG := signoff/$(CELL)_crossings.toml
+CROSSINGS = $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(CROSSINGS_CONFIG)', 'rb'))['corner']))")
+.PHONY: crossings
+crossings: install process-data $(GDS)
+	signoff sim $(CROSSINGS_CONFIG) ac --samples 0 --corner $(CROSSINGS)
 
 # The process data that the benches read (runs/ and data/, as peak_range.process_data lays a set out),
 # made here from the committed sources; check-generated compares its tables with data/.

@@ -1,4 +1,4 @@
-"""An attempt's design measured by signoff's own ac bench on its extracted layout.
+"""An attempt's design measured by signoff's own benches on its extracted layout.
 
     python3 -m peak_range.attempt_sim ATTEMPT_DIR [...]
 
@@ -8,24 +8,28 @@ measured by `signoff sim` with that row's bench. For each attempt folder
 
 1. copies the project's tracked sources (`git ls-files`) to a scratch copy
    build/attempt_sim/NAME/, and links build/process_data into it, so that the
-   bench's tool reads its tables without characterising again;
+   benches' tool reads its tables without characterising again;
 2. puts the attempt's design.json there as design/gmc_integrator.json and
    redraws xschem/gmc_integrator.sch with its sizes (resize_schematic);
 3. runs `make netlist layout check-layout` in the copy, which must leave the
    netlist and the GDS;
-4. runs `signoff sim signoff/gmc_integrator.toml ac --samples 0` in the copy
-   (all 15 corners, on the extracted netlist, after LVS), which must leave one
-   run folder a corner and print one line a corner, one verdict (met or
-   missed) for each of the specification's ac rows and its closing line on
-   extracted netlists;
-5. writes into the attempt folder signoff_sim_ac.txt (the command's output)
-   and measured_ac.csv (corner, fc_top_hz, fc_floor_hz, floor_span_v,
-   fc_error_pct), read from each corner's command.log.
+4. runs `signoff sim signoff/gmc_integrator.toml BENCH --samples 0` in the
+   copy for the ac and the dc bench at all 15 corners, and for the noise
+   bench at tt_27c only (`--corner tt_27c`), each on the extracted netlist
+   after LVS. Each must leave one run folder a corner and print one line a
+   corner, one verdict (met or missed) for each of the specification's rows
+   of that bench and its closing line on extracted netlists;
+5. writes into the attempt folder signoff_sim_BENCH.txt (each command's
+   output) and, once all three benches are read, measured_BENCH.csv (each
+   corner's figures, read from its command.log; FIGURES names them);
+6. prints each row of SUMMARY_ROWS: its worst figure, the corner, and met or
+   missed against the specification's limit.
 
 The project's own design record, schematic and signoff files are never
-touched. A failed step stops with its reason and exit 1; the row's misses are
-figures, not failures. No step has a clock: each is held by what it must
-leave, and signoff bounds its own tool runs.
+touched. The attempt's earlier outputs are removed before its make step, so
+that its files are always of one run. A failed step stops with its reason
+and exit 1; the rows' misses are figures, not failures. No step has a clock:
+each is held by what it must leave, and signoff bounds its own tool runs.
 """
 
 from __future__ import annotations
@@ -48,22 +52,24 @@ PROCESS_DATA = os.path.join("build", "process_data")
 SCHEMATIC = os.path.join("xschem", f"{CELL}.sch")
 DESIGN = os.path.join("design", f"{CELL}.json")
 CONFIG = os.path.join("signoff", f"{CELL}.toml")
-SIGNOFF_SIM = ["signoff", "sim", CONFIG, "ac", "--samples", "0"]
+TYPICAL = "tt_27c"
+BENCHES = ("ac", "dc", "noise")
+# Row 2 holds at tt_27c only, so the noise bench runs there alone.
+ONLY_AT = {"noise": (TYPICAL,)}
 MAKE = ["make", "netlist", "layout", "check-layout"]
 # What the make step must leave in the copy.
 MAKE_LEAVES = (os.path.join("build", "netlist", f"{CELL}.spice"), os.path.join("build", "gds", f"{CELL}.gds"))
-# Where signoff sim leaves each corner's run and its LVS (in the copy).
-SIM_FOLDER = os.path.join("build", "signoff", f"{CELL}.sim.ac")
-RUNS = os.path.join(SIM_FOLDER, "spec", "ac")
-NETGEN_OUT = os.path.join(SIM_FOLDER, "cells", CELL, "netgen.out")
 LVS_MATCH = "Final result: Circuits match uniquely."
 ROW_MISSED = re.compile(r"^row \S+, missed:", re.M)
-CORNER_LINE = re.compile(r"^ac (\S+): ", re.M)
 VERDICT_LINE = re.compile(r"^row (\S+), ([^:]+): ", re.M)
 VERDICTS = ("met", "missed")
 CLOSING_LINE = re.compile(r"^Not a sign-off\. Extracted netlists; ", re.M)
-FIGURES = ("fc_top_hz", "fc_floor_hz", "floor_span_v", "fc_error_pct")
-# The bench's tool figure that must equal the attempt's own prediction: it shows the bench read the
+# each bench's figures in its measured_BENCH.csv
+FIGURES = {"ac": ("fc_top_hz", "fc_floor_hz", "floor_span_v", "fc_error_pct"),
+           "dc": ("a2pct_mv", "uniform_2pct_rms_mv", "normal_2pct_rms_mv", "span_1khz_v"),
+           "noise": ("vn_rms_uv", "error_db", "span_1khz_v", "fc_used_hz", "tool_rms_uv")}
+SUMMARY_ROWS = ("tuning_top", "tuning_floor", "fc_prediction", "linear_input", "noise_1khz", "noise_prediction")
+# The ac bench's tool figure that must equal the attempt's own prediction: it shows the benches read the
 # attempt's record, not the project's.
 TOOL_TOP = "top_fc_tool_hz"
 TOOL_TOP_TOLERANCE = 1e-3  # relative; the bench prints six digits
@@ -71,6 +77,28 @@ TOOL_TOP_TOLERANCE = 1e-3  # relative; the bench prints six digits
 
 class AttemptSimError(RuntimeError):
     """A step of an attempt's measurement failed, or its input is missing or garbled."""
+
+
+def sim_command(bench: str) -> list[str]:
+    command = ["signoff", "sim", CONFIG, bench, "--samples", "0"]
+    return command + (["--corner", ",".join(ONLY_AT[bench])] if bench in ONLY_AT else [])
+
+
+def sim_folder(bench: str) -> str:
+    """Where signoff sim of one bench leaves its runs and its LVS (in the copy)."""
+    return os.path.join("build", "signoff", f"{CELL}.sim.{bench}")
+
+
+def runs_folder(bench: str) -> str:
+    return os.path.join(sim_folder(bench), "spec", bench)
+
+
+def netgen_out(bench: str) -> str:
+    return os.path.join(sim_folder(bench), "cells", CELL, "netgen.out")
+
+
+def bench_corners(bench: str, corners: list[str]) -> list[str]:
+    return list(ONLY_AT.get(bench, corners))
 
 
 # --- the schematic's sizes -------------------------------------------------------------------------
@@ -165,12 +193,12 @@ def resize_schematic(text: str, design: dict) -> str:
     return text
 
 
-# --- the bench's figures -------------------------------------------------------------------------
+# --- the benches' figures ------------------------------------------------------------------------
 
 _LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.M)
 
 
-def read_command_log(path: str, names=FIGURES) -> dict[str, float]:
+def read_command_log(path: str, names) -> dict[str, float]:
     """The named figures of one run's command.log ("name = number" lines, as the bench prints them).
     A missing file, a missing line, a line given twice or a figure that is not a finite number fails."""
     try:
@@ -187,25 +215,30 @@ def read_command_log(path: str, names=FIGURES) -> dict[str, float]:
             raise AttemptSimError(f"{path}: no line '{name} = ...'")
         if len(found[name]) > 1:
             raise AttemptSimError(f"{path}: '{name}' is printed {len(found[name])} times")
-        try:
-            value = float(found[name][0])
-        except ValueError:
-            raise AttemptSimError(f"{path}: {name} = {found[name][0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise AttemptSimError(f"{path}: {name} = {found[name][0]} is not finite")
-        out[name] = value
+        out[name] = _finite(found[name][0], f"{path}: {name}")
     return out
 
 
-def read_runs(runs_folder: str, corners: list[str]) -> dict[str, dict[str, float]]:
-    """Every corner's figures, and the bench tool's fc at 1.0 V, from signoff's run folders."""
-    return {corner: read_command_log(os.path.join(runs_folder, corner, "command.log"), FIGURES + (TOOL_TOP,))
-            for corner in corners}
+def _finite(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise AttemptSimError(f"{where} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise AttemptSimError(f"{where} = {text} is not finite")
+    return value
+
+
+def read_runs(bench: str, folder: str, corners: list[str]) -> dict[str, dict[str, float]]:
+    """Every corner's figures from signoff's run folders of one bench; the ac bench's with its tool's fc
+    at 1.0 V."""
+    names = FIGURES[bench] + ((TOOL_TOP,) if bench == "ac" else ())
+    return {corner: read_command_log(os.path.join(folder, corner, "command.log"), names) for corner in corners}
 
 
 def check_tool_read_the_attempt(figures: dict[str, dict[str, float]], design: dict) -> None:
-    """The bench's tool figure at 1.0 V must be the attempt's own prediction, or the bench read another
-    design record."""
+    """The ac bench's tool figure at 1.0 V must be the attempt's own prediction, or the benches read
+    another design record."""
     predicted = design.get("prediction", {}).get("corners", {})
     for corner, row in figures.items():
         want = predicted.get(corner, {}).get("fc_top_hz")
@@ -216,12 +249,12 @@ def check_tool_read_the_attempt(figures: dict[str, dict[str, float]], design: di
                                   f"record {want:.6g} Hz: the bench did not read the attempt's design record")
 
 
-def ac_rows(table: dict | None = None) -> list[str]:
-    """The specification's rows that signoff sim of the ac bench with --samples 0 judges: every ac row
-    that draws no mismatch samples."""
+def bench_rows(bench: str, table: dict | None = None) -> list[str]:
+    """The specification's rows that signoff sim of one bench with --samples 0 judges: every row of the
+    bench's figures that draws no mismatch samples."""
     table = spec.read() if table is None else table
     return [entry["name"] for entry in table.get("spec", [])
-            if str(entry.get("figure", "")).startswith("ac.") and not entry.get("samples")]
+            if str(entry.get("figure", "")).startswith(f"{bench}.") and not entry.get("samples")]
 
 
 def _counted(found: list[str], wanted: list[str], what: str) -> None:
@@ -235,17 +268,17 @@ def _counted(found: list[str], wanted: list[str], what: str) -> None:
         raise AttemptSimError(f"{len(found)} {what}s where {len(wanted)} were wanted: {'; '.join(said)}")
 
 
-def check_runs(runs_folder: str, corners: list[str]) -> None:
+def check_runs(folder: str, corners: list[str]) -> None:
     """signoff sim left one run folder a corner, no more and no fewer."""
-    if not os.path.isdir(runs_folder):
-        raise AttemptSimError(f"no run folders at {runs_folder}")
-    _counted(sorted(os.listdir(runs_folder)), corners, "run folder")
+    if not os.path.isdir(folder):
+        raise AttemptSimError(f"no run folders at {folder}")
+    _counted(sorted(os.listdir(folder)), corners, "run folder")
 
 
-def check_sim_output(text: str, corners: list[str], rows: list[str]) -> None:
+def check_sim_output(text: str, bench: str, corners: list[str], rows: list[str]) -> None:
     """signoff sim printed one line a corner, one verdict (met or missed) a row, and its closing line on
     extracted netlists: the run finished and its verdicts were read."""
-    _counted(CORNER_LINE.findall(text), corners, "corner line")
+    _counted(re.findall(rf"^{re.escape(bench)} (\S+): ", text, re.M), corners, "corner line")
     verdicts = VERDICT_LINE.findall(text)
     _counted([name for name, _ in verdicts], rows, "verdict line")
     for name, verdict in verdicts:
@@ -275,14 +308,40 @@ def lvs_result(path: str) -> str:
     return lines[-1]
 
 
-def measured_csv(figures: dict[str, dict[str, float]], attempt: str, copy_name: str, lvs: str) -> str:
-    lines = [f"# Made by `python3 -m peak_range.attempt_sim {attempt}` (`{' '.join(SIGNOFF_SIM)}` in its "
+def measured_csv(bench: str, figures: dict[str, dict[str, float]], attempt: str, copy_name: str, lvs: str) -> str:
+    lines = [f"# Made by `python3 -m peak_range.attempt_sim {attempt}` (`{' '.join(sim_command(bench))}` in its "
              f"scratch copy {copy_name}), from each corner's command.log; do not edit.",
              f"# lvs (netgen, in signoff sim): {lvs}",
-             ",".join(("corner",) + FIGURES)]
+             ",".join(("corner",) + FIGURES[bench])]
     for corner, row in figures.items():
-        lines.append(",".join([corner] + [f"{row[name]:.6g}" for name in FIGURES]))
+        lines.append(",".join([corner] + [f"{row[name]:.6g}" for name in FIGURES[bench]]))
     return "\n".join(lines) + "\n"
+
+
+def read_measured(path: str, bench: str, corners: list[str]) -> dict[str, dict[str, float]]:
+    """A measured_BENCH.csv: after its comment lines, the header corner and the bench's figures, then one line
+    a corner, each of the given corners once, every figure a finite number."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            lines = [line.rstrip("\n") for line in stream if not line.startswith("#")]
+    except FileNotFoundError:
+        raise AttemptSimError(f"no measurement at {path}") from None
+    header = ("corner",) + FIGURES[bench]
+    if not lines or tuple(lines[0].split(",")) != header:
+        raise AttemptSimError(f"{path}: the header is not {','.join(header)}")
+    found = {}
+    for line in lines[1:]:
+        cells = line.split(",")
+        if len(cells) != len(header):
+            raise AttemptSimError(f"{path}: {line!r} is not {len(header)} cells")
+        if cells[0] in found:
+            raise AttemptSimError(f"{path}: corner {cells[0]} is given twice")
+        found[cells[0]] = {name: _finite(cell, f"{path}: {cells[0]} {name}") for name, cell in zip(header[1:], cells[1:])}
+    try:
+        _counted(list(found), corners, "corner")
+    except AttemptSimError as why:
+        raise AttemptSimError(f"{path}: {why}") from None
+    return found
 
 
 # --- the steps ---------------------------------------------------------------------------------
@@ -332,7 +391,45 @@ def shorten_paths(text: str, copy: str, copy_name: str) -> str:
     return text.replace(os.path.abspath(copy), copy_name).replace(ROOT + os.sep, "")
 
 
-def measure(attempt: str, corners: list[str]) -> dict[str, dict[str, float]]:
+def outputs(attempt: str) -> list[str]:
+    return [os.path.join(attempt, f"{kind}_{bench}.{ext}") for bench in BENCHES
+            for kind, ext in (("signoff_sim", "txt"), ("measured", "csv"))]
+
+
+def run_bench(bench: str, name: str, attempt: str, copy: str, copy_name: str,
+              corners: list[str]) -> tuple[dict[str, dict[str, float]], str]:
+    """One bench's signoff sim in the copy: its output kept in signoff_sim_BENCH.txt, its figures at every
+    corner and the LVS line read and checked."""
+    command = sim_command(bench)
+    print(f"{name}: {' '.join(command)}")
+    done = _run(command, copy, " ".join(command))
+    kept_path = os.path.join(attempt, f"signoff_sim_{bench}.txt")
+    with open(kept_path, "w", encoding="utf-8") as stream:
+        stream.write(f"# `{' '.join(command)}` in the scratch copy {copy_name} "
+                     f"(python3 -m peak_range.attempt_sim {_relative(attempt)}); its output follows, "
+                     f"exit {done.returncode}.\n")
+        stream.write(shorten_paths(done.stdout, copy, copy_name))
+    kept = f"its output is in {_relative(kept_path)}"
+    # signoff sim exits 1 when a row misses; that is a figure. Any other failure stops here.
+    if done.returncode != 0 and not ROW_MISSED.search(done.stdout):
+        raise AttemptSimError(f"{name}: `{' '.join(command)}` failed (exit {done.returncode}) with no row "
+                              f"missed; {kept}")
+    wanted = bench_corners(bench, corners)
+    try:
+        check_runs(os.path.join(copy, runs_folder(bench)), wanted)
+        check_sim_output(done.stdout, bench, wanted, bench_rows(bench))
+        figures = read_runs(bench, os.path.join(copy, runs_folder(bench)), wanted)
+        lvs = lvs_result(os.path.join(copy, netgen_out(bench)))
+    except AttemptSimError as why:
+        raise AttemptSimError(f"{name}: {bench}: {why}; {kept}") from None
+    if lvs != LVS_MATCH:
+        raise AttemptSimError(f"{name}: LVS in signoff sim of {bench}: {lvs}; {kept}")
+    return figures, lvs
+
+
+def measure(attempt: str, corners: list[str]) -> dict[str, dict[str, dict[str, float]]]:
+    """The attempt measured by each bench: {bench: {corner: {figure: value}}}, as its measured_BENCH.csv
+    files hold them."""
     name = os.path.basename(os.path.normpath(attempt))
     record_path = os.path.join(attempt, "design.json")
     try:
@@ -341,6 +438,9 @@ def measure(attempt: str, corners: list[str]) -> dict[str, dict[str, float]]:
         raise AttemptSimError(f"{attempt}: {why}") from None
     with open(os.path.join(ROOT, SCHEMATIC), encoding="utf-8") as stream:
         schematic = resize_schematic(stream.read(), design)
+    for path in outputs(attempt):
+        if os.path.exists(path):
+            os.remove(path)
 
     copy = os.path.join(ROOT, WORK, name)
     copy_name = os.path.join(WORK, name)
@@ -362,54 +462,47 @@ def measure(attempt: str, corners: list[str]) -> dict[str, dict[str, float]]:
     except AttemptSimError as why:
         raise AttemptSimError(f"{name}: {why} in {copy_name}") from None
 
-    print(f"{name}: {' '.join(SIGNOFF_SIM)}")
-    done = _run(SIGNOFF_SIM, copy, " ".join(SIGNOFF_SIM))
-    output = shorten_paths(done.stdout, copy, copy_name)
-    with open(os.path.join(attempt, "signoff_sim_ac.txt"), "w", encoding="utf-8") as stream:
-        stream.write(f"# `{' '.join(SIGNOFF_SIM)}` in the scratch copy {copy_name} "
-                     f"(python3 -m peak_range.attempt_sim {_relative(attempt)}); its output follows, "
-                     f"exit {done.returncode}.\n")
-        stream.write(output)
-    kept = f"its output is in {_relative(attempt)}/signoff_sim_ac.txt"
-    # signoff sim exits 1 when a row misses; that is a figure. Any other failure stops here.
-    if done.returncode != 0 and not ROW_MISSED.search(done.stdout):
-        raise AttemptSimError(f"{name}: `{' '.join(SIGNOFF_SIM)}` failed (exit {done.returncode}) with no row "
-                              f"missed; {kept}")
-    try:
-        check_runs(os.path.join(copy, RUNS), corners)
-        check_sim_output(done.stdout, corners, ac_rows())
-        figures = read_runs(os.path.join(copy, RUNS), corners)
-        lvs = lvs_result(os.path.join(copy, NETGEN_OUT))
-    except AttemptSimError as why:
-        raise AttemptSimError(f"{name}: {why}; {kept}") from None
-    if lvs != LVS_MATCH:
-        raise AttemptSimError(f"{name}: LVS in signoff sim: {lvs}; {kept}")
-    check_tool_read_the_attempt(figures, design)
-    with open(os.path.join(attempt, "measured_ac.csv"), "w", encoding="utf-8") as stream:
-        stream.write(measured_csv(figures, _relative(attempt), copy_name, lvs))
-    return figures
+    measured = {}
+    for bench in BENCHES:
+        figures, lvs = run_bench(bench, name, attempt, copy, copy_name, corners)
+        if bench == "ac":
+            check_tool_read_the_attempt(figures, design)
+        measured[bench] = (figures, lvs)
+    found = {}
+    for bench, (figures, lvs) in measured.items():
+        path = os.path.join(attempt, f"measured_{bench}.csv")
+        with open(path, "w", encoding="utf-8") as stream:
+            stream.write(measured_csv(bench, figures, _relative(attempt), copy_name, lvs))
+        found[bench] = read_measured(path, bench, bench_corners(bench, corners))
+    return found
 
 
-def summary(name: str, figures: dict[str, dict[str, float]]) -> str:
-    rows = spec.rows()
+def summary(name: str, measured: dict[str, dict[str, dict[str, float]]], rows: dict | None = None) -> str:
+    """One line a row of SUMMARY_ROWS: the worst figure over the corners measured (the least of a min row,
+    the greatest of a max row), its corner, and met or missed against the specification's limit."""
+    rows = spec.rows() if rows is None else rows
     lines = []
-    for row_name, figure in (("tuning_top", "fc_top_hz"), ("tuning_floor", "fc_floor_hz"),
-                             ("fc_prediction", "fc_error_pct")):
+    for row_name in SUMMARY_ROWS:
         row = rows[row_name]
+        bench, _, figure = row.figure.partition(".")
+        by_corner = {corner: found.get(figure) for corner, found in measured.get(bench, {}).items()}
+        if not by_corner or None in by_corner.values():
+            raise AttemptSimError(f"{name}: no {row.figure} at every corner measured, for row {row_name}")
         pick = min if row.sense == "min" else max
-        corner = pick(figures, key=lambda c: figures[c][figure])
-        missed = [c for c in figures if not row.met(figures[c][figure])]
-        lines.append(f"{name}: {row_name} worst {figures[corner][figure]:.6g} {row.unit} at {corner} "
+        corner = pick(by_corner, key=by_corner.get)
+        missed = [c for c in by_corner if not row.met(by_corner[c])]
+        lines.append(f"{name}: {row_name} worst {by_corner[corner]:.6g} {row.unit} at {corner} "
                      f"({row.sense} {row.limit:g}); "
-                     + (f"missed at {len(missed)} of {len(figures)}: {', '.join(missed)}" if missed
-                        else f"met at all {len(figures)}"))
+                     + (f"missed at {len(missed)} of {len(by_corner)}: {', '.join(missed)}" if missed
+                        else f"met at all {len(by_corner)}"))
     return "\n".join(lines)
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m peak_range.attempt_sim",
-                                     description="Measure attempts with signoff's ac bench on their extracted "
-                                                 "layouts, each in a scratch copy under build/attempt_sim/.")
+                                     description="Measure attempts with signoff's ac, dc and noise benches on "
+                                                 "their extracted layouts, each in a scratch copy under "
+                                                 "build/attempt_sim/.")
     parser.add_argument("attempts", nargs="+", metavar="ATTEMPT_DIR")
     args = parser.parse_args(argv)
     try:
@@ -418,8 +511,8 @@ def main(argv: list[str] | None = None) -> int:
             if not os.path.isdir(attempt):
                 raise AttemptSimError(f"no attempt folder {attempt}")
         for attempt in args.attempts:
-            figures = measure(attempt, corners)
-            print(summary(os.path.basename(os.path.normpath(attempt)), figures))
+            measured = measure(attempt, corners)
+            print(summary(os.path.basename(os.path.normpath(attempt)), measured))
     except (AttemptSimError, spec.SpecError, OSError) as why:
         print(f"attempt_sim: {why}", file=sys.stderr)
         return 1

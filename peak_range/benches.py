@@ -13,23 +13,29 @@ The tool's predictions (row 5) come from the design record and the process
 data of the corner named by SIGNOFF_CORNER (peak_range.sizing.predict_at),
 never from the netlist under test: the half-area MiM fault changes the netlist
 and not the record, so the measured fc moves and the prediction does not.
-The process data is build/process_data (`make process-data`), or the folder
-named by PEAK_RANGE_PROCESS_DATA. Where a span lies past the tables (a floor
+A corner that the process data does not name (the crossings of
+signoff/gmc_integrator_crossings.toml) reads the tables of its process and
+temperature (SIGNOFF_PROCESS, SIGNOFF_TEMP), its rails at SIGNOFF_VDD, and its
+MiM corner from the models in SIGNOFF_HEADER. The process data is
+build/process_data (`make process-data`), or the folder named by
+PEAK_RANGE_PROCESS_DATA. Where a span lies past the tables (a floor
 or a 1 kHz span read at 1.8 V), the measured figures print and the tool's
 prediction there is a note; a row-5 figure then names the point it leaves out.
 """
 
 from __future__ import annotations
 
+import dataclasses
 import math
 import os
+import re
 import resource
 import sys
 
 import numpy as np
 
 from peak_range import characterise as ch
-from peak_range import distortion, physics, process_data, ratios, sine, sizing, spice
+from peak_range import distortion, laws, physics, process_data, ratios, sine, sizing, spec, spice
 from peak_range.layout import gmc_integrator as block
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -129,20 +135,90 @@ def environment() -> dict:
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.path.isfile(found[key]):
             raise BenchError(f"{key} names no file: {found[key]}")
-    corner = found["SIGNOFF_CORNER"]
-    known = {c: (p, t) for c, p, t in ch.CORNERS}
-    if corner not in known:
-        raise BenchError(f"corner {corner!r} is not one of the process data's: {', '.join(known)}")
-    found["process"], found["temp_c"] = known[corner]
-    found["vdd_v"] = float(os.environ.get("SIGNOFF_VDD", "1.0"))
+    name = found["SIGNOFF_CORNER"]
+    if name in ch.PASSIVE:
+        corner = spec_corner(name)
+        if os.environ.get("SIGNOFF_VDD"):
+            corner = dataclasses.replace(corner, vdd_v=_number("SIGNOFF_VDD"))
+    else:
+        missing = [key for key in ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD") if not os.environ.get(key)]
+        if missing:
+            raise BenchError(f"corner {name!r} is not one of the process data's ({', '.join(ch.PASSIVE)}), and "
+                             f"{' and '.join(missing)} not set to read it as a crossing corner")
+        corner = spec.Corner(name, os.environ["SIGNOFF_PROCESS"], _number("SIGNOFF_TEMP"), _number("SIGNOFF_VDD"),
+                             header_passive(found["SIGNOFF_HEADER"]))
+        tables_corner(corner)
+    found["corner"] = corner
+    found["process"], found["temp_c"], found["vdd_v"] = corner.process, corner.temp_c, corner.vdd_v
     return found
 
 
-class Tool:
-    """The tool's side of row 5: the design record and one corner's process data."""
+def _number(key: str) -> float:
+    try:
+        number = float(os.environ[key])
+    except ValueError:
+        raise BenchError(f"{key} is not a number: {os.environ[key]!r}") from None
+    if not math.isfinite(number):
+        raise BenchError(f"{key} is {number}")
+    return number
 
-    def __init__(self, corner: str, design_path: str = DESIGN, data_folder: str | None = None):
-        self.corner = corner
+
+# the MiM corner of signoff's header: the kit's section written out, its passive corner swapped in
+CAP_LINE = re.compile(r"""^\s*\.(?:include|lib)\s+["']?\S*?parameters_cap_(\w+)\.spice""", re.M)
+
+
+def header_passive(path: str) -> str:
+    """The MiM corner that a header's models load ("nom" read as typ): one parameters_cap file, or an error.
+
+    signoff's environment names the corner's process, vdd and temperature but
+    not its passive corner, so it is read from the models that the run loads.
+    """
+    try:
+        with open(path, encoding="utf-8") as stream:
+            found = sorted(set(CAP_LINE.findall(stream.read())))
+    except OSError as why:
+        raise BenchError(f"header {path}: {why}") from None
+    if len(found) != 1:
+        raise BenchError(f"header {path}: expected the models of one MiM corner (parameters_cap_*.spice), "
+                         f"found {len(found)}{': ' + ', '.join(found) if found else ''}")
+    passive = {"nom": "typ"}.get(found[0], found[0])
+    if passive not in spice.PASSIVE_CORNERS:
+        raise BenchError(f"header {path}: unknown MiM corner {found[0]!r}")
+    return passive
+
+
+def spec_corner(name: str) -> spec.Corner:
+    """One of the corners that the process data is made at, by name."""
+    for corner in ch.SPEC_CORNERS:
+        if corner.name == name:
+            return corner
+    raise BenchError(f"corner {name!r} is not one of the process data's: {', '.join(ch.PASSIVE)}")
+
+
+def tables_corner(corner: spec.Corner) -> str:
+    """The process data's corner of the same process and temperature, whose device tables a corner reads."""
+    for name, process, temp_c in ch.CORNERS:
+        if process == corner.process and temp_c == corner.temp_c:
+            return name
+    raise BenchError(f"corner {corner.name}: the process data has no tables at {corner.process} and "
+                     f"{corner.temp_c:g} C (its corners: {', '.join(ch.PASSIVE)})")
+
+
+class Tool:
+    """The tool's side of row 5: the design record and one corner's process data.
+
+    A crossing corner, one the process data does not name, reads the device
+    tables of the process data's corner with its process and temperature, and
+    puts its own MiM corner in Ctot and its own vdd in the rails.
+    """
+
+    def __init__(self, corner: str | spec.Corner, design_path: str = DESIGN, data_folder: str | None = None):
+        if isinstance(corner, str):
+            corner = spec_corner(corner)
+        self.corner = corner.name
+        self.tables_corner = tables_corner(corner)
+        self.passive = corner.passive
+        self.vdd_v = corner.vdd_v
         try:
             self.record = block.read_design(design_path)
         except (OSError, ValueError) as why:
@@ -160,21 +236,25 @@ class Tool:
             raise BenchError("the tool's MiM is square; the record's is not")
 
     def at(self, span_v: float) -> dict:
-        return sizing.predict_at(self.candidate, self.tables, self.flicker, self.c_mim_um, self.corner, span_v)
+        return sizing.predict_at(self.candidate, self.tables, self.flicker, self.c_mim_um, self.tables_corner, span_v,
+                                 self.vdd_v, self.passive)
 
     def prediction(self, span_v: float) -> dict | None:
         """The tool's figures at a span, or None where the span lies past its tables.
 
-        The tables sweep each device's Vsb from 0 V up: with the fixed-well tie
-        the well sits at vdd, so a span past it takes VP above the well and
-        forward-biases MP's body, where predict_at refuses the span.
+        The tables sweep each device's Vsb from its first sweep (0.4 V forward)
+        up: with the fixed-well tie the well sits at vdd, so a span further past
+        it forward-biases MP's body beyond them, where predict_at refuses the span.
         """
-        n, p, _ = sizing.corner_devices(self.candidate, self.tables, self.corner, self.c_mim_um)
-        inside, _ = sizing.spans_inside(self.candidate["tie"], np.array([span_v]), n, p)
+        n, p, _ = sizing.corner_devices(self.candidate, self.tables, self.tables_corner, self.c_mim_um)
+        inside, _ = sizing.spans_inside(self.candidate["tie"], np.array([span_v]), n, p, self.vdd_v)
         return self.at(span_v) if inside[0] else None
 
     def span_for_1khz(self) -> float:
-        figures = sizing.evaluate(self.candidate, self.tables, self.flicker, self.c_mim_um, corners={self.corner})
+        """The sizing's 1 kHz span at the tables' corner, with its vdd and MiM: the fixed span of
+        fc_fixed_span_hz, the same at a crossing corner as at the process data's corner it reads."""
+        figures = sizing.evaluate(self.candidate, self.tables, self.flicker, self.c_mim_um,
+                                  corners={self.tables_corner})
         span = figures[0].span_fc_v
         if span is None:
             raise BenchError(f"{self.corner}: the tool has no 1 kHz span")
@@ -185,15 +265,25 @@ def no_prediction(label: str, span_v: float) -> str:
     return f"note: the tool has no prediction at the {label} ({span_v:.6g} V), past its tables' span"
 
 
+def deck_values(settings: dict, tie: str, **extra) -> dict:
+    """The values that a bench's template and benches/macros.inc are rendered with; an unknown tie, or a vdd
+    at or under the well knee's span, raises BenchError."""
+    try:
+        laws.rails(tie, SPAN_MIN_V, settings["vdd_v"])
+    except ValueError as why:
+        raise BenchError(f"the benches cannot tie the bodies: {why}") from None
+    ut_v = physics.ut(physics.kelvin(settings["temp_c"]))
+    return dict(corner=settings["SIGNOFF_CORNER"], header=settings["SIGNOFF_HEADER"],
+                netlist=settings["SIGNOFF_NETLIST"], tie=tie, vdd_v=f"{settings['vdd_v']:g}", ut_v=f"{ut_v:.9g}",
+                knee_span_v=repr(laws.KNEE_SPAN_V), knee_drop_v=repr(laws.KNEE_DROP_V),
+                span_min_v=f"{SPAN_MIN_V:g}", span_max_v=f"{SPAN_MAX_V:g}", steps=SEARCH_STEPS,
+                headroom_ut=f"{HEADROOM_UT:g}", read_fc_hz=f"{READ_FC_HZ:g}", f_start_hz=f"{F_START_HZ:g}",
+                f_stop_hz=f"{F_STOP_HZ:g}", points_per_decade=POINTS_PER_DECADE, **extra)
+
+
 def deck(name: str, settings: dict, tie: str, **extra) -> str:
     """A bench's deck from its template, for the settings of one run and the design's body tie."""
-    ut_v = physics.ut(physics.kelvin(settings["temp_c"]))
-    return spice.render(os.path.join(ROOT, "benches", f"{name}.sp"), corner=settings["SIGNOFF_CORNER"],
-                        header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"],
-                        tie=tie, vdd_v=f"{settings['vdd_v']:g}", ut_v=f"{ut_v:.9g}",
-                        span_min_v=f"{SPAN_MIN_V:g}", span_max_v=f"{SPAN_MAX_V:g}", steps=SEARCH_STEPS,
-                        headroom_ut=f"{HEADROOM_UT:g}", read_fc_hz=f"{READ_FC_HZ:g}", f_start_hz=f"{F_START_HZ:g}",
-                        f_stop_hz=f"{F_STOP_HZ:g}", points_per_decade=POINTS_PER_DECADE, **extra)
+    return spice.render(os.path.join(ROOT, "benches", f"{name}.sp"), **deck_values(settings, tie, **extra))
 
 
 def worst_fc_error(errors: dict) -> tuple[str, float]:
@@ -254,6 +344,7 @@ def run_ac(settings: dict, tool: Tool) -> list[str]:
         isum[name] = value(run.values, f"{name}_isum_a")
         figures = tool.prediction(spans[name])
         predicted[name] = None if figures is None else figures["fc_hz"]
+    lines += [f"{name}_well_a = {value(run.values, f'{name}_well_a'):.6g}" for name, _ in FC_POINTS]
     lines += fc_error_lines(spans, fc, isum, predicted)
     lines += [line for line in run.log.splitlines() if line.startswith("note:")]
     return lines
@@ -415,7 +506,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         settings = environment()
-        tool = Tool(settings["SIGNOFF_CORNER"])
+        tool = Tool(settings["corner"])
         run = {"ac": run_ac, "noise": run_noise, "dc": run_dc, "sine": run_sine}[args[0]]
         lines = run(settings, tool)
     except (BenchError, sizing.SizingError, ValueError) as why:

@@ -20,7 +20,11 @@ From it this reads:
 and from the project: the specification (peak_range.spec), the design record
 (design/gmc_integrator.json) for the pin table and the sizes, and, for each row
 whose specification lists attempts as out of reach (out_of_reach), each
-listed record and the design.json and measured_ac.csv beside it.
+listed record and the design.json and measured_ac.csv beside it. For the
+plot of the floor against the 2% input it reads the sizing's predicted front
+(docs/attempts/sizing_default/front.csv) and every folder of docs/attempts
+that holds both measured_ac.csv and measured_dc.csv (make attempt-sims), with
+its design.json.
 
 It writes the markdown file and, in the folder named as the file without .md,
 each figure as PNG with its data as CSV (the points it plots), so that a
@@ -45,13 +49,21 @@ import sys
 
 import numpy as np
 
-from peak_range import benches, inputs, mc, sine, spec
+from peak_range import benches, inputs, laws, mc, sine, spec
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "gmc_integrator"
 DEFAULT_RUN = os.path.join("build", "signoff", CELL)
 DEFAULT_OUT = os.path.join("build", "datasheet", "datasheet.md")
 DESIGN = os.path.join(ROOT, "design", f"{CELL}.json")
+ATTEMPTS = os.path.join(ROOT, "docs", "attempts")
+FRONT = os.path.join(ATTEMPTS, "sizing_default", "front.csv")
+FRONT_SIZES = ("wn", "fn", "ln", "wp", "fp", "lp")
+FRONT_FIGURES = ("worst_floor_hz", "least_a2pct_mv")
+# the sizing marks its pick 1, every other design 0
+FRONT_PICK = ("pick", "picked")
+# the two rows that trade, and each one's figure in an attempt's measured_BENCH.csv
+TRADE_ROWS = (("tuning_floor", "ac", "fc_floor_hz"), ("linear_input", "dc", "a2pct_mv"))
 TYPICAL = "tt_27c"
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 TABLE_COLUMNS = ("row", "limit", "worst", "unit", "where", "least", "greatest", "status")
@@ -384,10 +396,9 @@ def read_design(path: str = DESIGN) -> dict:
         raise DatasheetError(f"{path}: no {missing}") from None
 
 
-def read_attempt(folder: str, corners: list[str]) -> dict:
-    """An attempt of a row out of reach: its design record and signoff's figures at every corner."""
-    design = read_design(os.path.join(folder, "design.json"))
-    path = os.path.join(folder, "measured_ac.csv")
+def read_measured(path: str, corners: list[str]) -> tuple[dict[str, dict[str, float]], list[str]]:
+    """An attempt's measured_BENCH.csv (peak_range.attempt_sim): each corner's figures, every corner of the
+    specification once, and the figures' columns."""
     lines = [line for line in _text(path, "attempt's measurement").splitlines() if line and not line.startswith("#")]
     reader = csv.DictReader(lines)
     if not reader.fieldnames or reader.fieldnames[0] != "corner":
@@ -396,12 +407,20 @@ def read_attempt(folder: str, corners: list[str]) -> dict:
     for row in reader:
         if None in row or None in row.values():
             raise DatasheetError(f"{path}: a line of {len(reader.fieldnames)} cells is garbled")
+        if row["corner"] in figures:
+            raise DatasheetError(f"{path}: corner {row['corner']} is given twice")
         figures[row["corner"]] = {key: _number(value, f"{path}, {row['corner']} {key}")
                                   for key, value in row.items() if key != "corner"}
     if sorted(figures) != sorted(corners):
         raise DatasheetError(f"{path}: corners {', '.join(figures)}, not the specification's")
-    return {"name": os.path.basename(folder), "design": design, "figures": figures,
-            "columns": [key for key in reader.fieldnames if key != "corner"]}
+    return figures, [key for key in reader.fieldnames if key != "corner"]
+
+
+def read_attempt(folder: str, corners: list[str]) -> dict:
+    """An attempt of a row out of reach: its design record and signoff's figures at every corner."""
+    design = read_design(os.path.join(folder, "design.json"))
+    figures, columns = read_measured(os.path.join(folder, "measured_ac.csv"), corners)
+    return {"name": os.path.basename(folder), "design": design, "figures": figures, "columns": columns}
 
 
 def record_worst(path: str, entry: dict) -> tuple[float, str]:
@@ -438,6 +457,95 @@ def out_of_reach(entries: list[dict], table: dict, reasons: dict, corners: list[
     return found
 
 
+def project_path(path: str) -> str:
+    """A path as the datasheet prints it: relative to the project where it lies in it."""
+    relative = os.path.relpath(os.path.abspath(path), ROOT)
+    return relative if not relative.startswith("..") else path
+
+
+def read_front(path: str) -> list[dict]:
+    """The sizing's predicted front: each design's tie, sizes (finger W and L in um, fingers), worst floor
+    (Hz) and least 2% input (mV peak), whether the sizing picked it, and the two figures' corners where the
+    file gives them. A missing file, a missing column, a cell that is not what its column holds, or more
+    than one pick fails."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"no sizing front at {project_path(path)}: the sizing writes it (its front.csv "
+                             "beside docs/attempts/sizing_default/design.json)")
+    lines = [line for line in _text(path, "sizing front").splitlines() if line and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    columns = reader.fieldnames or []
+    picks = [name for name in FRONT_PICK if name in columns]
+    missing = [name for name in ("tie",) + FRONT_SIZES + FRONT_FIGURES if name not in columns]
+    if missing:
+        raise DatasheetError(f"{path}: no column {', '.join(missing)}")
+    if len(picks) != 1:
+        raise DatasheetError(f"{path}: {len(picks)} columns of {' or '.join(FRONT_PICK)}, not one")
+    front = []
+    for number, row in enumerate(reader, start=2):
+        where = f"{path}, design {number - 1}"
+        if None in row or None in row.values():
+            raise DatasheetError(f"{where}: not {len(columns)} cells")
+        if row["tie"] not in laws.TIES:
+            raise DatasheetError(f"{where}: tie {row['tie']!r} is none of {', '.join(laws.TIES)}")
+        point = {"tie": row["tie"], **{key: _number(row[key], f"{where}, {key}") for key in FRONT_SIZES + FRONT_FIGURES}}
+        if not all(point[key] > 0 for key in FRONT_SIZES + FRONT_FIGURES):
+            raise DatasheetError(f"{where}: a size or a figure is not above zero")
+        if not all(point[key] == int(point[key]) for key in ("fn", "fp")):
+            raise DatasheetError(f"{where}: fingers {point['fn']:g} and {point['fp']:g} are not whole numbers")
+        if row[picks[0]] not in ("0", "1"):
+            raise DatasheetError(f"{where}: {picks[0]} {row[picks[0]]!r} is neither 0 nor 1")
+        point.update(pick=row[picks[0]] == "1", floor_corner=row.get("floor_corner", ""),
+                     a2pct_corner=row.get("a2pct_corner", ""))
+        front.append(point)
+    if sum(point["pick"] for point in front) > 1:
+        raise DatasheetError(f"{path}: {sum(point['pick'] for point in front)} designs picked, not one")
+    return sorted(front, key=lambda point: (point["worst_floor_hz"], -point["least_a2pct_mv"]))
+
+
+def worst_of(entry: dict, by_corner: dict[str, float]) -> tuple[float, str]:
+    """A row's worst figure over the corners (its least margin) and that corner."""
+    corner = min(by_corner, key=lambda c: margin(entry, by_corner[c]))
+    return by_corner[corner], corner
+
+
+def same_design(design: dict, block: dict) -> bool:
+    """The same tie, MN and MP sizes and MiM as the block's record."""
+    return (design["tie"] == block["tie"] and design["sizes"] == block["sizes"]
+            and all(design["ci"].get(key) == block["ci"].get(key) for key in ("w_um", "l_um")))
+
+
+def read_candidates(folder: str, entries: list[dict], corners: list[str], block: dict) -> list[dict]:
+    """Every attempt in folder that holds both measured_ac.csv and measured_dc.csv, by name: its worst floor
+    and least 2% input over the corners, their corners, and whether its record has the block's sizes."""
+    rows = {entry["name"]: entry for entry in entries}
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"no attempts' folder at {project_path(folder)}")
+    found = []
+    for name in sorted(os.listdir(folder)):
+        attempt = os.path.join(folder, name)
+        if not all(os.path.isfile(os.path.join(attempt, f"measured_{bench}.csv")) for _, bench, _ in TRADE_ROWS):
+            continue
+        candidate = {"name": name, "design": read_design(os.path.join(attempt, "design.json"))}
+        for row_name, bench, figure in TRADE_ROWS:
+            path = os.path.join(attempt, f"measured_{bench}.csv")
+            figures, columns = read_measured(path, corners)
+            if figure not in columns:
+                raise DatasheetError(f"{path}: no column {figure}")
+            candidate[row_name] = worst_of(rows[row_name], {c: f[figure] for c, f in figures.items()})
+        candidate["block"] = same_design(candidate["design"], block)
+        found.append(candidate)
+    return found
+
+
+def block_point(entries: list[dict], values: dict) -> dict:
+    """The block's worst floor and 2% input: the signoff run's own worst figures of the two rows."""
+    rows = {entry["name"]: entry for entry in entries}
+    missing = [row_name for row_name, _, _ in TRADE_ROWS if not values.get(row_name)]
+    if missing:
+        raise DatasheetError(f"the run has no values of row {', '.join(missing)}, so the block cannot be marked")
+    return {row_name: worst_of(rows[row_name], dict(values[row_name])) for row_name, _, _ in TRADE_ROWS}
+
+
 def read_run(run: str) -> dict:
     """Everything the datasheet shows, read and checked."""
     corners = spec.corners()
@@ -454,12 +562,15 @@ def read_run(run: str) -> dict:
     mismatch = [e for e in entries if e["samples"] and e["figure"] == f"ac.{mc.FIGURE}"]
     if len(mismatch) != 1:
         raise DatasheetError(f"the specification has {len(mismatch)} mismatch rows of ac.{mc.FIGURE}, not one")
+    design = read_design()
     return {"run": run, "report": report, "corners": corners, "entries": entries, "table": table,
             "values": values, "netlists": sorted(netlists), "ac": logs["ac"], "sine_logs": logs["sine"],
             "ladders": {corner: ladder(run, corner) for corner in names}, "noise": noise,
             "rows": {entry["name"]: entry for entry in entries},
             "mismatch": read_mismatch(run, mismatch[0], values), "mismatch_row": mismatch[0],
-            "design": read_design(),
+            "design": design, "front": read_front(FRONT),
+            "candidates": read_candidates(ATTEMPTS, entries, names, design),
+            "block": block_point(entries, values),
             "out_of_reach": out_of_reach(entries, table, pending_reasons(report, entries), names)}
 
 
@@ -584,8 +695,44 @@ def figure_mismatch(data: dict):
     return _finish(fig, data)
 
 
+def figure_floor_against_input(data: dict):
+    plt = _pyplot()
+    (floor_name, _, _), (input_name, _, _) = TRADE_ROWS
+    floor, linear = data["rows"][floor_name], data["rows"][input_name]
+    fig, ax = plt.subplots(figsize=(7.5, 5.5))
+    front = data["front"]
+    ax.plot([p["worst_floor_hz"] for p in front], [p["least_a2pct_mv"] for p in front], "-", marker=".",
+            color="0.4", linewidth=0.8, label=f"the sizing's predicted front ({len(front)} designs)")
+    for point in (p for p in front if p["pick"]):
+        ax.plot([point["worst_floor_hz"]], [point["least_a2pct_mv"]], "*", color="tab:orange", markersize=11,
+                label="the sizing's pick (predicted)")
+    for candidate in data["candidates"]:
+        x, y = candidate[floor_name][0], candidate[input_name][0]
+        ax.plot([x], [y], "o", color="tab:blue", fillstyle="none", markersize=6, label=candidate["name"])
+        ax.annotate(candidate["name"] + " (the block's sizes)" * candidate["block"], (x, y), xytext=(4, 4),
+                    textcoords="offset points", fontsize=6, color="tab:blue")
+    x, y = data["block"][floor_name][0], data["block"][input_name][0]
+    ax.plot([x], [y], "D", color="tab:red", markersize=7, label=f"{CELL}, this run's worst figures")
+    ax.annotate(CELL, (x, y), xytext=(4, -10), textcoords="offset points", fontsize=7, color="tab:red")
+    ax.set_xscale("log")
+    ax.axvline(floor["limit"], color="0.5", linewidth=0.8)
+    ax.axhline(linear["limit"], color="0.5", linewidth=0.8)
+    ax.text(floor["limit"] * 1.05, ax.get_ylim()[0], f"{floor['name']}: {floor['limit_words']} {floor['unit']}",
+            fontsize=7, color="0.3", rotation=90, va="bottom")
+    ax.text(ax.get_xlim()[0], linear["limit"], f" {linear['name']}: {linear['limit_words']} {linear['unit']}",
+            fontsize=7, color="0.3", va="bottom")
+    ax.set_xlabel(f"worst floor over the corners, {floor['name']} ({floor['unit']})")
+    ax.set_ylabel(f"least 2% input over the corners, {linear['name']} ({linear['unit']})")
+    ax.set_title("The floor against the 2% input: the sizing's predicted front, the attempts measured by "
+                 "signoff sim\nand the block in this run", fontsize=9)
+    ax.grid(True, which="both", linewidth=0.3)
+    ax.legend(fontsize=6, loc="lower right")
+    return _finish(fig, data)
+
+
 FIGURES = (("fc_against_span", figure_fc_against_span), ("noise_tt_27c", figure_noise),
-           ("distortion_against_amplitude", figure_distortion), ("fc_mismatch_histogram", figure_mismatch))
+           ("distortion_against_amplitude", figure_distortion), ("fc_mismatch_histogram", figure_mismatch),
+           ("floor_against_input", figure_floor_against_input))
 
 
 def series_fc_against_span(data: dict) -> tuple[list[str], list[list]]:
@@ -611,8 +758,29 @@ def series_mismatch(data: dict) -> tuple[list[str], list[list]]:
     return ["sample", "fc_fixed_span_hz"], [[k, v] for k, v in enumerate(data["mismatch"]["samples_hz"], start=1)]
 
 
+def series_floor_against_input(data: dict) -> tuple[list[str], list[list]]:
+    """The front (by floor), each measured attempt, then the block: sizes, the worst floor and the least 2%
+    input with their corners. kind: front, front_pick, attempt, attempt_of_the_block or block."""
+    (floor_name, _, _), (input_name, _, _) = TRADE_ROWS
+    header = ["kind", "name", "tie", *FRONT_SIZES, "worst_floor_hz", "floor_corner", "least_a2pct_mv",
+              "a2pct_corner"]
+
+    def sizes(design):
+        (wn, ln, fn), (wp, lp, fp) = design["sizes"]["mn"], design["sizes"]["mp"]
+        return [design["tie"], float(wn), float(fn), float(ln), float(wp), float(fp), float(lp)]
+
+    rows = [["front_pick" if p["pick"] else "front", "", p["tie"], *[p[key] for key in FRONT_SIZES],
+             p["worst_floor_hz"], p["floor_corner"], p["least_a2pct_mv"], p["a2pct_corner"]] for p in data["front"]]
+    for candidate in data["candidates"]:
+        rows.append(["attempt_of_the_block" if candidate["block"] else "attempt", candidate["name"],
+                     *sizes(candidate["design"]), *candidate[floor_name], *candidate[input_name]])
+    rows.append(["block", CELL, *sizes(data["design"]), *data["block"][floor_name], *data["block"][input_name]])
+    return header, rows
+
+
 SERIES = {"fc_against_span": series_fc_against_span, "noise_tt_27c": series_noise,
-          "distortion_against_amplitude": series_distortion, "fc_mismatch_histogram": series_mismatch}
+          "distortion_against_amplitude": series_distortion, "fc_mismatch_histogram": series_mismatch,
+          "floor_against_input": series_floor_against_input}
 
 
 def series_csv(name: str, header: list[str], rows: list[list]) -> bytes:
@@ -650,6 +818,13 @@ def pin_rows(data: dict) -> list[list[str]]:
     span = f"the rail span, from {_g(min(spans_v))} V (the least floor span) to {vdd}"
     rails = {"fixed_well": ("0", span, vdd), "source": ("0", span, "VP"),
              "centred": (f"({vdd} - span)/2", f"({vdd} + span)/2", vdd)}
+    if tie == "well_knee":
+        try:
+            knee_low_v = laws.knee_well_v(vdd_v, vdd_v)
+        except ValueError as why:
+            raise DatasheetError(f"design record: body tie {tie!r}: {why}") from None
+        rails[tie] = ("0", span, f"{vdd} up to a span of {_g(laws.KNEE_SPAN_V)} V, then falling linearly to "
+                                 f"{_g(knee_low_v)} V at a span of {vdd}")
     if tie not in rails:
         raise DatasheetError(f"design record: body tie {tie!r}")
     vn, vp, vnw = rails[tie]
@@ -765,6 +940,36 @@ def _capacitor(design: dict) -> str:
         raise DatasheetError(f"design record: ci has no {missing}") from None
 
 
+def trade_words(data: dict) -> str:
+    (floor_name, _, _), (input_name, _, _) = TRADE_ROWS
+    floor, linear = data["rows"][floor_name], data["rows"][input_name]
+
+    def figures(point):
+        return (f"{_g(point[floor_name][0])} {floor['unit']} at {point[floor_name][1]} and "
+                f"{_g(point[input_name][0])} {linear['unit']} at {point[input_name][1]}")
+
+    front, picked = data["front"], [p for p in data["front"] if p["pick"]]
+    words = [f"The worst floor over the corners ({floor_name}, logarithmic) against the least 2% input over the "
+             f"corners ({input_name}). The line is the sizing's predicted front, {len(front)} designs "
+             f"({project_path(FRONT)})."]
+    for p in picked:
+        words.append(f"The star is its pick, {p['tie']}, MN {_g(p['wn'])}/{_g(p['ln'])} x{p['fn']:g}, "
+                     f"MP {_g(p['wp'])}/{_g(p['lp'])} x{p['fp']:g}, predicted at {_g(p['worst_floor_hz'])} "
+                     f"{floor['unit']} and {_g(p['least_a2pct_mv'])} {linear['unit']}.")
+    if not picked:
+        words.append("The front marks no pick.")
+    words.append("Each circle is an attempt measured by signoff sim on its extracted layout, with the ac and dc "
+                 f"benches at the {len(data['corners'])} corners ({project_path(ATTEMPTS)}/NAME/measured_ac.csv and "
+                 "measured_dc.csv, make attempt-sims).")
+    words += [c["name"] + " (the block's sizes)" * c["block"] + f" reaches {figures(c)}." for c in data["candidates"]]
+    if not data["candidates"]:
+        words.append("No attempt holds both files yet.")
+    words.append(f"The diamond is the block, this run's worst figures, {figures(data['block'])}. The grey lines "
+                 f"are the limits, {floor['limit_words']} {floor['unit']} and {linear['limit_words']} "
+                 f"{linear['unit']}.")
+    return " ".join(words)
+
+
 def render(data: dict, figure_folder: str) -> str:
     report, design, shown_run = data["report"], data["design"], data["run"]
     (wn, ln, fn), (wp, lp, fp) = design["sizes"]["mn"], design["sizes"]["mp"]
@@ -834,6 +1039,7 @@ def render(data: dict, figure_folder: str) -> str:
             f"(spec/ac/tt_27c_sample_N/command.log): mean {_g(m['mean_hz'])} Hz, sigma {_g(m['sigma_hz'])} Hz, "
             f"sigma/mean {_g(m['sigma_over_mean'])}, as values.csv's {data['mismatch_row']['name']} row, against "
             f"{data['mismatch_row']['limit_words']}" + (" (a stretch row)." if data["mismatch_row"]["stretch"] else ".")),
+        "floor_against_input": ("The floor against the 2% input", trade_words(data)),
     }
     for name, _ in FIGURES:
         title, words = figure_text[name]
@@ -870,7 +1076,9 @@ def render(data: dict, figure_folder: str) -> str:
               "transfer.txt, the sine waveforms, the ac responses other than the noise bench's, and the "
               "other corners' noise runs. The run's date is report.json's modification time (signoff "
               "writes no date). The pins and sizes are from design/gmc_integrator.json, the limits and "
-              "corners from the specification.", ""]
+              f"corners from the specification. The plot of the floor against the 2% input reads the sizing's "
+              f"front ({project_path(FRONT)}) and each attempt's design.json, measured_ac.csv and "
+              f"measured_dc.csv in {project_path(ATTEMPTS)}.", ""]
     return "\n".join(lines)
 
 

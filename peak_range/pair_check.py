@@ -6,8 +6,9 @@ Issue: kappa and I0 per corner from ngspice. The pair of the design record
 (design/gmc_integrator.json), in unity feedback with its body tie, is held
 against ngspice's operating point at three spans: Isum and gm predicted by
 the laws from the fitted kappa and I0 (peak_range.laws.self_bias_point) must
-agree within 10%. The fits are read at the device's reverse body bias,
-linear in Vsb between the table's points (kappa, and ln I0).
+agree within 10%. The fits are read at the device's body bias, forward
+under the well knee, linear in Vsb between the table's points (kappa, and
+ln I0); a bias outside the table's points is refused.
 """
 
 from __future__ import annotations
@@ -29,7 +30,7 @@ CORNER, PROCESS, TEMP_C = "tt_27c", "tt", 27
 
 
 def fitted(rows: list[dict], corner: str, device: str, w_um: float, l_um: float, vsb_v: float):
-    """kappa and I0 at a reverse body bias, linear in Vsb between the table's saturated fits."""
+    """kappa and I0 at a body bias Vsb (negative: forward), linear in Vsb between the table's saturated fits."""
     points = sorted((r["vsb_v"], r["kappa"], math.log(r["i0_a"])) for r in rows
                     if r["corner"] == corner and r["device"] == device and r["w_um"] == w_um
                     and r["l_um"] == l_um and r["vds_v"] == characterise.VDS_SAT_V)

@@ -2,7 +2,6 @@
 
     peak-range size --band 200:20k --c 1p --dr 38 --dr-kind dldr-sine
 
-Architecture, section 3 (Sizing) and section 4 (measurement definitions).
 The devices are the characterisation's own ngspice sweeps (make characterise
 leaves them in build/characterise/<corner>/), read as tables through the
 checked readers of peak_range.tables: ln I against Vgs at each reverse body
@@ -37,12 +36,22 @@ noise from 1 Hz to 100 kHz (shot, Equation 5 of the reference paper, and a
 flicker term from data/flicker.csv apart) and the DLDR. A figure that cannot
 be computed is written as the bound the sizing has, or left out (None) and
 its row marked missed, with a note naming the corner; never a NaN. The area
-is the drawn layout's bounding box (peak_range.layout). The design written is
-the one that meets the most rows at every corner and, among those, has the
-largest worst-corner margin, met or not (design review, finding 1; score_of).
-The rows' limits and the corners are the specification's
-(peak_range.spec). At the 1 kHz span each device's inversion coefficient
-I/I_spec and local kappa are printed (design review, round 2, finding 15).
+is the drawn layout's bounding box (peak_range.layout).
+
+The pick (score_of). A row that the specification names out of reach (its
+out_of_reach list: today tuning_floor) binds nothing; every other row that
+the sizing predicts binds. A candidate qualifies when it meets every binding
+row at every corner with the margin that the tool's measured error for that
+figure needs (NEEDED_MARGINS). Among those the pick is the least worst figure
+on the out-of-reach row, the floor over the 15 corners; ties go to the
+largest least margin past need. Where no candidate qualifies the pick is the
+one that meets the most rows, then has the largest least margin, so that a
+design is always written, and the output says so. The sizing prints the
+front, the floor against row 3, which is where the two trade: a strong pfet
+keeps the pair's kappas together at -20 C and leaks at fs 85 C (front()).
+The rows' limits and the corners are the specification's (peak_range.spec).
+At the 1 kHz span each device's inversion coefficient I/I_spec and local
+kappa are printed: an MP nearer moderate inversion than MN spends row 3.
 Every least or greatest pick goes through peak_range.picks.
 """
 
@@ -50,6 +59,7 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures
+import contextlib
 import json
 import math
 import os
@@ -81,7 +91,37 @@ BAND_HZ = (SPEC_ROWS["tuning_floor"].limit, SPEC_ROWS["tuning_top"].limit)
 A2PCT_MIN_V = SPEC_ROWS["linear_input"].limit * 1e-3   # the row is in mV peak
 DR_DB = SPEC_ROWS["dldr_sine"].limit
 AREA_MAX_UM2 = SPEC_ROWS["area"].limit
+NOISE_MAX_V = SPEC_ROWS["noise_1khz"].limit * 1e-6   # the row is in uV rms
 FC_1KHZ = spans.FC_1KHZ_HZ
+# each margin's row of the specification
+ROW_OF_MARGIN = {"fc_top": "tuning_top", "fc_floor": "tuning_floor", "a2pct": "linear_input", "dr": "dldr_sine",
+                 "noise": "noise_1khz", "area": "area"}
+# margins of the rows the specification names out of reach (out_of_reach); every other row binds
+OUT_OF_REACH = frozenset(key for key, name in ROW_OF_MARGIN.items() if SPEC_ROWS[name].out_of_reach)
+
+
+@dataclass(frozen=True)
+class NeededMargin:
+    """The margin over its limit that a binding row needs, in decades as margins() gives them, and why."""
+    decades: float
+    reason: str
+
+
+# each binding row's margin, from the tool's measured error
+NEEDED_MARGINS = {
+    "fc_top": NeededMargin(math.log10(1.10), "fc: the tool's worst error on the extracted block, 9.03% "
+                                             "(signoff run of 2026-12-24, fc_prediction), so 10%"),
+    "a2pct": NeededMargin(math.log10(1.09), "the 2% input: the tool has read it up to 9% high at cold corners "
+                                            "(docs/misses.md, docs/study.md)"),
+    "dr": NeededMargin((20 * math.log10(1.09) + 0.73) / 10, "DLDR: the 2% input's 9% (0.75 dB) plus the noise "
+                                                            "error, 0.73 dB"),
+    "noise": NeededMargin(0.73 / 20, "noise: the tool's worst noise error on the extracted block, 0.73 dB "
+                                     "(signoff run of 2026-12-24, noise_prediction)"),
+    "area": NeededMargin(0.0, "area: the sizing draws the very layout that signoff measures"),
+}
+# Compare with 1e-12 decades to spare: a margin exactly at its need reads up to 1e-16 decades short
+# (log10 of a ratio), while a figure 1e-9 short of it is 4e-10 decades short.
+NEED_TOL_DECADES = 1e-12
 # The six dynamic ranges of Equations 13 and 14 of the reference paper: DFDR or DLDR, each for a
 # uniform, a sine or a normal input (peak_range.ratios, through the unequal-kappa law here).
 DR_KINDS = tuple(f"{limit}-{kind}" for limit in ("dldr", "dfdr") for kind in ("uniform", "sine", "normal"))
@@ -263,9 +303,9 @@ class CornerFigures:
         return self.noise_shot_v2 + self.noise_flicker_v2
 
 
-def rails_arrays(tie: str, spans: np.ndarray):
+def rails_arrays(tie: str, spans: np.ndarray, vdd_v: float = VDD_V):
     """VN, VP, VNW, VSUB of a tie at each span, from laws.rails (which refuses a bad tie or span)."""
-    rails = [laws.rails(tie, float(span), VDD_V) for span in spans]
+    rails = [laws.rails(tie, float(span), vdd_v) for span in spans]
     return tuple(np.array([getattr(r, name) for r in rails]) for name in ("vn", "vp", "vnw", "vsub"))
 
 
@@ -275,13 +315,14 @@ def span_grid() -> np.ndarray:
     return np.round(SPAN_STEP_V * np.arange(1, count + 1), 9)
 
 
-def spans_inside(tie: str, spans_v: np.ndarray, n: DeviceTable, p: DeviceTable) -> tuple[np.ndarray, str]:
+def spans_inside(tie: str, spans_v: np.ndarray, n: DeviceTable, p: DeviceTable,
+                 vdd_v: float = VDD_V) -> tuple[np.ndarray, str]:
     """Which spans keep every query of the solve inside both tables' axes, and a note on those left out.
 
     At a span the solve asks each device for Vgs and Vds between 0 and the span,
     at its body's Vsb (MN: VN - VSUB; MP: VNW - VP).
     """
-    vn, vp, vnw, vsub = rails_arrays(tie, spans_v)
+    vn, vp, vnw, vsub = rails_arrays(tie, spans_v, vdd_v)
     reasons = []
     for label, table, vsb in (("MN", n, vn - vsub), ("MP", p, vnw - vp)):
         reasons.append((vsb < table.vsb[0], f"forward-biases {label}'s body (Vsb below {table.vsb[0]:g} V)"))
@@ -302,9 +343,9 @@ def spans_inside(tie: str, spans_v: np.ndarray, n: DeviceTable, p: DeviceTable) 
     return ~outside, note
 
 
-def solve_spans(n: DeviceTable, p: DeviceTable, tie: str, spans: np.ndarray, ut_v: float):
+def solve_spans(n: DeviceTable, p: DeviceTable, tie: str, spans: np.ndarray, ut_v: float, vdd_v: float = VDD_V):
     """Vo, In and g_out at each span: the zero of In - Ip with IN = OUT, on a grid of Vo, then refined."""
-    vn, vp, vnw, vsub = (a[:, None] for a in rails_arrays(tie, spans))
+    vn, vp, vnw, vsub = (a[:, None] for a in rails_arrays(tie, spans, vdd_v))
     fractions = np.linspace(0.0, 1.0, 201)[1:-1][None, :]
     span = spans[:, None]
 
@@ -413,13 +454,14 @@ class SpanPoint:
     headroom_ut: float | None
 
 
-def solve_at(n: DeviceTable, p: DeviceTable, tie: str, span_v: float, ut_v: float, ctot_f: float) -> SpanPoint:
+def solve_at(n: DeviceTable, p: DeviceTable, tie: str, span_v: float, ut_v: float, ctot_f: float,
+             vdd_v: float = VDD_V) -> SpanPoint:
     """solve_spans on one span."""
-    vo, i_n, g = (float(a[0]) for a in solve_spans(n, p, tie, np.array([span_v]), ut_v))
+    vo, i_n, g = (float(a[0]) for a in solve_spans(n, p, tie, np.array([span_v]), ut_v, vdd_v))
     fc = g / (2 * math.pi * ctot_f)
     if not (math.isfinite(vo) and math.isfinite(fc) and fc > 0 and i_n > 0):
         return SpanPoint(span_v, None, None, None, None, None)
-    r = laws.rails(tie, span_v, VDD_V)
+    r = laws.rails(tie, span_v, vdd_v)
     return SpanPoint(span_v, vo, i_n, g, fc, min(vo - r.vn, r.vp - vo) / ut_v)
 
 
@@ -572,26 +614,32 @@ def band_noise_v2(candidate: dict, flicker: dict, corner: str, temp_c: float, po
 
 
 def predict_at(candidate: dict, tables: dict, flicker: dict, c_mim_um: float, corner: str,
-               span_v: float) -> dict:
+               span_v: float, vdd_v: float = VDD_V, passive: str | None = None) -> dict:
     """The tool's figures at one corner and a given span: fc, Isum, Vo, headroom and the band noise's parts.
 
     For the benches' row 5: the span comes from ngspice, the figures from the
     design record and the process data alone, never from the netlist under test.
+    corner names the tables read; vdd_v sets the rails (laws.rails), and passive
+    the MiM corner where a crossing corner pairs the tables with another.
     """
     temp_c = next((t for c, _, t in ch.CORNERS if c == corner), None)
     if temp_c is None:
         raise SizingError(f"unknown corner {corner!r}: the specification's are {', '.join(c for c, _, _ in ch.CORNERS)}")
     n, p, ctot = corner_devices(candidate, tables, corner, c_mim_um)
+    if passive is not None:
+        # the crossing's MiM in place of the tables' corner's
+        ctot += (primitives.mim_capacitance_f(c_mim_um, c_mim_um, passive)
+                 - primitives.mim_capacitance_f(c_mim_um, c_mim_um, ch.PASSIVE[corner]))
     ut = physics.ut(physics.kelvin(temp_c))
-    inside, why = spans_inside(candidate["tie"], np.array([span_v]), n, p)
+    inside, why = spans_inside(candidate["tie"], np.array([span_v]), n, p, vdd_v)
     if not inside[0]:
         raise SizingError(f"{corner}: span {span_v:.6g} V is outside the device tables ({why})")
-    point = solve_at(n, p, candidate["tie"], span_v, ut, ctot)
+    point = solve_at(n, p, candidate["tie"], span_v, ut, ctot, vdd_v)
     if point.fc_hz is None:
         raise SizingError(f"{corner}: no bias point at span {span_v:.6g} V")
     notes: list[str] = []
     shot, flick = band_noise_v2(candidate, flicker, corner, temp_c, point, ctot, notes)
-    r = laws.rails(candidate["tie"], span_v, VDD_V)
+    r = laws.rails(candidate["tie"], span_v, vdd_v)
     kappa_n = _kappa_in_range(n.local_kappa(point.vo_v - r.vn, r.vn - r.vsub, ut), "local kappa_n", notes)
     kappa_p = _kappa_in_range(p.local_kappa(r.vp - point.vo_v, r.vnw - r.vp, ut), "local kappa_p", notes)
     a2, note, _ = a2pct_or_bound(kappa_n, kappa_p, ut)
@@ -700,7 +748,9 @@ def margins(figures: list[CornerFigures], band: tuple[float, float], dr_target_d
     """Each constraint's worst-corner margin in decades (dB/10 for the DR); negative is a miss.
 
     A figure that is missed for want of a number (None, or named in missed) has
-    the margin MISSED_MARGIN_DECADES; a NaN raises (peak_range.picks).
+    the margin MISSED_MARGIN_DECADES; a NaN raises (peak_range.picks). The
+    noise row is there only where the sizing predicts it: figures read at
+    1 kHz at the row's corners.
     """
     def log_margin(f, key, ratio):
         value = getattr(f, key)
@@ -717,13 +767,23 @@ def margins(figures: list[CornerFigures], band: tuple[float, float], dr_target_d
             return MISSED_MARGIN_DECADES
         return (f.dr_db - dr_target_db) / 10
 
-    return {
+    def noise_margin(f):
+        if f.noise_v2 is None or not f.noise_v2 > 0:
+            return MISSED_MARGIN_DECADES
+        return math.log10(NOISE_MAX_V / math.sqrt(f.noise_v2))
+
+    out = {
         "fc_top": worst("fc_top", lambda f: log_margin(f, "fc_top_hz", lambda v: v / band[1])),
         "fc_floor": worst("fc_floor", lambda f: log_margin(f, "fc_floor_hz", lambda v: band[0] / v)),
         "a2pct": worst("a2pct", lambda f: log_margin(f, "a2pct_v", lambda v: v / A2PCT_MIN_V)),
         "dr": worst("dr", dr_margin),
-        "area": math.log10(AREA_MAX_UM2 / area_um2),
     }
+    at_noise = [f for f in figures if f.corner in SPEC_ROWS["noise_1khz"].corners]
+    if at_noise and all(f.read_fc_hz == FC_1KHZ for f in at_noise):
+        out["noise"] = noise_margin(picks.least(at_noise, key=noise_margin, name=lambda f: f.corner,
+                                                what="the noise margin"))
+    out["area"] = math.log10(AREA_MAX_UM2 / area_um2)
+    return out
 
 
 def design_record(candidate: dict, c_mim_um: float, c_f: float, command: str) -> dict:
@@ -785,16 +845,47 @@ def _area(job) -> float:
     return layout_area_um2(design_record(candidate, c_mim_um, 0.0, ""))
 
 
-def score_of(margins_by_row: dict) -> tuple:
-    """(rows met at every corner, then the rows' worst-corner margins least first).
+def needed_decades(row: str) -> float:
+    """The margin a binding row needs (NEEDED_MARGINS); a row the sizing does not compute needs its limit alone."""
+    if row in NEEDED_MARGINS:
+        return NEEDED_MARGINS[row].decades
+    if row in ROW_OF_MARGIN:
+        raise SizingError(f"row {ROW_OF_MARGIN[row]} binds and the sizing has no margin for it (NEEDED_MARGINS)")
+    return 0.0
 
-    Compared as a tuple: a design that meets more rows wins; among those, the
-    largest worst-corner margin, then the next. So where a row is out of reach
-    for every size, it does not buy its small gain with a row that can be met.
-    Met or missed is read from the margins as computed: rounding them to 1e-6,
-    done only for the order, would count a margin of -4e-7 as met."""
-    met = sum(v >= 0 for v in margins_by_row.values())
-    return (met,) + tuple(sorted(round(v, 6) for v in margins_by_row.values()))
+
+def slacks(margins_by_row: dict, exempt: tuple = ()) -> dict:
+    """Each binding row's margin past its need, in decades; rows out of reach and exempt ones left out."""
+    return {row: value - needed_decades(row) for row, value in margins_by_row.items()
+            if row not in OUT_OF_REACH and row not in exempt}
+
+
+def qualifies(margins_by_row: dict, exempt: tuple = ()) -> bool:
+    """Whether every binding row (but the exempt ones) is met with its needed margin at every corner."""
+    return all(value >= -NEED_TOL_DECADES for value in slacks(margins_by_row, exempt).values())
+
+
+def rows_met(margins_by_row: dict) -> int:
+    """Rows met at every corner, read from the margins as computed (rounding would count -4e-7 as met)."""
+    return sum(v >= 0 for v in margins_by_row.values())
+
+
+def score_of(margins_by_row: dict) -> tuple:
+    """The pick rule as a tuple, compared greatest first.
+
+    A candidate that meets every binding row with its needed margin scores
+    (1, the out-of-reach rows' margins least first, the binding rows' margins
+    past their need least first): the least worst floor wins, then the largest
+    least margin past need. A row out of reach never drops a candidate, and its
+    figure is what the choice is for. Any other scores (0, rows met, every
+    margin least first), the order used when nothing qualifies, so that a
+    target no candidate reaches still leaves a best design. Values are rounded
+    to 1e-6 decades for the order only."""
+    if qualifies(margins_by_row):
+        reach = sorted(round(v, 6) for row, v in margins_by_row.items() if row in OUT_OF_REACH)
+        past = sorted(round(v, 6) for v in slacks(margins_by_row).values())
+        return (1,) + tuple(reach) + tuple(past)
+    return (0, rows_met(margins_by_row)) + tuple(sorted(round(v, 6) for v in margins_by_row.values()))
 
 
 def search_space(ties=laws.TIES) -> list[dict]:
@@ -808,6 +899,50 @@ def pick_best(scored: list[tuple]) -> tuple:
     if not scored:
         raise SizingError("no candidate to choose from")
     return picks.greatest(scored, key=lambda item: item[2], name=lambda item: item[0], what="the score")
+
+
+@dataclass
+class FrontPoint:
+    """One candidate of the front: its worst floor and least 2% input over the corners, and their corners."""
+    candidate: dict
+    floor_hz: float
+    floor_corner: str
+    a2pct_v: float
+    a2pct_corner: str
+    picked: bool = False
+
+    @property
+    def a2pct_margin_pct(self) -> float:
+        return (self.a2pct_v / A2PCT_MIN_V - 1) * 100
+
+
+def front(scored: list[tuple], areas: dict, band, dr_target_db: float, picked: dict | None = None) -> list[FrontPoint]:
+    """The floor against row 3: the candidates that meet every binding row with its margin but row 3, which
+    they meet at its limit, Pareto-filtered on the worst floor (lower) and the least 2% input (larger),
+    ordered by the floor, then the 2% input largest. A candidate with a floor missing at a corner is left out."""
+    points = []
+    for candidate, figures, _ in scored:
+        by_row = margins(figures, band, dr_target_db, areas[geometry(candidate)])
+        if not (qualifies(by_row, exempt=("a2pct",)) and by_row["a2pct"] >= 0):
+            continue
+        if any(f.fc_floor_hz is None or "fc_floor_hz" in f.missed for f in figures):
+            continue
+        top = picks.greatest(figures, key=lambda f: f.fc_floor_hz, name=lambda f: f.corner, what="fc_floor_hz")
+        low = picks.least(figures, key=lambda f: f.a2pct_v, name=lambda f: f.corner, what="a2pct_v")
+        points.append(FrontPoint(candidate, top.fc_floor_hz, top.corner, low.a2pct_v, low.corner,
+                                 candidate is picked))
+    points.sort(key=lambda p: (p.floor_hz, -p.a2pct_v))
+    kept, best_below = [], -math.inf  # the largest 2% input at a strictly lower floor
+    i = 0
+    while i < len(points):
+        j = i
+        while j < len(points) and points[j].floor_hz == points[i].floor_hz:
+            j += 1
+        kept += [p for p in points[i:j] if not best_below > p.a2pct_v]
+        if points[i].a2pct_v > best_below:  # the group's largest, by the sort
+            best_below = points[i].a2pct_v
+        i = j
+    return kept
 
 
 def check_inputs(band: tuple[float, float], c_f: float, dr_db: float, dr_kind: str, kit: str) -> None:
@@ -869,30 +1004,67 @@ def _scaled(value: float | None, scale: float, through=lambda v: v) -> float | N
 
 
 def write_all(path: str, scored: list[tuple], areas: dict, band, dr_db: float, command: str) -> None:
-    """Every candidate's rows met and worst-corner margins (decades), best first, as CSV."""
+    """Every candidate's rows met and worst-corner margins (decades) as CSV, in the pick rule's order (score_of)."""
     rows = []
     for candidate, figures, score in sorted(scored, key=lambda item: item[2], reverse=True):
         m = margins(figures, band, dr_db, areas[geometry(candidate)])
         rows.append({**{k: candidate.get(k, 1) for k in ("tie", "wn", "fn", "ln", "wp", "fp", "lp")},
-                     "rows_met": score[0], "least_margin": score[1], **{f"margin_{k}": v for k, v in m.items()},
-                     "area_um2": areas[geometry(candidate)]})
+                     "qualifies": int(qualifies(m)), "rows_met": rows_met(m),
+                     "least_margin": picks.least(m.values(), what="the least margin"),
+                     **{f"margin_{k}": v for k, v in m.items()}, "area_um2": areas[geometry(candidate)]})
     keys = list(rows[0])
     with open(path, "w", encoding="utf-8") as stream:
-        stream.write(f"# Every candidate of `{command}`, best first; margins in decades (sizing.margins).\n")
+        stream.write(f"# Every candidate of `{command}`, in the pick rule's order (those that meet every binding "
+                     "row with its margin first, the least worst out-of-reach row first among them); margins in "
+                     "decades (sizing.margins).\n")
         stream.write(",".join(keys) + "\n")
         for row in rows:
-            stream.write(",".join(f"{row[k]:.6g}" if isinstance(row[k], float) else str(row[k]) for k in keys) + "\n")
+            stream.write(",".join(_csv_value(row[k]) for k in keys) + "\n")
+
+
+def _csv_value(value) -> str:
+    return f"{value:.6g}" if isinstance(value, float) else str(value)
+
+
+def write_front(path: str, points: list[FrontPoint], command: str) -> None:
+    """The front (front()) as CSV, its first line naming the command that made it."""
+    keys = ("tie", "wn", "fn", "ln", "wp", "fp", "lp")
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.write(f"# The front of `{command}`: the candidates that meet every binding row with its margin but "
+                     "row 3, which they meet at its limit; worst floor against the least 2% input, Pareto-filtered, "
+                     "by floor; picked marks the design written.\n")
+        stream.write(",".join(keys + ("worst_floor_hz", "floor_corner", "least_a2pct_mv", "a2pct_corner",
+                                      "a2pct_margin_pct", "picked")) + "\n")
+        for p in points:
+            stream.write(",".join([_csv_value(p.candidate.get(k, 1)) for k in keys]
+                                  + [f"{p.floor_hz:.6g}", p.floor_corner, f"{p.a2pct_v * 1e3:.6g}", p.a2pct_corner,
+                                     f"{p.a2pct_margin_pct:.4g}", str(int(p.picked))]) + "\n")
+
+
+@contextlib.contextmanager
+def _mapper(jobs: int, initargs: tuple):
+    """A map over jobs worker processes; with one job, a map here, in this process."""
+    if jobs <= 1:
+        yield lambda function, items: [function(item) for item in items]
+        return
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs, initializer=_init_worker,
+                                                initargs=initargs) as pool:
+        yield lambda function, items: list(pool.map(function, items, chunksize=8))
 
 
 def size(band, c_f: float, dr_target_db: float, dr_kind: str, out: str, work: str, jobs: int, kit: str = "sky130A",
          ties=laws.TIES, space: list[dict] | None = None, command: str = "", all_csv: str | None = None,
-         read_fc_hz: float = FC_1KHZ, caps_csv: str | None = None, flicker_csv: str | None = None) -> dict:
-    """Search the space, write the best design's record to out, return it with its figures.
+         read_fc_hz: float = FC_1KHZ, caps_csv: str | None = None, flicker_csv: str | None = None,
+         front_csv: str | None = None) -> dict:
+    """Search the space, write the pick's design record to out, return it with its figures and the front.
 
     work is the characterisation's runs folder; caps_csv and flicker_csv its
-    tables (default: data/ beside work, as process_data lays a set out).
-    Nothing is written when the input is bad or when no corner of any
-    candidate reaches the band's top (or the one fc) within the span of 1.0 V.
+    tables (default: data/ beside work, as process_data lays a set out). The
+    pick is score_of's; where no candidate meets every binding row with its
+    margin it is the one with the most rows met, and the record and the result
+    say so (qualifies). all_csv and front_csv are written when given. Nothing
+    is written when the input is bad or when no corner of any candidate
+    reaches the band's top (or the one fc) within the span of 1.0 V.
     """
     check_inputs(band, c_f, dr_target_db, dr_kind, kit)
     data = os.path.join(os.path.dirname(os.path.abspath(work)), "data")
@@ -906,32 +1078,38 @@ def size(band, c_f: float, dr_target_db: float, dr_kind: str, out: str, work: st
     # workers inherit them (fork) or read them again (spawn).
     _WORKER.clear()
     _WORKER.update(tables=load_tables(work, caps_csv), flicker=load_flicker(flicker_csv))
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_init_worker,
-                                                initargs=(work, caps_csv, flicker_csv)) as pool:
+    shapes = {}
+    for cand in space:
+        shapes.setdefault(geometry(cand), cand)
+    with _mapper(max(1, jobs), (work, caps_csv, flicker_csv)) as run:
         # The area of every drawn geometry first (the tie does not change it), then every candidate's rows.
-        shapes = {}
-        for cand in space:
-            shapes.setdefault(geometry(cand), cand)
-        areas = dict(zip(shapes, pool.map(_area, [(cand, c_mim_um) for cand in shapes.values()], chunksize=8)))
-        jobs_list = [(cand, c_mim_um, band, dr_target_db, areas[geometry(cand)], read_fc_hz, dr_kind)
-                     for cand in space]
-        scored = list(pool.map(_score, jobs_list, chunksize=8))
+        areas = dict(zip(shapes, run(_area, [(cand, c_mim_um) for cand in shapes.values()])))
+        scored = run(_score, [(cand, c_mim_um, band, dr_target_db, areas[geometry(cand)], read_fc_hz, dr_kind)
+                              for cand in space])
     tops = [f.fc_top_hz for _, figures, _ in scored for f in figures if f.fc_top_hz is not None]
     if not tops or max(tops) < band[1]:
         most = f"{max(tops):.4g} Hz" if tops else "no figure"
         raise SizingError(f"no corner of any of the {len(space)} candidates reaches {band[1]:g} Hz within the span "
                           f"of {VDD_V:g} V (the most: {most}); nothing written")
     candidate, figures, score = pick_best(scored)
+    points = front(scored, areas, band, dr_target_db, candidate)
     if all_csv:
         write_all(all_csv, scored, areas, band, dr_target_db, command)
+    if front_csv:
+        write_front(front_csv, points, command)
     area = areas[geometry(candidate)]
     record = design_record(candidate, c_mim_um, c_f, command)
-    margin = score[1]
     by_row = margins(figures, band, dr_target_db, area)
+    margin = picks.least(by_row.values(), what="the least margin")
+    chosen = qualifies(by_row)
+    qualifying = sum(1 for _, _, s in scored if s[0] == 1)
     record["prediction"] = {
         "band_hz": list(band), "read_fc_hz": read_fc_hz, "c_f": c_f, "dr_db": dr_target_db, "dr_kind": dr_kind,
-        "worst_margin_decades": margin, "rows_met": score[0], "rows": len(by_row), "margins_by_row": by_row,
-        "margins_least_first": list(score[1:]), "area_um2": area,
+        "worst_margin_decades": margin, "rows_met": rows_met(by_row), "rows": len(by_row), "margins_by_row": by_row,
+        "margins_least_first": sorted(by_row.values()), "area_um2": area,
+        "qualifies": chosen, "qualifying_candidates": qualifying,
+        "out_of_reach": [ROW_OF_MARGIN[row] for row in by_row if row in OUT_OF_REACH],
+        "needed_margins_decades": {row: needed_decades(row) for row in by_row if row not in OUT_OF_REACH},
         "corners": {f.corner: {"fc_top_hz": f.fc_top_hz, "fc_floor_hz": f.fc_floor_hz, "floor_span_v": f.floor_span_v,
                                "span_fc_v": f.span_fc_v, "fc_used_hz": f.fc_used_hz, "isum_fc_a": f.isum_fc_a,
                                "headroom_fc_ut": f.headroom_fc_ut, "a2pct_mv": _scaled(f.a2pct_v, 1e3),
@@ -946,20 +1124,73 @@ def size(band, c_f: float, dr_target_db: float, dr_kind: str, out: str, work: st
         json.dump(record, stream, indent=2)
         stream.write("\n")
     return {"record": record, "figures": figures, "area_um2": area, "margin": margin, "searched": len(space),
-            "rows_met": score[0], "margins": by_row, "drawn": len(areas)}
+            "rows_met": rows_met(by_row), "margins": by_row, "drawn": len(areas), "qualifies": chosen,
+            "qualifying": qualifying, "front": points}
+
+
+MARGIN_UNITS = {"fc_top": (1, "decades"), "fc_floor": (1, "decades"), "a2pct": (20, "dB"), "dr": (10, "dB"),
+                "noise": (20, "dB")}
 
 
 def margin_lines(by_row: dict) -> list[str]:
-    """Each row's worst-corner margin in its own unit: decades for fc, dB for the 2% input and the DR, a
-    ratio for the area; the decades that the search compares beside it."""
-    units = {"fc_top": (1, "decades"), "fc_floor": (1, "decades"), "a2pct": (20, "dB"), "dr": (10, "dB")}
+    """Each row's worst-corner margin in its own unit: decades for fc, dB for the 2% input, the DR and the
+    noise, a ratio for the area; the decades that the search compares beside it; then the margin that a
+    binding row needs, or that the row is out of reach."""
     lines = []
     for row, decades in by_row.items():
+        scale, unit = (1, "") if row == "area" else MARGIN_UNITS[row]
         if row == "area":
-            lines.append(f"  margin {row:8s} x{10 ** decades:.3f} (limit over figure)   [{decades:+.3f} decades]")
+            text = f"x{10 ** decades:.3f} (limit over figure)"
         else:
-            scale, unit = units[row]
-            lines.append(f"  margin {row:8s} {decades * scale:+.3f} {unit:8s}        [{decades:+.3f} decades]")
+            text = f"{decades * scale:+.3f} {unit:8s}      "
+        if row in OUT_OF_REACH:
+            need = "out of reach"
+        elif row == "area":
+            need = f"needs x{10 ** needed_decades(row):.3f}"
+        else:
+            need = f"needs {needed_decades(row) * scale:+.3f} {unit}"
+        lines.append(f"  margin {row:8s} {text}   [{decades:+.3f} decades]  {need}")
+    return lines
+
+
+def pick_lines(result: dict) -> list[str]:
+    """How the pick was made: the rule or its fallback, and each binding row's needed margin with its reason."""
+    by_row = result["margins"]
+    binding = [row for row in by_row if row not in OUT_OF_REACH]
+    reach = [ROW_OF_MARGIN[row] for row in by_row if row in OUT_OF_REACH]
+    if result["qualifies"]:
+        least = f"the least worst {' and '.join(reach)} (out of reach), then " if reach else ""
+        lines = [f"pick: {result['qualifying']} of {result['searched']} candidates meet every binding row with its "
+                 f"margin at every corner; of those, {least}the largest least margin past need"]
+    else:
+        lines = [f"pick: no candidate of {result['searched']} meets every binding row with its margin at every "
+                 "corner; fell back to the most rows met, then the least margins largest"]
+    for row in binding:
+        if row in NEEDED_MARGINS:
+            decades = needed_decades(row)
+            shown = (f"{decades * MARGIN_UNITS[row][0]:.2f} dB" if row in ("dr", "noise")
+                     else f"{(10 ** decades - 1) * 100:.0f}%")
+            lines.append(f"  {ROW_OF_MARGIN[row]:12s} needs {shown:7s} {NEEDED_MARGINS[row].reason}")
+    return lines
+
+
+def front_lines(points: list[FrontPoint]) -> list[str]:
+    """The front (front()), one candidate a line, the pick marked *."""
+    if not points:
+        return ["front: no candidate meets every binding row with its margin but row 3 (met at its limit)"]
+    lines = [f"front: {len(points)} candidates meet every binding row with its margin but row 3, which they meet "
+             "at its limit; worst floor against the least 2% input, Pareto-filtered, by floor (* the pick)",
+             f"  {'tie':10s} {'MN W/L x fingers':18s} {'MP W/L x fingers':18s} {'worst floor':>21s} "
+             f"{'least 2% input':>20s} {'margin':>8s}"]
+    for p in points:
+        c = p.candidate
+        lines.append(f"{'*' if p.picked else ' '} {c['tie']:10s} "
+                     f"{format(c['wn'], 'g') + '/' + format(c['ln'], 'g') + ' x' + str(c.get('fn', 1)):18s} "
+                     f"{format(c['wp'], 'g') + '/' + format(c['lp'], 'g') + ' x' + str(c.get('fp', 1)):18s} "
+                     f"{p.floor_hz:9.1f} Hz {p.floor_corner:8s} {p.a2pct_v * 1e3:7.3f} mV {p.a2pct_corner:8s} "
+                     f"{p.a2pct_margin_pct:+7.2f}%")
+    if not any(p.picked for p in points):
+        lines.append("the pick is not on the front")
     return lines
 
 
@@ -1036,6 +1267,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--tie", choices=laws.TIES, action="append", help="search only these ties")
     parser.add_argument("--all", metavar="CSV", help="also write every candidate's rows met and margins here")
+    parser.add_argument("--front", metavar="CSV", help="also write the front (worst floor against row 3) here")
     parser.add_argument("--candidate", metavar="RECORD",
                         help="evaluate only the tie and device sizes of this design record (an attempt's design.json)")
     args = parser.parse_args(argv)
@@ -1051,7 +1283,7 @@ def main(argv: list[str] | None = None) -> int:
         result = size(band, c_f, dr_target_db, args.dr_kind, args.out, found["runs"], args.jobs, args.kit,
                       tuple(args.tie) if args.tie else laws.TIES, space=space, command=command.strip(),
                       all_csv=args.all, read_fc_hz=read_fc_hz, caps_csv=found["device_caps"],
-                      flicker_csv=found["flicker"])
+                      flicker_csv=found["flicker"], front_csv=args.front)
     except (SizingError, ValueError, process_data.ProcessDataError) as error:
         print(f"peak-range size: error: {error}", file=sys.stderr)
         return 2
@@ -1082,7 +1314,11 @@ def main(argv: list[str] | None = None) -> int:
                   f"{worst.dr_db:.2f} dB); {reach}")
     print(f"rows met at every corner: {result['rows_met']} of {len(result['margins'])}; least margin "
           f"{result['margin']:+.3f} decades")
-    for line in margin_lines(result["margins"]):
+    for line in margin_lines(result["margins"]) + pick_lines(result) + front_lines(result["front"]):
         print(line)
-    print(f"wrote {args.out}")
+    print(f"wrote {args.out}" + (f" and {args.front}" if args.front else ""))
     return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -42,6 +42,7 @@ class Row:
     unit: str
     stretch: bool
     corners: tuple    # the corners it holds at (all when the row names none)
+    out_of_reach: tuple = ()  # the attempts' records that name the row out of reach
 
     def met(self, value: float) -> bool:
         """Whether a figure meets the row; a figure that is not finite never does."""
@@ -85,8 +86,23 @@ def rows(path: str = LIMITS_FILE) -> dict[str, Row]:
             raise SpecError(f"{path}: row {entry.get('name')} needs one of min or max")
         out[entry["name"]] = Row(entry["name"], entry["figure"], has[0], float(entry[has[0]]),
                                  entry.get("unit", ""), bool(entry.get("stretch", False)),
-                                 tuple(entry.get("corners", names)))
+                                 tuple(entry.get("corners", names)), _records(path, entry))
     return out
+
+
+def _records(path: str, entry: dict) -> tuple:
+    """A row's out_of_reach: absent, or a list of one or more records' paths."""
+    if "out_of_reach" not in entry:
+        return ()
+    records = entry["out_of_reach"]
+    if not (isinstance(records, list) and records and all(isinstance(r, str) and r.strip() for r in records)):
+        raise SpecError(f"{path}: row {entry['name']}'s out_of_reach is not a list of records' paths")
+    return tuple(records)
+
+
+def out_of_reach(path: str = LIMITS_FILE) -> tuple[str, ...]:
+    """The names of the rows that the specification names out of reach."""
+    return tuple(name for name, row in rows(path).items() if row.out_of_reach)
 
 
 def row(name: str, path: str = LIMITS_FILE) -> Row:

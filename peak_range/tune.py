@@ -378,20 +378,38 @@ def main(argv: list[str] | None = None, prog: str = "peak-range tune") -> int:
 
 # ---- The bench: the tool against ngspice's bisection on the schematic -------
 
-def rail_lines(tie: str) -> dict[str, tuple[float, float]]:
-    """Each rail of a tie as (a, b) with rail = a + b span, from laws.rails; checked linear, VSUB at 0."""
-    at = {span: laws.rails(tie, span, VDD_V) for span in (0.25, 0.5, 0.75, 1.0)}
+def rail_lines(tie: str) -> dict[str, tuple[float, float, float]]:
+    """Each rail of a tie as (a, b, c), rail = a + b span + c (span - k) where span > k, k the well knee's
+    span (laws.KNEE_SPAN_V); from laws.rails, checked over the tuning's spans, VSUB at 0. A linear rail has
+    c = 0; a tie whose rails take neither shape is refused."""
+    knee_v = laws.KNEE_SPAN_V
+    below = (knee_v / 2, knee_v)
+    above = ((knee_v + TOP_SPAN_V) / 2, TOP_SPAN_V)
+    check_v = sorted({*np.linspace(0.01, TOP_SPAN_V, 100), knee_v, *below, *above})
+    at = {span: laws.rails(tie, float(span), VDD_V) for span in check_v}
     out = {}
     for name in ("vn", "vp", "vnw"):
-        b = (getattr(at[1.0], name) - getattr(at[0.5], name)) / 0.5
-        a = getattr(at[1.0], name) - b
-        for span, rails in at.items():
-            if abs(a + b * span - getattr(rails, name)) > 1e-12:
-                raise TuneError(f"tie {tie}: {name} is not linear in the span")
-        out[name] = (a, b)
+        rail = {span: getattr(r, name) for span, r in at.items()}
+        b = (rail[below[1]] - rail[below[0]]) / (below[1] - below[0])
+        a = rail[below[1]] - b * below[1]
+        c = (rail[above[1]] - rail[above[0]]) / (above[1] - above[0]) - b
+        for span in check_v:
+            if abs(a + b * span + c * max(span - knee_v, 0.0) - rail[span]) > 1e-12:
+                raise TuneError(f"tie {tie}: {name} is neither linear in the span nor bent once at the well "
+                                f"knee's {knee_v:g} V")
+        out[name] = (a, b, c)
     if any(r.vsub != 0.0 for r in at.values()):
         raise TuneError(f"tie {tie} puts VSUB off 0 V; the bench grounds it")
     return out
+
+
+def rail_expression(a: float, b: float, c: float) -> str:
+    """A rail of rail_lines in ngspice's control language, of the vector `span`; every digit kept."""
+    text = f"{a!r} + {b!r} * span"
+    if c:
+        knee = repr(laws.KNEE_SPAN_V)
+        text += f" + {c!r} * (span - {knee}) * (span gt {knee})"
+    return text
 
 
 def bisection_deck(models: str, netlist: str, tie: str, corner: str, process: str, temp_c: float,
@@ -403,7 +421,7 @@ def bisection_deck(models: str, netlist: str, tie: str, corner: str, process: st
         raise TuneError(f"the bisection needs a whole count of steps, got {steps!r}")
     return spice.render(TEMPLATE, models=models, netlist=netlist, corner=corner, process=process, temp_c=temp_c,
                         tie=tie, gmin_s=f"{spice.GMIN_S:g}", rails_hi=laws.rails(tie, hi_v, VDD_V),
-                        rail={k: (f"{a:.9g}", f"{b:.9g}") for k, (a, b) in rail_lines(tie).items()},
+                        rail={k: rail_expression(*abc) for k, abc in rail_lines(tie).items()},
                         lo_v=f"{lo_v:.9g}", hi_v=f"{hi_v:.9g}", steps=steps, points_per_decade=POINTS_PER_DECADE,
                         f_stop_hz=f"{F_STOP_HZ:g}",
                         channels=[{"number": k, "fc_hz": f"{f:.9g}"} for k, f in channels])

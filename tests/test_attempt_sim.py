@@ -1,5 +1,7 @@
-"""peak_range.attempt_sim: the schematic's sizes, the reader of signoff's command.log, the committed floor
-attempts. No signoff run here: the runs are recorded in docs/attempts/floor_*."""
+"""peak_range.attempt_sim: the schematic's sizes, the readers of signoff's command.log and output for the ac,
+dc and noise benches, measured_BENCH.csv, the summary's worst picks, the committed floor attempts. No signoff
+run here: measure() runs with the make and signoff steps stood in for, and the real runs are recorded in
+docs/attempts/."""
 
 import csv
 import glob
@@ -108,6 +110,21 @@ fc_error_pct = 6.0237
 note: the tool's worst fc is at the 1.0 V span
 cpu_s = 2.04
 """
+DC_LOG = """a2pct_mv = 14.9186
+uniform_2pct_rms_mv = 7.81234
+normal_2pct_rms_mv = 5.43817
+a2pct_mean_removed_mv = 15.0137
+span_1khz_v = 0.543609
+vo_v = 0.27102
+tool_a2pct_mv = 15.6211
+sinh_a2pct_mv = 16.2345
+tool_kappa_n = 0.72533
+tool_kappa_p = 0.53351
+cpu_s = 1.9
+"""
+with open("tests/fixtures/datasheet/run/spec/noise/tt_27c/command_log.txt", encoding="utf-8") as _stream:
+    NOISE_LOG = _stream.read()
+LOGS = {"ac": COMMAND_LOG, "dc": DC_LOG, "noise": NOISE_LOG}
 
 
 def write(tmp_path, text):
@@ -117,16 +134,23 @@ def write(tmp_path, text):
 
 
 def test_the_command_log_reader_takes_the_named_figures(tmp_path):
-    figures = attempt_sim.read_command_log(write(tmp_path, COMMAND_LOG))
+    figures = attempt_sim.read_command_log(write(tmp_path, COMMAND_LOG), attempt_sim.FIGURES["ac"])
     assert figures == {"fc_top_hz": 534639.0, "fc_floor_hz": 33178.0, "floor_span_v": 0.578369,
                        "fc_error_pct": 6.0237}
+    figures = attempt_sim.read_command_log(write(tmp_path, DC_LOG), attempt_sim.FIGURES["dc"])
+    assert figures == {"a2pct_mv": 14.9186, "uniform_2pct_rms_mv": 7.81234, "normal_2pct_rms_mv": 5.43817,
+                       "span_1khz_v": 0.543609}
+    figures = attempt_sim.read_command_log(write(tmp_path, NOISE_LOG), attempt_sim.FIGURES["noise"])
+    assert figures == {"vn_rms_uv": 54.7269, "error_db": 0.539452, "span_1khz_v": 0.543609, "fc_used_hz": 1000.01,
+                       "tool_rms_uv": 51.4314}
 
 
-@pytest.mark.parametrize("name", attempt_sim.FIGURES)
-def test_a_missing_line_fails(tmp_path, name):
-    text = "".join(line for line in COMMAND_LOG.splitlines(keepends=True) if not line.startswith(name + " "))
+@pytest.mark.parametrize("bench, name", [(bench, name) for bench in attempt_sim.BENCHES
+                                         for name in attempt_sim.FIGURES[bench]])
+def test_a_missing_line_fails(tmp_path, bench, name):
+    text = "".join(line for line in LOGS[bench].splitlines(keepends=True) if not line.startswith(name + " "))
     with pytest.raises(attempt_sim.AttemptSimError, match=f"no line '{name} = ...'"):
-        attempt_sim.read_command_log(write(tmp_path, text))
+        attempt_sim.read_command_log(write(tmp_path, text), attempt_sim.FIGURES[bench])
 
 
 @pytest.mark.parametrize("text, says", [
@@ -136,12 +160,12 @@ def test_a_missing_line_fails(tmp_path, name):
 ])
 def test_a_garbled_figure_fails(tmp_path, text, says):
     with pytest.raises(attempt_sim.AttemptSimError, match=says):
-        attempt_sim.read_command_log(write(tmp_path, text))
+        attempt_sim.read_command_log(write(tmp_path, text), attempt_sim.FIGURES["ac"])
 
 
 def test_a_missing_command_log_fails(tmp_path):
     with pytest.raises(attempt_sim.AttemptSimError, match="no command.log"):
-        attempt_sim.read_command_log(str(tmp_path / "command.log"))
+        attempt_sim.read_command_log(str(tmp_path / "command.log"), attempt_sim.FIGURES["ac"])
 
 
 def test_a_bench_that_read_another_record_is_caught():
@@ -158,8 +182,19 @@ def test_an_attempt_without_a_design_record_stops_before_any_copy(tmp_path, caps
     assert "no attempt folder" in capsys.readouterr().err
 
 
+def test_the_noise_bench_runs_at_tt_27c_only_and_the_others_at_every_corner():
+    assert attempt_sim.sim_command("ac") == ["signoff", "sim", "signoff/gmc_integrator.toml", "ac", "--samples", "0"]
+    assert attempt_sim.sim_command("dc") == ["signoff", "sim", "signoff/gmc_integrator.toml", "dc", "--samples", "0"]
+    assert attempt_sim.sim_command("noise") == ["signoff", "sim", "signoff/gmc_integrator.toml", "noise",
+                                                "--samples", "0", "--corner", "tt_27c"]
+    assert attempt_sim.bench_corners("dc", CORNERS) == CORNERS
+    assert attempt_sim.bench_corners("noise", CORNERS) == ["tt_27c"]
+    assert attempt_sim.runs_folder("dc") == "build/signoff/gmc_integrator.sim.dc/spec/dc"
+
+
 FLOOR_ATTEMPTS = sorted(glob.glob("docs/attempts/floor_*"))
 SIGNOFF_LINE = re.compile(r"^ac (\w+): (.*)$", re.M)
+CORNERS = [c.name for c in attempt_sim.spec.corners()]
 
 
 def test_there_are_three_floor_attempts():
@@ -173,41 +208,79 @@ def test_each_floor_attempt_records_signoffs_figures_at_every_corner(attempt):
         first = stream.readline()
         rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
     assert first.startswith(f"# Made by `python3 -m peak_range.attempt_sim {attempt}`")
-    corners = [c.name for c in attempt_sim.spec.corners()]
-    assert [row["corner"] for row in rows] == corners
+    assert [row["corner"] for row in rows] == CORNERS
+    assert list(attempt_sim.read_measured(os.path.join(attempt, "measured_ac.csv"), "ac", CORNERS)) == CORNERS
     with open(os.path.join(attempt, "signoff_sim_ac.txt"), encoding="utf-8") as stream:
         printed = dict(SIGNOFF_LINE.findall(stream.read()))
     for row in rows:
         values = dict(item.split("=") for item in printed[row["corner"]].split(", "))
-        for name in attempt_sim.FIGURES:
+        for name in attempt_sim.FIGURES["ac"]:
             assert float(row[name]) == pytest.approx(float(values[name]), rel=1e-4)
+
+
+def measured(ac, dc, noise):
+    """{bench: {corner: figures}} from (corner, fc_top_hz, fc_floor_hz, fc_error_pct), (corner, a2pct_mv) and
+    (corner, vn_rms_uv, error_db) tuples."""
+    return {"ac": {c: {"fc_top_hz": top, "fc_floor_hz": floor, "fc_error_pct": error} for c, top, floor, error in ac},
+            "dc": {c: {"a2pct_mv": a2pct} for c, a2pct in dc},
+            "noise": {c: {"vn_rms_uv": vn, "error_db": error} for c, vn, error in noise}}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_summary_takes_the_least_of_a_min_row_and_the_greatest_of_a_max_row(order):
-    figures = dict([("tt_27c", {"fc_top_hz": 30e3, "fc_floor_hz": 150.0, "fc_error_pct": 3.0}),
-                    ("fs_85c", {"fc_top_hz": 21e3, "fc_floor_hz": 250.0, "fc_error_pct": 9.0})][::order])
-    lines = attempt_sim.summary("x", figures).splitlines()
+    # tuning_top and linear_input are min rows; tuning_floor, fc_prediction and the noise rows max rows.
+    found = measured([("tt_27c", 30e3, 150.0, 3.0), ("fs_85c", 21e3, 250.0, 9.0)][::order],
+                     [("tt_27c", 14.0), ("ff_m20c", 9.5)][::order],
+                     [("tt_27c", 54.7, 0.5), ("ss_27c", 120.0, 1.7)][::order])
+    lines = attempt_sim.summary("x", found).splitlines()
+    assert len(lines) == 6
     assert lines[0].startswith("x: tuning_top worst 21000 Hz at fs_85c (min 20000); met at all 2")
     assert lines[1].startswith("x: tuning_floor worst 250 Hz at fs_85c (max 200); missed at 1 of 2: fs_85c")
     assert lines[2].startswith("x: fc_prediction worst 9 % at fs_85c (max 20); met at all 2")
-    figures = dict([("tt_27c", {"fc_top_hz": 19e3, "fc_floor_hz": 250.0, "fc_error_pct": 21.0}),
-                    ("fs_85c", {"fc_top_hz": 25e3, "fc_floor_hz": 150.0, "fc_error_pct": 2.0})][::order])
-    lines = attempt_sim.summary("x", figures).splitlines()
+    assert lines[3] == "x: linear_input worst 9.5 mV peak at ff_m20c (min 10); missed at 1 of 2: ff_m20c"
+    assert lines[4] == "x: noise_1khz worst 120 uV rms at ss_27c (max 100); missed at 1 of 2: ss_27c"
+    assert lines[5] == "x: noise_prediction worst 1.7 dB at ss_27c (max 1.5); missed at 1 of 2: ss_27c"
+    found = measured([("tt_27c", 19e3, 250.0, 21.0), ("fs_85c", 25e3, 150.0, 2.0)][::order],
+                     [("tt_27c", 9.5), ("ff_m20c", 14.0)][::order],
+                     [("tt_27c", 120.0, 1.7), ("ss_27c", 54.7, 0.5)][::order])
+    lines = attempt_sim.summary("x", found).splitlines()
     assert "tuning_top worst 19000 Hz at tt_27c" in lines[0]
     assert "tuning_floor worst 250 Hz at tt_27c" in lines[1]
     assert "fc_prediction worst 21 % at tt_27c" in lines[2]
+    assert "linear_input worst 9.5 mV peak at tt_27c" in lines[3]
+    assert "noise_1khz worst 120 uV rms at tt_27c" in lines[4]
+    assert "noise_prediction worst 1.7 dB at tt_27c" in lines[5]
 
 
-CORNERS = [c.name for c in attempt_sim.spec.corners()]
-AC_ROWS = attempt_sim.ac_rows()
+def test_a_figure_at_its_limit_is_met_and_one_just_past_it_missed():
+    at = measured([("tt_27c", 20e3, 200.0, 20.0)], [("tt_27c", 10.0)], [("tt_27c", 100.0, 1.5)])
+    assert all(line.endswith("met at all 1") for line in attempt_sim.summary("x", at).splitlines())
+    past = measured([("tt_27c", 20e3 * (1 - 1e-9), 200.0 * (1 + 1e-9), 20.0 * (1 + 1e-9))],
+                    [("tt_27c", 10.0 * (1 - 1e-9))], [("tt_27c", 100.0 * (1 + 1e-9), 1.5 * (1 + 1e-9))])
+    assert all(line.endswith("missed at 1 of 1: tt_27c") for line in attempt_sim.summary("x", past).splitlines())
 
 
-def test_the_ac_rows_are_the_specifications_ac_rows_without_samples():
+def test_a_summary_without_a_benchs_figures_fails():
+    found = measured([("tt_27c", 30e3, 150.0, 3.0)], [("tt_27c", 14.0)], [("tt_27c", 54.7, 0.5)])
+    with pytest.raises(attempt_sim.AttemptSimError, match="no dc.a2pct_mv at every corner measured, for row "
+                                                          "linear_input"):
+        attempt_sim.summary("x", dict(found, dc={}))
+    del found["noise"]["tt_27c"]["error_db"]
+    with pytest.raises(attempt_sim.AttemptSimError, match="no noise.error_db"):
+        attempt_sim.summary("x", found)
+
+
+AC_ROWS = attempt_sim.bench_rows("ac")
+
+
+def test_each_benchs_rows_are_the_specifications_rows_of_it_without_samples():
     table = {"spec": [{"name": "a", "figure": "ac.fc_top_hz"}, {"name": "b", "figure": "noise.vn_rms_uv"},
-                      {"name": "c", "figure": "ac.fc_fixed_span_hz", "samples": 30}]}
-    assert attempt_sim.ac_rows(table) == ["a"]
+                      {"name": "c", "figure": "ac.fc_fixed_span_hz", "samples": 30}, {"name": "d", "figure": "dc.x"}]}
+    assert attempt_sim.bench_rows("ac", table) == ["a"]
+    assert attempt_sim.bench_rows("noise", table) == ["b"]
     assert AC_ROWS == ["tuning_top", "tuning_floor", "fc_prediction", "tuning_floor_20hz"]
+    assert attempt_sim.bench_rows("dc") == ["linear_input"]
+    assert attempt_sim.bench_rows("noise") == ["noise_1khz", "noise_prediction"]
 
 
 def run_folders(folder, corners):
@@ -219,19 +292,22 @@ def run_folders(folder, corners):
 
 def test_every_corner_left_a_run_folder(tmp_path):
     attempt_sim.check_runs(run_folders(tmp_path / "all", CORNERS), CORNERS)
+    attempt_sim.check_runs(run_folders(tmp_path / "noise", ["tt_27c"]), ["tt_27c"])
 
 
-@pytest.mark.parametrize("left, says", [
-    (CORNERS[:-1], "14 run folders where 15 were wanted: no run folder for fs_85c"),
-    (CORNERS[1:], "no run folder for tt_m20c"),
-    (CORNERS + ["tt_27c_sample_1"], "run folder for tt_27c_sample_1, which were not asked for"),
-    ([], "0 run folders where 15"),
+@pytest.mark.parametrize("left, wanted, says", [
+    (CORNERS[:-1], CORNERS, "14 run folders where 15 were wanted: no run folder for fs_85c"),
+    (CORNERS[1:], CORNERS, "no run folder for tt_m20c"),
+    (CORNERS + ["tt_27c_sample_1"], CORNERS, "run folder for tt_27c_sample_1, which were not asked for"),
+    ([], CORNERS, "0 run folders where 15"),
+    (["tt_27c", "ss_27c"], ["tt_27c"], "2 run folders where 1 were wanted: run folder for ss_27c, which were not"),
+    (CORNERS, ["tt_27c"], "15 run folders where 1 were wanted"),
 ])
-def test_a_missing_or_extra_run_folder_fails(tmp_path, left, says):
+def test_a_missing_or_extra_run_folder_fails(tmp_path, left, wanted, says):
     with pytest.raises(attempt_sim.AttemptSimError, match=re.escape(says)):
-        attempt_sim.check_runs(run_folders(tmp_path / "runs", left), CORNERS)
+        attempt_sim.check_runs(run_folders(tmp_path / "runs", left), wanted)
     with pytest.raises(attempt_sim.AttemptSimError, match="no run folders at"):
-        attempt_sim.check_runs(str(tmp_path / "absent"), CORNERS)
+        attempt_sim.check_runs(str(tmp_path / "absent"), wanted)
 
 
 def committed_output() -> str:
@@ -239,10 +315,23 @@ def committed_output() -> str:
         return stream.read()
 
 
+def sim_output(bench: str, corners: list[str], verdict: str = "met") -> str:
+    """signoff sim's output for the dc or the noise bench, in the form of the committed ac output."""
+    figure = {"dc": "a2pct_mv=14.919", "noise": "vn_rms_uv=54.727, error_db=0.53945"}[bench]
+    lines = [f"{bench} {corner}: {figure}, cpu_s=1.9" for corner in corners]
+    lines += [f"row {row}, {verdict}: 14.9186 (at least 10) at {corners[0]}; {len(corners)} values"
+              for row in attempt_sim.bench_rows(bench)]
+    lines.append(f"Not a sign-off. Extracted netlists; runs in build/signoff/gmc_integrator.sim.{bench}/spec")
+    return "\n".join(lines) + "\n"
+
+
+OUTPUTS = {"ac": committed_output(), "dc": sim_output("dc", CORNERS), "noise": sim_output("noise", ["tt_27c"])}
+
+
 @pytest.mark.parametrize("attempt", FLOOR_ATTEMPTS)
 def test_each_committed_signoff_output_has_every_corner_and_verdict(attempt):
     with open(os.path.join(attempt, "signoff_sim_ac.txt"), encoding="utf-8") as stream:
-        attempt_sim.check_sim_output(stream.read(), CORNERS, AC_ROWS)
+        attempt_sim.check_sim_output(stream.read(), "ac", CORNERS, AC_ROWS)
 
 
 def drop(text: str, start: str) -> str:
@@ -265,7 +354,60 @@ def drop(text: str, start: str) -> str:
 ])
 def test_an_output_short_of_a_corner_or_a_verdict_fails(edit, says):
     with pytest.raises(attempt_sim.AttemptSimError, match=re.escape(says)):
-        attempt_sim.check_sim_output(edit(committed_output()), CORNERS, AC_ROWS)
+        attempt_sim.check_sim_output(edit(committed_output()), "ac", CORNERS, AC_ROWS)
+
+
+@pytest.mark.parametrize("bench, text, says", [
+    ("dc", drop(OUTPUTS["dc"], "dc ss_85c: "), "no corner line for ss_85c"),
+    ("dc", drop(OUTPUTS["dc"], "row linear_input, "), "0 verdict lines where 1 were wanted"),
+    ("dc", OUTPUTS["dc"].replace("dc tt_m20c: ", "ac tt_m20c: "), "no corner line for tt_m20c"),
+    ("noise", sim_output("noise", ["tt_27c", "ss_27c"]), "corner line for ss_27c, which were not asked for"),
+    ("noise", drop(OUTPUTS["noise"], "row noise_prediction, "), "no verdict line for noise_prediction"),
+])
+def test_a_dc_or_noise_output_short_of_a_corner_or_a_verdict_fails(bench, text, says):
+    corners = attempt_sim.bench_corners(bench, CORNERS)
+    attempt_sim.check_sim_output(OUTPUTS[bench], bench, corners, attempt_sim.bench_rows(bench))
+    with pytest.raises(attempt_sim.AttemptSimError, match=re.escape(says)):
+        attempt_sim.check_sim_output(text, bench, corners, attempt_sim.bench_rows(bench))
+
+
+def written(tmp_path, bench, corners, edit=lambda t: t):
+    figures = {corner: attempt_sim.read_command_log(write(tmp_path, LOGS[bench]), attempt_sim.FIGURES[bench])
+               for corner in corners}
+    path = tmp_path / f"measured_{bench}.csv"
+    path.write_text(edit(attempt_sim.measured_csv(bench, figures, "docs/attempts/x", "build/attempt_sim/x",
+                                                  attempt_sim.LVS_MATCH)), encoding="utf-8")
+    return str(path)
+
+
+@pytest.mark.parametrize("bench", attempt_sim.BENCHES)
+def test_a_measured_csv_reads_back_as_written(tmp_path, bench):
+    corners = attempt_sim.bench_corners(bench, CORNERS)
+    found = attempt_sim.read_measured(written(tmp_path, bench, corners), bench, corners)
+    assert list(found) == corners
+    assert found[corners[-1]] == attempt_sim.read_command_log(write(tmp_path, LOGS[bench]), attempt_sim.FIGURES[bench])
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t.replace("corner,a2pct_mv,", "corner,a2pct,"), "the header is not corner,a2pct_mv,"),
+    (lambda t: t.replace("tt_27c,14.9186,", "tt_27c,14.9x86,"), "tt_27c a2pct_mv = '14.9x86' is not a number"),
+    (lambda t: t.replace("tt_27c,14.9186,", "tt_27c,inf,"), "tt_27c a2pct_mv = inf is not finite"),
+    (lambda t: t.replace("tt_27c,14.9186,", "tt_27c,"), "is not 5 cells"),
+    (lambda t: t.replace("tt_27c,14.9186,", "tt_27c,14.9186,1,"), "is not 5 cells"),
+    (lambda t: drop(t, "fs_85c,"), "14 corners where 15 were wanted: no corner for fs_85c"),
+    (lambda t: t.replace("fs_85c,", "fs_86c,"), "corner for fs_86c, which were not asked for"),
+    (lambda t: t.replace("fs_85c,", "tt_27c,"), "corner tt_27c is given twice"),
+    (lambda t: "", "the header is not"),
+])
+def test_a_garbled_measured_csv_fails(tmp_path, edit, says):
+    path = written(tmp_path, "dc", CORNERS, edit)
+    with pytest.raises(attempt_sim.AttemptSimError, match=re.escape(says)):
+        attempt_sim.read_measured(path, "dc", CORNERS)
+
+
+def test_a_missing_measured_csv_fails(tmp_path):
+    with pytest.raises(attempt_sim.AttemptSimError, match="no measurement at"):
+        attempt_sim.read_measured(str(tmp_path / "measured_dc.csv"), "dc", CORNERS)
 
 
 def test_the_make_step_must_leave_the_netlist_and_the_gds(tmp_path):
@@ -288,11 +430,15 @@ def test_no_step_is_bounded_by_a_clock():
     assert not [name for name in vars(attempt_sim) if name.endswith("_S")]
 
 
-def fake_project(tmp_path, monkeypatch, leave_corners, output):
-    """measure() with the make and signoff steps stood in for: each leaves what it is told to."""
+def fake_project(tmp_path, monkeypatch, leave=None, outputs=None, logs=None, codes=None):
+    """measure() with the make and signoff steps stood in for: each bench's signoff sim leaves the run
+    folders of `leave` (default its corners), prints `outputs`, writes `logs` and exits with `codes`
+    (default a full run, exit 1 where a row missed)."""
     import json
     import shutil
     import subprocess
+    leave = {bench: attempt_sim.bench_corners(bench, CORNERS) for bench in attempt_sim.BENCHES} | (leave or {})
+    outputs, logs = OUTPUTS | (outputs or {}), LOGS | (logs or {})
     root = tmp_path / "project"
     (root / "xschem").mkdir(parents=True)
     shutil.copy("xschem/gmc_integrator.sch", root / "xschem")
@@ -312,18 +458,22 @@ def fake_project(tmp_path, monkeypatch, leave_corners, output):
                 with open(os.path.join(cwd, name), "w") as stream:
                     stream.write("x")
             return subprocess.CompletedProcess(argv, 0, "")
-        assert argv == attempt_sim.SIGNOFF_SIM
-        for corner in leave_corners:
-            folder = os.path.join(cwd, attempt_sim.RUNS, corner)
+        (bench,) = [bench for bench in attempt_sim.BENCHES if argv == attempt_sim.sim_command(bench)]
+        for corner in leave[bench]:
+            folder = os.path.join(cwd, attempt_sim.runs_folder(bench), corner)
             os.makedirs(folder)
-            top = predicted[corner]["fc_top_hz"]
+            text = logs[bench]
+            if bench == "ac":
+                top = predicted.get(corner, {}).get("fc_top_hz", 1.0)
+                text = text.replace("top_fc_tool_hz = 566844", f"top_fc_tool_hz = {top:.9g}")
             with open(os.path.join(folder, "command.log"), "w") as stream:
-                stream.write(COMMAND_LOG.replace("top_fc_tool_hz = 566844", f"top_fc_tool_hz = {top:.9g}"))
-        netgen = os.path.join(cwd, attempt_sim.NETGEN_OUT)
+                stream.write(text)
+        netgen = os.path.join(cwd, attempt_sim.netgen_out(bench))
         os.makedirs(os.path.dirname(netgen))
         with open(netgen, "w") as stream:
             stream.write(attempt_sim.LVS_MATCH + "\n")
-        return subprocess.CompletedProcess(argv, 1, output)
+        code = (codes or {}).get(bench, 1 if attempt_sim.ROW_MISSED.search(outputs[bench]) else 0)
+        return subprocess.CompletedProcess(argv, code, outputs[bench])
 
     monkeypatch.setattr(attempt_sim, "ROOT", str(root))
     monkeypatch.setattr(attempt_sim, "make_copy", make_copy)
@@ -332,20 +482,51 @@ def fake_project(tmp_path, monkeypatch, leave_corners, output):
 
 
 def test_measure_reads_every_corner_of_a_full_run(tmp_path, monkeypatch):
-    attempt = fake_project(tmp_path, monkeypatch, CORNERS, committed_output())
-    figures = attempt_sim.measure(attempt, CORNERS)
-    assert list(figures) == CORNERS
-    assert os.path.isfile(os.path.join(attempt, "measured_ac.csv"))
+    attempt = fake_project(tmp_path, monkeypatch)
+    found = attempt_sim.measure(attempt, CORNERS)
+    assert list(found) == ["ac", "dc", "noise"]
+    assert list(found["ac"]) == CORNERS and list(found["dc"]) == CORNERS and list(found["noise"]) == ["tt_27c"]
+    assert found["dc"]["fs_85c"]["a2pct_mv"] == 14.9186 and found["noise"]["tt_27c"]["error_db"] == 0.539452
+    for bench in attempt_sim.BENCHES:
+        assert attempt_sim.read_measured(os.path.join(attempt, f"measured_{bench}.csv"), bench,
+                                         attempt_sim.bench_corners(bench, CORNERS)) == found[bench]
+        with open(os.path.join(attempt, f"signoff_sim_{bench}.txt"), encoding="utf-8") as stream:
+            assert stream.read().endswith(OUTPUTS[bench])
+    lines = attempt_sim.summary("attempt", found).splitlines()
+    assert [line.split()[1] for line in lines] == list(attempt_sim.SUMMARY_ROWS)
+    assert lines[3] == "attempt: linear_input worst 14.9186 mV peak at tt_m20c (min 10); met at all 15"
+    assert lines[4] == "attempt: noise_1khz worst 54.7269 uV rms at tt_27c (max 100); met at all 1"
 
 
-@pytest.mark.parametrize("left, output, says", [
-    (CORNERS[:-1], None, "no run folder for fs_85c"),
-    (CORNERS, lambda t: drop(t, "ac fs_85c: "), "no corner line for fs_85c"),
-    (CORNERS, lambda t: drop(t, "row tuning_top, "), "no verdict line for tuning_top"),
+@pytest.mark.parametrize("leave, outputs, logs, says", [
+    ({"ac": CORNERS[:-1]}, None, None, "ac: 14 run folders where 15 were wanted: no run folder for fs_85c"),
+    (None, {"ac": drop(OUTPUTS["ac"], "ac fs_85c: ")}, None, "no corner line for fs_85c"),
+    (None, {"ac": drop(OUTPUTS["ac"], "row tuning_top, ")}, None, "no verdict line for tuning_top"),
+    ({"dc": CORNERS[1:]}, None, None, "dc: 14 run folders where 15 were wanted: no run folder for tt_m20c"),
+    ({"noise": ["tt_27c", "ss_27c"]}, None, None, "noise: 2 run folders where 1 were wanted: run folder for ss_27c"),
+    (None, {"noise": sim_output("noise", CORNERS)}, None, "noise: 15 corner lines where 1 were wanted"),
+    (None, {"dc": drop(OUTPUTS["dc"], "row linear_input, ")}, None, "no verdict line for linear_input"),
+    (None, None, {"dc": drop(DC_LOG, "a2pct_mv = ")}, "no line 'a2pct_mv = ...'"),
+    (None, None, {"noise": drop(NOISE_LOG, "error_db = ")}, "no line 'error_db = ...'"),
+    (None, None, {"dc": DC_LOG.replace("span_1khz_v = 0.543609", "span_1khz_v = 0.54x")}, "is not a number"),
 ])
-def test_measure_stops_on_a_run_short_of_a_corner_or_a_verdict(tmp_path, monkeypatch, left, output, says):
-    text = committed_output() if output is None else output(committed_output())
-    attempt = fake_project(tmp_path, monkeypatch, left, text)
-    with pytest.raises(attempt_sim.AttemptSimError, match=says):
+def test_measure_stops_on_a_run_short_of_a_corner_or_a_verdict(tmp_path, monkeypatch, leave, outputs, logs, says):
+    attempt = fake_project(tmp_path, monkeypatch, leave, outputs, logs)
+    # an earlier run's figures are not left beside this run's output
+    for name in ("measured_ac.csv", "measured_noise.csv", "signoff_sim_noise.txt"):
+        with open(os.path.join(attempt, name), "w", encoding="utf-8") as stream:
+            stream.write("an earlier run\n")
+    with pytest.raises(attempt_sim.AttemptSimError, match=re.escape(says)):
         attempt_sim.measure(attempt, CORNERS)
-    assert not os.path.exists(os.path.join(attempt, "measured_ac.csv"))
+    for bench in attempt_sim.BENCHES:
+        assert not os.path.exists(os.path.join(attempt, f"measured_{bench}.csv"))
+    assert "an earlier run" not in "".join(open(path).read() for path in glob.glob(os.path.join(attempt, "*.txt")))
+
+
+def test_a_failed_signoff_sim_with_no_row_missed_stops(tmp_path, monkeypatch):
+    attempt = fake_project(tmp_path, monkeypatch, outputs={"noise": "error: the run stopped\n"}, codes={"noise": 2})
+    with pytest.raises(attempt_sim.AttemptSimError, match=re.escape(
+            "`signoff sim signoff/gmc_integrator.toml noise --samples 0 --corner tt_27c` failed (exit 2) with no "
+            "row missed; its output is in ../attempt/signoff_sim_noise.txt")):
+        attempt_sim.measure(attempt, CORNERS)
+    assert not glob.glob(os.path.join(attempt, "measured_*.csv"))

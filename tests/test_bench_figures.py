@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from peak_range import benches
+from peak_range import benches, laws
 
 
 # ---- The worst fc error --------------------------------------------------------------------------
@@ -114,6 +114,16 @@ def test_the_ac_deck_sweeps_1_mhz_to_10_mhz_at_20_points_a_decade():
     assert sweeps.count((20.0, 1e-3, 1e7)) == 4
     assert sweeps.count((1.0, 1e-3, 1e3)) == 3
     assert len(sweeps) == 7
+
+
+@pytest.mark.parametrize("tie", laws.TIES)
+def test_the_ac_deck_prints_the_wells_current_at_each_point_for_every_tie(tie):
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "circuit.spice", "SIGNOFF_DIR": ".",
+                "SIGNOFF_CORNER": "tt_27c", "temp_c": 27.0, "vdd_v": 1.0}
+    text = benches.deck("ac", settings, tie, fixed_span_v="0.5")
+    for name in ("floor", "khz", "top", "fixed"):
+        assert f"let {name}_well_a = abs(i(vvnw))\nprint {name}_well_a\n" in text, name
+    assert text.count("abs(i(vvnw))") == 4
 
 
 # ---- The benches and the sine numbers ------------------------------------------------------------

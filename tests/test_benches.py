@@ -12,11 +12,14 @@ k), so the headroom is min(a, 1 - a) span/Ut and the floor span is
 
 import math
 import os
+import re
 
+import jinja2
 import numpy as np
 import pytest
 
-from peak_range import benches, physics, sizing, spice, study
+from peak_range import benches, laws, physics, sizing, spice, study
+from peak_range import characterise as ch
 
 TEMP_C = 27.0
 UT_V = physics.ut(physics.kelvin(TEMP_C))
@@ -139,8 +142,9 @@ def test_a_missing_process_data_is_named(tmp_path):
 
 # ---- The decks' searches on a hand-made circuit (ngspice) -----------------------------------
 
-def hand_circuit(folder, k_low: float, k_high: float) -> tuple[str, str]:
-    """A header (models and temperature) and the hand-made circuit in gmc_integrator's place."""
+def hand_circuit(folder, k_low: float, k_high: float, r_well_ohm: float | None = None) -> tuple[str, str]:
+    """A header (models and temperature) and the hand-made circuit in gmc_integrator's place; r_well_ohm
+    puts a resistor from VNW to VSUB, whose current the benches print as the well's."""
     header = os.path.join(folder, "header.spice")
     with open(header, "w", encoding="utf-8") as stream:
         stream.write(f".temp {TEMP_C}\n.option gmin={spice.GMIN_S:g}\n")
@@ -155,6 +159,7 @@ bhigh vp out i = v(vp, out) * {k_high:g} * (v(vp) - v(vn))
 rlow out vn {1 / (k_low * 1e-6):.9g}
 rhigh vp out {1 / (k_high * 1e-6):.9g}
 cout out 0 {C_F:g}
+{"" if r_well_ohm is None else f"rwell vnw vsub {r_well_ohm:g}"}
 .ends
 """)
     return header, netlist
@@ -223,10 +228,9 @@ def test_1_khz_not_reached_by_1_8_v_is_read_there_with_a_note(tmp_path):
 class ToolToOneVolt:
     """A stand-in tool for the hand circuit: fc 5% high up to 1.0 V, no prediction past its tables there."""
 
-    record = {"body_tie": "source"}
-
-    def __init__(self, k_total):
+    def __init__(self, k_total, tie="source"):
         self.k_total = k_total
+        self.record = {"body_tie": tie}
 
     def span_for_1khz(self):
         return 0.5
@@ -265,6 +269,173 @@ def test_spans_past_the_tables_print_their_figures_and_row_5_names_what_it_leave
             "no prediction") in lines
 
 
+# ---- The body ties in the benches' rails ---------------------------------------------------------
+
+SETTINGS = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "circuit.spice", "SIGNOFF_DIR": ".",
+            "SIGNOFF_CORNER": "tt_27c", "temp_c": TEMP_C, "vdd_v": 1.0}
+RUNS = {"ac": benches.run_ac, "noise": benches.run_noise, "dc": benches.run_dc, "sine": benches.run_sine}
+
+
+class Launched(Exception):
+    pass
+
+
+def rendered_decks(monkeypatch, tie) -> dict:
+    """Each bench's deck as its run renders it, caught at the launch."""
+    decks = {}
+
+    def catch(text, folder, name):
+        decks[name] = text
+        raise Launched
+    monkeypatch.setattr(benches, "launch", catch)
+    for name in benches.BENCHES:
+        with pytest.raises(Launched):
+            RUNS[name](SETTINGS, ToolToOneVolt(1.0, tie))
+    return decks
+
+
+def test_every_benchs_deck_takes_the_knee_from_the_laws(monkeypatch):
+    # unusual knee numbers: each rails block must carry them, and the usual ones nowhere
+    monkeypatch.setattr(laws, "KNEE_SPAN_V", 0.6)
+    monkeypatch.setattr(laws, "KNEE_DROP_V", 0.25)
+    decks = rendered_decks(monkeypatch, "well_knee")
+    assert sorted(decks) == sorted(benches.BENCHES)
+    for name, text in decks.items():
+        blocks = len(re.findall(r"^\s*let r_vp = ", text, re.M))
+        assert blocks >= 3, name
+        assert len(re.findall(r"^\s*if \S+ gt 0\.6$", text, re.M)) == blocks, name
+        assert len(re.findall(r"^\s*let r_vnw = 1 - 0\.25\*\(\S+ - 0\.6\)/\(1 - 0\.6\)$", text, re.M)) == blocks, name
+        assert len(re.findall(r"^\s*let r_vnw = \S+ - 0\.25$", text, re.M)) == blocks, name
+        assert "0.55" not in text, name
+
+
+def test_an_unknown_tie_or_a_vdd_at_the_knee_is_refused():
+    with pytest.raises(benches.BenchError, match="unknown body tie 'nokit'"):
+        benches.deck("ac", SETTINGS, "nokit", fixed_span_v="0.5")
+    at_knee = dict(SETTINGS, vdd_v=laws.KNEE_SPAN_V)
+    with pytest.raises(benches.BenchError, match="knee span"):
+        benches.deck("ac", at_knee, "well_knee", fixed_span_v="0.5")
+    just_past = dict(SETTINGS, vdd_v=laws.KNEE_SPAN_V + 0.01)
+    assert "gt 0.55" in benches.deck("ac", just_past, "well_knee", fixed_span_v="0.5")
+    # the macros' own guard, for a tie that the laws would know and the macros not
+    values = dict(benches.deck_values(SETTINGS, "source"), tie="another_tie")
+    with pytest.raises(jinja2.UndefinedError, match="rails_of_an_unknown_tie"):
+        rails_deck(values, [0.4])
+
+
+def rails_deck(values: dict, spans_v) -> str:
+    """A deck of three resistors on the rails' sources, the rails macro applied at each span in turn."""
+    template = """* the rails macro at a few spans
+vvn vn 0 dc 0
+vvp vp 0 dc 1
+vvnw vnw 0 dc 1
+rvn vn 0 1k
+rvp vp 0 1k
+rvnw vnw 0 1k
+{% import "macros.inc" as m with context %}
+.control
+set num_threads=1
+set numdgt=15
+setplot const
+let span = 0
+{% for span_v in spans_v %}
+let const.span = {{ span_v }}
+{{ m.rails("const.span") }}
+op
+let vn_{{ loop.index }} = v(vn)
+print vn_{{ loop.index }}
+let vp_{{ loop.index }} = v(vp)
+print vp_{{ loop.index }}
+let vnw_{{ loop.index }} = v(vnw)
+print vnw_{{ loop.index }}
+destroy
+{% endfor %}
+.endc
+.end
+"""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(os.path.join(benches.ROOT, "benches")),
+                                     undefined=jinja2.StrictUndefined)
+    return environment.from_string(template).render(spans_v=spans_v, **values)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("tie", laws.TIES)
+def test_the_benches_rails_are_the_laws_at_three_spans(tmp_path, tie):
+    # under the knee, on its slope, and above vdd
+    spans_v = (0.4, 0.8, 1.2)
+    run = spice.run(rails_deck(benches.deck_values(SETTINGS, tie), spans_v), str(tmp_path), "rails")
+    for k, span_v in enumerate(spans_v, start=1):
+        rails = laws.rails(tie, span_v, 1.0)
+        for name in ("vn", "vp", "vnw"):
+            assert run.value(f"{name}_{k}") == pytest.approx(getattr(rails, name), rel=0, abs=1e-6), (name, span_v)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("tie", laws.TIES)
+def test_the_ac_bench_prints_the_wells_current_at_each_point(tmp_path, tie):
+    # a resistor R from VNW to VSUB in the hand circuit: the well's current is VNW/R at each point's span
+    r_well_ohm = 1e9
+    k = k_for(1e3, 0.5)
+    header, netlist = hand_circuit(str(tmp_path), 0.75 * k, 0.25 * k, r_well_ohm)
+    settings = dict(SETTINGS, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=str(tmp_path))
+    printed = {}
+    for line in benches.run_ac(settings, ToolToOneVolt(k, tie)):
+        if not line.startswith("note:"):
+            name, number = line.split(" = ")
+            printed[name] = float(number)
+    spans_v = {"floor": printed["floor_span_v"], "khz": printed["span_1khz_v"], "top": 1.0}
+    assert spans_v["khz"] == pytest.approx(0.5, rel=1e-4, abs=0)
+    for name, span_v in spans_v.items():
+        hand_a = laws.rails(tie, span_v, 1.0).vnw / r_well_ohm
+        assert printed[f"{name}_well_a"] == pytest.approx(hand_a, rel=1e-5, abs=0), name
+    if tie == "well_knee":
+        assert printed["top_well_a"] == pytest.approx(0.7e-9, rel=1e-5, abs=0)   # vdd - 0.3 V at the 1.0 V span
+
+
+@pytest.mark.ngspice
+def test_the_knees_top_well_current_at_fs_85c_is_mps_source_junction(signoff_like):
+    # The ac bench at fs_85c with the well knee on the block's schematic, against a second simulation: MP
+    # alone, its source at VP and its well at VNW of the 1.0 V span (0.3 V forward), drain and gate at the
+    # well, so that the well's current is the source junction's alone. In the block the drain junction,
+    # forward by Vo - VNW (about 0.14 V), adds about 2%; a factor of 2 is far outside 5%.
+    folder = signoff_like / "fs_85c"
+    models = spice.write_models(str(folder), "fs", ch.PASSIVE["fs_85c"])
+    header = folder / "header.spice"
+    header.write_text(f'.include "{models}"\n.option seed=1 gmin=1e-16\n.temp 85\n.param vdd=1.0\n')
+    netlist = signoff_like / "cells.spice"
+    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+                "SIGNOFF_CORNER": "fs_85c", "temp_c": 85.0, "vdd_v": 1.0}
+    printed = {}
+    for line in benches.run_ac(settings, ToolToOneVolt(1.0, "well_knee")):
+        if not line.startswith("note:"):
+            name, number = line.split(" = ")
+            printed[name] = float(number)
+    mp = next(line.split() for line in netlist.read_text().splitlines() if line.upper().startswith("XMP "))
+    rails = laws.rails("well_knee", 1.0, 1.0)
+    lone = f"""* MP's source junction alone at the knee's 1.0 V span, fs_85c
+.include "{models}"
+.temp 85
+.option gmin={spice.GMIN_S:g}
+vs s 0 dc {rails.vp!r}
+vb b 0 dc {rails.vnw!r}
+vd d 0 dc {rails.vnw!r}
+vg g 0 dc {rails.vnw!r}
+xmp d g s b {" ".join(mp[5:])}
+.control
+set num_threads=1
+op
+let junction_a = abs(i(vb))
+print junction_a
+.endc
+.end
+"""
+    junction_a = spice.run(lone, str(folder / "lone"), "lone").value("junction_a")
+    assert junction_a > 1e-11
+    assert printed["top_well_a"] == pytest.approx(junction_a, rel=0.05, abs=0)
+    # at the floor MP's well is reverse-biased: its current is a small part of the top's
+    assert printed["floor_well_a"] < 1e-2 * printed["top_well_a"]
+
+
 @pytest.mark.ngspice
 def test_the_tool_stops_at_1_4_v_with_the_fixed_well(characterised):
     # the well sits at vdd: a span past 1.0 V takes VP above it, and the tables stop at Vsb = -0.4 V
@@ -290,7 +461,8 @@ def run_bench(name, capsys) -> dict:
 def test_the_ac_bench_launches_once_and_agrees_with_the_study(signoff_like, capsys):
     printed = run_bench("ac", capsys)
     for name in ("fc_top_hz", "fc_floor_hz", "floor_span_v", "span_1khz_v", "fc_used_hz", "fc_error_pct",
-                 "fc_fixed_span_hz", "floor_isum_a", "khz_isum_a", "top_isum_a", "cpu_s"):
+                 "fc_fixed_span_hz", "floor_isum_a", "khz_isum_a", "top_isum_a", "floor_well_a", "khz_well_a",
+                 "top_well_a", "cpu_s"):
         assert name in printed, name
     assert printed["fc_used_hz"] == pytest.approx(1e3, rel=5e-3, abs=0)
     # A second simulation: the study's figure for the same design at 1.0 V (docs/attempts/row3_long_mn_short_mp).

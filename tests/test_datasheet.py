@@ -1,7 +1,10 @@
 """The generated datasheet: read from a real signoff run's files (tests/fixtures/datasheet/run, whose README
 names the run), one figure of each kind checked against the numbers its bench printed, a missing or
-garbled table refused with nothing written, and the check of a built datasheet against a committed one."""
+garbled table refused with nothing written, and the check of a built datasheet against a committed one.
+The plot of the floor against the 2% input reads the front of tests/cases/datasheet_front.csv and
+attempts written here."""
 
+import dataclasses
 import json
 import os
 import re
@@ -9,7 +12,7 @@ import shutil
 
 import pytest
 
-from peak_range import cli, datasheet, datasheet_check
+from peak_range import attempt_sim, cli, datasheet, datasheet_check
 
 FIXTURE = os.path.join(os.path.dirname(__file__), "fixtures", "datasheet", "run")
 # The fixture run's end (report.json's modification time, 2026-12-24 04:04:55 UTC) and its verdict line.
@@ -18,9 +21,53 @@ RUN_DATE = "2026-12-24 04:04 UTC"
 VERDICT_LINE = ("SIGNOFF OPEN gmc_integrator (not signed off): 6 passed; open: spec, faults; "
                 "not applicable: goals")
 PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
-FIGURE_NAMES = ("fc_against_span", "noise_tt_27c", "distortion_against_amplitude", "fc_mismatch_histogram")
+FIGURE_NAMES = ("fc_against_span", "noise_tt_27c", "distortion_against_amplitude", "fc_mismatch_histogram",
+                "floor_against_input")
+# the figures of the committed datasheet as it stands
+COMMITTED_FIGURES = FIGURE_NAMES[:4]
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ATTEMPTS = ("floor_long_pair_top_kept", "floor_narrowest_pair", "floor_centred_wide_mn")
+FRONT = os.path.join(os.path.dirname(__file__), "cases", "datasheet_front.csv")
+SIZING_FRONT = datasheet.FRONT
+CORNERS = [c.name for c in attempt_sim.spec.corners()]
+
+
+def predicted(record):
+    with open(record, encoding="utf-8") as stream:
+        return json.load(stream)["prediction"]["corners"]
+
+
+def write_measured(folder, record):
+    """measured_ac.csv and measured_dc.csv in attempt_sim's form, from the record's predictions at each corner
+    (fc_error_pct 1 %, the dc bench's rms figures given the 2% input)."""
+    corners = predicted(record)
+    ac = {c: {"fc_top_hz": corners[c]["fc_top_hz"], "fc_floor_hz": corners[c]["fc_floor_hz"],
+              "floor_span_v": corners[c]["floor_span_v"], "fc_error_pct": 1.0} for c in CORNERS}
+    dc = {c: {name: corners[c]["a2pct_mv"] for name in attempt_sim.FIGURES["dc"]} for c in CORNERS}
+    for bench, figures in (("ac", ac), ("dc", dc)):
+        (folder / f"measured_{bench}.csv").write_text(attempt_sim.measured_csv(
+            bench, figures, "docs/attempts/x", "build/attempt_sim/x", attempt_sim.LVS_MATCH))
+
+
+@pytest.fixture(scope="module", autouse=True)
+def trade_inputs(tmp_path_factory):
+    """The fixture front, and a folder of attempts: floor_narrowest_pair (its record), pick_block (the block's
+    record), each with both measurements written from its record's predictions; floor_centred_wide_mn with
+    its committed measured_ac.csv only, and tie_source with neither."""
+    folder = tmp_path_factory.mktemp("attempts")
+    for name, record in (("floor_narrowest_pair", "docs/attempts/floor_narrowest_pair/design.json"),
+                         ("pick_block", "design/gmc_integrator.json")):
+        (folder / name).mkdir()
+        shutil.copy(os.path.join(ROOT, record), folder / name / "design.json")
+        write_measured(folder / name, os.path.join(ROOT, record))
+    for name, files in (("floor_centred_wide_mn", ("design.json", "measured_ac.csv")), ("tie_source", ("design.json",))):
+        (folder / name).mkdir()
+        for file in files:
+            shutil.copy(os.path.join(ROOT, "docs", "attempts", name, file), folder / name)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(datasheet, "FRONT", FRONT)
+        patch.setattr(datasheet, "ATTEMPTS", str(folder))
+        yield folder
 
 
 def run_copy(tmp_path):
@@ -243,6 +290,33 @@ def test_the_pins_follow_the_tie(data):
     assert pins["VP"][-1].startswith("the rail span, from 0.19126 V")  # ff_m20c's floor_span_v, 0.191263 V
 
 
+def with_tie(data, tie, vdd_v=None):
+    corners = data["corners"] if vdd_v is None else [dataclasses.replace(c, vdd_v=vdd_v) for c in data["corners"]]
+    return dict(data, design=dict(data["design"], tie=tie), corners=corners)
+
+
+def test_the_pins_of_the_well_knee(data):
+    pins = {row[0]: row for row in datasheet.pin_rows(with_tie(data, "well_knee"))}
+    assert pins["VNW"][-1] == "1.0 V up to a span of 0.55 V, then falling linearly to 0.7 V at a span of 1.0 V"
+    assert (pins["VN"][-1], pins["VSUB"][-1]) == ("0", "0")
+    assert pins["VP"][-1].startswith("the rail span, from 0.19126 V")
+
+
+@pytest.mark.parametrize("tie,vnw", [("source", "VP"), ("centred", "1.0 V")])
+def test_the_other_ties_keep_their_wells(data, tie, vnw):
+    assert {row[0]: row for row in datasheet.pin_rows(with_tie(data, tie))}["VNW"][-1] == vnw
+
+
+def test_an_unknown_tie_or_a_vdd_at_the_knee_has_no_pin_table(data):
+    with pytest.raises(datasheet.DatasheetError, match="body tie 'nokit'"):
+        datasheet.pin_rows(with_tie(data, "nokit"))
+    with pytest.raises(datasheet.DatasheetError, match="knee span"):
+        datasheet.pin_rows(with_tie(data, "well_knee", vdd_v=0.55))
+    # just past the knee's span, the well falls to 0.26 V
+    pins = {row[0]: row for row in datasheet.pin_rows(with_tie(data, "well_knee", vdd_v=0.56))}
+    assert "then falling linearly to 0.26 V at a span of" in pins["VNW"][-1]
+
+
 def _break(run, case):
     spec = run / "spec"
     if case == "no_table":
@@ -332,7 +406,7 @@ def test_the_committed_datasheet_is_generated_and_names_its_run():
         lines = stream.read().splitlines()
     assert lines[2].startswith("Generated by `peak-range datasheet")
     assert "`SIGNOFF " in lines[3]
-    for name in FIGURE_NAMES:
+    for name in COMMITTED_FIGURES:
         assert os.path.isfile(os.path.join(os.path.dirname(path), "datasheet", f"{name}.png"))
     # No machine path: every path it prints is relative to the project.
     assert not any(re.search(r"(^|[\s(`'\"])/[A-Za-z]", line) for line in lines)
@@ -368,7 +442,7 @@ def test_the_built_datasheet_matches_its_copy(built, tmp_path):
 def test_another_date_or_run_name_alone_passes(built, tmp_path):
     committed = committed_copy(built, tmp_path)
     text = committed.read_text()
-    assert text.count(RUN_DATE) == 5
+    assert text.count(RUN_DATE) == 6
     committed.write_text(text.replace(RUN_DATE, "2027-01-05 11:20 UTC"))
     assert datasheet_check.check(str(built), str(committed)) == []
     edit_line(committed, "Run: ", lambda line: re.sub(r", \S+, `", ", build/signoff/gmc_integrator, `", line))
@@ -456,3 +530,183 @@ def test_an_out_of_reach_that_is_not_a_list_of_paths_fails():
     with pytest.raises(datasheet.DatasheetError, match="out_of_reach of row tuning_floor is not a list of paths"):
         datasheet._records({"name": "tuning_floor", "out_of_reach": "docs/attempts/floor_narrowest_pair"})
     assert datasheet._records({"name": "tuning_top"}) == []
+
+
+def test_the_trade_plot_holds_the_front_the_attempts_and_the_block(data):
+    header, rows = datasheet.series_floor_against_input(data)
+    assert header == ["kind", "name", "tie", "wn", "fn", "ln", "wp", "fp", "lp", "worst_floor_hz", "floor_corner",
+                      "least_a2pct_mv", "a2pct_corner"]
+    # tests/cases/datasheet_front.csv, by floor: 4410, 5120, 6730, 9050 Hz; the first is picked.
+    assert rows[:4] == [["front_pick", "", "well_knee", 0.42, 1.0, 20.0, 4.0, 4.0, 20.0, 4410.0, "fs_85c", 10.95,
+                         "ss_m20c"],
+                        ["front", "", "well_knee", 0.42, 1.0, 20.0, 6.0, 4.0, 20.0, 5120.0, "fs_85c", 11.8, "ss_m20c"],
+                        ["front", "", "fixed_well", 0.42, 1.0, 16.0, 8.0, 4.0, 20.0, 6730.0, "fs_85c", 12.6, "tt_m20c"],
+                        ["front", "", "centred", 1.0, 2.0, 20.0, 8.0, 4.0, 16.0, 9050.0, "sf_85c", 13.4, "ff_m20c"]]
+    # The attempts with both measurements, by name; floor_narrowest_pair's record predicts 225.712 Hz at fs_85c
+    # and 4.13517 mV at fs_m20c, which its measurements here hold.
+    assert [row[:2] for row in rows[4:]] == [["attempt", "floor_narrowest_pair"], ["attempt_of_the_block", "pick_block"],
+                                             ["block", "gmc_integrator"]]
+    assert rows[4][2:] == ["fixed_well", 0.42, 1.0, 12.0, 0.42, 1.0, 20.0, 225.712, "fs_85c", 4.13517, "fs_m20c"]
+    block = datasheet.read_design(os.path.join(ROOT, "design", "gmc_integrator.json"))
+    assert rows[5][2:9] == rows[6][2:9] == [block["tie"], *map(float, (block["sizes"]["mn"][0], block["sizes"]["mn"][2],
+                                                                       block["sizes"]["mn"][1], block["sizes"]["mp"][0],
+                                                                       block["sizes"]["mp"][2], block["sizes"]["mp"][1]))]
+    fig = datasheet.figure_floor_against_input(data)
+    ax = fig.axes[0]
+    lines = {line.get_label(): line for line in ax.get_lines()}
+    front = lines["the sizing's predicted front (4 designs)"]
+    assert list(front.get_xdata()) == [4410.0, 5120.0, 6730.0, 9050.0]
+    assert list(front.get_ydata()) == [10.95, 11.8, 12.6, 13.4]
+    pick = lines["the sizing's pick (predicted)"]
+    assert (list(pick.get_xdata()), list(pick.get_ydata())) == ([4410.0], [10.95])
+    narrowest = lines["floor_narrowest_pair"]
+    assert (list(narrowest.get_xdata()), list(narrowest.get_ydata())) == ([225.712], [4.13517])
+    assert (list(lines["gmc_integrator, this run's worst figures"].get_xdata()),
+            list(lines["gmc_integrator, this run's worst figures"].get_ydata())) == ([33178.0], [12.9963])
+    assert {text.get_text() for text in ax.texts} >= {"floor_narrowest_pair", "pick_block (the block's sizes)",
+                                                      "gmc_integrator"}
+    # the limits: 200 Hz (x) and 10 mV (y)
+    assert [200.0, 200.0] in [list(line.get_xdata()) for line in ax.get_lines()]
+    assert [10.0, 10.0] in [list(line.get_ydata()) for line in ax.get_lines()]
+    assert ax.get_xscale() == "log"
+    assert any(VERDICT_LINE in text.get_text() for text in fig.texts)
+
+
+def test_the_trade_plot_writes_its_points_and_names_what_it_read(built):
+    points = (built.parent / "datasheet" / "floor_against_input.csv").read_text().splitlines()
+    assert points[1].startswith("kind,name,tie,wn,")
+    assert points[2] == "front_pick,,well_knee,0.42,1,20,4,4,20,4410,fs_85c,10.95,ss_m20c"
+    assert points[-1].startswith("block,gmc_integrator,") and points[-1].endswith(",33178,fs_85c,12.9963,ff_m20c")
+    text = built.read_text()
+    assert "The line is the sizing's predicted front, 4 designs (tests/cases/datasheet_front.csv)." in text
+    assert "The star is its pick, well_knee, MN 0.42/20 x1, MP 4/20 x4, predicted at 4410 Hz and 10.95 mV peak." in text
+    assert "floor_narrowest_pair reaches 225.71 Hz at fs_85c and 4.1352 mV peak at fs_m20c." in text
+
+
+def test_the_blocks_point_is_the_signoff_runs_worst_figures(data):
+    # values.csv: tuning_floor greatest 33178 Hz at fs_85c, linear_input least 12.9963 mV at ff_m20c.
+    assert data["block"] == {"tuning_floor": (33178.0, "fs_85c"), "linear_input": (12.9963, "ff_m20c")}
+    assert datasheet.series_floor_against_input(data)[1][-1][9:] == [33178.0, "fs_85c", 12.9963, "ff_m20c"]
+    for order in (1, -1):
+        values = {name: pairs[::order] for name, pairs in data["values"].items()}
+        assert datasheet.block_point(data["entries"], values) == data["block"]
+    text = datasheet.render(data, "datasheet")
+    assert "The diamond is the block, this run's worst figures, 33178 Hz at fs_85c and 12.996 mV peak at ff_m20c." \
+        in text
+    values = {name: pairs for name, pairs in data["values"].items() if name != "linear_input"}
+    with pytest.raises(datasheet.DatasheetError, match="no values of row linear_input"):
+        datasheet.block_point(data["entries"], values)
+
+
+def write_attempt(folder, name, floors_hz, inputs_mv, record="docs/attempts/floor_narrowest_pair/design.json"):
+    """An attempt folder with both measurements: each corner's floor and 2% input as given, in CORNERS' order."""
+    attempt = folder / name
+    attempt.mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, record), attempt / "design.json")
+    ac = {c: {"fc_top_hz": 3e4, "fc_floor_hz": f, "floor_span_v": 0.3, "fc_error_pct": 1.0}
+          for c, f in zip(CORNERS, floors_hz)}
+    dc = {c: {name: a for name in attempt_sim.FIGURES["dc"]} for c, a in zip(CORNERS, inputs_mv)}
+    for bench, figures in (("ac", ac), ("dc", dc)):
+        (attempt / f"measured_{bench}.csv").write_text(attempt_sim.measured_csv(
+            bench, figures, "docs/attempts/x", "build/attempt_sim/x", attempt_sim.LVS_MATCH))
+    return attempt
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_candidates_worst_floor_and_least_input_are_picked_in_both_orders(data, tmp_path, order):
+    # the floor is a most (the greatest is worst), the 2% input a least (the least is worst)
+    floors = [300.0, 150.0] + [100.0] * 13
+    inputs = [9.0, 12.0] + [15.0] * 13
+    write_attempt(tmp_path, "a", floors[::order], inputs[::order])
+    (found,) = datasheet.read_candidates(str(tmp_path), data["entries"], CORNERS, data["design"])
+    corners = CORNERS[::order]
+    assert (found["name"], found["tuning_floor"], found["linear_input"]) == ("a", (300.0, corners[0]),
+                                                                              (9.0, corners[0]))
+    assert found["block"] is False
+
+
+def test_an_attempt_with_the_blocks_tie_and_sizes_is_the_block(data, tmp_path):
+    write_attempt(tmp_path, "b", [100.0] * 15, [12.0] * 15, record="design/gmc_integrator.json")
+    (found,) = datasheet.read_candidates(str(tmp_path), data["entries"], CORNERS, data["design"])
+    assert found["block"] is True
+    other = dict(data["design"], tie="source" if data["design"]["tie"] != "source" else "centred")
+    (found,) = datasheet.read_candidates(str(tmp_path), data["entries"], CORNERS, other)
+    assert found["block"] is False
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda a: (a / "measured_dc.csv").write_text(
+        "\n".join(line for line in (a / "measured_dc.csv").read_text().splitlines() if not line.startswith("fs_85c"))),
+     "corners tt_m20c, .*, fs_27c, not the specification's"),
+    (lambda a: (a / "measured_dc.csv").write_text((a / "measured_dc.csv").read_text().replace("a2pct_mv,", "a2pct,")),
+     "measured_dc.csv: no column a2pct_mv"),
+    (lambda a: (a / "measured_ac.csv").write_text((a / "measured_ac.csv").read_text().replace(",100,", ",1O0,", 1)),
+     "'1O0' is not a number"),
+    (lambda a: (a / "measured_ac.csv").write_text((a / "measured_ac.csv").read_text().replace(",100,0.3,", ",100,", 1)),
+     "a line of 5 cells is garbled"),
+    (lambda a: (a / "measured_ac.csv").write_text((a / "measured_ac.csv").read_text().replace("fs_85c,", "tt_27c,")),
+     "corner tt_27c is given twice"),
+    (lambda a: os.remove(a / "design.json"), "no design record at"),
+])
+def test_a_garbled_candidate_fails(data, tmp_path, edit, says):
+    edit(write_attempt(tmp_path, "a", [100.0] * 15, [12.0] * 15))
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        datasheet.read_candidates(str(tmp_path), data["entries"], CORNERS, data["design"])
+
+
+def test_a_folder_without_both_measurements_is_no_candidate(data, tmp_path):
+    attempt = write_attempt(tmp_path, "a", [100.0] * 15, [12.0] * 15)
+    os.remove(attempt / "measured_dc.csv")
+    assert datasheet.read_candidates(str(tmp_path), data["entries"], CORNERS, data["design"]) == []
+    with pytest.raises(datasheet.DatasheetError, match="no attempts' folder at"):
+        datasheet.read_candidates(str(tmp_path / "absent"), data["entries"], CORNERS, data["design"])
+
+
+def test_the_front_is_read_by_floor(tmp_path):
+    front = datasheet.read_front(FRONT)
+    assert [p["worst_floor_hz"] for p in front] == [4410.0, 5120.0, 6730.0, 9050.0]
+    assert [p["pick"] for p in front] == [True, False, False, False]
+    # only the columns it needs: no corners, the pick as "pick", none picked
+    path = tmp_path / "front.csv"
+    path.write_text("tie,wn,fn,ln,wp,fp,lp,worst_floor_hz,least_a2pct_mv,pick\n"
+                    "source,1,1,4,2,2,4,900,11,0\nsource,1,1,4,2,2,4,800,10.5,0\n")
+    front = datasheet.read_front(str(path))
+    assert [(p["worst_floor_hz"], p["floor_corner"], p["pick"]) for p in front] == [(800.0, "", False),
+                                                                                   (900.0, "", False)]
+
+
+FRONT_LINE = "well_knee,0.42,1,20,4,4,20,4410,fs_85c,10.95,ss_m20c,9.5,1"
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t.replace(",worst_floor_hz,", ",floor_hz,"), "no column worst_floor_hz"),
+    (lambda t: t.replace(",picked", ",chosen"), "0 columns of pick or picked, not one"),
+    (lambda t: t.replace(",picked", ",pick").replace("a2pct_margin_pct", "picked"),
+     "2 columns of pick or picked, not one"),
+    (lambda t: t.replace(FRONT_LINE, FRONT_LINE.replace(",4410,", ",44l0,")), "design 1, worst_floor_hz"),
+    (lambda t: t.replace(FRONT_LINE, FRONT_LINE.replace(",4410,", ",0,")), "not above zero"),
+    (lambda t: t.replace(FRONT_LINE, FRONT_LINE.replace(",10.95,", ",nan,")), "least_a2pct_mv"),
+    (lambda t: t.replace(FRONT_LINE, FRONT_LINE.replace("well_knee", "floating_well")), "tie 'floating_well' is none of"),
+    (lambda t: t.replace(FRONT_LINE, FRONT_LINE.replace(",4,4,20,", ",4,1.5,20,")), "not whole numbers"),
+    (lambda t: t.replace(FRONT_LINE, FRONT_LINE[:-2]), "design 1: not 13 cells"),
+    (lambda t: t.replace(FRONT_LINE, FRONT_LINE[:-1] + "yes"), "picked 'yes' is neither 0 nor 1"),
+    (lambda t: t.replace(",12.6,tt_m20c,26,0", ",12.6,tt_m20c,26,1"), "2 designs picked, not one"),
+])
+def test_a_garbled_front_fails(tmp_path, edit, says):
+    path = tmp_path / "front.csv"
+    with open(FRONT, encoding="utf-8") as stream:
+        text = stream.read()
+    assert FRONT_LINE in text
+    path.write_text(edit(text))
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(says)):
+        datasheet.read_front(str(path))
+
+
+def test_a_missing_front_stops_the_datasheet_and_writes_nothing(tmp_path, capsys, monkeypatch):
+    assert SIZING_FRONT == os.path.join(ROOT, "docs", "attempts", "sizing_default", "front.csv")
+    monkeypatch.setattr(datasheet, "FRONT", os.path.join(ROOT, "docs", "attempts", "sizing_absent", "front.csv"))
+    out = tmp_path / "docs" / "datasheet.md"
+    assert datasheet.main([str(run_copy(tmp_path)), "--out", str(out)]) == 2
+    err = capsys.readouterr().err
+    assert "stopped, nothing written: no sizing front at docs/attempts/sizing_absent/front.csv" in err
+    assert not out.exists() and not (tmp_path / "docs" / "datasheet").exists()

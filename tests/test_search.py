@@ -122,24 +122,24 @@ def scored(name, figs, area_um2=1000.0):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_more_rows_met_beats_a_larger_least_margin_in_both_orders(order):
-    # x misses the floor by a hair (201 Hz) and meets the rest by a wide margin; y misses the floor by a
-    # decade and row 3 too, with a smaller least margin on what it meets.
-    x = scored("x", figures(fc_floor=201.0, fc_top=200e3, a2=30e-3, dldr=50.0))
-    y = scored("y", figures(fc_floor=2000.0, a2=9e-3))
-    assert x[2][0] == 4 and y[2][0] == 3
+def test_with_none_qualifying_more_rows_met_beats_a_larger_least_margin_in_both_orders(order):
+    # None has the top's 10% (22 kHz). x misses the floor by a hair (201 Hz) and meets the rest by a wide
+    # margin; y misses the floor by a decade and row 3 too, with a smaller least margin on what it meets.
+    x = scored("x", figures(fc_floor=201.0, fc_top=21e3, a2=30e-3, dldr=50.0))
+    y = scored("y", figures(fc_floor=2000.0, a2=9e-3, fc_top=21e3))
+    assert x[2][:2] == (0, 4) and y[2][:2] == (0, 3)
     assert sizing.pick_best([x, y][::order])[0]["name"] == "x"
     # z meets every row by a small margin; it beats x, which has far larger margins but misses one row.
     z = scored("z", figures(fc_floor=199.0, fc_top=20.5e3, a2=10.1e-3, dldr=38.1))
-    assert z[2][0] == 5
+    assert z[2][:2] == (0, 5)
     assert sizing.pick_best([x, z][::order])[0]["name"] == "z"
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_equal_rows_met_then_the_larger_least_margin_in_both_orders(order):
-    wide = scored("wide", figures(fc_floor=400.0, a2=12e-3))     # floor 0.301 decades short
-    narrow = scored("narrow", figures(fc_floor=800.0, a2=30e-3))  # floor 0.602 decades short
-    assert wide[2][0] == narrow[2][0] == 4
+def test_with_none_qualifying_equal_rows_met_then_the_larger_least_margin_in_both_orders(order):
+    wide = scored("wide", figures(fc_floor=400.0, a2=10.5e-3))                 # floor 0.301 decades short
+    narrow = scored("narrow", figures(fc_floor=800.0, a2=30e-3, fc_top=21e3))  # floor 0.602 decades short
+    assert wide[2][:2] == narrow[2][:2] == (0, 4)
     assert sizing.pick_best([wide, narrow][::order])[0]["name"] == "wide"
 
 
@@ -150,6 +150,8 @@ def test_margins_are_printed_in_each_rows_unit():
     assert "a2pct    +6.021 dB" in lines      # 20 log10(20/10)
     assert "dr       +3.000 dB" in lines
     assert "area     x2.000" in lines
+    assert "[-0.301 decades]  out of reach" in lines
+    assert "[+0.301 decades]  needs +0.749 dB" in lines and "needs +1.479 dB" in lines
 
 
 def test_the_study_draws_fingers_as_parallel_fingers():

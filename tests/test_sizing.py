@@ -44,7 +44,8 @@ def test_margins_take_the_worst_corner_in_both_orders(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_best_design_is_the_largest_worst_margin_in_both_orders(order):
+def test_with_none_qualifying_the_best_design_is_the_largest_worst_margin_in_both_orders(order):
+    # rows the sizing does not compute bind at their limits alone
     score = sizing.score_of
     scored = [({"name": "x"}, [], score({"a": -0.2, "b": 0.5})), ({"name": "y"}, [], score({"a": 0.1, "b": 0.2}))]
     assert sizing.pick_best(scored[::order])[0]["name"] == "y"
@@ -52,11 +53,11 @@ def test_best_design_is_the_largest_worst_margin_in_both_orders(order):
     scored = [({"name": "x"}, [], score({"a": -0.5, "b": -0.1, "c": 0.3})),
               ({"name": "y"}, [], score({"a": -0.5, "b": -0.05, "c": 0.1}))]
     assert sizing.pick_best(scored[::order])[0]["name"] == "y"
-    # More rows met wins over a slightly larger worst margin of a row out of reach.
-    scored = [({"name": "x"}, [], score({"floor": -0.48, "top": -0.07})),
-              ({"name": "y"}, [], score({"floor": -0.49, "top": 0.02}))]
+    # More rows met wins over a slightly larger margin of the row out of reach; neither top has its 10%.
+    scored = [({"name": "x"}, [], score({"fc_floor": -0.48, "fc_top": -0.07})),
+              ({"name": "y"}, [], score({"fc_floor": -0.49, "fc_top": 0.02}))]
     assert sizing.pick_best(scored[::order])[0]["name"] == "y"
-    assert sizing.score_of({"a": 0.3, "b": -0.1, "c": 0.0}) == (2, -0.1, 0.0, 0.3)
+    assert sizing.score_of({"a": 0.3, "b": -0.1, "c": 0.0}) == (0, 2, -0.1, 0.0, 0.3)
     with pytest.raises(sizing.SizingError):
         sizing.pick_best([])
 
@@ -66,13 +67,13 @@ def test_a_margin_just_past_a_limit_is_a_miss_in_the_score():
     top, linear, noise = (spec.row(name).limit for name in ("tuning_top", "linear_input", "noise_1khz"))
     band = (spec.row("tuning_floor").limit, top)
     met = sizing.margins([figure("a", fc_top=top, a2=linear * 1e-3)], band, 38.0, 1000.0)
-    assert sizing.score_of(met)[0] == 5
+    assert sizing.rows_met(met) == 5 and sizing.score_of(met)[:2] == (0, 5)  # met, short of the margins
     just_past = sizing.margins([figure("a", fc_top=top - 0.01)], band, 38.0, 1000.0)
-    assert sizing.score_of(just_past)[0] == 4
+    assert sizing.rows_met(just_past) == 4 and sizing.score_of(just_past)[:2] == (0, 4)
     just_past = sizing.margins([figure("a", a2=(linear - 1e-5) * 1e-3)], band, 38.0, 1000.0)
-    assert sizing.score_of(just_past)[0] == 4
-    assert sizing.score_of({"noise_1khz": math.log10(noise / (noise + 1e-5))})[0] == 0
-    assert sizing.score_of({"noise_1khz": math.log10(noise / noise)})[0] == 1
+    assert sizing.rows_met(just_past) == 4
+    assert sizing.rows_met({"noise": math.log10(noise / (noise + 1e-5))}) == 0
+    assert sizing.rows_met({"noise": math.log10(noise / noise)}) == 1
 
 
 @pytest.mark.ngspice

@@ -13,6 +13,7 @@ The ngspice tests characterise into a tmp folder and bisect the span on the
 schematic's own netlist (xschem, as `make netlist` writes it).
 """
 
+import dataclasses
 import math
 import os
 import re
@@ -21,7 +22,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from peak_range import characterise, physics, sizing, tune
+from peak_range import characterise, laws, physics, sizing, spice, tune
 from peak_range.layout import primitives
 
 BANK = "tests/cases/bank_100.txt"
@@ -374,7 +375,6 @@ def test_bench_main_fails_on_a_corner_that_compares_nothing(monkeypatch, capsys)
 def test_ctot_against_a_hand_sum_of_the_table_values():
     # tt_27c, device_caps.csv: nfet 1/1 cgg 2.968e-15 cdd 1.65742e-18, pfet 1/1 cgg 2.1742e-15 cdd 1.99275e-19;
     # the MiM 22.215 um square at typ 1.00038645e-12 F. Sum 1.005530506695e-12 F.
-    import dataclasses
     assert primitives.mim_capacitance_f(CI_UM, CI_UM, characterise.PASSIVE["tt_27c"]) == pytest.approx(
         1.00038645e-12, rel=1e-9, abs=0)
     law = law_table(ut_of("tt_27c"))
@@ -387,14 +387,118 @@ def test_ctot_against_a_hand_sum_of_the_table_values():
     assert r.fc_top_hz == pytest.approx(law_fc_hz(1.0, "tt_27c") * ctot_f("tt_27c") / hand_f, rel=1e-5, abs=0)
 
 
-@pytest.mark.parametrize("tie", ["source", "fixed_well", "centred"])
+@pytest.mark.parametrize("tie", laws.TIES)
 def test_the_decks_rails_are_the_ties(tie):
-    from peak_range import laws
     lines = tune.rail_lines(tie)
     for span_v in (0.1, 0.37, 0.9):
         rails = laws.rails(tie, span_v, 1.0)
-        for name, (a, b) in lines.items():
-            assert a + b * span_v == pytest.approx(getattr(rails, name), rel=0, abs=1e-15)
+        for name, (a, b, c) in lines.items():
+            bent = c * max(span_v - laws.KNEE_SPAN_V, 0.0)
+            assert a + b * span_v + bent == pytest.approx(getattr(rails, name), rel=0, abs=1e-15)
+
+
+def deck_rails(tie: str) -> dict[str, str]:
+    """The rails' expressions in the bisection deck as rendered: {rail: text after `alter vRAIL dc =`}."""
+    deck = tune.bisection_deck("m", "n", tie, "tt_27c", "tt", 27.0, 0.2, 1.0, [(1, 200.0)])
+    found = {}
+    for name in ("vn", "vp", "vnw"):
+        texts = set(re.findall(rf"^\s*alter v{name} dc = (.+)$", deck, re.M))
+        assert len(texts) == 1, (name, texts)
+        found[name] = texts.pop()
+    return found
+
+
+def evaluate(text: str, span_v: float) -> float:
+    """A rail's expression at a span: numbers, span, + - * and parentheses, and ngspice's gt (1 or 0)."""
+    assert re.fullmatch(r"[0-9eE.+\-*() ]*", text.replace("span", "").replace(" gt ", " ")), text
+    return float(eval(text.replace(" gt ", " > "), {"__builtins__": {}}, {"span": span_v}))
+
+
+@pytest.mark.parametrize("tie", laws.TIES)
+def test_the_rendered_rails_are_the_laws_at_200_spans(tie):
+    found = deck_rails(tie)
+    if tie == "well_knee":
+        assert f"(span gt {laws.KNEE_SPAN_V!r})" in found["vnw"]
+    for span_v in np.linspace(0.01, 1.0, 200):
+        rails = laws.rails(tie, float(span_v), 1.0)
+        for name, text in found.items():
+            assert evaluate(text, float(span_v)) == pytest.approx(getattr(rails, name), rel=0, abs=1e-12), \
+                (name, span_v)
+
+
+@pytest.mark.ngspice
+def test_ngspice_reads_the_knees_rails_as_written(tmp_path):
+    # ngspice's own reading of the rendered expressions, on both sides of the knee and at its corner
+    found = deck_rails("well_knee")
+    spans_v = (0.4, laws.KNEE_SPAN_V, 0.8, 1.0)
+    steps = "\n".join(f"""let span = {span_v!r}
+alter vvn dc = {found['vn']}
+alter vvp dc = {found['vp']}
+alter vvnw dc = {found['vnw']}
+op
+let vnw_{k} = v(vnw)
+print vnw_{k}
+let vp_{k} = v(vp)
+print vp_{k}
+destroy
+setplot const""" for k, span_v in enumerate(spans_v))
+    deck = f"""* the tuning deck's rails alone
+vvn vn 0 dc 0
+vvp vp 0 dc 1
+vvnw vnw 0 dc 1
+rvn vn 0 1k
+rvp vp 0 1k
+rvnw vnw 0 1k
+.control
+set num_threads=1
+set numdgt=15
+setplot const
+{steps}
+.endc
+.end
+"""
+    run = spice.run(deck, str(tmp_path), "rails")
+    for k, span_v in enumerate(spans_v):
+        rails = laws.rails("well_knee", span_v, 1.0)
+        assert run.value(f"vnw_{k}") == pytest.approx(rails.vnw, rel=0, abs=1e-12), span_v
+        assert run.value(f"vp_{k}") == pytest.approx(rails.vp, rel=0, abs=1e-12), span_v
+
+
+def bent_well(kink_v: float, power: float = 1.0):
+    """laws.rails with the knee's well bent at another span, or curved past it."""
+    rails = laws.rails
+
+    def bent(tie, span_v, vdd_v=1.0):
+        r = rails(tie, span_v, vdd_v)
+        if tie != "well_knee" or span_v <= kink_v:
+            return dataclasses.replace(r, vnw=vdd_v)
+        return dataclasses.replace(r, vnw=vdd_v - 0.6 * (span_v - kink_v) ** power)
+    return bent
+
+
+@pytest.mark.parametrize("kink_v,power", [(0.56, 1.0), (0.54, 1.0), (0.55, 1.01), (0.55 + 1e-11, 1.0)])
+def test_rails_of_another_shape_are_refused(monkeypatch, kink_v, power):
+    # past the knee's own span either way, bent at it and curved, or bent 1e-11 V late (6e-12 V off, past 1e-12 V)
+    monkeypatch.setattr(laws, "rails", bent_well(kink_v, power))
+    with pytest.raises(tune.TuneError, match="vnw is neither linear in the span nor bent once"):
+        tune.rail_lines("well_knee")
+    with pytest.raises(tune.TuneError, match="neither linear"):
+        tune.bisection_deck("m", "n", "well_knee", "tt_27c", "tt", 27.0, 0.2, 1.0, [(1, 200.0)])
+
+
+@pytest.mark.parametrize("kink_v", [laws.KNEE_SPAN_V, laws.KNEE_SPAN_V + 1e-13])
+def test_the_knees_own_shape_is_taken(monkeypatch, kink_v):
+    # bent 1e-13 V late is 6e-14 V off, inside 1e-12 V
+    monkeypatch.setattr(laws, "rails", bent_well(kink_v))
+    assert tune.rail_lines("well_knee")["vnw"] == pytest.approx((1.0, 0.0, -0.6), rel=0, abs=1e-12)
+
+
+def test_a_tie_with_the_substrate_off_0_v_is_refused(monkeypatch):
+    rails = laws.rails
+    monkeypatch.setattr(laws, "rails", lambda tie, span_v, vdd_v=1.0: dataclasses.replace(rails(tie, span_v, vdd_v),
+                                                                                         vsub=0.1))
+    with pytest.raises(tune.TuneError, match="puts VSUB off 0 V"):
+        tune.rail_lines("fixed_well")
 
 
 def test_the_deck_runs_one_thread_with_gmin_and_plain_names():

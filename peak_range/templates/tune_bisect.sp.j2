@@ -12,11 +12,12 @@ vvp vp 0 dc {{ rails_hi.vp }}
 vvnw vnw 0 dc {{ rails_hi.vnw }}
 x1 out out vp vn vnw 0 gmc_integrator
 iac 0 out dc 0 ac 1
-{#- fc at the span held in the vector `span`; leaves it in `fc_now`. Every rail is a + b span (tune.rail_lines). #}
+{#- fc at the span held in the vector `span`; leaves it in `fc_now`. Each rail is linear in the span, or bent
+    once at the well knee (tune.rail_expression). #}
 {%- macro fc_at() %}
-alter vvn dc = {{ rail.vn[0] }} + {{ rail.vn[1] }} * span
-alter vvp dc = {{ rail.vp[0] }} + {{ rail.vp[1] }} * span
-alter vvnw dc = {{ rail.vnw[0] }} + {{ rail.vnw[1] }} * span
+alter vvn dc = {{ rail.vn }}
+alter vvp dc = {{ rail.vp }}
+alter vvnw dc = {{ rail.vnw }}
 ac dec {{ points_per_decade }} 1m {{ f_stop_hz }}
 let mag = abs(v(out))
 let ref = mag[0]
