@@ -42,10 +42,10 @@ size: install
 	$(PYTHON) -m peak_range.cli size --jobs $(JOBS) --out docs/attempts/sizing_default/design.json \
 	  --front docs/attempts/sizing_default/front.csv > docs/attempts/sizing_default/size_output.txt
 
-# The study: the body-tie attempts (docs/attempts/tie_*) and the row-3 attempts (docs/attempts/row3_*).
+# The study: the body-tie attempts (docs/attempts/tie_*), the row-3 attempts (docs/attempts/row3_*) and the block.
 ATTEMPTS := docs/attempts/sizing_default docs/attempts/tie_source docs/attempts/tie_fixed_well docs/attempts/tie_centred \
   docs/attempts/row3_equal_inversion docs/attempts/row3_long_mn_short_mp docs/attempts/row3_wide_mp \
-  docs/attempts/row3_centred
+  docs/attempts/row3_centred docs/attempts/pick_knee_mp16_x2
 
 # The study's table and each attempt's report, from the committed records and measurements.
 study: install

@@ -25,6 +25,11 @@ measured by `signoff sim` with that row's bench. For each attempt folder
 6. prints each row of SUMMARY_ROWS: its worst figure, the corner, and met or
    missed against the specification's limit.
 
+`--pick ATTEMPT_DIR [...]` measures nothing: it reads the attempts' committed
+measured_BENCH.csv files and prints the pick for a row out of reach: among
+the attempts that meet every binding row they measured, the one with the
+least worst figure on the out-of-reach row.
+
 The project's own design record, schematic and signoff files are never
 touched. The attempt's earlier outputs are removed before its make step, so
 that its files are always of one run. A failed step stops with its reason
@@ -41,8 +46,9 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 
-from peak_range import spec
+from peak_range import picks, spec
 from peak_range.layout import gmc_integrator as block
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -498,14 +504,127 @@ def summary(name: str, measured: dict[str, dict[str, dict[str, float]]], rows: d
     return "\n".join(lines)
 
 
+# --- the pick with a row out of reach ---------------------------------------------------------
+
+@dataclass(frozen=True)
+class Judged:
+    """One attempt's measurement against the pick rule."""
+    attempt: str
+    missed: tuple          # the binding rows missed at a corner measured
+    least_margin: float    # over the binding rows: (worst - limit)/limit for a min row, (limit - worst)/limit for a max
+    least_margin_row: str
+    reach_worst: float     # the out-of-reach row's worst figure
+    reach_corner: str
+
+    @property
+    def met(self) -> bool:
+        return not self.missed
+
+
+def binding_rows(table: dict[str, spec.Row] | None = None) -> list[spec.Row]:
+    """The rows the pick must keep on the attempts' measurements: neither stretch nor out of reach, of a bench
+    that attempt_sim runs. The others (the sine bench's, the area) are judged by signoff on the block itself."""
+    table = spec.rows() if table is None else table
+    return [row for row in table.values() if not row.stretch and not row.out_of_reach
+            and row.figure.partition(".")[0] in BENCHES]
+
+
+def reach_row(table: dict[str, spec.Row] | None = None) -> spec.Row:
+    """The one row the specification names out of reach, whose worst figure the pick makes least."""
+    table = spec.rows() if table is None else table
+    found = [row for row in table.values() if row.out_of_reach]
+    if len(found) != 1:
+        raise AttemptSimError(f"the pick needs one row out of reach; the specification names {len(found)}")
+    if found[0].figure.partition(".")[0] not in BENCHES:
+        raise AttemptSimError(f"row {found[0].name}'s figure {found[0].figure} is not measured by "
+                              f"{', '.join(BENCHES)}")
+    return found[0]
+
+
+def worst_figure(row: spec.Row, measured: dict[str, dict[str, dict[str, float]]], name: str) -> tuple[float, str]:
+    """A row's worst figure over the corners measured that it holds at, and that corner: the least of a min row,
+    the greatest of a max row."""
+    bench, _, figure = row.figure.partition(".")
+    by_corner = {corner: found.get(figure) for corner, found in measured.get(bench, {}).items()
+                 if corner in row.corners}
+    if not by_corner or None in by_corner.values():
+        raise AttemptSimError(f"{name}: no {row.figure} at every corner measured, for row {row.name}")
+    choose = picks.least if row.sense == "min" else picks.greatest
+    corner = choose(by_corner, key=by_corner.get, what=f"{name}'s {row.figure}")
+    return by_corner[corner], corner
+
+
+def margin(row: spec.Row, value: float) -> float:
+    """How far a figure lies inside its row's limit, as a fraction of the limit; negative past it."""
+    if not row.limit > 0:
+        raise AttemptSimError(f"row {row.name}: a margin needs a positive limit, not {row.limit:g}")
+    return (value - row.limit) / row.limit if row.sense == "min" else (row.limit - value) / row.limit
+
+
+def read_attempt(attempt: str, corners: list[str]) -> dict[str, dict[str, dict[str, float]]]:
+    """An attempt's committed measured_BENCH.csv files, each with every corner its bench runs at."""
+    return {bench: read_measured(os.path.join(attempt, f"measured_{bench}.csv"), bench,
+                                 bench_corners(bench, corners)) for bench in BENCHES}
+
+
+def judge(attempt: str, table: dict[str, spec.Row] | None = None, corners: list[str] | None = None) -> Judged:
+    """An attempt's measured figures against the binding rows and the out-of-reach row. A missing or garbled
+    csv, or one short of a corner, fails."""
+    table = spec.rows() if table is None else table
+    corners = [c.name for c in spec.corners()] if corners is None else corners
+    measured = read_attempt(attempt, corners)
+    rows = binding_rows(table)
+    if not rows:
+        raise AttemptSimError("the specification has no binding row that the benches measure")
+    missed, margins = [], []
+    for row in rows:
+        value, _ = worst_figure(row, measured, attempt)
+        if not row.met(value):
+            missed.append(row.name)
+        margins.append((margin(row, value), row.name))
+    least, least_row = picks.least(margins, key=lambda m: m[0], name=lambda m: m[1], what="margin")
+    reach_worst, reach_corner = worst_figure(reach_row(table), measured, attempt)
+    return Judged(attempt, tuple(missed), least, least_row, reach_worst, reach_corner)
+
+
+def pick(attempts: list[str], table: dict[str, spec.Row] | None = None,
+         corners: list[str] | None = None) -> tuple[str, list[Judged]]:
+    """The pick for a row out of reach: among the attempts whose measured figures meet every binding row, the
+    least worst figure on the out-of-reach row; equal figures go to the larger least margin, then to the first
+    listed. Returns the attempt and every attempt's judgement. An attempt that cannot be read fails the pick,
+    and so does a list in which none qualifies."""
+    judged = [judge(attempt, table, corners) for attempt in attempts]
+    qualified = [j for j in judged if j.met]
+    if not qualified:
+        raise AttemptSimError(f"none of the {len(judged)} attempts meets every binding row")
+    best = picks.least(qualified, key=lambda j: (j.reach_worst, -j.least_margin), name=lambda j: j.attempt,
+                       what="the out-of-reach figure and least margin")
+    return best.attempt, judged
+
+
+def judged_line(j: Judged, row: spec.Row) -> str:
+    name = os.path.basename(os.path.normpath(j.attempt))
+    rows = "every binding row met" if j.met else f"missed {', '.join(j.missed)}"
+    return (f"{name}: {rows}; least margin {j.least_margin:+.4f} of the limit ({j.least_margin_row}); "
+            f"{row.name} worst {j.reach_worst:.6g} {row.unit} at {j.reach_corner}")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m peak_range.attempt_sim",
                                      description="Measure attempts with signoff's ac, dc and noise benches on "
                                                  "their extracted layouts, each in a scratch copy under "
                                                  "build/attempt_sim/.")
     parser.add_argument("attempts", nargs="+", metavar="ATTEMPT_DIR")
+    parser.add_argument("--pick", action="store_true",
+                        help="measure nothing: print the pick from the attempts' committed measurements")
     args = parser.parse_args(argv)
     try:
+        if args.pick:
+            best, judged = pick(args.attempts)
+            for j in judged:
+                print(judged_line(j, reach_row()))
+            print(f"pick: {best}")
+            return 0
         corners = [c.name for c in spec.corners()]
         for attempt in args.attempts:
             if not os.path.isdir(attempt):
@@ -513,7 +632,7 @@ def main(argv: list[str] | None = None) -> int:
         for attempt in args.attempts:
             measured = measure(attempt, corners)
             print(summary(os.path.basename(os.path.normpath(attempt)), measured))
-    except (AttemptSimError, spec.SpecError, OSError) as why:
+    except (AttemptSimError, spec.SpecError, picks.PickError, OSError) as why:
         print(f"attempt_sim: {why}", file=sys.stderr)
         return 1
     return 0

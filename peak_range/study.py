@@ -336,7 +336,7 @@ def measured_score(rows: list[dict]) -> tuple:
 
 
 def best_attempt(attempts: list[str]) -> str:
-    """The attempt whose measurement meets the most rows, then has the largest least margin: the block."""
+    """The study's attempt whose measurement meets the most rows, then has the largest least margin."""
     scored = [(attempt, measured_score(read_measured(attempt))) for attempt in attempts]
     return picks.greatest(scored, key=lambda item: item[1], name=lambda item: item[0], what="the measured score")[0]
 

@@ -1,16 +1,18 @@
 """peak_range.attempt_sim: the schematic's sizes, the readers of signoff's command.log and output for the ac,
-dc and noise benches, measured_BENCH.csv, the summary's worst picks, the committed floor attempts. No signoff
-run here: measure() runs with the make and signoff steps stood in for, and the real runs are recorded in
-docs/attempts/."""
+dc and noise benches, measured_BENCH.csv, the summary's worst picks, the committed floor attempts, the pick with
+a row out of reach on made-up attempts and on the committed pick attempts. No signoff run here: measure() runs
+with the make and signoff steps stood in for, and the real runs are recorded in docs/attempts/."""
 
 import csv
+import dataclasses
 import glob
+import json
 import os
 import re
 
 import pytest
 
-from peak_range import attempt_sim
+from peak_range import attempt_sim, spec
 
 # A hand-made schematic in xschem's form: two pins, the pair and the MiM, attributes over several lines.
 SCHEMATIC = """v {xschem version=3.4.5 file_version=1.2
@@ -530,3 +532,168 @@ def test_a_failed_signoff_sim_with_no_row_missed_stops(tmp_path, monkeypatch):
             "row missed; its output is in ../attempt/signoff_sim_noise.txt")):
         attempt_sim.measure(attempt, CORNERS)
     assert not glob.glob(os.path.join(attempt, "measured_*.csv"))
+
+
+# ---- The pick with a row out of reach ---------------------------------------------------------
+
+# comfortably inside every binding row at every corner; the floor is the out-of-reach figure
+BASE = {"ac": {"fc_top_hz": 30e3, "fc_floor_hz": 1000.0, "floor_span_v": 0.3, "fc_error_pct": 5.0},
+        "dc": {"a2pct_mv": 12.0, "uniform_2pct_rms_mv": 7.0, "normal_2pct_rms_mv": 5.0, "span_1khz_v": 0.6},
+        "noise": {"vn_rms_uv": 50.0, "error_db": 0.5, "span_1khz_v": 0.6, "fc_used_hz": 1000.0, "tool_rms_uv": 48.0}}
+BINDING = {"tuning_top": ("ac", "fc_top_hz"), "linear_input": ("dc", "a2pct_mv"),
+           "noise_1khz": ("noise", "vn_rms_uv"), "fc_prediction": ("ac", "fc_error_pct"),
+           "noise_prediction": ("noise", "error_db")}
+
+
+def attempt(folder, name, changes=(), reverse=False, skip=()):
+    """A made-up attempt: BASE at every corner, then (bench, corner, figure, value) changes; its csv lines in the
+    specification's corner order, or reversed."""
+    path = folder / name
+    path.mkdir()
+    for bench in attempt_sim.BENCHES:
+        if bench in skip:
+            continue
+        corners = attempt_sim.bench_corners(bench, CORNERS)
+        figures = {corner: dict(BASE[bench]) for corner in (corners[::-1] if reverse else corners)}
+        for at_bench, corner, figure, value in changes:
+            if at_bench == bench:
+                figures[corner][figure] = value
+        # every digit, so that 1e-9 past a limit is not rounded onto it
+        lines = ["# made up", ",".join(("corner",) + attempt_sim.FIGURES[bench])]
+        lines += [",".join([corner] + [repr(float(row[f])) for f in attempt_sim.FIGURES[bench]])
+                  for corner, row in figures.items()]
+        (path / f"measured_{bench}.csv").write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def picked(attempts, order):
+    return os.path.basename(attempt_sim.pick(attempts[::order])[0])
+
+
+def test_the_binding_rows_and_the_row_out_of_reach_are_the_specifications():
+    # dldr_sine and area bind too, judged by signoff on the block itself; the stretch rows gate nothing
+    assert [row.name for row in attempt_sim.binding_rows()] == ["tuning_top", "noise_1khz", "linear_input",
+                                                                "fc_prediction", "noise_prediction"]
+    assert sorted(BINDING) == sorted(row.name for row in attempt_sim.binding_rows())
+    assert attempt_sim.reach_row().name == "tuning_floor"
+    assert attempt_sim.reach_row().figure == "ac.fc_floor_hz"
+
+
+def test_a_specification_the_pick_cannot_use_fails(tmp_path):
+    good = attempt(tmp_path, "good")
+    table = spec.rows()
+    rows = {name: table[name] for name in ("tuning_top", "tuning_floor")}
+    assert attempt_sim.pick([good], rows)[0] == good
+    none = {"tuning_top": table["tuning_top"]}
+    two = dict(rows, second=dataclasses.replace(table["tuning_floor"], name="second"))
+    for reach in (none, two):
+        with pytest.raises(attempt_sim.AttemptSimError, match="needs one row out of reach; the specification names"):
+            attempt_sim.pick([good], reach)
+    with pytest.raises(attempt_sim.AttemptSimError, match="no binding row"):
+        attempt_sim.pick([good], {"tuning_floor": table["tuning_floor"]})
+    with pytest.raises(attempt_sim.AttemptSimError, match="a margin needs a positive limit"):
+        attempt_sim.pick([good], dict(rows, tuning_top=dataclasses.replace(table["tuning_top"], limit=0.0)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_pick_is_the_least_worst_floor_of_those_that_meet_every_row(tmp_path, order):
+    # low misses row 3 with the least floor; of the two that meet every row, 2500 Hz beats 4000 Hz
+    attempts = [attempt(tmp_path, "low", [("ac", "fs_85c", "fc_floor_hz", 900.0), ("dc", "fs_m20c", "a2pct_mv", 9.9)]),
+                attempt(tmp_path, "high", [("ac", "fs_85c", "fc_floor_hz", 4000.0)]),
+                attempt(tmp_path, "middle", [("ac", "ff_85c", "fc_floor_hz", 2500.0)])]
+    assert picked(attempts, order) == "middle"
+    judged = {os.path.basename(j.attempt): j for j in attempt_sim.pick(attempts)[1]}
+    assert judged["low"].missed == ("linear_input",)
+    assert (judged["high"].reach_worst, judged["high"].reach_corner) == (4000.0, "fs_85c")
+    assert (judged["middle"].reach_worst, judged["middle"].reach_corner) == (2500.0, "ff_85c")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_an_attempts_worst_is_its_greatest_floor_and_its_least_margin_in_either_corner_order(tmp_path, reverse):
+    # the worst corners listed first or last in the csv; a min row's worst is its least, a max row's its greatest
+    changes = [("ac", "tt_m20c", "fc_floor_hz", 3000.0), ("ac", "fs_85c", "fc_floor_hz", 2000.0),
+               ("ac", "tt_m20c", "fc_top_hz", 25e3), ("ac", "fs_85c", "fc_top_hz", 22e3),
+               ("ac", "ss_27c", "fc_error_pct", 18.0), ("dc", "ff_m20c", "a2pct_mv", 10.5)]
+    j = attempt_sim.judge(attempt(tmp_path, "a", changes, reverse=reverse))
+    assert (j.reach_worst, j.reach_corner) == (3000.0, "tt_m20c")
+    assert j.met
+    # margins: top 22/20 - 1 = 0.1, 2% input 10.5/10 - 1 = 0.05, fc error 1 - 18/20 = 0.1
+    assert (j.least_margin, j.least_margin_row) == (pytest.approx(0.05, rel=1e-12, abs=0), "linear_input")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_floors_go_to_the_larger_least_margin(tmp_path, order):
+    # both floors 3000 Hz at fs_85c; thin's least margin is 0.02 (2% input 10.2 mV), wide's 0.1 (top 22 kHz)
+    floor = [("ac", "fs_85c", "fc_floor_hz", 3000.0)]
+    attempts = [attempt(tmp_path, "thin", floor + [("dc", "fs_m20c", "a2pct_mv", 10.2)]),
+                attempt(tmp_path, "wide", floor + [("ac", "ss_m20c", "fc_top_hz", 22e3)])]
+    assert picked(attempts, order) == "wide"
+
+
+@pytest.mark.parametrize("row", sorted(BINDING))
+def test_a_figure_1e_9_past_its_limit_loses_the_pick_and_one_at_it_keeps_it(tmp_path, row):
+    limit = spec.row(row)
+    bench, figure = BINDING[row]
+    corner = "tt_27c"
+    past = limit.limit * (1 - 1e-9 if limit.sense == "min" else 1 + 1e-9)
+    floor = [("ac", "fs_85c", "fc_floor_hz", 2000.0)]
+    other = attempt(tmp_path, "other", [("ac", "fs_85c", "fc_floor_hz", 3000.0)])
+    at = attempt(tmp_path, "at", floor + [(bench, corner, figure, limit.limit)])
+    beyond = attempt(tmp_path, "beyond", floor + [(bench, corner, figure, past)])
+    assert picked([at, other], 1) == "at"
+    assert attempt_sim.judge(at).least_margin == 0.0
+    assert picked([beyond, other], 1) == "other"
+    assert attempt_sim.judge(beyond).missed == (row,)
+
+
+def test_an_attempt_short_of_a_csv_or_a_corner_fails_the_pick(tmp_path):
+    good = attempt(tmp_path, "good")
+    for bench in attempt_sim.BENCHES:
+        short = attempt(tmp_path, f"no_{bench}", skip=(bench,))
+        with pytest.raises(attempt_sim.AttemptSimError, match=f"no measurement at .*no_{bench}/measured_{bench}.csv"):
+            attempt_sim.pick([good, short])
+    cut = attempt(tmp_path, "cut")
+    path = os.path.join(cut, "measured_ac.csv")
+    with open(path, encoding="utf-8") as stream:
+        lines = [line for line in stream if not line.startswith("fs_85c,")]
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.writelines(lines)
+    with pytest.raises(attempt_sim.AttemptSimError, match="no corner for fs_85c"):
+        attempt_sim.pick([good, cut])
+    noise = attempt(tmp_path, "noise_only_at_ss", [("noise", "tt_27c", "vn_rms_uv", 50.0)])
+    path = os.path.join(noise, "measured_noise.csv")
+    with open(path, encoding="utf-8") as stream:
+        text = stream.read()
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.write(text.replace("\ntt_27c,", "\nss_27c,"))
+    with pytest.raises(attempt_sim.AttemptSimError, match="no corner for tt_27c"):
+        attempt_sim.pick([good, noise])
+
+
+def test_a_pick_with_none_qualifying_fails(tmp_path):
+    attempts = [attempt(tmp_path, "a", [("dc", "tt_m20c", "a2pct_mv", 9.0)]),
+                attempt(tmp_path, "b", [("ac", "ss_m20c", "fc_top_hz", 19e3)])]
+    with pytest.raises(attempt_sim.AttemptSimError, match="none of the 2 attempts meets every binding row"):
+        attempt_sim.pick(attempts)
+
+
+PICK_ATTEMPTS = sorted(glob.glob("docs/attempts/pick_*"))
+
+
+def test_the_committed_pick_attempts_pick_the_block(capsys):
+    assert len(PICK_ATTEMPTS) == 5
+    for order in (1, -1):
+        assert attempt_sim.pick(PICK_ATTEMPTS[::order])[0] == "docs/attempts/pick_knee_mp16_x2"
+    judged = {os.path.basename(j.attempt): j for j in attempt_sim.pick(PICK_ATTEMPTS)[1]}
+    # pick_knee_mp20_x2 has the least floor, 2965 Hz, and misses row 3 (9.45 mV at fs_m20c)
+    assert judged["pick_knee_mp20_x2"].missed == ("linear_input",)
+    assert judged["pick_knee_mp20_x2"].reach_worst == 2965.24
+    assert judged["pick_knee_mp16_x2"].met and judged["pick_knee_mp16_x2"].reach_worst == 4073.21
+    with open("docs/attempts/pick_knee_mp16_x2/design.json", encoding="utf-8") as stream:
+        picked_record = json.load(stream)
+    with open("design/gmc_integrator.json", encoding="utf-8") as stream:
+        block_record = json.load(stream)
+    for key in ("body_tie", "mn", "mp", "ci"):
+        assert picked_record[key] == block_record[key], key
+    assert attempt_sim.main(["--pick"] + PICK_ATTEMPTS) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "pick: docs/attempts/pick_knee_mp16_x2"

@@ -10,6 +10,7 @@ k), so the headroom is min(a, 1 - a) span/Ut and the floor span is
 = (k_low + k_high) span/(2 pi C).
 """
 
+import json
 import math
 import os
 import re
@@ -437,13 +438,28 @@ print junction_a
 
 
 @pytest.mark.ngspice
-def test_the_tool_stops_at_1_4_v_with_the_fixed_well(characterised):
-    # the well sits at vdd: a span past 1.0 V takes VP above it, and the tables stop at Vsb = -0.4 V
-    tool = benches.Tool("tt_27c", data_folder=os.path.dirname(characterised))
-    assert tool.prediction(1.4)["fc_hz"] > 0
-    assert tool.prediction(1.41) is None
-    with pytest.raises(sizing.SizingError, match="forward-biases MP's body"):
-        tool.at(1.41)
+@pytest.mark.parametrize("tie", ["fixed_well", "well_knee", "source", "centred"])
+def test_where_the_tools_tables_stop_for_each_tie(characterised, tmp_path, tie):
+    # The tables reach Vsb = -0.4 V. The fixed well sits at vdd, so VP passes it by 0.4 V at a span of 1.4 V.
+    # The knee forward-biases MP by 0.3 V at most, the source tie not at all, and the centred tie's bodies
+    # reach 0.4 V of forward bias at 1.8 V, the largest span: none of these stops.
+    with open(benches.DESIGN, encoding="utf-8") as stream:
+        record = json.load(stream)
+    assert record["body_tie"] == "well_knee"
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(dict(record, body_tie=tie)), encoding="utf-8")
+    tool = benches.Tool("tt_27c", design_path=str(path), data_folder=os.path.dirname(characterised))
+    if tie == "fixed_well":
+        assert tool.prediction(1.4)["fc_hz"] > 0
+        assert tool.prediction(1.41) is None
+        with pytest.raises(sizing.SizingError, match="forward-biases MP's body"):
+            tool.at(1.41)
+        return
+    for span_v in (1.0, 1.4, 1.41, 1.6, benches.SPAN_MAX_V):
+        assert tool.prediction(span_v)["fc_hz"] > 0, span_v
+    if tie == "well_knee":
+        assert max(laws.rails(tie, span_v).vp - laws.rails(tie, span_v).vnw
+                   for span_v in (1.0, 1.4, benches.SPAN_MAX_V)) == pytest.approx(laws.KNEE_DROP_V, abs=1e-12)
 
 
 # ---- The bench on the block's schematic (ngspice) --------------------------------------------
@@ -465,8 +481,10 @@ def test_the_ac_bench_launches_once_and_agrees_with_the_study(signoff_like, caps
                  "top_well_a", "cpu_s"):
         assert name in printed, name
     assert printed["fc_used_hz"] == pytest.approx(1e3, rel=5e-3, abs=0)
-    # A second simulation: the study's figure for the same design at 1.0 V (docs/attempts/row3_long_mn_short_mp).
-    measured = {r["corner"]: r for r in study.read_measured("docs/attempts/row3_long_mn_short_mp")}
+    # A second simulation: the study's figure for the same design on the same schematic at 1.0 V
+    # (docs/attempts/pick_knee_mp16_x2/measured.csv). Its signoff runs are on the extracted layout, whose
+    # parasitics read fc_top 5% lower.
+    measured = {r["corner"]: r for r in study.read_measured("docs/attempts/pick_knee_mp16_x2")}
     assert printed["fc_top_hz"] == pytest.approx(measured["tt_27c"]["fc_top_hz"], rel=0.02, abs=0)
     assert printed["floor_span_v"] == pytest.approx(measured["tt_27c"]["floor_span_v"], abs=2e-3)
 
@@ -474,13 +492,13 @@ def test_the_ac_bench_launches_once_and_agrees_with_the_study(signoff_like, caps
 @pytest.mark.ngspice
 def test_the_noise_bench_launches_once_and_prints_its_parts(signoff_like, capsys):
     printed = run_bench("noise", capsys)
-    # By hand, tt 27 C: kT = 1.380649e-23 x 300.15 K = 4.1441e-21 J. kappa 0.7125 is the mean of the design
-    # record's tt_27c kappa_n 0.7134 and kappa_p 0.7115. C 1.076 pF is the record's MiM, 1.0004 pF (ci.c_typ_f),
-    # and 76 fF of the two devices, read off the bench's own response as 1/(2 pi f |v|) at 100 kHz.
-    # kT/(2 kappa C) = 2.7028e-9 V^2; at fc_used_hz = 1000 the band is (2/pi)(atan 100 - atan 0.001) = 0.99300,
-    # so 2.6839e-9 V^2; with tool_flicker_uv 4.579 uV it is 52.0 uV. The bench reads 56.3: the kit's channel
-    # noise lies 19% above 2qI in power here (1.42 against 1.30 uV/rtHz at 100 Hz).
-    kappa, c_f = 0.7125, 1.076e-12
+    # By hand, tt 27 C: kT = 1.380649e-23 x 300.15 K = 4.1440e-21 J. kappa 0.6861 is the mean of the design
+    # record's tt_27c kappa_n 0.7081 and kappa_p 0.6641. C 1.235 pF is the record's MiM, 1.0004 pF (ci.c_typ_f),
+    # and 235 fF of the two devices, read off the bench's own response as 1/(2 pi f |v|) at 100 kHz.
+    # kT/(2 kappa C) = 2.4453e-9 V^2; at fc_used_hz = 1000 the band is (2/pi)(atan 100 - atan 0.001) = 0.99300,
+    # so 2.4282e-9 V^2; with tool_flicker_uv 4.493 uV it is 49.5 uV. The bench reads 52.5: the kit's channel
+    # noise lies 14% above 2qI in power here (1.33 against 1.24 uV/rtHz at 100 Hz).
+    kappa, c_f = 0.6861, 1.235e-12
     mag_100khz = np.loadtxt(signoff_like / "ac_khz.txt", skiprows=1)[160]
     assert mag_100khz[0] == pytest.approx(1e5, rel=1e-6, abs=0)
     assert 1 / (2 * math.pi * 1e5 * mag_100khz[1]) == pytest.approx(c_f, rel=0.01, abs=0)
@@ -488,7 +506,7 @@ def test_the_noise_bench_launches_once_and_prints_its_parts(signoff_like, capsys
     band = 2 / math.pi * (math.atan(1e5 / fc_hz) - math.atan(1.0 / fc_hz))
     shot_v2 = 1.380649e-23 * 300.15 / (2 * kappa * c_f) * band
     hand_uv = math.sqrt(shot_v2 + (printed["tool_flicker_uv"] * 1e-6) ** 2) * 1e6
-    assert hand_uv == pytest.approx(52.0, abs=0.1)
+    assert hand_uv == pytest.approx(49.5, abs=0.1)
     assert printed["vn_rms_uv"] == pytest.approx(hand_uv, rel=0.10, abs=0)
     parts = math.hypot(printed["tool_shot_uv"], printed["tool_flicker_uv"])
     assert printed["tool_rms_uv"] == pytest.approx(parts, rel=1e-4, abs=0)
@@ -543,7 +561,7 @@ def test_a_transfer_file_cut_short_or_garbled_fails(tmp_path):
 @pytest.mark.ngspice
 def test_the_dc_bench_launches_once_and_agrees_with_the_study(signoff_like, capsys):
     printed = run_bench("dc", capsys)
-    measured = {r["corner"]: r for r in study.read_measured("docs/attempts/row3_long_mn_short_mp")}
+    measured = {r["corner"]: r for r in study.read_measured("docs/attempts/pick_knee_mp16_x2")}
     assert printed["a2pct_mv"] == pytest.approx(measured["tt_27c"]["a2pct_mv"], rel=0.02, abs=0)
 
 

@@ -284,10 +284,15 @@ def test_the_best_attempt_is_the_least_worst_in_both_orders(data, order):
 
 
 def test_the_pins_follow_the_tie(data):
+    # the block's record ties the well at the knee; the same run with the fixed well's tie holds VNW at vdd
+    assert data["design"]["tie"] == "well_knee"
     pins = {row[0]: row for row in datasheet.pin_rows(data)}
     assert list(pins) == ["IN", "OUT", "VP", "VN", "VNW", "VSUB"]
-    assert (pins["VN"][-1], pins["VNW"][-1], pins["VSUB"][-1]) == ("0", "1.0 V", "0")
+    assert (pins["VN"][-1], pins["VNW"][-1], pins["VSUB"][-1]) == (
+        "0", "1.0 V up to a span of 0.55 V, then falling linearly to 0.7 V at a span of 1.0 V", "0")
     assert pins["VP"][-1].startswith("the rail span, from 0.19126 V")  # ff_m20c's floor_span_v, 0.191263 V
+    fixed = {row[0]: row for row in datasheet.pin_rows(with_tie(data, "fixed_well"))}
+    assert (fixed["VN"][-1], fixed["VNW"][-1], fixed["VSUB"][-1]) == ("0", "1.0 V", "0")
 
 
 def with_tie(data, tie, vdd_v=None):

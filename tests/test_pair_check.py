@@ -1,11 +1,11 @@
 """Second simulation of the characterisation: the pair's Isum and gm from the fits against ngspice.
 
 Runs ngspice (one launch a span, a fraction of a second each) at tt 27 C on
-the design record's pair. The 1.0 V and 0.5 V spans miss the 10% bar with
-the block of issue 10 (MN 0.42/20 um, MP 4/4 um x 2) and the fits of issue 12
-(each finger with its junctions): they stay here as listed misses
-(docs/misses.md), not swapped for passing spans. The 0.25 V span missed
-(10.7%) before the junctions were in the fits; it is met now (8.7%).
+the design record's pair. The 1.0 V span misses the 10% bar with the block
+(MN 0.42/20 um, MP 4/16 um x 2, well knee) and the fits with each finger's
+junctions: it stays here as a listed miss (docs/misses.md), not swapped for a
+passing span. The 0.5 V span missed with MP 4/4 um x 2 on the fixed well
+(gm 12.4% high); it is met with the block (gm 8.7%, Isum 5.4% high).
 """
 
 import json
@@ -18,10 +18,8 @@ from peak_range import pair_check, physics, tables
 pytestmark = pytest.mark.ngspice
 
 MISSES = {
-    0.5: "listed miss: at a 0.5 V span the fits give gm 12.4% high and Isum 8.0% high (design MN 0.42/20, "
-         "MP 4/4 um x 2, fixed well; the fits now hold each finger's junctions, which leak at Vds 0.5 V)",
     1.0: "listed miss: at a 1.0 V span the devices leave weak inversion; the exponential extrapolates Isum "
-         "8.6 times too high (design MN 0.42/20, MP 4/4 um x 2)",
+         "10.1 times and gm 21.6 times too high (design MN 0.42/20, MP 4/16 um x 2, well knee)",
 }
 
 
@@ -45,8 +43,8 @@ def test_a_doubled_i0_fails_the_check(results):
     # The check's prediction at 0.5 V (within 10% of ngspice above), made again from the table with
     # I0 doubled. Both devices doubled: Vo stays and both currents double, so Isum doubles exactly and
     # misses ngspice by at least 2 * 0.9 - 1 = 80%. MN's alone doubled: Vo falls by
-    # Ut ln 2/(kn + kp) and Ib rises by 2^(kp/(kn + kp)) = 1.3999 at kn 0.7708, kp 0.7268 (saturated
-    # law), a miss of at least 1.3999 * 0.9 - 1 = 26%.
+    # Ut ln 2/(kn + kp) and Ib rises by 2^(kp/(kn + kp)) = 1.4036 at kn 0.7741, kp 0.7413 (saturated
+    # law), a miss of at least 1.4036 * 0.9 - 1 = 26%.
     rows = tables.load_kappa_i0("data/kappa_i0.csv")
     with open("design/gmc_integrator.json", encoding="utf-8") as stream:
         design = json.load(stream)

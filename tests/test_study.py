@@ -106,13 +106,14 @@ def test_bad_design_record_fails_clearly(edit, message):
         gmc_integrator.check_design(d)
 
 
-def test_the_block_is_the_studys_winner():
-    d = record()
-    best = study.best_attempt(ATTEMPTS)
-    assert best == "docs/attempts/row3_long_mn_short_mp"
-    winner = study.read_record(best)
-    for key in ("body_tie", "mn", "mp", "ci", "generator"):
-        assert d[key] == winner[key]
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_studys_best_attempt_meets_the_most_rows(order):
+    # the study's own ranking on the schematic; the block is the pick of peak_range.attempt_sim on
+    # signoff's figures, and the two agree: both meet the top and row 3, and its floor misses least
+    assert study.best_attempt(ATTEMPTS[::order]) == "docs/attempts/pick_knee_mp16_x2"
+    # without the block, the sizing's own pick: it meets the same rows, and its floor misses more
+    without = [a for a in ATTEMPTS if not a.endswith("pick_knee_mp16_x2")]
+    assert study.best_attempt(without[::order]) == "docs/attempts/sizing_default"
 
 
 def copy_attempt(tmp_path):

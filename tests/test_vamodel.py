@@ -37,7 +37,7 @@ def test_parameters_at_tt_27c_by_hand(generated):
     p = generated[CORNER]
     fits = {(r["device"], float(r["vsb_v"])): r for r in table_rows("data/kappa_i0.csv")
             if r["corner"] == CORNER and float(r["vds_v"]) == 0.5
-            and (r["device"], r["w_um"], r["l_um"]) in (("nfet", "0.42", "20"), ("pfet", "4", "4"))}
+            and (r["device"], r["w_um"], r["l_um"]) in (("nfet", "0.42", "20"), ("pfet", "4", "16"))}
     for k, vsb in enumerate((0.0, 0.25, 0.5, 0.75, 1.0)):
         assert p[f"kappa_n_{k}"] == float(fits[("nfet", vsb)]["kappa"])
         assert p[f"i0_n_{k}_a"] == float(fits[("nfet", vsb)]["i0_a"])
@@ -46,10 +46,10 @@ def test_parameters_at_tt_27c_by_hand(generated):
     assert p["ut_v"] == 0.0258649
     assert p["vsb_step_v"] == 0.25
     assert p["squares_n"] == pytest.approx(0.42 / 20, rel=1e-12, abs=0)
-    assert p["squares_p"] == pytest.approx(2 * 4 / 4, rel=1e-12, abs=0)
+    assert p["squares_p"] == pytest.approx(2 * 4 / 16, rel=1e-12, abs=0)
     caps = {r["device"]: r for r in table_rows("data/device_caps.csv")
             if r["corner"] == CORNER and (r["device"], r["w_um"], r["l_um"]) in (("nfet", "0.42", "20"),
-                                                                               ("pfet", "4", "4"))}
+                                                                               ("pfet", "4", "16"))}
     # The combined library's cap_mim_m3_1 at tt's passive corner (typ): 2 fF/um2, dw 0.15 um.
     mim_f = 2e-15 * (22.215 + 0.15) * (22.215 + 0.15)
     assert p["c_out_f"] == pytest.approx(mim_f + float(caps["nfet"]["cdd_f"]) + 2 * float(caps["pfet"]["cdd_f"]),
@@ -57,7 +57,7 @@ def test_parameters_at_tt_27c_by_hand(generated):
     assert p["c_in_f"] == pytest.approx(float(caps["nfet"]["cgg_f"]) + 2 * float(caps["pfet"]["cgg_f"]),
                                         rel=1e-12, abs=0)
     noise = {r["device"]: r for r in table_rows("data/flicker.csv")
-             if r["corner"] == CORNER and (r["device"], r["l_um"]) in (("nfet", "20"), ("pfet", "4"))}
+             if r["corner"] == CORNER and (r["device"], r["l_um"]) in (("nfet", "20"), ("pfet", "16"))}
     # The 1 um, 0.1 nA run scaled as 1/W (all fingers) and I^2: kf = S(1 Hz) (1 um/W) / (0.1 nA)^2.
     assert p["kf_n_per_hz"] == pytest.approx(float(noise["nfet"]["flicker_a2_hz_at_1hz"]) / 0.42 / 1e-20,
                                              rel=1e-12, abs=0)
@@ -91,7 +91,7 @@ def test_a_missing_corner_fails():
         vamodel.corner_parameters(CORNER, design, without, caps, flicker)
     one_vsb_short = [r for r in kappa_rows if not (r["corner"] == CORNER and r["device"] == "pfet"
                                                    and r["vsb_v"] == 0.75)]
-    with pytest.raises(tables.TableError, match="no fit for tt_27c pfet W 4 L 4 .* Vsb 0.75 V"):
+    with pytest.raises(tables.TableError, match="no fit for tt_27c pfet W 4 L 16 .* Vsb 0.75 V"):
         vamodel.corner_parameters(CORNER, design, one_vsb_short, caps, flicker)
     with pytest.raises(tables.TableError, match="no device capacitances for tt_27c nfet"):
         vamodel.corner_parameters(CORNER, design, kappa_rows, {k: v for k, v in caps.items() if k[0] != CORNER},
@@ -195,20 +195,22 @@ def test_a_missing_osdi_is_named(tmp_path):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("tie,span_v", [("fixed_well", 0.25), ("fixed_well", 0.5), ("fixed_well", 0.375),
-                                        ("centred", 0.5)])
+                                        ("centred", 0.5), ("well_knee", 0.75)])
 def test_the_model_is_the_tools_law(osdi, tmp_path, tie, span_v):
     # The law with kappa and I0 read at each body's Vsb as pair_check.fitted reads them (linear in Vsb, ln I0
     # likewise): MP's Vsb = VNW - VP is a table point at 0.25 and 0.5 V, midway between two at 0.375 V; the
-    # centred tie lifts VN, so MN's body bias moves too.
+    # centred tie lifts VN, so MN's body bias moves too; past the knee the well falls to 0.8667 V, so MP's Vsb
+    # is 0.1167 V, between two points.
     p = vamodel.read_params(vamodel.PARAMS_CSV, CORNER)
     netlist = vamodel.model_netlist(str(tmp_path), p, osdi)
     head = tmp_path / "header.spice"
-    head.write_text(f".option gmin={spice.GMIN_S:g}\n.temp 27\n")
+    # reltol 1e-6: ngspice's default 1e-3 stopped Newton 2.3e-8 V short of Vo (centred, 0.5 V)
+    head.write_text(f".option gmin={spice.GMIN_S:g} reltol=1e-6\n.temp 27\n")
     got = vamodel.run_check_deck(str(tmp_path / "run"), str(head), netlist, {"s": span_v}, tie, CORNER)["s"]
     rows = tables.load_kappa_i0("data/kappa_i0.csv")
     r = laws.rails(tie, span_v)
     kn, i0n = pair_check.fitted(rows, CORNER, "nfet", 0.42, 20.0, r.vn - r.vsub)
-    kp, i0p = pair_check.fitted(rows, CORNER, "pfet", 4.0, 4.0, r.vnw - r.vp)
+    kp, i0p = pair_check.fitted(rows, CORNER, "pfet", 4.0, 16.0, r.vnw - r.vp)
     pair = laws.Pair(laws.Device(i0n, kn, p["squares_n"] * 1e-6, 1e-6), laws.Device(i0p, kp, p["squares_p"] * 1e-6, 1e-6))
     bias = laws.self_bias_point(pair, r, p["ut_v"])
     assert got["vo_v"] == pytest.approx(bias.vo_v, abs=1e-8)
@@ -260,25 +262,25 @@ def check_1khz(osdi, tmp_path_factory):
 @pytest.mark.ngspice
 def test_the_checks_transistor_side_is_the_studys(check_1khz):
     # A second simulation of the transistor netlist: the study's figures at tt_27c
-    # (docs/attempts/row3_long_mn_short_mp/measured.csv: 1 kHz span 0.540301 V, a2pct 14.8739 mV).
+    # (docs/attempts/pick_knee_mp16_x2/measured.csv: 1 kHz span 0.595846 V, a2pct 14.501 mV).
     line, _ = check_1khz
-    assert line["span_v"] == pytest.approx(0.540301, abs=2e-3)
+    assert line["span_v"] == pytest.approx(0.595846, abs=2e-3)
     assert line["fc_t_hz"] == pytest.approx(1e3, rel=5e-3, abs=0)
-    assert line["a2_t_mv"] == pytest.approx(14.8739, rel=0.02, abs=0)
+    assert line["a2_t_mv"] == pytest.approx(14.501, rel=0.02, abs=0)
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: the model's fc at tt_27c, 1 kHz span, is 1143 Hz against the "
-                   "transistor netlist's 1000 Hz (+14.3%): the fits' kappa (0.774, 0.744) are the weak-inversion "
-                   "window's, above the local kappa at the bias point (0.713, 0.712 in the tool's tables), and Isum is 10% high")
+@pytest.mark.xfail(strict=True, reason="listed miss: the model's fc at tt_27c, 1 kHz span, is 1185 Hz against the "
+                   "transistor netlist's 1000 Hz (+18.5%): the fits' kappa (0.774, 0.732) are the weak-inversion "
+                   "window's, above the local kappa at the bias point (0.708, 0.664 in the tool's tables), and Isum is 14% high")
 def test_the_checks_fc_at_tt_27c_1khz(check_1khz):
     line, _ = check_1khz
     assert abs(line["fc_pct"]) <= vamodel.FC_LIMIT_PCT
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: the model's band noise at tt_27c, 1 kHz span, is 50.0 uV "
-                   "against 56.3 uV (-1.03 dB): the kit's channel noise (BSIM4, tnoimod 1) is not 2 q I, 1.74 times it "
+@pytest.mark.xfail(strict=True, reason="listed miss: the model's band noise at tt_27c, 1 kHz span, is 46.3 uV "
+                   "against 52.5 uV (-1.09 dB): the kit's channel noise (BSIM4, tnoimod 1) is not 2 q I, 1.74 times it "
                    "in the nfet and 0.59 times in the pfet at 0.1 nA (data/flicker.csv), and the model's kappa is high")
 def test_the_checks_noise_at_tt_27c_1khz(check_1khz):
     line, _ = check_1khz
@@ -286,8 +288,8 @@ def test_the_checks_noise_at_tt_27c_1khz(check_1khz):
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: the model's a2pct at tt_27c, 1 kHz span, is 12.82 mV against "
-                   "14.87 mV (-13.8%): one kappa for each device over the whole sweep, the fits' and high")
+@pytest.mark.xfail(strict=True, reason="listed miss: the model's a2pct at tt_27c, 1 kHz span, is 12.58 mV against "
+                   "14.50 mV (-13.3%): one kappa for each device over the whole sweep, the fits' and high")
 def test_the_checks_a2pct_at_tt_27c_1khz(check_1khz):
     line, _ = check_1khz
     assert abs(line["a2_pct"]) <= vamodel.A2PCT_LIMIT_PCT

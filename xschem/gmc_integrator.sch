@@ -31,7 +31,7 @@ C {devices/iopin.sym} 300 -100 0 0 {name=p5 lab=VNW}
 C {devices/iopin.sym} 400 120 1 0 {name=p6 lab=VSUB}
 C {devices/lab_pin.sym} 300 100 2 0 {name=l1 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=MP
-L=4
+L=16
 W=4
 nf=1
 mult=2

@@ -5,8 +5,8 @@ K {}
 V {}
 S {}
 E {}
-T {Test bench of gmc_integrator: unity feedback (IN and OUT one net), the design record's fixed_well
-tie (VN 0, VP the span, VNW at vdd 1.0 V, VSUB 0), an AC current into OUT; fc is where |v(out)| falls
+T {Test bench of gmc_integrator: unity feedback (IN and OUT one net), the design record's well_knee
+tie below its knee (VN 0, VP the span, VNW at vdd 1.0 V, VSUB 0), an AC current into OUT; fc is where |v(out)| falls
 3 dB below its 1 mHz value. `make tb` writes its netlist and the kit's combined section (tt) beside it.} -300 -420 0 0 0.25 0.25 {}
 C {gmc_integrator.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l1 lab=OUT}

@@ -38,7 +38,7 @@ or added a file in the tree (`git status --porcelain`, the files named).
 
 peak_range implements the reference paper's laws and proves them:
 `laws` (Equations 2 and 3, and the weak-inversion law of each device with its
-body for the three body ties: self-bias point, Ib, g_out as the slope of the
+body for the four body ties: self-bias point, Ib, g_out as the slope of the
 full law, the unequal-kappa output law), `noise` (Equations 4 to 6 and the
 band-limited integral), `distortion` (Equations 8 and 9 for uniform, sine and
 normal inputs, for the sinh law and a tabulated g(Vin)), `ratios` (Equations
@@ -72,20 +72,24 @@ with gmin 1e-16 S in every deck.
 
 `make size` (`peak-range size` with the defaults, which are the
 specification's rows: band 200 Hz to 20 kHz, DLDR 38 dB, 1 pF) searches
-10206 candidates: the three
-body ties, Ln and Lp from 0.35 to 20 um, MN to 16 um and MP to 32 um in
-fingers of the characterised widths (a device of F fingers is F
-characterised fingers). It predicts every row at every corner from the
-characterisation's tables, prints each figure as met or missed with each
-device's inversion coefficient and local kappa at the 1 kHz span, and writes
-the design that meets the most rows at every corner, then has the largest
-least margin; it prints both, and each row's margin in its unit. The rows'
-limits and the corners are read from the specification (peak_range.spec).
+13608 candidates: the four
+body ties (source, fixed_well, centred and well_knee), Ln and Lp from 0.35 to
+20 um, MN to 16 um and MP to 32 um in fingers of the characterised widths (a
+device of F fingers is F characterised fingers). It predicts every row at
+every corner from the characterisation's tables and prints each figure as met
+or missed with each device's inversion coefficient and local kappa at the
+1 kHz span. Row 1's floor is out of reach (the specification's
+`out_of_reach`), so it picks by the rule of docs/design.md: among the
+candidates that meet every other row with the margin that the tool's measured
+error needs, the least worst floor. It prints the front of worst floor
+against the least 2% input (`--front CSV` writes it). The rows' limits and
+the corners are read from the specification (peak_range.spec).
 `--candidate RECORD` evaluates one design record's sizes; `--all CSV` writes
-every candidate's margins. It takes about 80 CPU-minutes (10 minutes on 8
-cores). CI does not run it. It writes the attempt docs/attempts/sizing_default; the
-block is the study's pick (below), which the hand-drawn schematic follows.
-docs/misses.md lists what misses.
+every candidate's margins in the rule's order. It takes about 110
+CPU-minutes (21.6 minutes on 6 cores, run of 2026-12-24). CI does not run
+it. It writes the attempt docs/attempts/sizing_default; the block is the
+measured best of the candidates (below), which the hand-drawn schematic
+follows. docs/misses.md lists what misses.
 
 ## Sizing a filter bank's integrators: three commands
 
@@ -143,10 +147,19 @@ regenerates docs/study.md and each attempt's report.md from the committed
 files, each corner measured beside predicted with the tool's error. The
 attempts: the sizing's own pick (sizing_default), one for each body tie
 (tie_*), and four chosen by analysis for row 3 (row3_*, each with a README
-that gives its reason and a candidate.json of its sizes). The block is the
-attempt whose measurement meets the most rows, then misses least
-(study.best_attempt): row3_long_mn_short_mp. docs/design.md gives the sizes,
-the reasons, and for each row missed its best figure over all attempts.
+that gives its reason and a candidate.json of its sizes); their best,
+row3_long_mn_short_mp, was the block before the well knee.
+
+The attempts at the least hot floor that keeps every other row (pick_*) and
+at the floor alone (floor_*) are measured by signoff's own benches on their
+extracted layouts instead: `make attempt-sims` (peak_range.attempt_sim)
+copies the project to build/attempt_sim/NAME with the attempt's record,
+draws its layout, and runs `signoff sim` with the ac and dc benches at the 15
+corners and the noise bench at tt_27c, writing each bench's output and
+figures beside the record. The block is pick_knee_mp16_x2, the measured best
+under the pick rule (well_knee, MN 0.42/20 um, MP 4/16 um x2). docs/design.md
+gives the sizes, the reasons, the measured candidates, and for each row
+missed its best figure.
 
 ## Benches
 
@@ -181,7 +194,7 @@ sigma/mean against signoff's.
   (`python3 -m peak_range.vamodel params`). `make osdi` compiles it with
   OpenVAF into build/osdi/; ngspice loads it with `pre_osdi`. `make va-check`
   prints the model against the transistor netlist at tt_27c, ss_m20c and
-  fs_85c at three spans: it meets 1 of 27 figures (docs/misses.md).
+  fs_85c at three spans: it meets 3 of 27 figures on the block (docs/misses.md).
 - **Datasheet**: docs/datasheet.md and docs/datasheet/ (each plot's PNG and
   the CSV of its points), generated by `peak-range datasheet` from the last
   signoff run's tables and the benches' printed sweeps; it names that run on
@@ -226,15 +239,17 @@ that failed is on signoff/pending. The sky130A kit is read from $PDK_ROOT.
 
 | figure | made by |
 |---|---|
-| area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2`; 1109.9 um2 against the specification's 3000 um2 in the run of 2026-12-24 (the block of issue 10) (`signoff run signoff/gmc_integrator.toml`, SIGNOFF OPEN) |
+| area (row 6) | signoff's lvs check: the layout's bounding box, `gmc_integrator.area_um2`; 1394.5 um2 against the specification's 3000 um2 (`signoff run signoff/gmc_integrator.toml`, run of 2026-12-24, SIGNOFF OPEN) |
 | DFDR, DLDR and slopes of the reference paper | `peak-range paper` (peak_range.paper) |
 | kappa, I0, capacitances, flicker, threshold moves | `make characterise`, data/*.csv (each names its generator in its first lines) |
 | the study: fc_top, fc_floor and the 2% input at every corner, measured and predicted | `make study-runs` then `make study`: docs/study.md (run of 2026-12-24) |
 | predicted rows at every corner | `make size`; the default target's run is docs/attempts/sizing_default |
-| rows 1, 2 and 5, fc_mismatch | signoff's ac and noise benches on the extracted block (`signoff run signoff/gmc_integrator.toml`, run of 2026-12-24, SIGNOFF OPEN): fc_top 40.4 kHz worst (ss_m20c), fc_floor 33.2 kHz worst (fs_85c, missed), noise 54.7 uV (tt_27c), fc error 9.0% worst (fs_m20c), noise error 0.73 dB worst (fs_85c), sigma/mean 0.0336 of 30 samples |
-| the 300-sample Monte Carlo | `make mc` (run of 2026-12-24): mean 960.8 Hz, sigma 31.7 Hz, sigma/mean 0.0330 of fc at the tool's 1 kHz span, tt_27c; histogram in build/mc/ |
-| rows 3 and 4, DFDR | signoff's dc and sine benches on the extracted block (same run): the 2% sine input 13.00 mV worst (ff_m20c), DLDR 44.86 dB worst (ff_m20c), DFDR 41.17 dB worst (ff_m20c); at tt_27c the dc bench reads 14.872 mV and the sine bench 14.871 mV (schematic) |
-| row 1's floor, out of reach | three attempts measured by `signoff sim ... ac` at 15 corners (`make attempt-sims`, docs/attempts/floor_*): best 220.7 Hz at fs_85c (docs/design.md) |
+| rows 1, 2 and 5, fc_mismatch | signoff's ac and noise benches on the extracted block (same run): fc_top 37.6 kHz worst (ss_m20c), fc_floor 4073 Hz worst (fs_85c, missed, out of reach), noise 51.0 uV (tt_27c), fc error 15.0% worst (ff_27c), noise error 1.12 dB worst (ff_85c), sigma/mean 0.0290 of 30 samples |
+| the 300-sample Monte Carlo | `make mc` (run of 2026-12-24, the block): mean 984.6 Hz, sigma 25.0 Hz, sigma/mean 0.0254 of fc at the tool's 1 kHz span, tt_27c; histogram in build/mc/ |
+| rows 3 and 4, DFDR | signoff's dc and sine benches on the extracted block (same run): the 2% sine input 10.33 mV worst (fs_m20c), DLDR 43.74 dB worst (ff_m20c), DFDR 39.38 dB worst (ff_m20c, the stretch row missed); at tt_27c the dc bench reads 14.513 mV and the sine bench 14.476 mV |
+| row 1's floor, out of reach | three attempts measured by `signoff sim ... ac` at 15 corners (`make attempt-sims`, docs/attempts/floor_*): best 220.7 Hz at fs_85c; the specification names them as the row's `out_of_reach` (docs/design.md) |
+| the pick and its candidates | five attempts measured by signoff's ac, dc and noise benches (`make attempt-sims`, run of 2026-12-24, docs/attempts/pick_*); the sizing's front in docs/attempts/sizing_default/front.csv; the trade plotted in the datasheet (docs/design.md) |
+| the corner crossings | `make crossings` (signoff/gmc_integrator_crossings.toml, the ac bench at 15 crossing corners, run of 2026-12-24): docs/crossings.md |
 | first-size fc check | docs/attempts/first_sizes (a short ngspice run on the schematic) |
 | MiM capacitance | peak_range.layout.primitives.mim_capacitance_f, the combined library's cap_mim_m3_1 expression, 2 fF/um2 (W + 0.15 um)^2 at the typical corner, constants read from the kit's parameters_cap_*.spice: 1.0004 pF at 22.215 x 22.215 um; tests/test_spice.py holds it against ngspice at the typical, high and low corners |
 

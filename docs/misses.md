@@ -5,7 +5,7 @@ CI. Each names the test or run that shows it.
 
 | where | what misses | shown by |
 |---|---|---|
-| kappa and I0 against a second simulation, spans 1.0 V and 0.5 V | on the block of issue 10 (MN 0.42/20 um, MP 4/4 um x 2, fixed well; `make pair-check` of 2026-12-24, fits with each finger's junctions): at 1.0 V Isum from the fitted kappa and I0 is 758% high and gm 1582% high, the devices out of weak inversion, where one exponential does not hold; at 0.5 V gm is 12.4% high and Isum 8.0%, past the 10% bar. 0.25 V is met (8.7%, 7.7%); before the junctions were in the fits it missed (10.7%). The sizing reads the simulated tables, not these fits | tests/test_pair_check.py (xfail, strict) |
+| kappa and I0 against a second simulation, span 1.0 V | on the block (well_knee, MN 0.42/20 um, MP 4/16 um x2; `make pair-check`, tests/test_pair_check.py, 2026-12-24): at 1.0 V Isum from the fitted kappa and I0 is 907% high and gm 2059% high, the devices out of weak inversion, where one exponential does not hold. 0.25 V and 0.5 V are met (at 0.5 V gm 8.7%, Isum 5.4%; on the block before, 0.5 V missed at 12.4%). The sizing reads the simulated tables, not these fits | tests/test_pair_check.py (xfail, strict, 1.0 V) |
 | sizing and the study, row 1 | no searched size meets row 1's floor: the sizing's 10206 candidates (search of 2026-12-24, with each finger's junctions) predict none under 226 Hz, none under 621 Hz among those that meet the top of the band, and none under 3.4 kHz among those that also meet row 3; eight attempts measured by the study all miss it, best 1875 Hz (tie_fixed_well, fs 85 C), the block 35.0 kHz in the study and 33.2 kHz on the extracted netlist (signoff run of 2026-12-24) | docs/design.md, docs/study.md |
 | sizing, row 3 by prediction | the sizing's own pick (docs/attempts/sizing_default) meets row 3 by prediction by 0.13 dB (10.15 mV, fs -20 C) and misses it measured (9.71 mV, the tool 4.5% high there); the tool reads the 2% input up to 9% high at the cold corners of some sizes (tie_centred), so a pick with a thin margin lands on either side. The block was chosen from measured attempts instead | docs/study.md |
 | the tool against the study, fc past 20% | fc_floor_hz: sizing_default at ff 85 C (-22.4%) and fs 85 C (-26.1%); row3_wide_mp at ff 85 C (-20.8%) and fs 85 C (-23.5%). The tool reads the hot floors of wide pfets low: the leakage that sets them is not in the tables' drain factor, taken at one Vgs. fc_top is within 3% everywhere | docs/study.md (each attempt's "Tool error past" line) |
@@ -19,11 +19,15 @@ CI. Each names the test or run that shows it.
 | tests, pytest.approx (mended) | pytest.approx adds an absolute tolerance of 1e-12 to its relative one unless told abs=0. In SI units that swamps fA currents, fS conductances and pF capacitances: 45 comparisons of the suite could not fail for such values (the MiM's 999 fF against anything within 1 pF; a g_out of 7.8e-18 S against 6.4e-18 S). Each now has abs=0 and passes on the clean tree | tests/test_laws.py, test_characterise.py, test_distortion.py, test_noise.py, test_ratios.py, test_sizing.py, test_spice.py, test_layout_primitives.py |
 | the tool against the extracted block, row 5 (mended) | the first `signoff run` with the ac bench read fc_error_pct 86% at ss_m20c: the extracted netlist gives each finger its source and drain junctions (ad, as, pd, ps), and the characterisation had none, so the kit's model took default junctions whose leakage, at 8 fA, held the floor span at 0.200 V where the extracted block's is 0.285 V. The characterisation and the study's netlists now give each finger the junctions Magic extracts for an end diffusion (0.29 um x W); row 5 is then 9.0% worst (fs_m20c). For F fingers this counts F end diffusions where the layout shares some: up to twice the junction area at OUT | `signoff run` of 2026-12-24; tests/test_search.py::test_the_study_draws_fingers_as_parallel_fingers |
 | fault nfet_tenth_width through row 5 | its copy cannot simulate: a tenth of MN's one 0.42 um finger is under the kit's model floor, and signoff counts the crash as no catch; on signoff/pending as gmc_integrator:faults:nfet_tenth_width_fc. The lvs entry catches the fault | `signoff run` (faults) |
-| row 1's floor on the extracted block | 33.18 kHz at fs_85c (worst), missed at the five 85 C corners and fs 27 C; the stretch row's 20 Hz is missed at seven corners. Out of reach within the searched space (docs/design.md); signoff/pending keeps the row | `signoff run` of 2026-12-24 |
+| row 1's floor on the extracted block | 4073.2 Hz at fs_85c (worst) and 612.6 Hz at ff_85c, missed there; the stretch row's 20 Hz is missed at five corners. Out of reach (the locked row's `out_of_reach`); the block was re-picked for the least floor that keeps every other row (docs/design.md); signoff/pending keeps the row. The block before floored at 33.18 kHz | `signoff run` of 2026-12-24 |
 | the three attempts for row 1's floor | floor_long_pair_top_kept: floor 626.3 Hz worst (sf_85c), missed at 4 corners; floor_narrowest_pair: floor 220.7 Hz (fs_85c), missed at 1 corner, top 3861 Hz (ss_m20c), missed at 5; floor_centred_wide_mn: floor 729.2 Hz (sf_85c), missed at 4, top 10493 Hz, missed at 2, and row 5 28.9% (ff_85c), missed at 13 corners (the tool reads its fc 12 to 29% low, likely MN's gate capacitance taken at one operating point) | `make attempt-sims` (signoff sim ac at 15 corners), each attempt's measured_ac.csv |
-| the Verilog-A model against the transistor netlist | 1 of 27 figures met (a2pct at tt_27c's floor span, +0.7%); the bars are the issue's: fc 5%, noise 0.5 dB, a2pct 5%. Worst: fc +3241% (fs_85c, 1.0 V, out of weak inversion), noise +36.6 dB (ss_m20c, floor: the kit's channel noise is far below 2qI at sub-pA), a2pct +149% (fs_85c, 1.0 V). Away from 1.0 V: fc +5 to +38%, a2pct -22 to +6%, noise -0.9 to -2 dB at 1 kHz. The model takes one window-fitted kappa a device (0.774 and 0.744 at tt_27c against local 0.713 and 0.712), so its current and fc run high; three tt_27c figures are strict xfails | `make va-check` (peak_range.vamodel check), tests/test_vamodel.py |
-| bank tuning against ngspice at fs_85c | `make bench-tune` picks, at each corner, channels between the tool's own floor and top there; at fs_85c the block's floor (33.4 kHz by the tool, 35.0 kHz by ngspice on the schematic) lies above the whole 200 Hz to 20 kHz bank, so nothing can be compared there and the target exits 1 with 'nothing compared at fs_85c'. tt_27c and ss_m20c compare five channels each, within 1.2 mV | `make bench-tune` (peak_range.tune bench), tests/test_tune.py::test_a_corner_where_nothing_is_compared_is_a_miss |
-| the ac bench below a 15 mHz floor | fc_from_response refuses a response that has not flattened at the sweep's 1 mHz start (log-log slope between the first two points past 5e-3, a single pole at 15 mHz, read 0.45% high). The block's coldest floor is 37 mHz (ss_m20c, signoff run of 2026-12-24), slope 5.8e-4; a design whose floor lies below about 15 mHz at some corner stops the ac bench there with that message rather than printing a figure 0.5% or more high | tests/test_benches.py::test_a_pole_near_the_sweeps_start_fails |
+| the Verilog-A model against the transistor netlist | on the block (well_knee, MN 0.42/20 um, MP 4/16 um x2): 3 of 27 figures met (fc and a2pct at tt_27c's floor span, a2pct at ss_m20c's floor span); the bars are fc 5%, noise 0.5 dB, a2pct 5%. Worst: fc +10077% (fs_85c, 1.0 V, out of weak inversion), noise +36.2 dB (ss_m20c, floor: the kit's channel noise is far below 2qI at sub-pA), a2pct -61.6% (ss_m20c, 1.0 V). At 1 kHz: fc +18.5 to +37.4%, noise -0.8 to -1.4 dB, a2pct -8.8 to -13.9%. The model takes one window-fitted kappa a device and interpolates its fits over reverse body bias only, so under the knee (0.3 V forward at the 1.0 V span) it holds the Vsb = 0 fit and carries no well current; three tt_27c figures are strict xfails | `make va-check` (run of 2026-12-24), tests/test_vamodel.py |
+| bank tuning against ngspice at fs_85c | `make bench-tune` (run of 2026-12-24) picks, at each corner, channels between the tool's own floor and top there. On the block, tt_27c and ss_m20c compare five channels each within 1.3 mV. At fs_85c the tool reads fc 17% low at the floor span (3592 Hz against ngspice's 4312 Hz), so its spans lie 13.6 to 14.9 mV above ngspice's for channels 73 to 100, past the bench's 5 mV, and channel 64 (3748 Hz) is tuned by the tool and below ngspice's floor; the target exits 1 with these five misses. On the block before, fs_85c compared nothing (its floor lay above the bank) | `make bench-tune` (peak_range.tune bench), tests/test_tune.py::test_a_corner_where_nothing_is_compared_is_a_miss |
+| the ac bench below a 15 mHz floor | fc_from_response refuses a response that has not flattened at the sweep's 1 mHz start (log-log slope between the first two points past 5e-3, a single pole at 15 mHz, read 0.45% high). The block's coldest floor is 33 mHz (ss_m20c, signoff run of 2026-12-24); a design whose floor lies below about 15 mHz at some corner stops the ac bench there with that message rather than printing a figure 0.5% or more high | tests/test_benches.py::test_a_pole_near_the_sweeps_start_fails |
+| the sizing's pick against signoff's benches, row 5 | the search of 2026-12-24 picks well_knee, MN 0.42/20 um, MP 4/20 um x4 (docs/attempts/sizing_default, and the same sizes as docs/attempts/pick_knee_long_mp), which meets every binding row by prediction with its margins. Measured on its extracted layout it misses fc_prediction at fs_85c (23.6%), and pick_knee_mp16 (MP 4/16 um x4) misses it by 20.4%: the tool reads the hot floor of a wide, long pfet low, the leakage that sets it not being in the tables' drain factor (taken at one Vgs). The block is the measured best instead (docs/design.md) | `make attempt-sims` (run of 2026-12-24), docs/attempts/pick_*/measured_ac.csv |
+| the tool's fc at the top under the knee | the tool reads fc at the 1.0 V span 8 to 15% high on the block (worst 15.0% at ff_27c, the block's row-5 figure), against at most 9% on the fixed-well block before: MP's forward-biased body (-0.3 V) lies between the tables' Vsb points of -0.2 and -0.4 V, and the well's junction current is not in the tables | `signoff run` of 2026-12-24 (ac bench, top_fc_tool_pct) |
+| stretch row dfdr_sine | 39.38 dB at ff_m20c against 40 dB, missed at four corners; the block before met it (41.17 dB). The smaller 2% input of the re-picked block (10.33 mV worst) lowers it. A stretch row gates nothing | `signoff run` of 2026-12-24 |
+| the top at low supply | at the crossing ss_m20c_0v9 (ss, -20 C, the high MiM, the well rail and the top span at 0.9 V) the top is 14068 Hz against 20 kHz; the specification reads the top at a 1.0 V span, which a 0.9 V supply cannot give. Mending it needs about 1.4 times the top current, a stronger MP, which raises the hot floor; the design is not changed for it. The row brief:release2:corner_crossings on signoff/pending names it (a row of its own would need a reason starting with 'tool:' to pass the lock) | `make crossings` (run of 2026-12-24), docs/crossings.md |
 
 ## Mutants that lived (issue 9, item 10)
 
