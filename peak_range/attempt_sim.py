@@ -48,7 +48,7 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
-from peak_range import picks, spec
+from peak_range import inputs, picks, spec
 from peak_range.layout import gmc_integrator as block
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -226,13 +226,7 @@ def read_command_log(path: str, names) -> dict[str, float]:
 
 
 def _finite(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise AttemptSimError(f"{where} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise AttemptSimError(f"{where} = {text} is not finite")
-    return value
+    return inputs.cell(text, f"{where} =", AttemptSimError)
 
 
 def read_runs(bench: str, folder: str, corners: list[str]) -> dict[str, dict[str, float]]:
