@@ -40,7 +40,6 @@ each is held by what it must leave, and signoff bounds its own tool runs.
 from __future__ import annotations
 
 import argparse
-import math
 import os
 import re
 import shutil
