@@ -50,7 +50,7 @@ CORNERS = tuple(c.key for c in SPEC_CORNERS)
 PASSIVE = {c.name: c.passive for c in SPEC_CORNERS}
 
 # The geometry grid: finger W from the kit's 0.42 um bin floor, L from the
-# specification's 0.35 um to the pfet bin ceiling of 20 um (architecture, section 3).
+# specification's 0.35 um to the pfet bin ceiling of 20 um.
 W_GRID_UM = (0.42, 1.0, 2.0, 4.0)
 L_GRID_UM = (0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 16.0, 20.0)
 NOISE_W_UM = 1.0

@@ -61,7 +61,7 @@ def isum_symmetric(vin_v, ib_a, kappa, ut_v):
     return 2.0 * ib_a * np.cosh(kappa * np.asarray(vin_v, dtype=float) / ut_v)
 
 
-# ---- Unequal devices (architecture, section 1) ----------------------------
+# unequal devices
 
 def iout_unequal(v_v, ib_a, kappa_n, kappa_p, ut_v):
     """Ib (exp(-kappa_p v/Ut) - exp(kappa_n v/Ut)), OUT held at Vo, IN = Vo + v.
@@ -136,7 +136,7 @@ def pfet_current_a(dev: Device, vg, vd, vs, vb, ut_v):
     return _law(dev, vb - vg, vb - vs, vs - vd, ut_v)[0]
 
 
-# ---- Rails of the three body ties (architecture, section 1) --------------
+# rails of the body ties
 
 @dataclass(frozen=True)
 class Rails:

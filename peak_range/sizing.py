@@ -79,7 +79,7 @@ VDD_V = 1.0
 SPAN_STEP_V = 0.01
 SPAN_MAX_V = laws.SPAN_MAX_V
 HEADROOM_UT = spans.HEADROOM_UT
-BISECTION_STEPS = 40       # architecture, section 4: at most 40 steps for either span
+BISECTION_STEPS = 40       # at most 40 steps for either span, as the benches
 FLOOR_SPAN_TOL_V = 1e-4    # the floor span's bracket; fc moves about 0.2% over 0.1 mV of span
 FC_1KHZ_TOL = 0.005        # the 1 kHz span: fc within 0.5% of 1 kHz
 LOCAL_KAPPA_STEP_V = 2e-3
@@ -811,7 +811,7 @@ def layout_area_um2(record: dict) -> float:
 
 # ---- The command ----------------------------------------------------------
 
-# The search (design review, round 2, finding 15): every characterised length, and each device's total
+# The search: every characterised length, and each device's total
 # width as (finger width, fingers) with fingers of the grid's widest finger past 4 um. MN reaches 16 um
 # and MP 32 um: the kit's pfet is 10 to 30 times weaker than its nfet at the cold corners.
 SEARCH_LN_UM = ch.L_GRID_UM

@@ -3,8 +3,7 @@
     python3 -m peak_range.study run ATTEMPT_DIR ...   simulate each attempt, write its measured.csv
     python3 -m peak_range.study table ATTEMPT_DIR ... print the study's table from the committed files
 
-Design review, findings 1, 4 and 9; architecture, sections 1, 3 and 4. An
-attempt is a folder of docs/attempts/ holding design.json (written by
+An attempt is a folder of docs/attempts/ holding design.json (written by
 `peak-range size`, with its prediction at every corner). `run` takes the
 schematic's netlist (build/netlist/gmc_integrator.spice, written by xschem),
 gives MN, MP and CI the attempt's sizes, and runs two ngspice launches a
@@ -299,7 +298,7 @@ _ROWS = spec.rows()
 LIMITS = {key: (_ROWS[row].sense, _ROWS[row].limit)
           for key, row in (("fc_top_hz", "tuning_top"), ("fc_floor_hz", "tuning_floor"), ("a2pct_mv", "linear_input"))}
 PREDICTED_KEY = {"fc_top_hz": "fc_top_hz", "fc_floor_hz": "fc_floor_hz", "a2pct_mv": "a2pct_mv"}
-# The tool's error that docs/misses.md lists (issue 10): past 20% on fc (row 5's bar), past 7% on a2pct.
+# the tool's error that docs/misses.md lists: past 20% on fc (row 5's bar), past 7% on a2pct
 TOOL_ERROR_PCT = {"fc_top_hz": 20.0, "fc_floor_hz": 20.0, "a2pct_mv": 7.0}
 
 

@@ -145,7 +145,7 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_threshold_moves_name_the_sense_of_each_corner():
-    # Design review, finding 8: the kit's fs section makes this pfet fast and this nfet slow.
+    # the kit's fs section makes this pfet fast and this nfet slow, whatever its header says
     with open("data/threshold_moves.csv", encoding="utf-8") as stream:
         rows = [line.strip().split(",") for line in stream if not line.startswith("#")]
     head = rows[0]

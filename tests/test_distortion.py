@@ -19,7 +19,7 @@ UT_V = 0.0257
 SCALE_V = UT_V / KAPPA          # Ut/kappa = 36.7 mV
 IB_A = 1e-9
 
-# The dc bench's sweep: 0.25 mV steps over +-200 mV (architecture, section 4).
+# the dc bench's sweep: 0.25 mV steps over +-200 mV
 TABLE_VIN_V = np.arange(-800, 801) * 0.25e-3
 TABLE_SINH_A = 2.0 * IB_A * np.sinh(TABLE_VIN_V / SCALE_V)
 

@@ -2,7 +2,7 @@
 
 References: "Dynamic Range of Subthreshold Transconductance-C Integrators",
 Section II (Equations 2 and 3) and Section IV (the effective transconductance
-at the output node); architecture, section 1; design review, findings 4 and 10.
+at the output node), and the unequal-device forms of the laws.
 """
 
 from __future__ import annotations

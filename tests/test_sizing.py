@@ -106,7 +106,7 @@ def test_2pct_sine_input_against_a_second_calculation():
     g = -laws.iout_unequal(v, 1e-10, 0.72, 0.60, 0.02586)
     sdr = ratios.sdr(a / math.sqrt(2), distortion.mean_square_distortion_table_v2(a / math.sqrt(2), "sine", v, g))
     assert sdr == pytest.approx(2500, rel=1e-4)
-    # The even-order term of unequal kappas costs linear range (design review, finding 4).
+    # the even-order term of unequal kappas costs linear range
     assert a < sizing.a2pct_unequal_v(0.66, 0.66, 0.02586)
 
 
@@ -188,7 +188,7 @@ def test_size_writes_the_best_design_even_when_it_misses(characterised, first_fi
     # Two candidates, the first sizes with the fixed well and with the source tie, and a band whose top
     # only the fixed well's fastest corner reaches (just under its greatest fc_top): both miss that row at
     # every other corner. size() must still write the better one: the fixed well, whose floor the source
-    # tie cannot match at 85 C (design review, finding 1), whichever is listed first.
+    # tie cannot match at 85 C, whichever is listed first.
     fastest = max(first_figures, key=lambda f: f.fc_top_hz)
     band = (200.0, 0.999 * fastest.fc_top_hz)
     space = [FIRST_SIZES, dict(FIRST_SIZES, tie="source")][::order]

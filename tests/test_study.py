@@ -61,7 +61,7 @@ def test_isum_at_the_1khz_span_against_a_hand_calculation():
 
 
 # The study reads its floor span and 1 kHz span from its grid of measured spans through
-# peak_range.spans (study.crossing until issue 9 moved it there). Neighbours of unequal height
+# peak_range.spans. Neighbours of unequal height
 # either side of each crossing, so that reading the wrong neighbour, or a sum for a difference, shows.
 
 def test_the_studys_floor_span_is_linear_between_its_two_grid_neighbours():
