@@ -67,20 +67,29 @@ attempt-sims: install process-data
 pair-check: install
 	$(PYTHON) -m peak_range.pair_check --work $(BUILD)/pair_check
 
-# The Verilog-A view (views/gmc_integrator.va) compiled by OpenVAF for a generic x86-64 CPU; the .osdi is
-# built, never committed. Its parameters per corner are views/gmc_integrator_params.csv (peak_range.vamodel params).
+# The Verilog-A view (views/gmc_integrator.va, written by peak_range.vagen va) compiled by OpenVAF for a generic
+# x86-64 CPU; the .osdi is built, never committed. Its parameters per corner are views/gmc_integrator_params.csv
+# (peak_range.vagen params).
 OSDI := $(BUILD)/osdi/$(CELL).osdi
-.PHONY: osdi va-check
+.PHONY: osdi va-check va-bank
 osdi: $(OSDI)
 
 $(OSDI): views/$(CELL).va
 	mkdir -p $(BUILD)/osdi
 	openvaf --target_cpu generic -o $@ $<
 
-# The view against the transistor netlist at tt_27c, ss_m20c and fs_85c, at the floor span, the 1 kHz span
-# and 1.0 V: prints the table (fc, noise, a2pct, each met or MISSED); exits 1 while a figure misses.
+# The view against the transistor netlist at the 15 corners, at the floor span, 0.4 V, the 1 kHz span, 0.8 V and
+# 1.0 V, the corners side by side (one ngspice thread a launch): prints the table (fc, noise, a2pct, each met or
+# MISSED) and the clamp's hand calculation at each floor; exits 1 while a figure misses (peak_range.vacheck).
 va-check: install $(OSDI)
-	$(PYTHON) -m peak_range.vamodel check --osdi $(OSDI) --work $(BUILD)/va_check
+	$(PYTHON) -m peak_range.vacheck --osdi $(OSDI) --work $(BUILD)/va_check --jobs $(JOBS)
+
+# A bank of 16 channels (every sixth of tests/cases/bank_100.txt at the tool's spans, tt_27c) in one deck, run once
+# with the view and once with the transistor netlist: the ac and a 20 ms .tran with a 1 kHz current into each
+# channel. Prints each channel's fc and 1 kHz amplitude (met or MISSED) and both CPU times; not a timed test; exits 1
+# while a figure misses (peak_range.vabank).
+va-bank: install $(OSDI)
+	$(PYTHON) -m peak_range.vabank --osdi $(OSDI) --work $(BUILD)/va_bank
 
 # The bank of tests/cases/bank_100.txt tuned by the tool at the 15 corners, then at tt_27c, ss_m20c and
 # fs_85c five channels by ngspice's bisection on the schematic (one launch a corner), picked at each corner
@@ -110,9 +119,17 @@ $(PROCESS_DATA)/complete: peak_range/characterise.py peak_range/templates/charac
 	touch $@
 
 # Remake the committed tables (in build/process_data) and compare them with data/ by value
-# (peak_range.generated: numbers to a relative 1e-5, text and comment lines exactly).
+# (peak_range.generated: numbers to a relative 1e-5, text and comment lines exactly); remake the Verilog-A
+# view's parameters from the process data's sweeps (ngspice .op and .noise runs, about 6 s) and its source,
+# and compare them with views/.
+VA_REMADE := $(BUILD)/va_remade
 check-generated: install process-data
 	$(PYTHON) -m peak_range.generated data $(PROCESS_DATA)/data $(CHAR_TABLES)
+	$(PYTHON) -m peak_range.vagen params --runs $(PROCESS_DATA)/runs --out $(VA_REMADE)/$(CELL)_params.csv \
+	  --work $(VA_REMADE)/work --jobs $(JOBS)
+	$(PYTHON) -m peak_range.generated views $(VA_REMADE) $(CELL)_params.csv
+	$(PYTHON) -m peak_range.vagen va --out $(VA_REMADE)/$(CELL).va
+	cmp views/$(CELL).va $(VA_REMADE)/$(CELL).va
 
 netlist: $(NETLIST)
 

@@ -1032,7 +1032,11 @@ def render(data: dict, figure_folder: str) -> str:
             "Amplitude distortion against amplitude",
             f"The sine bench's ladder of {sine.LADDER_RUNGS} amplitudes at the 1 kHz span, every corner "
             f"(spec/sine/CORNER/command.log, amp_mv_K and dist_pct_K). Row 3 is judged by the dc bench's "
-            "2% input (the table above); the sine bench's own crossing gives row 4's DLDR."),
+            "2% input (the table above); the sine bench's own crossing gives row 4's DLDR. DLDR and DFDR divide by the "
+            "kit's .noise at the same span, where no device is under the kit's IdovVds clamp at any corner "
+            "(make va-check). At the floor and 0.4 V spans of most corners the clamp holds the kit's channel noise "
+            "under shot noise; a dynamic range read there would take 2 q Isum, as make va-check does, not the "
+            ".noise."),
         "fc_mismatch_histogram": (
             "Mismatch histogram",
             f"fc_fixed_span_hz of the ac bench over the {m['count']} mismatch samples at tt_27c "

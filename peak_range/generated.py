@@ -37,6 +37,25 @@ ZERO_FLOORS = {
     ("threshold_moves.csv", "delta_vth_mv"): (1e-3, "mV"),
 }
 
+# columns by the start of their names: (table, prefix): (floor, unit)
+ZERO_FLOOR_PREFIXES = {
+    # Chebyshev terms of ln I: the high orders come near 0, and 1e-9 in ln I is a part in 1e9 of current
+    ("gmc_integrator_params.csv", "cheb_"): (1e-9, "ln A"),
+    # the gate-drain capacitances cross zero at a few aF against a node of 1 pF
+    ("gmc_integrator_params.csv", "cgd_"): (1e-21, "F"),
+    ("gmc_integrator_params.csv", "cdg_"): (1e-21, "F"),
+}
+
+
+def floor_of(name: str, column: str) -> float:
+    """A column's absolute floor: its own, else its prefix's, else TINY_FLOOR."""
+    if (name, column) in ZERO_FLOORS:
+        return ZERO_FLOORS[(name, column)][0]
+    for (table, prefix), (floor, _unit) in ZERO_FLOOR_PREFIXES.items():
+        if table == name and column.startswith(prefix):
+            return floor
+    return TINY_FLOOR
+
 
 class Table:
     """A generated table: its leading comment lines, its header and its rows, with their line numbers."""
@@ -102,7 +121,7 @@ def compare(committed: str, remade: str, rel_tol: float = REL_TOL, floors: dict 
             for cell, value, side in ((x, u, "committed"), (y, v, "remade")):
                 if value is None:
                     return f"{where}, column {column}: {cell!r} {side} is not a finite number"
-            floor = floors.get((name, column), (TINY_FLOOR, ""))[0]
+            floor = floors[(name, column)][0] if (name, column) in floors else floor_of(name, column)
             if not math.isclose(u, v, rel_tol=rel_tol, abs_tol=floor):
                 apart = abs(u - v) / max(abs(u), abs(v))
                 return (f"{where}, column {column}: {x} committed, {y} remade "

@@ -166,3 +166,36 @@ def test_main_prints_a_line_a_table(tmp_path, capsys):
     assert out[2] == "check-generated FAIL: 1 of 2 tables differ"
     assert generated.main(folders + ["none.csv"]) == 1
     assert generated.main(folders) == 2
+
+
+VIEWS = os.path.join(os.path.dirname(os.path.dirname(__file__)), "views")
+PARAMS = "gmc_integrator_params.csv"
+
+
+def view_copies(tmp_path):
+    committed, remade = tmp_path / "committed", tmp_path / "remade"
+    for folder in (committed, remade):
+        folder.mkdir(exist_ok=True)
+        shutil.copy(os.path.join(VIEWS, PARAMS), folder / PARAMS)
+    return committed / PARAMS, remade / PARAMS
+
+
+def test_the_view_parameters_match_a_copy(tmp_path):
+    assert against(*view_copies(tmp_path)) is None
+
+
+@pytest.mark.parametrize("shift,matches", [(5e-10, True), (2e-9, False)])
+def test_a_chebyshev_term_near_zero_has_its_floor(tmp_path, shift, matches):
+    # line 5 is tt_27c; a term set to 1e-12 in both copies, then moved by parts of the 1e-9 floor in ln I
+    committed, remade = view_copies(tmp_path)
+    set_cell(committed, 5, "cheb_n_0_32", lambda text: "1e-12")
+    set_cell(remade, 5, "cheb_n_0_32", lambda text: f"{1e-12 + shift:.10g}")
+    assert (against(committed, remade) is None) is matches
+
+
+@pytest.mark.parametrize("factor", [1 + 2e-5, 1 - 2e-5])
+def test_a_noise_factor_2e_5_apart_fails(tmp_path, factor):
+    committed, remade = view_copies(tmp_path)
+    set_cell(remade, 5, "noise_factor", lambda text: f"{float(text) * factor:.10g}")
+    why = against(committed, remade)
+    assert why is not None and why.startswith("row 2 (line 5), column noise_factor")

@@ -78,7 +78,7 @@ Run: 2026-12-24 09:37 UTC, `SIGNOFF OPEN gmc_integrator (not signed off): 6 pass
 
 ## Amplitude distortion against amplitude
 
-The sine bench's ladder of 16 amplitudes at the 1 kHz span, every corner (spec/sine/CORNER/command.log, amp_mv_K and dist_pct_K). Row 3 is judged by the dc bench's 2% input (the table above); the sine bench's own crossing gives row 4's DLDR.
+The sine bench's ladder of 16 amplitudes at the 1 kHz span, every corner (spec/sine/CORNER/command.log, amp_mv_K and dist_pct_K). Row 3 is judged by the dc bench's 2% input (the table above); the sine bench's own crossing gives row 4's DLDR. DLDR and DFDR divide by the kit's .noise at the same span, where no device is under the kit's IdovVds clamp at any corner (make va-check). At the floor and 0.4 V spans of most corners the clamp holds the kit's channel noise under shot noise; a dynamic range read there would take 2 q Isum, as make va-check does, not the .noise.
 
 ![Amplitude distortion against amplitude](datasheet/distortion_against_amplitude.png)
 
