@@ -25,7 +25,8 @@ $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
 	touch $@
 
-test: install
+# the view's law test reads the process data's sweeps (build/process_data/runs)
+test: install process-data
 	$(PYTHON) -m pytest -q -n $(JOBS)
 
 # kappa and I0 of the lvt devices at the 15 corners (one ngspice launch a corner).
