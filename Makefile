@@ -100,6 +100,13 @@ bench-tune: install $(NETLIST)
 	$(PYTHON) -m peak_range.tune bench $(DESIGN) --fc-list tests/cases/bank_100.txt --netlist $(NETLIST) \
 	  --work $(BUILD)/tune --out $(BUILD)/tune/bank_100.csv
 
+# Wall time, CPU time and peak memory of `peak-range size --fc 1000`, the whole default search and the bank
+# tuning against ngspice's bisection, each a child command in its own folder (peak_range.bench_size);
+# not in CI, and no time is a limit (docs/benchmarks.md).
+.PHONY: bench-size
+bench-size: install $(NETLIST)
+	$(PYTHON) -m peak_range.bench_size --work $(BUILD)/bench_size --jobs $(JOBS)
+
 # The ac bench at the corner crossings of signoff/gmc_integrator_crossings.toml (docs/crossings.md), on the
 # extracted layout, one run a crossing; not in CI (about 45 CPU-seconds). The corners are that file's own.
 # Prints each crossing's figures and each ac row met or missed, and fails while a row misses at a crossing.

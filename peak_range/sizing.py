@@ -59,7 +59,7 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures
-import contextlib
+import functools
 import json
 import math
 import os
@@ -70,7 +70,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from peak_range import characterise as ch
-from peak_range import distortion, laws, physics, picks, process_data, ratios, spans, spec, tables
+from peak_range import batch, distortion, laws, physics, picks, process_data, ratios, spans, spec, tables
 from peak_range.layout import gmc_integrator as block
 from peak_range.layout import primitives
 from peak_range.layout import rules
@@ -85,6 +85,7 @@ FC_1KHZ_TOL = 0.005        # the 1 kHz span: fc within 0.5% of 1 kHz
 LOCAL_KAPPA_STEP_V = 2e-3
 MISSED_MARGIN_DECADES = -10.0  # the margin of a figure that could not be computed: ranks below any figure
 NOISE_BAND_HZ = (1.0, 1e5)
+NOISE_FREQ_HZ = np.logspace(0, 5, 501)  # the flicker integral's frequencies
 # The specification's rows (signoff/gmc_integrator.limits.toml), read, never written again here.
 SPEC_ROWS = spec.rows()
 BAND_HZ = (SPEC_ROWS["tuning_floor"].limit, SPEC_ROWS["tuning_top"].limit)
@@ -268,7 +269,7 @@ def load_tables(work: str, caps_csv: str) -> dict:
     return out
 
 
-@dataclass
+@dataclass(slots=True)
 class CornerFigures:
     """One corner's figures. A figure the sizing could not compute is None and named in missed."""
     corner: str
@@ -304,9 +305,8 @@ class CornerFigures:
 
 
 def rails_arrays(tie: str, spans: np.ndarray, vdd_v: float = VDD_V):
-    """VN, VP, VNW, VSUB of a tie at each span, from laws.rails (which refuses a bad tie or span)."""
-    rails = [laws.rails(tie, float(span), vdd_v) for span in spans]
-    return tuple(np.array([getattr(r, name) for r in rails]) for name in ("vn", "vp", "vnw", "vsub"))
+    """VN, VP, VNW, VSUB of a tie at each span: batch.rails, laws.rails in arrays (it refuses a bad tie or span)."""
+    return batch.rails(tie, np.asarray(spans, dtype=float), vdd_v)
 
 
 def span_grid() -> np.ndarray:
@@ -379,12 +379,18 @@ def solve_spans(n: DeviceTable, p: DeviceTable, tie: str, spans: np.ndarray, ut_
     return np.where(bad, np.nan, v0), np.where(bad, np.nan, i_n), np.where(bad, np.nan, g)
 
 
-def flicker_a2_hz_1hz(flicker: dict, corner: str, kind: str, l_um: float, w_um: float, i_a: float) -> float:
-    """Flicker at 1 Hz scaled from the 1 um, 0.1 nA run: as 1/W and as I^2 (a first-order scaling)."""
+def flicker_run(flicker: dict, corner: str, kind: str, l_um: float) -> tuple[float, float]:
+    """(flicker at 1 Hz, slope) of the 1 um, 0.1 nA run at this length, log-interpolated between lengths."""
     ls = sorted(l for (c, k, l) in flicker if c == corner and k == kind)
     values = [flicker[(corner, kind, l)] for l in ls]
     base = float(np.exp(np.interp(math.log(l_um), np.log(ls), np.log([v[0] for v in values]))))
     slope = float(np.interp(math.log(l_um), np.log(ls), [v[1] for v in values]))
+    return base, slope
+
+
+def flicker_a2_hz_1hz(flicker: dict, corner: str, kind: str, l_um: float, w_um: float, i_a: float) -> float:
+    """Flicker at 1 Hz scaled from the 1 um, 0.1 nA run: as 1/W and as I^2 (a first-order scaling)."""
+    base, slope = flicker_run(flicker, corner, kind, l_um)
     return base * (ch.NOISE_W_UM / w_um) * (i_a / ch.NOISE_CURRENT_A) ** 2, slope
 
 
@@ -607,7 +613,7 @@ def band_noise_v2(candidate: dict, flicker: dict, corner: str, temp_c: float, po
     shot = physics.BOLTZMANN_J_PER_K * physics.kelvin(temp_c) / (2 * kappa_eff * ctot_f) * band
     fl_n, sl_n = flicker_a2_hz_1hz(flicker, corner, "nfet", candidate["ln"], candidate["wn"] * candidate.get("fn", 1), ib)
     fl_p, sl_p = flicker_a2_hz_1hz(flicker, corner, "pfet", candidate["lp"], candidate["wp"] * candidate.get("fp", 1), ib)
-    freq = np.logspace(0, 5, 501)
+    freq = NOISE_FREQ_HZ
     transfer = 1 / (point.g_out_s ** 2 * (1 + (freq / fc1) ** 2))
     flick = float(np.trapezoid((fl_n / freq ** sl_n + fl_p / freq ** sl_p) * transfer, freq))
     return shot, flick
@@ -744,6 +750,335 @@ def evaluate(candidate: dict, tables: dict, flicker: dict, c_mim_um: float, read
     return out
 
 
+# ---- The evaluation in arrays --------------------------------------------
+
+@functools.cache
+def quarter_sine() -> np.ndarray:
+    """sin of sizing's sine phases over one quarter period: the other three mirror it, so that each value
+    comes twice with either sign, and the mean over them is the scalar's mean."""
+    count = SINE_PHASES
+    if count % 4:
+        raise ValueError(f"the sine's phases ({count}) must be a multiple of 4")
+    return np.sin(2 * np.pi * (np.arange(count // 4) + 0.5) / count)
+
+
+def sine_distortions(amplitude_v: np.ndarray, kappa_n: np.ndarray, kappa_p: np.ndarray, ut_v: float) -> np.ndarray:
+    """sine_amplitude_distortion of each row's amplitude and kappas.
+
+    g(v) = expm1(kappa_n v/Ut) - expm1(-kappa_p v/Ut) at v and -v from two expm1 calls, as
+    expm1(-x) = -expm1(x)/(1 + expm1(x)).
+    """
+    v = amplitude_v[:, None] * quarter_sine()[None, :]
+    kn, kp = kappa_n[:, None], kappa_p[:, None]
+    rise_n = np.expm1(kn * v / ut_v)
+    rise_p = np.expm1(kp * v / ut_v)
+    scale = ut_v / (kn + kp)
+    plus = v - (rise_n + rise_p / (1 + rise_p)) * scale
+    minus = -v - (-rise_n / (1 + rise_n) - rise_p) * scale
+    return np.sqrt(np.mean(plus ** 2 + minus ** 2, axis=1) / 2) / (amplitude_v / math.sqrt(2))
+
+
+def a2pct_bisections(kappa_n: np.ndarray, kappa_p: np.ndarray, ut_v: float, max_steps: int = 60) -> np.ndarray:
+    """a2pct_unequal_v of each row, bracketed already: the same bisection in log amplitude."""
+    target = 1 / math.sqrt(ratios.SDR_MIN_2PCT)
+    lo = np.full(len(kappa_n), A2PCT_SEARCH_V[0])
+    hi = np.full(len(kappa_n), A2PCT_SEARCH_V[1])
+    for _ in range(max_steps):
+        mid = np.sqrt(lo * hi)
+        below = sine_distortions(mid, kappa_n, kappa_p, ut_v) < target
+        lo = np.where(below, mid, lo)
+        hi = np.where(below, hi, mid)
+    return np.sqrt(lo * hi)
+
+
+def evaluate_many(candidates: list[dict], tables: dict, flicker: dict, c_mim_um: float, read_fc_hz: float = FC_1KHZ,
+                  dr_kind: str = "dldr-sine", corners=None) -> list[list[CornerFigures]]:
+    """evaluate of many candidates in arrays, corner by corner (evaluate_corner): each candidate's figures at
+    every corner, or at those named in corners."""
+    named = [corner for corner, _, _ in ch.CORNERS if corners is None or corner in corners]
+    by_corner = [evaluate_corner(candidates, tables, flicker, c_mim_um, corner, read_fc_hz, dr_kind)
+                 for corner in named]
+    return [[figures[i] for figures in by_corner] for i in range(len(candidates))]
+
+
+def _fingered(tables_by_key: dict, cache: dict, corner: str, kind: str, w_um: float, l_um: float, count: int):
+    key = (corner, kind, w_um, l_um)
+    if (key, count) not in cache:
+        if key not in tables_by_key:
+            raise SizingError(f"the process data has no table for {' '.join(map(str, key))}")
+        cache[(key, count)] = tables_by_key[key].fingers(count)
+    return cache[(key, count)]
+
+
+def evaluate_corner(candidates: list[dict], tables_by_key: dict, flicker: dict, c_mim_um: float, corner: str,
+                    read_fc_hz: float = FC_1KHZ, dr_kind: str = "dldr-sine") -> list:
+    """evaluate of every candidate at one corner, in arrays: its CornerFigures, in the candidates'
+    order, with the same notes and missed lists."""
+    temp_c = next((t for c, _, t in ch.CORNERS if c == corner), None)
+    if temp_c is None:
+        raise SizingError(f"unknown corner {corner!r}")
+    out = [None] * len(candidates)
+    cache: dict = {}
+    by_tie: dict = {}
+    for index, candidate in enumerate(candidates):
+        by_tie.setdefault(candidate["tie"], []).append(index)
+    for tie, indices in by_tie.items():
+        group = [candidates[i] for i in indices]
+        for index, figures in zip(indices, _evaluate_tie(group, tables_by_key, flicker, c_mim_um, corner, temp_c,
+                                                         tie, read_fc_hz, dr_kind, cache)):
+            out[index] = figures
+    return out
+
+
+def _evaluate_tie(group, tables_by_key, flicker, c_mim_um, corner, temp_c, tie, read_fc_hz, dr_kind, cache):
+    ut = physics.ut(physics.kelvin(temp_c))
+    devices = [(_fingered(tables_by_key, cache, corner, "nfet", c["wn"], c["ln"], c.get("fn", 1)),
+                _fingered(tables_by_key, cache, corner, "pfet", c["wp"], c["lp"], c.get("fp", 1))) for c in group]
+    mim_f = primitives.mim_capacitance_f(c_mim_um, c_mim_um, ch.PASSIVE[corner])
+    ctot = np.array([mim_f + n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f for n, p in devices])
+    pairs = batch.PairStack.of(devices)
+    count = len(group)
+    rows = np.arange(count)
+    notes = [[] for _ in group]
+    missed = [[] for _ in group]
+
+    # the grid of spans inside the tables: one for the tie, the axes are the corner's
+    grid = span_grid()
+    inside, left_out = spans_inside(tie, grid, *devices[0])
+    if not inside.any():
+        raise SizingError(f"{corner}: tie {tie} leaves no span inside the device tables ({left_out})")
+    if left_out:
+        for row in notes:
+            row.append(left_out)
+    span_v = grid[inside]
+    vo, i_n, g = batch.solve_spans(pairs, tie, span_v, ut)
+    fc = g / (2 * math.pi * ctot)[:, None]
+    vn_a, vp_a, _, _ = batch.rails(tie, span_v)
+    headroom = np.minimum(vo - vn_a, vp_a - vo) / ut
+
+    # row 1's top, a grid span
+    top = np.flatnonzero(span_v == VDD_V)
+    fc_top = [None] * count
+    isum_top = [None] * count
+    for r in range(count):
+        if len(top) and math.isfinite(fc[r, top[0]]) and fc[r, top[0]] > 0:
+            fc_top[r], isum_top[r] = float(fc[r, top[0]]), 2 * float(i_n[r, top[0]])
+        else:
+            missed[r].append("fc_top_hz")
+            notes[r].append(f"{corner}: no bias point at {VDD_V:g} V: fc_top missed")
+
+    # row 1's floor: the grid's first span with 4 Ut, then its bracket in fine spans
+    with np.errstate(invalid="ignore"):
+        reached = np.isfinite(headroom) & (headroom >= HEADROOM_UT)
+    first = np.argmax(reached, axis=1)
+    regular = reached.any(axis=1) & (first > 0) & np.isfinite(headroom[rows, np.maximum(first - 1, 0)])
+    lo = np.where(regular, span_v[np.maximum(first - 1, 0)], 0.0)
+    hi = np.where(regular, span_v[first], 0.0)
+    for r in np.flatnonzero(~regular):
+        crossing = spans.headroom_floor(span_v, headroom[r], HEADROOM_UT)
+        if crossing.note:
+            notes[r].append(crossing.note)
+        lo[r], hi[r] = crossing.bracket_v
+        if lo[r] == hi[r]:
+            lo[r] = hi[r] = crossing.span_v
+    floor = batch.Points(*(np.full(count, np.nan) for _ in range(6)), np.zeros(count, dtype=bool))
+    at_grid = np.flatnonzero(lo == hi)
+    if at_grid.size:
+        column = np.searchsorted(span_v, lo[at_grid])
+        grid_points = batch.Points(np.broadcast_to(span_v, vo.shape)[at_grid, column], vo[at_grid, column],
+                              i_n[at_grid, column], g[at_grid, column], fc[at_grid, column],
+                              headroom[at_grid, column], np.zeros(at_grid.size, dtype=bool))
+        with np.errstate(invalid="ignore"):
+            grid_points.valid = (np.isfinite(grid_points.vo) & np.isfinite(grid_points.fc) & (grid_points.fc > 0)
+                                 & (grid_points.i_n > 0))
+        floor.put(at_grid, grid_points)
+    bracketed = np.flatnonzero(lo < hi)
+    if bracketed.size:
+        fine_v = np.linspace(lo[bracketed], hi[bracketed], FINE_POINTS, axis=1)
+        # Vo between the bracket's grid spans, where the grid has both, as the start
+        left = np.searchsorted(span_v, lo[bracketed])
+        share = np.linspace(0.0, 1.0, FINE_POINTS)[None, :]
+        vo_lo, vo_hi = vo[bracketed, left][:, None], vo[bracketed, np.minimum(left + 1, len(span_v) - 1)][:, None]
+        fine = batch.points(pairs.take(bracketed), tie, fine_v, ut, ctot[bracketed], vo_lo + share * (vo_hi - vo_lo))
+        with np.errstate(invalid="ignore"):
+            enough = (fine.valid & (fine.headroom >= HEADROOM_UT)).reshape(fine_v.shape)
+        pick = np.where(enough.any(axis=1), np.argmax(enough, axis=1), FINE_POINTS - 1)
+        floor.put(bracketed, fine.at(np.arange(bracketed.size) * FINE_POINTS + pick))
+    floor.headroom = np.where(floor.valid, floor.headroom, np.nan)
+
+    # rows 2 to 4 at the read span: its crossing from the floor upward, then bisection on fc
+    target = read_fc_hz
+    has_floor = floor.valid
+    with np.errstate(invalid="ignore"):
+        above = span_v[None, :] > floor.span[:, None]
+        usable = above & np.isfinite(fc) & (fc > 0)
+        hit = usable & (fc >= target)
+    skipped = np.sum(above & ~usable, axis=1)
+    j = np.argmax(hit, axis=1)
+    run = np.maximum.accumulate(np.where(usable, np.arange(len(span_v))[None, :], -1), axis=1)
+    before = np.where(j > 0, run[rows, np.maximum(j - 1, 0)], -1)
+    plain = has_floor & (floor.fc < target) & (skipped == 0) & hit.any(axis=1)
+    s0 = np.where(before >= 0, span_v[np.maximum(before, 0)], floor.span)
+    f0 = np.where(before >= 0, fc[rows, np.maximum(before, 0)], floor.fc)
+    s1, f1 = span_v[j], fc[rows, j]
+    with np.errstate(invalid="ignore", divide="ignore"):
+        t = np.log(target / f0) / np.log(f1 / f0)
+    read_span = np.where(plain, s0 + t * (s1 - s0), np.nan)
+    read_lo, read_hi = np.where(plain, s0, np.nan), np.where(plain, s1, np.nan)
+    for r in np.flatnonzero(has_floor & ~plain):
+        crossing = spans.span_for_fc(span_v, fc[r], float(floor.span[r]), float(floor.fc[r]), target)
+        if crossing.note:
+            notes[r].append(crossing.note)
+        read_span[r] = crossing.span_v
+        read_lo[r], read_hi[r] = crossing.bracket_v
+    point = batch.Points(*(np.full(count, np.nan) for _ in range(6)), np.zeros(count, dtype=bool))
+    at_floor = has_floor & (read_span == floor.span)
+    point.put(at_floor, floor.at(at_floor))
+    resolve = np.flatnonzero(has_floor & ~at_floor)
+    if resolve.size:
+        point.put(resolve, batch.points(pairs.take(resolve), tie, read_span[resolve][:, None], ut, ctot[resolve]))
+    refine_note = [""] * count
+    live = np.flatnonzero(has_floor & (read_lo < read_hi))
+    for _ in range(BISECTION_STEPS):
+        if not live.size:
+            break
+        lost = ~point.valid[live]
+        for r in live[lost]:
+            refine_note[r] = f"no bias point at {point.span[r]:.4g} V inside the 1 kHz bracket"
+        with np.errstate(invalid="ignore"):
+            near = np.abs(point.fc[live] / target - 1) <= FC_1KHZ_TOL
+        live = live[~lost & ~near]
+        if not live.size:
+            break
+        low = point.fc[live] < target
+        read_lo[live] = np.where(low, point.span[live], read_lo[live])
+        read_hi[live] = np.where(low, read_hi[live], point.span[live])
+        point.put(live, batch.points(pairs.take(live), tie, ((read_lo[live] + read_hi[live]) / 2)[:, None], ut,
+                                ctot[live], point.vo[live][:, None]))
+    with np.errstate(invalid="ignore"):
+        for r in live:
+            if not (point.valid[r] and abs(point.fc[r] / target - 1) <= FC_1KHZ_TOL):
+                refine_note[r] = (f"fc not within 0.5% of {target:g} Hz after {BISECTION_STEPS} bisection "
+                                  "steps")
+    for r in np.flatnonzero(has_floor):
+        if refine_note[r]:
+            notes[r].append(refine_note[r])
+    point.headroom = np.where(point.valid, point.headroom, np.nan)
+
+    # at the read span: local kappas, the 2% input, the band noise and the DR
+    good = np.flatnonzero(point.valid)
+    kappa_n = np.full(count, np.nan)
+    kappa_p = np.full(count, np.nan)
+    a2 = np.full(count, np.nan)
+    a2_missed = np.zeros(count, dtype=bool)
+    shot = np.full(count, np.nan)
+    flick = np.full(count, np.nan)
+    if good.size:
+        vn, vp, vnw, vsub = batch.rails(tie, point.span[good])
+        raw_n = batch.local_kappa(pairs.n.take(good), point.vo[good] - vn, vn - vsub, ut, LOCAL_KAPPA_STEP_V,
+                                    ch.VDS_SAT_V)
+        raw_p = batch.local_kappa(pairs.p.take(good), vp - point.vo[good], vnw - vp, ut, LOCAL_KAPPA_STEP_V,
+                                    ch.VDS_SAT_V)
+        for r, kn, kp in zip(good, raw_n, raw_p):
+            kappa_n[r] = _kappa_in_range(float(kn), "local kappa_n", notes[r])
+            kappa_p[r] = _kappa_in_range(float(kp), "local kappa_p", notes[r])
+        kn, kp = kappa_n[good], kappa_p[good]
+        aim = 1 / math.sqrt(ratios.SDR_MIN_2PCT)
+        low_v, high_v = A2PCT_SEARCH_V
+        ends = sine_distortions(np.full(good.size, high_v), kn, kp, ut) <= aim
+        ends |= sine_distortions(np.full(good.size, low_v), kn, kp, ut) >= aim
+        inner = good[~ends]
+        a2[inner] = a2pct_bisections(kappa_n[inner], kappa_p[inner], ut)
+        bound_note = {}
+        for r in good[ends]:
+            a2[r], bound_note[r], a2_missed[r] = a2pct_or_bound(kappa_n[r], kappa_p[r], ut)
+        for r in good:
+            if bound_note.get(r):
+                notes[r].append(f"{corner}: {bound_note[r]}")
+        shot[good], flick[good] = _band_noises(group, good, flicker, corner, temp_c, point, ctot, notes)
+
+    spec_currents: dict = {}
+    out = []
+    for r, candidate in enumerate(group):
+        figures = dict(fc_floor_hz=None, floor_span_v=float(floor.span[r]), floor_headroom_ut=None,
+                       isum_floor_a=None, span_fc_v=None, fc_used_hz=None, isum_fc_a=None, a2pct_v=None,
+                       noise_shot_v2=None, noise_flicker_v2=None, dr_db=None)
+        if floor.valid[r]:
+            figures.update(fc_floor_hz=float(floor.fc[r]), floor_headroom_ut=float(floor.headroom[r]),
+                           isum_floor_a=2 * float(floor.i_n[r]))
+        else:
+            missed[r] += ["fc_floor_hz", "a2pct_v", "dr_db"]
+            notes[r].append(f"{corner}: no bias point at the floor span {floor.span[r]:.4g} V: the floor and rows 2 "
+                            "to 4 missed")
+            out.append(CornerFigures(corner, fc_top[r], ctot_f=float(ctot[r]), notes=notes[r],
+                                            missed=missed[r], isum_top_a=isum_top[r], **figures))
+            continue
+        valid = bool(point.valid[r])
+        figures.update(span_fc_v=float(point.span[r]), fc_used_hz=float(point.fc[r]) if valid else None,
+                       headroom_fc_ut=float(point.headroom[r]) if valid else None, read_fc_hz=read_fc_hz)
+        if not valid:
+            missed[r] += ["a2pct_v", "dr_db"]
+            notes[r].append(f"{corner}: no bias point at the {read_fc_hz:g} Hz span {point.span[r]:.4g} V: rows 2 "
+                            "to 4 missed")
+            out.append(CornerFigures(corner, fc_top[r], ctot_f=float(ctot[r]), notes=notes[r],
+                                            missed=missed[r], isum_top_a=isum_top[r], **figures))
+            continue
+        kn, kp, ib = float(kappa_n[r]), float(kappa_p[r]), float(point.i_n[r])
+        noise = float(shot[r]) + float(flick[r])
+        if dr_kind == "dldr-sine":
+            dr = 10 * math.log10((float(a2[r]) ** 2 / 2) / noise)
+        else:
+            dr, _, note = dynamic_range_db(dr_kind, kn, kp, ut, noise)
+            if note:
+                notes[r].append(f"{corner}: {note}")
+        if a2_missed[r]:
+            missed[r] += ["a2pct_v"] + (["dr_db"] if dr_kind == "dldr-sine" else [])
+        n, p = devices[r]
+        for table in (n, p):
+            if id(table) not in spec_currents:
+                spec_currents[id(table)] = table.specific_current_a(ut)
+        figures.update(isum_fc_a=2 * ib, a2pct_v=float(a2[r]), noise_shot_v2=float(shot[r]),
+                       noise_flicker_v2=float(flick[r]), dr_db=dr, ic_n=ib / spec_currents[id(n)],
+                       ic_p=ib / spec_currents[id(p)], kappa_n=kn, kappa_p=kp)
+        out.append(CornerFigures(corner, fc_top[r], ctot_f=float(ctot[r]), notes=notes[r], missed=missed[r],
+                                        isum_top_a=isum_top[r], **figures))
+    return out
+
+
+def _band_noises(group, good, flicker, corner, temp_c, point: batch.Points, ctot,
+                 notes) -> tuple[np.ndarray, np.ndarray]:
+    """band_noise_v2 at each good row's read point: (shot, flicker) in V^2."""
+    ut = physics.ut(physics.kelvin(temp_c))
+    ib, g, fc1 = point.i_n[good], point.g[good], point.fc[good]
+    kappa_eff = np.array([_kappa_in_range(float(k), "kappa from g_out and Isum", notes[r])
+                          for r, k in zip(good, g * ut / (2 * ib))])
+    band = (2 / math.pi) * (np.arctan(NOISE_BAND_HZ[1] / fc1) - np.arctan(NOISE_BAND_HZ[0] / fc1))
+    shot = physics.BOLTZMANN_J_PER_K * physics.kelvin(temp_c) / (2 * kappa_eff * ctot[good]) * band
+    runs: dict = {}
+    powers: dict = {}
+    parts = []
+    for kind, length, width, fingers in (("nfet", "ln", "wn", "fn"), ("pfet", "lp", "wp", "fp")):
+        base = np.empty(good.size)
+        slope = np.empty(good.size)
+        width_um = np.empty(good.size)
+        for k, r in enumerate(good):
+            c = group[r]
+            key = (kind, c[length])
+            if key not in runs:
+                runs[key] = flicker_run(flicker, corner, kind, c[length])
+            base[k], slope[k] = runs[key]
+            width_um[k] = c[width] * c.get(fingers, 1)
+        level = base * (ch.NOISE_W_UM / width_um) * (ib / ch.NOISE_CURRENT_A) ** 2
+        for value in np.unique(slope):
+            if value not in powers:
+                powers[value] = NOISE_FREQ_HZ ** value
+        parts.append((level, np.array([powers[value] for value in slope])))
+    (level_n, power_n), (level_p, power_p) = parts
+    transfer = 1 / (g[:, None] ** 2 * (1 + (NOISE_FREQ_HZ[None, :] / fc1[:, None]) ** 2))
+    spectrum = (level_n[:, None] / power_n + level_p[:, None] / power_p) * transfer
+    return shot, np.trapezoid(spectrum, NOISE_FREQ_HZ, axis=1)
+
+
 def margins(figures: list[CornerFigures], band: tuple[float, float], dr_target_db: float, area_um2: float) -> dict:
     """Each constraint's worst-corner margin in decades (dB/10 for the DR); negative is a miss.
 
@@ -819,6 +1154,10 @@ SEARCH_LP_UM = ch.L_GRID_UM
 SEARCH_WN = ((0.42, 1), (1.0, 1), (2.0, 1), (4.0, 1), (4.0, 2), (4.0, 4))
 SEARCH_WP = ((0.42, 1), (1.0, 1), (2.0, 1), (4.0, 1), (4.0, 2), (4.0, 4), (4.0, 8))
 
+CHUNK_CANDIDATES = 500   # candidates of one tie evaluated together at a corner, a job
+AREA_CHUNK = 40          # layouts drawn a job
+PROGRESS_STEPS = 20      # progress lines over a search
+
 _WORKER: dict = {}
 
 
@@ -828,10 +1167,15 @@ def _init_worker(work: str, caps_csv: str, flicker_csv: str) -> None:
         _WORKER["flicker"] = load_flicker(flicker_csv)
 
 
-def _score(job):
-    candidate, c_mim_um, band, dr_target_db, area_um2, read_fc_hz, dr_kind = job
-    figures = evaluate(candidate, _WORKER["tables"], _WORKER["flicker"], c_mim_um, read_fc_hz, dr_kind)
-    return candidate, figures, score_of(margins(figures, band, dr_target_db, area_um2))
+def _corner_job(job) -> list[list[CornerFigures]]:
+    corner, candidates, c_mim_um, read_fc_hz, dr_kind = job
+    return evaluate_many(candidates, _WORKER["tables"], _WORKER["flicker"], c_mim_um, read_fc_hz, dr_kind,
+                         corners=[corner])
+
+
+def _areas_job(job) -> list[float]:
+    candidates, c_mim_um = job
+    return [_area((candidate, c_mim_um)) for candidate in candidates]
 
 
 def geometry(candidate: dict) -> tuple:
@@ -916,13 +1260,16 @@ class FrontPoint:
         return (self.a2pct_v / A2PCT_MIN_V - 1) * 100
 
 
-def front(scored: list[tuple], areas: dict, band, dr_target_db: float, picked: dict | None = None) -> list[FrontPoint]:
+def front(scored: list[tuple], areas: dict, band, dr_target_db: float, picked: dict | None = None,
+          margins_of: list[dict] | None = None) -> list[FrontPoint]:
     """The floor against row 3: the candidates that meet every binding row with its margin but row 3, which
     they meet at its limit, Pareto-filtered on the worst floor (lower) and the least 2% input (larger),
-    ordered by the floor, then the 2% input largest. A candidate with a floor missing at a corner is left out."""
+    ordered by the floor, then the 2% input largest. A candidate with a floor missing at a corner is left out.
+    margins_of, where given, is each scored candidate's margins(), in order."""
     points = []
-    for candidate, figures, _ in scored:
-        by_row = margins(figures, band, dr_target_db, areas[geometry(candidate)])
+    for k, (candidate, figures, _) in enumerate(scored):
+        by_row = (margins_of[k] if margins_of is not None
+                  else margins(figures, band, dr_target_db, areas[geometry(candidate)]))
         if not (qualifies(by_row, exempt=("a2pct",)) and by_row["a2pct"] >= 0):
             continue
         if any(f.fc_floor_hz is None or "fc_floor_hz" in f.missed for f in figures):
@@ -1003,11 +1350,15 @@ def _scaled(value: float | None, scale: float, through=lambda v: v) -> float | N
     return None if value is None else through(value) * scale
 
 
-def write_all(path: str, scored: list[tuple], areas: dict, band, dr_db: float, command: str) -> None:
-    """Every candidate's rows met and worst-corner margins (decades) as CSV, in the pick rule's order (score_of)."""
+def write_all(path: str, scored: list[tuple], areas: dict, band, dr_db: float, command: str,
+              margins_of: list[dict] | None = None) -> None:
+    """Every candidate's rows met and worst-corner margins (decades) as CSV, in the pick rule's order (score_of);
+    margins_of, where given, is each scored candidate's margins(), in order."""
     rows = []
-    for candidate, figures, score in sorted(scored, key=lambda item: item[2], reverse=True):
-        m = margins(figures, band, dr_db, areas[geometry(candidate)])
+    order = sorted(range(len(scored)), key=lambda k: scored[k][2], reverse=True)
+    for k in order:
+        candidate, figures, _ = scored[k]
+        m = margins_of[k] if margins_of is not None else margins(figures, band, dr_db, areas[geometry(candidate)])
         rows.append({**{k: candidate.get(k, 1) for k in ("tie", "wn", "fn", "ln", "wp", "fp", "lp")},
                      "qualifies": int(qualifies(m)), "rows_met": rows_met(m),
                      "least_margin": picks.least(m.values(), what="the least margin"),
@@ -1041,21 +1392,54 @@ def write_front(path: str, points: list[FrontPoint], command: str) -> None:
                                      f"{p.a2pct_margin_pct:.4g}", str(int(p.picked))]) + "\n")
 
 
-@contextlib.contextmanager
-def _mapper(jobs: int, initargs: tuple):
-    """A map over jobs worker processes; with one job, a map here, in this process."""
+def _chunks(indices: list[int], most: int) -> list[list[int]]:
+    """indices cut into runs of at most most, of near-equal length."""
+    count = -(-len(indices) // most) if indices else 0
+    return [indices[k * len(indices) // count:(k + 1) * len(indices) // count] for k in range(count)]
+
+
+def _run_jobs(jobs: int, initargs: tuple, work: list[tuple], on_done) -> None:
+    """Each (function, item) of work in jobs worker processes (here, in this process, with one job); on_done(k,
+    result) as each ends. A job that raises stops the rest."""
     if jobs <= 1:
-        yield lambda function, items: [function(item) for item in items]
+        for k, (function, item) in enumerate(work):
+            on_done(k, function(item))
         return
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs, initializer=_init_worker,
                                                 initargs=initargs) as pool:
-        yield lambda function, items: list(pool.map(function, items, chunksize=8))
+        futures = {pool.submit(function, item): k for k, (function, item) in enumerate(work)}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                on_done(futures[future], future.result())
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
+
+class _Progress:
+    """The search's progress line, PROGRESS_STEPS times over its jobs (a line a job where there are fewer):
+    the candidates evaluated at every corner and the layouts drawn, each of its total."""
+
+    def __init__(self, say, corners: int, candidates: int, layouts: int, jobs: int):
+        self.say, self.corners, self.candidates, self.layouts, self.jobs = say, corners, candidates, layouts, jobs
+        self.evaluated = self.drawn = self.done = self.step = 0
+
+    def finished(self, evaluated: int = 0, drawn: int = 0) -> None:
+        self.evaluated += evaluated
+        self.drawn += drawn
+        self.done += 1
+        step = self.done * PROGRESS_STEPS // self.jobs
+        if self.say is None or step == self.step:
+            return
+        self.step = step
+        self.say(f"peak-range size: {self.evaluated} of {self.candidates} candidates evaluated at all "
+                 f"{self.corners} corners, {self.drawn} of {self.layouts} layouts drawn")
 
 
 def size(band, c_f: float, dr_target_db: float, dr_kind: str, out: str, work: str, jobs: int, kit: str = "sky130A",
          ties=laws.TIES, space: list[dict] | None = None, command: str = "", all_csv: str | None = None,
          read_fc_hz: float = FC_1KHZ, caps_csv: str | None = None, flicker_csv: str | None = None,
-         front_csv: str | None = None) -> dict:
+         front_csv: str | None = None, progress=None) -> dict:
     """Search the space, write the pick's design record to out, return it with its figures and the front.
 
     work is the characterisation's runs folder; caps_csv and flicker_csv its
@@ -1065,6 +1449,7 @@ def size(band, c_f: float, dr_target_db: float, dr_kind: str, out: str, work: st
     say so (qualifies). all_csv and front_csv are written when given. Nothing
     is written when the input is bad or when no corner of any candidate
     reaches the band's top (or the one fc) within the span of 1.0 V.
+    progress, where given, takes the search's progress lines (_Progress).
     """
     check_inputs(band, c_f, dr_target_db, dr_kind, kit)
     data = os.path.join(os.path.dirname(os.path.abspath(work)), "data")
@@ -1081,20 +1466,61 @@ def size(band, c_f: float, dr_target_db: float, dr_kind: str, out: str, work: st
     shapes = {}
     for cand in space:
         shapes.setdefault(geometry(cand), cand)
-    with _mapper(max(1, jobs), (work, caps_csv, flicker_csv)) as run:
-        # The area of every drawn geometry first (the tie does not change it), then every candidate's rows.
-        areas = dict(zip(shapes, run(_area, [(cand, c_mim_um) for cand in shapes.values()])))
-        scored = run(_score, [(cand, c_mim_um, band, dr_target_db, areas[geometry(cand)], read_fc_hz, dr_kind)
-                              for cand in space])
+    corners = [corner for corner, _, _ in ch.CORNERS]
+    by_tie: dict = {}
+    for index, cand in enumerate(space):
+        by_tie.setdefault(cand["tie"], []).append(index)
+    chunks = [chunk for indices in by_tie.values() for chunk in _chunks(indices, CHUNK_CANDIDATES)]
+    drawings = _chunks(list(shapes), AREA_CHUNK)
+    # the drawings first, so that each chunk is scored in this process while the pool goes on
+    kinds = [("areas", d) for d in range(len(drawings))] + [
+        ("corner", (c, corner)) for c in range(len(chunks)) for corner in corners]
+    queue = [(_areas_job, ([shapes[key] for key in drawings[index]], c_mim_um)) if kind == "areas" else
+             (_corner_job, (index[1], [space[i] for i in chunks[index[0]]], c_mim_um, read_fc_hz, dr_kind))
+             for kind, index in kinds]
+    figures_of = [[None] * len(corners) for _ in space]
+    margins_of: list = [None] * len(space)
+    scores: list = [None] * len(space)
+    corners_done = [0] * len(chunks)
+    waiting = []
+    areas = {}
+    tracker = _Progress(progress, len(corners), len(space), len(shapes), len(queue))
+
+    def score(c):
+        for i in chunks[c]:
+            figures_of[i] = [figure for part in figures_of[i] for figure in part]
+            margins_of[i] = margins(figures_of[i], band, dr_target_db, areas[geometry(space[i])])
+            scores[i] = score_of(margins_of[i])
+
+    def done(k, result):
+        kind, index = kinds[k]
+        if kind == "areas":
+            areas.update(zip(drawings[index], result))
+            tracker.finished(drawn=len(result))
+        else:
+            c, corner = index
+            at = corners.index(corner)
+            for i, part in zip(chunks[c], result):
+                figures_of[i][at] = part
+            corners_done[c] += 1
+            if corners_done[c] == len(corners):
+                waiting.append(c)
+            tracker.finished(evaluated=len(chunks[c]) if corners_done[c] == len(corners) else 0)
+        if len(areas) == len(shapes):
+            while waiting:
+                score(waiting.pop())
+
+    _run_jobs(max(1, jobs), (work, caps_csv, flicker_csv), queue, done)
+    scored = list(zip(space, figures_of, scores))
     tops = [f.fc_top_hz for _, figures, _ in scored for f in figures if f.fc_top_hz is not None]
     if not tops or max(tops) < band[1]:
         most = f"{max(tops):.4g} Hz" if tops else "no figure"
         raise SizingError(f"no corner of any of the {len(space)} candidates reaches {band[1]:g} Hz within the span "
                           f"of {VDD_V:g} V (the most: {most}); nothing written")
     candidate, figures, score = pick_best(scored)
-    points = front(scored, areas, band, dr_target_db, candidate)
+    points = front(scored, areas, band, dr_target_db, candidate, margins_of)
     if all_csv:
-        write_all(all_csv, scored, areas, band, dr_target_db, command)
+        write_all(all_csv, scored, areas, band, dr_target_db, command, margins_of)
     if front_csv:
         write_front(front_csv, points, command)
     area = areas[geometry(candidate)]
@@ -1125,7 +1551,7 @@ def size(band, c_f: float, dr_target_db: float, dr_kind: str, out: str, work: st
         stream.write("\n")
     return {"record": record, "figures": figures, "area_um2": area, "margin": margin, "searched": len(space),
             "rows_met": rows_met(by_row), "margins": by_row, "drawn": len(areas), "qualifies": chosen,
-            "qualifying": qualifying, "front": points}
+            "qualifying": qualifying, "front": points, "floor_c": floor_c(figures, band[0], band[1], c_mim_um)}
 
 
 MARGIN_UNITS = {"fc_top": (1, "decades"), "fc_floor": (1, "decades"), "a2pct": (20, "dB"), "dr": (10, "dB"),
@@ -1192,6 +1618,78 @@ def front_lines(points: list[FrontPoint]) -> list[str]:
     if not any(p.picked for p in points):
         lines.append("the pick is not on the front")
     return lines
+
+
+@dataclass(frozen=True)
+class FloorC:
+    """The MiM that brings a design's floor down to a target at every corner, at the same sizes."""
+    floor_hz: float
+    side_um: float | None       # None: no MiM up to 1000 um a side does
+    c_typ_f: float | None
+    corner: str                 # the corner that sets it: the worst floor at the design's own C
+    top_hz: float               # the top that the band asks
+    least_top_hz: float | None  # the least fc_top over the corners with that MiM
+    least_top_corner: str | None
+
+    @property
+    def top_reached(self) -> bool:
+        return self.least_top_hz is not None and self.least_top_hz >= self.top_hz
+
+
+def floor_c(figures: list[CornerFigures], floor_hz: float, top_hz: float, c_mim_um: float) -> FloorC | None:
+    """The MiM whose floor reaches floor_hz at every corner; None where the floor is met already, or missing.
+
+    The floor span is set by headroom alone, and g_out there does not move with
+    C, so fc at the floor span scales as 1/Ctot, Ctot the corner's MiM plus the
+    devices' capacitance. The side is found by bisection (100 steps) between
+    the design's side and 1000 um, then rounded up to the kit's grid; the top
+    is read with the same scaling.
+    """
+    if any(f.fc_floor_hz is None or "fc_floor_hz" in f.missed for f in figures):
+        return None
+    worst = picks.greatest(figures, key=lambda f: f.fc_floor_hz, name=lambda f: f.corner, what="fc_floor_hz")
+    if worst.fc_floor_hz <= floor_hz:
+        return None
+    devices = {f.corner: f.ctot_f - primitives.mim_capacitance_f(c_mim_um, c_mim_um, ch.PASSIVE[f.corner])
+               for f in figures}
+
+    def ctot_at(f, side):
+        return primitives.mim_capacitance_f(side, side, ch.PASSIVE[f.corner]) + devices[f.corner]
+
+    def reaches(side):
+        return all(f.fc_floor_hz * f.ctot_f / ctot_at(f, side) <= floor_hz for f in figures)
+
+    lo, hi = c_mim_um, 1000.0
+    if not reaches(hi):
+        return FloorC(floor_hz, None, None, worst.corner, top_hz, None, None)
+    for _ in range(100):
+        mid = (lo + hi) / 2
+        if reaches(mid):
+            hi = mid
+        else:
+            lo = mid
+    side = math.ceil(hi / rules.GRID_UM - 1e-9) * rules.GRID_UM
+    tops = [f for f in figures if f.fc_top_hz is not None and "fc_top_hz" not in f.missed]
+    least = (picks.least(tops, key=lambda f: f.fc_top_hz * f.ctot_f / ctot_at(f, side), name=lambda f: f.corner,
+                         what="fc_top_hz") if len(tops) == len(figures) else None)
+    return FloorC(floor_hz, side, primitives.mim_capacitance_f(side, side), worst.corner, top_hz,
+                  None if least is None else least.fc_top_hz * least.ctot_f / ctot_at(least, side),
+                  None if least is None else least.corner)
+
+
+def floor_c_line(found: FloorC, c_f: float, worst_floor_hz: float) -> str:
+    """The floor's miss at C and the MiM that meets it, with what the top does there."""
+    head = (f"floor {found.floor_hz:g} Hz is not reached at C = {c_f:g} F (worst corner {found.corner}, "
+            f"{worst_floor_hz:.4g} Hz); ")
+    if found.side_um is None:
+        return head + "no MiM up to 1000 um a side reaches it at these sizes"
+    if found.least_top_hz is None:
+        top = "the top is missing at a corner"
+    else:
+        top = (f"the top then {'reaches' if found.top_reached else 'does not reach'} {found.top_hz:g} Hz at every "
+               f"corner (least {found.least_top_hz:.4g} Hz at {found.least_top_corner})")
+    return (head + f"a MiM of C = {found.c_typ_f:.3g} F ({found.side_um:g} um a side, fc at the floor span scaled "
+            f"as 1/Ctot) reaches it at every corner at these sizes; {top}")
 
 
 def c_needed_f(c_f: float, dr_target_db: float, dr_kind: str, figure: CornerFigures, ut_v: float) -> float | None:
@@ -1270,6 +1768,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--front", metavar="CSV", help="also write the front (worst floor against row 3) here")
     parser.add_argument("--candidate", metavar="RECORD",
                         help="evaluate only the tie and device sizes of this design record (an attempt's design.json)")
+    parser.add_argument("--quiet", action="store_true", help="print no progress lines on stderr")
     args = parser.parse_args(argv)
     try:
         band, read_fc_hz = parse_band(args)
@@ -1283,7 +1782,8 @@ def main(argv: list[str] | None = None) -> int:
         result = size(band, c_f, dr_target_db, args.dr_kind, args.out, found["runs"], args.jobs, args.kit,
                       tuple(args.tie) if args.tie else laws.TIES, space=space, command=command.strip(),
                       all_csv=args.all, read_fc_hz=read_fc_hz, caps_csv=found["device_caps"],
-                      flicker_csv=found["flicker"], front_csv=args.front)
+                      flicker_csv=found["flicker"], front_csv=args.front,
+                      progress=None if args.quiet else lambda text: print(text, file=sys.stderr, flush=True))
     except (SizingError, ValueError, process_data.ProcessDataError) as error:
         print(f"peak-range size: error: {error}", file=sys.stderr)
         return 2
@@ -1312,6 +1812,10 @@ def main(argv: list[str] | None = None) -> int:
                      else f"no C up to {1e4 * c_f:g} F reaches it at these sizes (flicker noise sets it)")
             print(f"{args.dr_kind} {dr_target_db:g} dB is not reached at C = {c_f:g} F (worst corner {worst.corner}, "
                   f"{worst.dr_db:.2f} dB); {reach}")
+    if result["floor_c"] is not None:
+        worst_floor = picks.greatest(figures, key=lambda f: f.fc_floor_hz, name=lambda f: f.corner,
+                                     what="fc_floor_hz").fc_floor_hz
+        print(floor_c_line(result["floor_c"], c_f, worst_floor))
     print(f"rows met at every corner: {result['rows_met']} of {len(result['margins'])}; least margin "
           f"{result['margin']:+.3f} decades")
     for line in margin_lines(result["margins"]) + pick_lines(result) + front_lines(result["front"]):

@@ -1,7 +1,7 @@
 """Tuning of a filter bank: each channel's span at every corner, from the sizing's own law.
 
-    peak-range tune DESIGN --fc-list FILE [--out CSV] [--kit sky130A]
-    python3 -m peak_range.tune DESIGN --fc-list FILE [--out CSV]
+    peak-range tune DESIGN --fc-list FILE [--out CSV] [--kit sky130A] [--quiet]
+    python3 -m peak_range.tune DESIGN --fc-list FILE [--out CSV] [--quiet]
     python3 -m peak_range.tune bench DESIGN --fc-list FILE --netlist NETLIST --work DIR [--out CSV]
 
 DESIGN is a design record (peak_range.layout.gmc_integrator.read_design):
@@ -13,12 +13,19 @@ errors that name the file and the line.
 
 At each of the specification's corners the pair is solved as sizing.evaluate solves it: the
 device tables of the process data (peak_range.process_data), Ctot the MiM at the corner's
-passive corner plus each device's cgg and cdd, sizing.solve_spans on the sizing's span grid
+passive corner plus each device's cgg and cdd, sizing.solve_spans's law (batch.solve_spans) on the sizing's span grid
 inside the tables, up to the supply (1.0 V), fc = g_out/(2 pi Ctot). The floor is fc at the
 floor span, the first span with 4 Ut of headroom on each device (spans.headroom_floor, then
 sizing.refine_floor); the top is fc at 1.0 V. A channel's span is the first crossing of its
 fc from the floor span upward (spans.span_for_fc), refined by sizing.refine_1khz until fc is
 within 0.5% of the channel's. Isum is 2 In there.
+
+The channels are solved together, in arrays: the grid in one solve; the floor's fine spans and every
+channel's first span in a second (the first spans read from the grid above the floor's bracket, and
+solved again where the floor moves them); then the bisection of the channels still open, four steps
+ahead both ways in each further solve. Each channel stops where refine_1khz stops, at the same span.
+The command prints its progress on stderr (corners done of the total, every five corners), and
+nothing of it with --quiet.
 
 A channel under the floor is flagged below_floor, one over the top above_top, and one whose
 refinement misses 0.5% not_converged; its span, Isum and headroom are left empty, never
@@ -46,7 +53,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from peak_range import characterise as ch
-from peak_range import laws, physics, spans, spice, study
+from peak_range import batch, laws, physics, spans, spice, study
 from peak_range import sizing
 from peak_range.layout import gmc_integrator as block
 from peak_range.layout import primitives
@@ -65,6 +72,7 @@ BISECTION_STEPS = 30        # 0.8 V / 2^30 is under 1 nV; ngspice prints 6 digit
 POINTS_PER_DECADE = 50      # the .ac sweep from 1 mHz; 20 or 200 a decade move the span under 1 uV
 F_STOP_HZ = 1e8             # the top at 1.0 V is under 1 MHz at every corner (docs/study.md)
 BENCH_LIMIT_MV = 5.0        # the tool's span against ngspice's
+PROGRESS_CORNERS = 5        # a progress line every 5 corners
 
 
 class TuneError(ValueError):
@@ -176,8 +184,142 @@ def node_capacitance_f(design: Design, n: sizing.DeviceTable, p: sizing.DeviceTa
     return mim_f + n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
 
 
-def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: list[float]) -> CornerTuning:
-    """Every channel's span at one corner: sizing.evaluate's pieces, with each channel's fc as the target."""
+FIELDS = ("vo_v", "i_n_a", "g_out_s", "fc_hz", "headroom_ut")
+TREE_DEPTH = 4   # bisection steps solved ahead in one call: 15 spans a channel, both ways at each step
+
+
+@dataclass
+class Points:
+    """The pair at many spans as arrays; found is solve_at's test of a bias point (Vo finite, fc and In above 0)."""
+    span_v: np.ndarray
+    vo_v: np.ndarray
+    i_n_a: np.ndarray
+    g_out_s: np.ndarray
+    fc_hz: np.ndarray
+    headroom_ut: np.ndarray
+    found: np.ndarray
+
+    def point(self, k: int) -> sizing.SpanPoint:
+        if not self.found[k]:
+            return sizing.SpanPoint(float(self.span_v[k]), None, None, None, None, None)
+        return sizing.SpanPoint(float(self.span_v[k]), *(float(getattr(self, name)[k]) for name in FIELDS))
+
+
+def solve_points(pair: batch.PairStack, tie: str, spans_v, ut_v: float, ctot_f: float, lines: dict) -> Points:
+    """The pair at many spans in one vectorised solve (batch.solve_spans on a stack of one pair, its Newton root
+    without the scalar grid's replay); lines are the tie's rail_lines."""
+    spans_v = np.array(spans_v, dtype=float)
+    if not len(spans_v):
+        return Points(spans_v, *(np.zeros(0) for _ in FIELDS), np.zeros(0, dtype=bool))
+    vo, i_n, g = (row[0] for row in batch.solve_spans(pair, tie, spans_v, ut_v, exact=False))
+    fc = g / (2 * math.pi * ctot_f)
+    vn, vp = (a + b * spans_v + c * np.maximum(spans_v - laws.KNEE_SPAN_V, 0.0)
+              for a, b, c in (lines[name] for name in ("vn", "vp")))
+    with np.errstate(invalid="ignore"):
+        found = np.isfinite(vo) & np.isfinite(fc) & (fc > 0) & (i_n > 0)
+    return Points(spans_v, vo, i_n, g, fc, np.minimum(vo - vn, vp - vo) / ut_v, found)
+
+
+def fc_crossings(span_v: np.ndarray, fc: np.ndarray, floor_span_v: float, fc_floor_hz: float,
+                 targets_hz: np.ndarray):
+    """spans.span_for_fc for many targets at once: each target's span and its bracket (lo, hi)."""
+    usable = (span_v > floor_span_v) & np.isfinite(fc) & (fc > 0)
+    points_v = np.concatenate([[floor_span_v], span_v[usable]])
+    points_hz = np.concatenate([[fc_floor_hz], fc[usable]])
+    # the first point after the floor whose fc reaches the target
+    reached = np.maximum.accumulate(points_hz[1:]) if len(points_hz) > 1 else np.zeros(0)
+    j = np.searchsorted(reached, targets_hz, side="left") + 1
+    missed = j >= len(points_v)
+    j = np.minimum(j, len(points_v) - 1)
+    s0, s1, f0, f1 = points_v[j - 1], points_v[j], points_hz[j - 1], points_hz[j]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        span = s0 + np.log(targets_hz / f0) / np.log(f1 / f0) * (s1 - s0)
+    # at or under the floor's fc the floor span, never reached the last point
+    under = fc_floor_hz >= targets_hz
+    ends = np.where(under, floor_span_v, points_v[-1])
+    edge = under | missed
+    return np.where(edge, ends, span), np.where(edge, ends, s0), np.where(edge, ends, s1)
+
+
+class Refinement:
+    """sizing.refine_1khz for many channels at once. Each channel open at a span (its node: span, lo, hi, and
+    the count of points it has read) asks for the spans it may read next, TREE_DEPTH steps ahead both ways;
+    one solve of all of them, and each channel walks its own path, stopping where refine_1khz stops."""
+
+    def __init__(self, targets_hz: np.ndarray, floor: sizing.SpanPoint):
+        self.targets_hz = targets_hz
+        self.floor = floor
+        self.open: dict[int, tuple[tuple[float, float, float], int]] = {}
+        self.points: dict[int, sizing.SpanPoint] = {}
+        self.notes: dict[int, str] = {}
+
+    def start(self, k: int, span_v: float, lo_v: float, hi_v: float) -> None:
+        node = (float(span_v), float(lo_v), float(hi_v))
+        if node[0] == self.floor.span_v:
+            self._read(k, node, 0, self.floor)
+        else:
+            self.open[k] = (node, 0)
+
+    def _read(self, k: int, node: tuple, count: int, point: sizing.SpanPoint):
+        """refine_1khz at one point: the next node, or None where the channel stops there."""
+        span, lo, hi = node
+        target = self.targets_hz[k]
+        met = point.fc_hz is not None and abs(point.fc_hz / target - 1) <= FC_TOL
+        if count == 0 and lo == hi:
+            note = ""
+        elif count == sizing.BISECTION_STEPS:
+            note = "" if met else (f"fc not within 0.5% of {target:g} Hz after {sizing.BISECTION_STEPS} "
+                                   "bisection steps")
+        elif point.fc_hz is None:
+            note = f"no bias point at {point.span_v:.4g} V inside the 1 kHz bracket"
+        elif met:
+            note = ""
+        else:
+            lo, hi = (span, hi) if point.fc_hz < target else (lo, span)
+            return ((lo + hi) / 2, lo, hi)
+        self.points[k], self.notes[k] = point, note
+        self.open.pop(k, None)
+        return None
+
+    def spans(self) -> tuple[list[float], list[tuple[int, list[tuple], int]]]:
+        """Every open channel's next spans, and where each channel's lie in them."""
+        out, layout = [], []
+        for k, (node, count) in self.open.items():
+            # an edge crossing reads its first point only; no channel reads past its 40th step
+            depth = 1 if count == 0 and node[1] == node[2] else min(TREE_DEPTH, sizing.BISECTION_STEPS + 1 - count)
+            nodes = [node]
+            for j in range(2 ** (depth - 1) - 1):
+                span, lo, hi = nodes[j]
+                nodes += [((span + hi) / 2, span, hi), ((lo + span) / 2, lo, span)]
+            layout.append((k, nodes, len(out)))
+            out += [span for span, _lo, _hi in nodes]
+        return out, layout
+
+    def finish(self, solve) -> None:
+        """Solve every open channel's next spans until none is open."""
+        while self.open:
+            asked, layout = self.spans()
+            self.read(solve(asked), layout)
+
+    def read(self, solved: Points, layout) -> None:
+        for k, nodes, offset in layout:
+            j, count = 0, self.open[k][1]
+            while True:
+                point = solved.point(offset + j)
+                after = self._read(k, nodes[j], count, point)
+                if after is None:
+                    break
+                j, count = 2 * j + (1 if point.fc_hz < self.targets_hz[k] else 2), count + 1
+                if j >= len(nodes):
+                    self.open[k] = (after, count)
+                    break
+
+
+def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: list[float],
+                lines: dict | None = None) -> CornerTuning:
+    """Every channel's span at one corner: sizing.evaluate's pieces, with each channel's fc as the target.
+    The grid is one vectorised solve, the floor's fine spans and each channel's first span a second, and each
+    further solve takes every channel still open four bisection steps on."""
     ut = physics.ut(physics.kelvin(temp_c))
     tie = design.tie
     try:
@@ -194,45 +336,57 @@ def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: l
     if not len(span_v) or span_v[-1] != TOP_SPAN_V:
         raise TuneError(f"{corner}: tie {tie} leaves the {TOP_SPAN_V:g} V span outside the device tables "
                         f"({left_out or 'no span inside'})")
-    vo, i_n, g = sizing.solve_spans(n, p, tie, span_v, ut)
-    fc = g / (2 * math.pi * ctot)
-    vn_a, vp_a, _, _ = sizing.rails_arrays(tie, span_v)
-    headroom = np.minimum(vo - vn_a, vp_a - vo) / ut
+
+    lines = lines or rail_lines(tie)
+    pair = batch.PairStack.of([(n, p)])
+
+    def solve(spans_v):
+        return solve_points(pair, tie, spans_v, ut, ctot, lines)
+
+    on_grid = solve(span_v)
+    fc = on_grid.fc_hz
     if not (math.isfinite(fc[-1]) and fc[-1] > 0):
         raise TuneError(f"{corner}: no bias point at {TOP_SPAN_V:g} V: the top of the tuning is unknown")
     fc_top = float(fc[-1])
-
-    def solve(span):
-        return sizing.solve_at(n, p, tie, span, ut, ctot)
-
-    def solve_many(spans_v):
-        return sizing.solve_many(n, p, tie, spans_v, ut, ctot)
-
-    crossing = spans.headroom_floor(span_v, headroom, HEADROOM_UT)
+    crossing = spans.headroom_floor(span_v, on_grid.headroom_ut, HEADROOM_UT)
     if crossing.note:
         notes.append(crossing.note)
-    floor = sizing.refine_floor(solve, crossing, solve_many)
+    lo, hi = crossing.bracket_v
+    fine_v = np.linspace(lo, hi, sizing.FINE_POINTS) if lo != hi else np.array([crossing.span_v])
+    targets_hz = np.array(fcs, dtype=float)
+    # each channel's first span guessed from the grid above the floor's bracket, solved with the fine spans
+    k_hi = int(np.searchsorted(span_v, hi))
+    guessed = np.zeros(len(fcs), dtype=bool)
+    if k_hi < len(span_v) and on_grid.found[k_hi]:
+        guessed = (targets_hz > fc[k_hi]) & (targets_hz <= fc_top)
+        guess = fc_crossings(span_v, fc, hi, float(fc[k_hi]), targets_hz[guessed])
+    else:
+        guess = (np.zeros(0),) * 3
+    solved = solve(np.concatenate([fine_v, guess[0]]))
+    fine = {float(solved.span_v[k]): solved.point(k) for k in range(len(fine_v))}
+    floor = sizing.refine_floor(lambda span: fine[span], crossing, lambda spans_v: [fine[s] for s in spans_v])
     if floor.fc_hz is None or floor.headroom_ut < HEADROOM_UT:
         notes.append(f"no span up to {TOP_SPAN_V:g} V gives {HEADROOM_UT:g} Ut on each device: every channel "
                      "is below the floor")
         channels = [Channel(f, flag="below_floor") for f in fcs]
         return CornerTuning(corner, None, None, fc_top, channels, notes, ctot)
-    crossings = {k: spans.span_for_fc(span_v, fc, floor.span_v, floor.fc_hz, fc_hz)
-                 for k, fc_hz in enumerate(fcs) if floor.fc_hz <= fc_hz <= fc_top}
-    # refine_1khz's first solve of every channel in one vectorised call (solve_many is solve_at row by row).
-    firsts = dict(zip(crossings, solve_many(np.array([c.span_v for c in crossings.values()]))))
+    band = (floor.fc_hz <= targets_hz) & (targets_hz <= fc_top)
+    first_v, lo_v, hi_v = fc_crossings(span_v, fc, floor.span_v, floor.fc_hz, targets_hz)
+    refinement = Refinement(targets_hz, floor)
+    first_guesses = dict(zip(np.flatnonzero(guessed), zip(*guess, range(len(fine_v), len(solved.span_v)))))
+    layout = []
+    for k in np.flatnonzero(band):
+        refinement.start(k, first_v[k], lo_v[k], hi_v[k])
+        if k in first_guesses and first_guesses[k][:3] == (first_v[k], lo_v[k], hi_v[k]) and k in refinement.open:
+            layout.append((k, [refinement.open[k][0]], first_guesses[k][3]))
+    refinement.read(solved, layout)
+    refinement.finish(solve)
     channels = []
     for k, fc_hz in enumerate(fcs):
-        if fc_hz < floor.fc_hz:
-            channels.append(Channel(fc_hz, flag="below_floor"))
+        if not band[k]:
+            channels.append(Channel(fc_hz, flag="below_floor" if fc_hz < floor.fc_hz else "above_top"))
             continue
-        if fc_hz > fc_top:
-            channels.append(Channel(fc_hz, flag="above_top"))
-            continue
-
-        def solve_channel(span, first=firsts[k]):
-            return first if span == first.span_v else solve(span)
-        point, note = sizing.refine_1khz(solve_channel, crossings[k], floor, target_hz=fc_hz)
+        point, note = refinement.points[k], refinement.notes[k]
         if note or point.fc_hz is None or abs(point.fc_hz / fc_hz - 1) > FC_TOL:
             channels.append(Channel(fc_hz, flag="not_converged",
                                     note=note or f"fc {point.fc_hz} Hz at {point.span_v:.6g} V"))
@@ -241,14 +395,22 @@ def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: l
     return CornerTuning(corner, floor.span_v, floor.fc_hz, fc_top, channels, notes, ctot)
 
 
-def tune(design: Design, tables: dict, fcs: list[float], corners=ch.CORNERS) -> list[CornerTuning]:
-    return [tune_corner(design, tables, corner, temp_c, fcs) for corner, _process, temp_c in corners]
+def tune(design: Design, tables: dict, fcs: list[float], corners=ch.CORNERS, progress=None) -> list[CornerTuning]:
+    """Every corner's tuning; progress(done, total) after every PROGRESS_CORNERS corners and after the last."""
+    out = []
+    lines = rail_lines(design.tie)
+    for corner, _process, temp_c in corners:
+        out.append(tune_corner(design, tables, corner, temp_c, fcs, lines))
+        if progress and (len(out) % PROGRESS_CORNERS == 0 or len(out) == len(corners)):
+            progress(len(out), len(corners))
+    return out
 
 
-def load_process_tables() -> dict:
-    """The device tables of the process data cache (made on first use, with a progress line)."""
+def load_process_tables(progress=None) -> dict:
+    """The device tables of the process data cache (made on first use, with a progress line unless progress
+    says otherwise)."""
     from peak_range import process_data
-    folder = process_data.folder()
+    folder = process_data.folder(progress=progress)
     found = process_data.paths(folder)
     return sizing.load_tables(found["runs"], found["device_caps"])
 
@@ -332,6 +494,7 @@ def _parser(prog: str) -> argparse.ArgumentParser:
                         help="corner frequencies, one a line, Hz (SI prefixes allowed; # starts a comment)")
     parser.add_argument("--out", metavar="CSV", help="write the CSV here (default: the terminal)")
     parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     return parser
 
 
@@ -355,9 +518,12 @@ def main(argv: list[str] | None = None, prog: str = "peak-range tune") -> int:
     except TuneError as error:
         print(f"{prog}: error: {error}", file=sys.stderr)
         return 2
+    def say(text):
+        if not args.quiet:
+            print(text, file=sys.stderr, flush=True)
     try:
-        tables = load_process_tables()
-        result = tune(design, tables, fcs)
+        tables = load_process_tables(say)
+        result = tune(design, tables, fcs, progress=lambda done, total: say(f"{prog}: {done} of {total} corners tuned"))
     except (TuneError, RuntimeError, ValueError) as error:  # process data, table readers, the solve
         print(f"{prog}: error: {error}", file=sys.stderr)
         return 1

@@ -160,7 +160,8 @@ def stub_sizing(monkeypatch, tmp_path, table):
     monkeypatch.setattr(sizing, "load_tables", lambda work, caps_csv: {})
     monkeypatch.setattr(sizing, "load_flicker", lambda path: {})
     monkeypatch.setattr(sizing, "layout_area_um2", lambda record: 1500.0)
-    monkeypatch.setattr(sizing, "evaluate", lambda cand, *args, **kwargs: table[cand["name"]])
+    monkeypatch.setattr(sizing, "evaluate_many", lambda cands, *args, corners=None, **kwargs: [
+        [f for f in table[c["name"]] if corners is None or f.corner in corners] for c in cands])
     folder = tmp_path / "process_data"
     (folder / "runs").mkdir(parents=True)
     (folder / "data").mkdir()

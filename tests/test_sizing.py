@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 
 import pytest
 
@@ -317,3 +318,89 @@ def test_a_candidate_sized_for_one_fc_reads_at_that_fc(tables):
     pairs = [(a.dr_db, b.dr_db) for a, b in zip(figures, dldr) if a.dr_db is not None and b.dr_db is not None]
     assert pairs and any(b < 33.98 for _, b in pairs) and any(b > 33.98 for _, b in pairs)
     assert all((a > b) == (b < 10 * math.log10(2500)) for a, b in pairs)
+
+
+@pytest.mark.ngspice
+def test_a_floor_out_of_reach_still_writes_the_best_design_and_names_its_c(characterised, tables, tmp_path):
+    # 180 Hz at 1 pF: every candidate's floor lies above it at fs_85c, and that row is out of reach, so the
+    # best design is written and the MiM that reaches 180 Hz named; at that side the floor is 180 Hz or under
+    # at every corner, and two grid steps smaller it is not.
+    space = [FIRST_SIZES, dict(FIRST_SIZES, tie="source"), dict(FIRST_SIZES, tie="centred", wp=4.0, fp=2)]
+    out = tmp_path / "design.json"
+    result = sizing.size((180.0, 180.0), 1e-12, 38.0, "dldr-sine", str(out), characterised, 2, space=space,
+                         read_fc_hz=180.0)
+    record = json.loads(out.read_text())
+    assert record["prediction"]["band_hz"] == [180.0, 180.0] and not result["margins"]["fc_floor"] >= 0
+    found = result["floor_c"]
+    assert found is not None and found.side_um > sizing.mim_side_for_um(1e-12)
+    assert found.c_typ_f == pytest.approx(primitives.mim_capacitance_f(found.side_um, found.side_um), rel=1e-12)
+    candidate = sizing.candidate_of(str(out))
+    at_side = sizing.evaluate(candidate, tables[0], tables[1], found.side_um, 180.0)
+    assert all(f.fc_floor_hz <= 180.0 * (1 + 1e-9) for f in at_side)
+    smaller = sizing.evaluate(candidate, tables[0], tables[1], found.side_um - 2 * 0.005, 180.0)
+    assert any(f.fc_floor_hz > 180.0 for f in smaller)
+    assert found.top_reached == all(f.fc_top_hz >= 180.0 for f in at_side)
+    assert found.least_top_hz == pytest.approx(min(f.fc_top_hz for f in at_side), rel=1e-6)
+    line = sizing.floor_c_line(found, 1e-12, max(f.fc_floor_hz for f in result["figures"]))
+    assert f"a MiM of C = {found.c_typ_f:.3g} F" in line and "the top then reaches 180 Hz" in line
+    # a floor met already names no C
+    assert sizing.floor_c(at_side, 180.0, 180.0, found.side_um) is None
+
+
+def test_floor_c_takes_the_worst_corner_in_both_orders():
+    mim_um = sizing.mim_side_for_um(1e-12)
+    low, high = figure("tt_27c", fc_floor=150.0, fc_top=40e3), figure("ss_27c", fc_floor=300.0, fc_top=40e3)
+    for f in (low, high):  # Ctot of the MiM alone
+        f.ctot_f = primitives.mim_capacitance_f(mim_um, mim_um, characterise.PASSIVE[f.corner])
+    for order in (1, -1):
+        found = sizing.floor_c([low, high][::order], 200.0, 20e3, mim_um)
+        assert found.corner == "ss_27c" and found.top_reached
+        assert found.least_top_hz == pytest.approx(min(
+            40e3 * f.ctot_f / primitives.mim_capacitance_f(found.side_um, found.side_um,
+                                                            characterise.PASSIVE[f.corner]) for f in (low, high)),
+            rel=1e-12)
+        # the MiM at ss_27c's passive corner grows by 300/200 of Ctot, less the devices (none here)
+        need = primitives.mim_capacitance_f(mim_um, mim_um, "high") * 1.5
+        assert primitives.mim_capacitance_f(found.side_um, found.side_um, "high") >= need
+        assert primitives.mim_capacitance_f(found.side_um - 0.005, found.side_um - 0.005, "high") < need
+    # a top that the larger MiM brings under the band's top: 25 kHz over 1.5 is 16.7 kHz
+    high.fc_top_hz = 25e3
+    assert not sizing.floor_c([low, high], 200.0, 20e3, mim_um).top_reached
+    missing = figure("ff_27c", fc_floor=None)
+    assert sizing.floor_c([low, high, missing], 200.0, 20e3, mim_um) is None
+    assert sizing.floor_c([low], 200.0, 20e3, mim_um) is None  # met already
+
+
+def test_the_progress_line_comes_at_a_fixed_count_of_steps():
+    for jobs, lines in ((1, 1), (19, 19), (20, 20), (21, 20), (300, 20)):
+        said = []
+        progress = sizing._Progress(said.append, 15, 13608, 3402, jobs)
+        for k in range(jobs):
+            progress.finished(evaluated=13608 if k == jobs - 1 else 0, drawn=3402 if k == 0 else 0)
+        assert len(said) == lines, jobs
+        assert said[-1] == ("peak-range size: 13608 of 13608 candidates evaluated at all 15 corners, 3402 of 3402 "
+                            "layouts drawn")
+    quiet = sizing._Progress(None, 15, 10, 1, 5)
+    for _ in range(5):
+        quiet.finished(evaluated=2)
+    assert quiet.evaluated == 10
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("quiet", [False, True])
+def test_size_prints_its_progress_on_stderr_and_nothing_with_quiet(characterised, tmp_path, capsys, quiet):
+    out = tmp_path / "design.json"
+    argv = ["--fc", "180", "--candidate", "design/gmc_integrator.json", "--process-data",
+            os.path.dirname(characterised), "--out", str(out), "--jobs", "2"] + (["--quiet"] if quiet else [])
+    assert sizing.main(argv) == 0
+    captured = capsys.readouterr()
+    assert out.exists()
+    assert "floor 180 Hz is not reached at C = 1e-12 F" in captured.out and "a MiM of C = " in captured.out
+    if quiet:
+        assert captured.err == ""
+        return
+    lines = captured.err.splitlines()
+    assert 0 < len(lines) <= sizing.PROGRESS_STEPS
+    assert all(re.fullmatch(r"peak-range size: [01] of 1 candidates evaluated at all 15 corners, [01] of 1 layouts "
+                            r"drawn", line) for line in lines)
+    assert lines[-1].startswith("peak-range size: 1 of 1 candidates") and lines[-1].endswith("1 of 1 layouts drawn")

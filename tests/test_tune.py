@@ -1,4 +1,4 @@
-"""The filter-bank tuning (peak_range.tune, issue 11 items 3 and 6).
+"""The filter-bank tuning (peak_range.tune).
 
 The fc list reader, the flags and the spans are tested on device tables built
 by hand from one weak-inversion law, the same for MN and MP, with the source
@@ -22,7 +22,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from peak_range import characterise, laws, physics, sizing, spice, tune
+from peak_range import characterise, laws, physics, sizing, spans, spice, tune
 from peak_range.layout import primitives
 
 BANK = "tests/cases/bank_100.txt"
@@ -191,8 +191,172 @@ def test_log_spaced_channels_give_rising_spans_at_every_corner(law_tables):
         assert np.all(np.diff(span_v) > 0), r.corner
 
 
+# ---- The tuning in arrays against the tuning a channel at a time ---------------
+
+def scalar_tune_corner(design, tables, corner, temp_c, fcs, solves=None):
+    """The tuning a channel at a time (spans.span_for_fc, sizing.refine_1khz on solve_at): the reference of
+    tune.tune_corner. solves, a list, gets each channel's count of bisection solves."""
+    ut = physics.ut(physics.kelvin(temp_c))
+    tie = design.tie
+    n = tables[(corner, "nfet", design.wn_um, design.ln_um)].fingers(design.fn)
+    p = tables[(corner, "pfet", design.wp_um, design.lp_um)].fingers(design.fp)
+    ctot = tune.node_capacitance_f(design, n, p, corner)
+    grid = sizing.span_grid()
+    grid = grid[grid <= tune.TOP_SPAN_V]
+    inside, left_out = sizing.spans_inside(tie, grid, n, p)
+    notes = [left_out] if left_out else []
+    span_v = grid[inside]
+    vo, _i_n, g = sizing.solve_spans(n, p, tie, span_v, ut)
+    fc = g / (2 * math.pi * ctot)
+    vn_a, vp_a, _, _ = sizing.rails_arrays(tie, span_v)
+    headroom = np.minimum(vo - vn_a, vp_a - vo) / ut
+    fc_top = float(fc[-1])
+
+    def solve(span):
+        return sizing.solve_at(n, p, tie, span, ut, ctot)
+
+    crossing = spans.headroom_floor(span_v, headroom, tune.HEADROOM_UT)
+    if crossing.note:
+        notes.append(crossing.note)
+    floor = sizing.refine_floor(solve, crossing, lambda s: sizing.solve_many(n, p, tie, s, ut, ctot))
+    if floor.fc_hz is None or floor.headroom_ut < tune.HEADROOM_UT:
+        return tune.CornerTuning(corner, None, None, fc_top, [tune.Channel(f, flag="below_floor") for f in fcs],
+                                 notes, ctot)
+    channels = []
+    for fc_hz in fcs:
+        if fc_hz < floor.fc_hz or fc_hz > fc_top:
+            channels.append(tune.Channel(fc_hz, flag="below_floor" if fc_hz < floor.fc_hz else "above_top"))
+            continue
+        count = [0]
+
+        def counted(span):
+            count[0] += 1
+            return solve(span)
+        first = spans.span_for_fc(span_v, fc, floor.span_v, floor.fc_hz, fc_hz)
+        point, note = sizing.refine_1khz(counted, first, floor, target_hz=fc_hz)
+        if solves is not None:
+            solves.append(count[0] - (first.span_v != floor.span_v))
+        if note or point.fc_hz is None or abs(point.fc_hz / fc_hz - 1) > tune.FC_TOL:
+            channels.append(tune.Channel(fc_hz, flag="not_converged",
+                                         note=note or f"fc {point.fc_hz} Hz at {point.span_v:.6g} V"))
+            continue
+        channels.append(tune.Channel(fc_hz, point.span_v, 2 * point.i_n_a, point.headroom_ut, point.fc_hz))
+    return tune.CornerTuning(corner, floor.span_v, floor.fc_hz, fc_top, channels, notes, ctot)
+
+
+def assert_same_tuning(vector, scalar):
+    # batch.solve_spans against sizing.solve_spans: Vo within 1e-6 V, In and g_out within a relative 1e-6
+    where = vector.corner
+    assert vector.notes == scalar.notes, where
+    assert abs(vector.floor_span_v - scalar.floor_span_v) <= 1e-5, where
+    assert vector.fc_floor_hz == pytest.approx(scalar.fc_floor_hz, rel=1e-5, abs=0), where
+    assert vector.fc_top_hz == pytest.approx(scalar.fc_top_hz, rel=1e-5, abs=0), where
+    assert len(vector.channels) == len(scalar.channels)
+    for k, (a, b) in enumerate(zip(vector.channels, scalar.channels), start=1):
+        assert (a.fc_hz, a.flag, a.note) == (b.fc_hz, b.flag, b.note), (where, k)
+        if b.span_v is None:
+            assert (a.span_v, a.isum_a, a.headroom_ut) == (None, None, None), (where, k)
+            continue
+        assert abs(a.span_v - b.span_v) <= 1e-5, (where, k, a.span_v, b.span_v)
+        assert a.isum_a == pytest.approx(b.isum_a, rel=1e-6, abs=0), (where, k)
+        assert a.fc_model_hz == pytest.approx(b.fc_model_hz, rel=1e-6, abs=0), (where, k)
+        assert a.headroom_ut == pytest.approx(b.headroom_ut, rel=1e-6, abs=0), (where, k)
+
+
+def rippled_table(ut_v: float, ripple: float = 0.04, period_v: float = 0.02) -> sizing.DeviceTable:
+    """law_table with ln I rippled in Vgs, still rising: fc is no longer log-linear between grid spans, so that
+    the first span misses 0.5% and the refinement takes several bisection steps."""
+    table = law_table(ut_v)
+    wave = ripple * np.sin(2 * math.pi * VGS_AXIS_V / period_v)
+    return dataclasses.replace(table, log_i=table.log_i + wave[None, :], name="rippled law")
+
+
+@pytest.mark.parametrize("tie,corner", [("source", "ss_m20c"), ("fixed_well", "ff_85c")])
+def test_the_array_tuning_gives_the_scalar_spans(tie, corner):
+    # every fourth channel of the bank: the scalar path takes about 5 ms a bisection step
+    design = dataclasses.replace(LAW_DESIGN, tie=tie)
+    fcs = tune.read_fc_list(BANK)[::4]
+    solves = []
+    for corner, _process, temp_c in [c for c in characterise.CORNERS if c[0] == corner]:
+        table = rippled_table(ut_of(corner))
+        tables = {(corner, "nfet", 1.0, 1.0): table, (corner, "pfet", 1.0, 1.0): table}
+        top = tune.tune_corner(design, tables, corner, temp_c, [1e3]).fc_top_hz
+        floor = tune.tune_corner(design, tables, corner, temp_c, [1e3]).fc_floor_hz
+        # the bank, the floor's and top's own fc and just past each, and channels in the floor's bracket
+        edges = [floor * (1 - 1e-9), floor, floor * (1 + 1e-9), floor * 1.01, top * (1 - 1e-9), top,
+                 top * (1 + 1e-9)]
+        bank = fcs + edges + fcs[::-3]
+        assert_same_tuning(tune.tune_corner(design, tables, corner, temp_c, bank),
+                           scalar_tune_corner(design, tables, corner, temp_c, bank, solves))
+    # the rippled law takes the refinement past one solve ahead (four steps) for some channels
+    assert max(solves) > tune.TREE_DEPTH and min(solves) == 0
+
+
+def test_the_crossings_in_arrays_are_span_for_fcs():
+    span_v = np.round(np.arange(1, 101) * 0.01, 9)
+    fc = 10 ** (5 * span_v)
+    fc[[40, 41, 60]] = [np.nan, -1.0, np.nan]           # no bias point, fc below 0: never read
+    fc[70:73] = [fc[69] * 1.5, fc[69] * 0.9, fc[69] * 2]  # a bump: the first crossing counts
+    floor_v, fc_floor = 0.2537, 10 ** (5 * 0.2537)
+    targets = [fc_floor * 0.5, fc_floor, fc_floor * (1 + 1e-9), fc[25], fc[25] * (1 + 1e-12), fc[39] * 1.1,
+               fc[69] * 1.2, fc[69] * 1.6, fc[69] * 1.9, fc[-1], fc[-1] * (1 + 1e-9), 1e300]
+    first, lo, hi = tune.fc_crossings(span_v, fc, floor_v, fc_floor, np.array(targets))
+    for k, target in enumerate(targets):
+        want = spans.span_for_fc(span_v, fc, floor_v, fc_floor, target)
+        assert first[k] == pytest.approx(want.span_v, rel=0, abs=1e-12), k
+        assert (lo[k], hi[k]) == pytest.approx(want.bracket_v, rel=0, abs=1e-15), k
+
+
+def made_up_solve(gaps_v=((0.52, 0.53), (0.6061, 0.6062)), jump_v=0.7):
+    """A pair solved by formula: fc 10^(4 span) Hz rippled by 2% every 30 mV (the grid's first span misses
+    0.5%), no bias point inside gaps_v, and fc 4% up past jump_v, so that a target inside the jump is never met."""
+    def fc_of(span):
+        return 10 ** (4 * span + 0.01 * math.sin(2 * math.pi * span / 0.03)) * (1.04 if span > jump_v else 1.0)
+
+    def found(span):
+        return not any(lo <= span <= hi for lo, hi in gaps_v)
+
+    def one(span):
+        if not found(span):
+            return sizing.SpanPoint(span, None, None, None, None, None)
+        return sizing.SpanPoint(span, span / 2, 1e-9 * span, 2 * math.pi * fc_of(span), fc_of(span), span * 10)
+
+    def many(spans_v):
+        points = [one(float(span)) for span in spans_v]
+        arrays = [np.array([np.nan if getattr(q, name) is None else getattr(q, name) for q in points])
+                  for name in tune.FIELDS]
+        return tune.Points(np.array(spans_v, dtype=float), *arrays, np.array([q.fc_hz is not None for q in points]))
+    return one, many
+
+
+def test_the_refinement_stops_each_channel_where_refine_1khz_stops():
+    one, many = made_up_solve()
+    floor = one(0.3)
+    grid_v = np.round(np.arange(31, 101) * 0.01, 9)
+    grid_fc = np.array([np.nan if one(s).fc_hz is None else one(s).fc_hz for s in grid_v])
+    # the floor's fc; met at the first span, or after steps; a gap at the first span (0.525 V) and at the third
+    # (0.61 V); inside the jump; near the top
+    targets = [floor.fc_hz, 10 ** (4 * 0.31) * 1.0001, 10 ** (4 * 0.45), 10 ** (4 * 0.455), 10 ** (4 * 0.525),
+               10 ** (4 * 0.61), 10 ** (4 * 0.7) * 1.02, 10 ** (4 * 0.7) * 1.0449, 10 ** (4 * 0.9), 10 ** (4 * 0.999)]
+    refinement = tune.Refinement(np.array(targets), floor)
+    wants = []
+    for k, target in enumerate(targets):
+        crossing = spans.span_for_fc(grid_v, grid_fc, floor.span_v, floor.fc_hz, target)
+        wants.append(sizing.refine_1khz(one, crossing, floor, target_hz=target))
+        refinement.start(k, crossing.span_v, *crossing.bracket_v)
+    refinement.finish(many)
+    notes = [refinement.notes[k] for k in range(len(targets))]
+    assert notes == [note for _point, note in wants]
+    # a gap in the bracket, and a jump over the target (40 steps), each as refine_1khz says it
+    assert notes[4] == "no bias point at 0.525 V inside the 1 kHz bracket"
+    assert notes[5] == "no bias point at 0.6062 V inside the 1 kHz bracket"
+    assert [k for k, note in enumerate(notes) if note.startswith("fc not within 0.5%")] == [7]
+    for k, (point, _note) in enumerate(wants):
+        assert refinement.points[k] == point, k
+
+
 def test_the_csv_through_main(tmp_path, monkeypatch, law_tables, capsys, private_cache):
-    monkeypatch.setattr(tune, "load_process_tables", lambda: law_tables)
+    monkeypatch.setattr(tune, "load_process_tables", lambda progress=None: law_tables)
     top_tt = law_fc_hz(1.0, "tt_27c")
     fc_list = write(tmp_path, "fc.txt", f"1\n1k  # inside\n{top_tt * 1.001:.9g}\n")
     out = tmp_path / "bank.csv"
@@ -214,6 +378,52 @@ def test_the_csv_through_main(tmp_path, monkeypatch, law_tables, capsys, private
     printed = capsys.readouterr().out
     assert "tt_27c" in printed and "1 below_floor" in printed and "1 above_top" in printed
     assert not private_cache.exists()
+
+
+def law_design_file(tmp_path) -> str:
+    return write(tmp_path, "design.json", design_text(lambda d: (d["mn"].update(finger_w_um=1.0, l_um=1.0),
+                                                                 d["mp"].update(finger_w_um=1.0, l_um=1.0, fingers=1),
+                                                                 d.update(body_tie="source"))))
+
+
+@pytest.mark.parametrize("quiet", [False, True])
+def test_main_prints_its_progress_on_stderr_and_none_with_quiet(tmp_path, monkeypatch, law_tables, capsys, quiet):
+    def tables(progress=None):
+        progress("peak-range: characterising 15 corners")   # what the process data prints on first use
+        return law_tables
+    monkeypatch.setattr(tune, "load_process_tables", tables)
+    fc_list = write(tmp_path, "fc.txt", "1k\n2k\n")
+    out = tmp_path / "bank.csv"
+    argv = [law_design_file(tmp_path), "--fc-list", fc_list, "--out", str(out)] + (["--quiet"] if quiet else [])
+    assert tune.main(argv) == 0
+    captured = capsys.readouterr()
+    progress = ["peak-range: characterising 15 corners"] + [f"peak-range tune: {done} of 15 corners tuned"
+                                                           for done in (5, 10, 15)]
+    assert captured.err.splitlines() == ([] if quiet else progress)
+    assert "15 corners tuned" not in captured.out
+    assert out.is_file()
+
+
+@pytest.mark.parametrize("count,shown", [(4, [4]), (5, [5]), (6, [5, 6]), (11, [5, 10, 11]), (15, [5, 10, 15])])
+def test_the_progress_comes_every_five_corners_and_at_the_last(law_tables, count, shown):
+    said = []
+    tune.tune(LAW_DESIGN, law_tables, [1e3], characterise.CORNERS[:count], progress=lambda d, t: said.append((d, t)))
+    assert said == [(done, count) for done in shown]
+
+
+def test_the_process_data_is_read_with_the_callers_progress(monkeypatch):
+    from peak_range import process_data
+    seen = []
+
+    def folder(jobs=None, progress=None, root=None):
+        seen.append(progress)
+        raise process_data.ProcessDataError("stop here")
+    monkeypatch.setattr(process_data, "folder", folder)
+    def quiet(text):
+        pass
+    with pytest.raises(process_data.ProcessDataError):
+        tune.load_process_tables(quiet)
+    assert seen == [quiet]
 
 
 def design_text(edit=None) -> str:
@@ -238,7 +448,7 @@ def design_text(edit=None) -> str:
     ("kit_nokit", "unknown kit 'nokit'"),
 ])
 def test_bad_input_writes_nothing_and_exits_2(tmp_path, monkeypatch, capsys, private_cache, case, message):
-    def no_tables():
+    def no_tables(progress=None):
         raise AssertionError("the process data was read before the input was checked")
     monkeypatch.setattr(tune, "load_process_tables", no_tables)
     fc_text = {"fc_garbled": "200\ntwo hundred\n", "fc_zero": "200\n0\n", "fc_negative": "-1k\n",
@@ -549,6 +759,15 @@ def test_the_blocks_bank_rises_and_flags_only_its_ends(characterised_tables):
         assert not [c for c in r.channels if c.flag == "not_converged"], r.corner
         if tuned:
             assert all(k < tuned[0] for k in below) and all(k > tuned[-1] for k in above), r.corner
+
+
+@pytest.mark.ngspice
+def test_the_blocks_bank_in_arrays_gives_the_scalar_spans_at_every_corner(characterised_tables):
+    design = tune.read_design(DESIGN)
+    fcs = tune.read_fc_list(BANK)
+    for corner, _process, temp_c in characterise.CORNERS:
+        assert_same_tuning(tune.tune_corner(design, characterised_tables, corner, temp_c, fcs),
+                           scalar_tune_corner(design, characterised_tables, corner, temp_c, fcs))
 
 
 @pytest.mark.ngspice

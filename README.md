@@ -85,8 +85,13 @@ error needs, the least worst floor. It prints the front of worst floor
 against the least 2% input (`--front CSV` writes it). The rows' limits and
 the corners are read from the specification (peak_range.spec).
 `--candidate RECORD` evaluates one design record's sizes; `--all CSV` writes
-every candidate's margins in the rule's order. It takes about 110
-CPU-minutes (21.6 minutes on 6 cores, run of 2026-12-24). CI does not run
+every candidate's margins in the rule's order. It evaluates all candidates
+of a corner at once in arrays (peak_range.batch), corners and candidate chunks
+side by side in `--jobs` processes, and draws the 3402 layouts in the same
+pool. The search takes about 45 s on 8 cores (about 5 CPU-minutes), for the
+band as for one `--fc` (docs/benchmarks.md). It prints its progress on
+stderr, the candidates evaluated at all 15 corners and the layouts drawn, each
+of its total, 20 times over the search; `--quiet` prints none. CI does not run
 it. It writes the attempt docs/attempts/sizing_default; the block is the
 measured best of the candidates (below), which the hand-drawn schematic
 follows. docs/misses.md lists what misses.
@@ -233,7 +238,7 @@ signoff applies them to a copy.
 
 Make targets: `netlist` (xschem), `layout` (build/gds/gmc_integrator.gds),
 `check-layout` (each MOS inside a closed tap ring of its type, on its net),
-`process-data` (the benches' tables), `all` (install, netlist, layout, check-layout, process-data, check-generated), `mc`, `bench-tune`, `datasheet`, `datasheet-check`, `datasheet-update`, `lef`, `lef-update`, `study-runs`, `study`, `characterise`, `size`, `pair-check` (the fits against ngspice; exits 1 while it misses, docs/misses.md), `signoff`.
+`process-data` (the benches' tables), `all` (install, netlist, layout, check-layout, process-data, check-generated), `mc`, `bench-tune`, `bench-size` (the sizing's and the tuning's times and memory, docs/benchmarks.md), `va-check`, `va-bank`, `datasheet`, `datasheet-check`, `datasheet-update`, `lef`, `lef-update`, `study-runs`, `study`, `characterise`, `size`, `pair-check` (the fits against ngspice; exits 1 while it misses, docs/misses.md), `signoff`.
 
 ## Tools the project needs
 

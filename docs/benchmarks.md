@@ -72,3 +72,64 @@ agrees with its own ac magnitude at 1 kHz times 5 pA within 0.0001 dB on both ne
 The view's transient is 1.5 times as fast as the transistors' in this run, not orders of magnitude faster.
 The CPU times are those of one run on a machine shared with other jobs, and they move by some tenths of a
 second from run to run.
+
+## The sizing search and the bank tuning
+
+`make bench-size` (peak_range.bench_size) runs three commands, each as a child in its own folder under
+build/bench_size, and prints each one's wall time, its CPU time (the children's resource usage, which takes in
+every worker process) and its peak memory. The peak memory is given two ways. The tree figure is the largest sum
+of the resident sets of the command's process tree, read from /proc every 0.1 s. The process figure is the
+largest single process's ru_maxrss. The summed resident sets count the shared libraries once a process, about
+145 MB for each of the nine processes of a search.
+
+- `size_fc_1000` is `peak-range size --fc 1000 --jobs 8 --quiet`, one corner frequency of a bank.
+- `size_whole` is `peak-range size --jobs 8 --quiet`, the whole default search over the specification's band.
+- `tune_bench` is `python3 -m peak_range.tune bench` on tests/cases/bank_100.txt, the tool's tuning of 100
+  channels at 15 corners against ngspice's bisection on the schematic at five channels of tt_27c, ss_m20c and
+  fs_85c (`make bench-tune`).
+
+The search evaluates the 13608 candidates (four body ties, nine lengths of each device, six widths of MN and
+seven of MP) at the 15 corners in arrays. A job is one chunk of candidates of one tie at one corner, the jobs
+run side by side in eight processes, and the 3402 layouts are drawn in the same process pool. The tuning solves every channel of a corner together.
+
+### The run
+
+The run is `make bench-size` on 2026-12-24, on the eight-core machine with the process data already made.
+
+| Command | Wall (s) | CPU (s) | Tree peak (MB) | Largest process (MB) |
+|---|---:|---:|---:|---:|
+| size_fc_1000 | 42.1 | 312.6 | 1803 | 443 |
+| size_whole | 42.0 | 303.3 | 1830 | 443 |
+| tune_bench | 3.5 | 6.8 | 262 | 443 |
+
+| Bank tuning | Tool | ngspice's bisection | ngspice over tool |
+|---|---:|---:|---:|
+| CPU a channel-corner (ms) | 0.09 | 140.5 | 1640 |
+
+The tuning bench exits 1 in this run. At fs_85c four channels lie 13.6 to 14.9 mV from ngspice's spans, and the
+tool tunes channel 64 where ngspice finds it below the floor. The cause is the node capacitance the tool takes at
+one bias point (docs/misses.md). At tt_27c and ss_m20c every compared channel lies within 5 mV.
+
+### Before the search in arrays
+
+The search before evaluated one candidate at a time, about 0.6 to 1 s of CPU each. These runs shared the machine
+with other jobs, so their wall times are high.
+
+| Command, 2026-12-24 | Wall | CPU (s) |
+|---|---:|---:|
+| `peak-range size --fc 1000 --jobs 4` | 33 min 38 s | 7075 |
+| `peak-range size --tie T --jobs 4`, for each of source, fixed_well and centred | 8 min 38 s to 12 min 38 s | about 1900 each |
+| the whole search over four ties (docs/attempts/sizing_default), 6 jobs | 21.6 min | not recorded |
+| `make bench-tune`, the tool a channel-corner | | 0.40 ms, 303 times faster than ngspice's 122 ms |
+
+Both searches in arrays pick the same designs as the one before. For each of the ties source, fixed_well and
+centred over the default band, the pick is the same, every figure agrees within a relative 2.2e-14, and the
+3402 rows of `--all` come out in the same order. The block's record through `--candidate`, at the default band
+and at `--fc 1000`, agrees within 4e-15, and `--fc 1000` picks the design the search before picked. The bias
+point of the arrays replays the scalar solve's own grid cell and bisection about its Newton root, so Vo is the
+scalar's to the bit. The tuning takes the Newton root without that replay, and its spans lie within 2e-12 V of
+the scalar tuning's.
+
+The CPU times move by a third from run to run on this machine. The tool's time for the bank was 0.09 to 0.16 ms
+a channel-corner over three runs of `make bench-tune` and `make bench-size` on 2026-12-24, and ngspice's about 130
+to 160 ms, which puts the ratio between 976 and 1640.
