@@ -419,9 +419,10 @@ class Points:
 
 
 def points(pairs: PairStack, tie: str, spans_v: np.ndarray, ut_v: float, ctot_f: np.ndarray,
-            guess_v=None) -> Points:
-    """sizing.solve_many's points at a row of spans a candidate (shape (candidates, spans)), flattened."""
-    vo, i_n, g = (a.ravel() for a in solve_spans(pairs, tie, spans_v, ut_v, guess_v=guess_v))
+            guess_v=None, exact: bool = True) -> Points:
+    """sizing.solve_many's points at a row of spans a candidate (shape (candidates, spans)), flattened; exact as
+    solve_spans takes it."""
+    vo, i_n, g = (a.ravel() for a in solve_spans(pairs, tie, spans_v, ut_v, guess_v=guess_v, exact=exact))
     span = np.ascontiguousarray(spans_v).ravel()
     fc = g / np.repeat(2 * math.pi * ctot_f, spans_v.shape[1])
     with np.errstate(invalid="ignore"):

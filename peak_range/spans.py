@@ -93,3 +93,24 @@ def span_for_fc(spans_v, fc_hz, floor_span_v: float, fc_floor_hz: float,
     last = points[-1][0]
     note = f"{target_hz:g} Hz not reached by {last:.3g} V: rows 2 to 4 read there"
     return Crossing(last, (last, last), "; ".join(n for n in (note, skip_note) if n))
+
+
+def span_for_fcs(span_v: np.ndarray, fc: np.ndarray, floor_span_v: float, fc_floor_hz: float,
+                 targets_hz: np.ndarray):
+    """span_for_fc for many targets at once: each target's span and its bracket (lo, hi)."""
+    usable = (span_v > floor_span_v) & np.isfinite(fc) & (fc > 0)
+    points_v = np.concatenate([[floor_span_v], span_v[usable]])
+    points_hz = np.concatenate([[fc_floor_hz], fc[usable]])
+    # the first point after the floor whose fc reaches the target
+    reached = np.maximum.accumulate(points_hz[1:]) if len(points_hz) > 1 else np.zeros(0)
+    j = np.searchsorted(reached, targets_hz, side="left") + 1
+    missed = j >= len(points_v)
+    j = np.minimum(j, len(points_v) - 1)
+    s0, s1, f0, f1 = points_v[j - 1], points_v[j], points_hz[j - 1], points_hz[j]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        span = s0 + np.log(targets_hz / f0) / np.log(f1 / f0) * (s1 - s0)
+    # at or under the floor's fc the floor span, never reached the last point
+    under = fc_floor_hz >= targets_hz
+    ends = np.where(under, floor_span_v, points_v[-1])
+    edge = under | missed
+    return np.where(edge, ends, span), np.where(edge, ends, s0), np.where(edge, ends, s1)

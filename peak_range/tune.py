@@ -184,61 +184,24 @@ def node_capacitance_f(design: Design, n: sizing.DeviceTable, p: sizing.DeviceTa
     return mim_f + n.cgg_f + n.cdd_f + p.cgg_f + p.cdd_f
 
 
-FIELDS = ("vo_v", "i_n_a", "g_out_s", "fc_hz", "headroom_ut")
 TREE_DEPTH = 4   # bisection steps solved ahead in one call: 15 spans a channel, both ways at each step
 
 
-@dataclass
-class Points:
-    """The pair at many spans as arrays; found is solve_at's test of a bias point (Vo finite, fc and In above 0)."""
-    span_v: np.ndarray
-    vo_v: np.ndarray
-    i_n_a: np.ndarray
-    g_out_s: np.ndarray
-    fc_hz: np.ndarray
-    headroom_ut: np.ndarray
-    found: np.ndarray
-
-    def point(self, k: int) -> sizing.SpanPoint:
-        if not self.found[k]:
-            return sizing.SpanPoint(float(self.span_v[k]), None, None, None, None, None)
-        return sizing.SpanPoint(float(self.span_v[k]), *(float(getattr(self, name)[k]) for name in FIELDS))
+def span_point(solved: batch.Points, k: int) -> sizing.SpanPoint:
+    """One point of a solve as solve_at gives it: empty where there is no bias point."""
+    if not solved.valid[k]:
+        return sizing.SpanPoint(float(solved.span[k]), None, None, None, None, None)
+    return sizing.SpanPoint(*(float(getattr(solved, name)[k]) for name in ("span", "vo", "i_n", "g", "fc", "headroom")))
 
 
-def solve_points(pair: batch.PairStack, tie: str, spans_v, ut_v: float, ctot_f: float, lines: dict) -> Points:
-    """The pair at many spans in one vectorised solve (batch.solve_spans on a stack of one pair, its Newton root
-    without the scalar grid's replay); lines are the tie's rail_lines."""
+def solve_points(pair: batch.PairStack, tie: str, spans_v, ut_v: float, ctot_f: float) -> batch.Points:
+    """The pair at many spans in one vectorised solve (batch.points on a stack of one pair), each Newton root
+    taken without the scalar grid's replay: a few ulp from sizing.solve_spans, a quarter of the work."""
     spans_v = np.array(spans_v, dtype=float)
     if not len(spans_v):
-        return Points(spans_v, *(np.zeros(0) for _ in FIELDS), np.zeros(0, dtype=bool))
-    vo, i_n, g = (row[0] for row in batch.solve_spans(pair, tie, spans_v, ut_v, exact=False))
-    fc = g / (2 * math.pi * ctot_f)
-    vn, vp = (a + b * spans_v + c * np.maximum(spans_v - laws.KNEE_SPAN_V, 0.0)
-              for a, b, c in (lines[name] for name in ("vn", "vp")))
-    with np.errstate(invalid="ignore"):
-        found = np.isfinite(vo) & np.isfinite(fc) & (fc > 0) & (i_n > 0)
-    return Points(spans_v, vo, i_n, g, fc, np.minimum(vo - vn, vp - vo) / ut_v, found)
-
-
-def fc_crossings(span_v: np.ndarray, fc: np.ndarray, floor_span_v: float, fc_floor_hz: float,
-                 targets_hz: np.ndarray):
-    """spans.span_for_fc for many targets at once: each target's span and its bracket (lo, hi)."""
-    usable = (span_v > floor_span_v) & np.isfinite(fc) & (fc > 0)
-    points_v = np.concatenate([[floor_span_v], span_v[usable]])
-    points_hz = np.concatenate([[fc_floor_hz], fc[usable]])
-    # the first point after the floor whose fc reaches the target
-    reached = np.maximum.accumulate(points_hz[1:]) if len(points_hz) > 1 else np.zeros(0)
-    j = np.searchsorted(reached, targets_hz, side="left") + 1
-    missed = j >= len(points_v)
-    j = np.minimum(j, len(points_v) - 1)
-    s0, s1, f0, f1 = points_v[j - 1], points_v[j], points_hz[j - 1], points_hz[j]
-    with np.errstate(divide="ignore", invalid="ignore"):
-        span = s0 + np.log(targets_hz / f0) / np.log(f1 / f0) * (s1 - s0)
-    # at or under the floor's fc the floor span, never reached the last point
-    under = fc_floor_hz >= targets_hz
-    ends = np.where(under, floor_span_v, points_v[-1])
-    edge = under | missed
-    return np.where(edge, ends, span), np.where(edge, ends, s0), np.where(edge, ends, s1)
+        empty = np.zeros(0)
+        return batch.Points(spans_v, *(empty for _ in range(5)), np.zeros(0, dtype=bool))
+    return batch.points(pair, tie, spans_v[None, :], ut_v, np.array([ctot_f]), exact=False)
 
 
 class Refinement:
@@ -301,11 +264,11 @@ class Refinement:
             asked, layout = self.spans()
             self.read(solve(asked), layout)
 
-    def read(self, solved: Points, layout) -> None:
+    def read(self, solved: batch.Points, layout) -> None:
         for k, nodes, offset in layout:
             j, count = 0, self.open[k][1]
             while True:
-                point = solved.point(offset + j)
+                point = span_point(solved, offset + j)
                 after = self._read(k, nodes[j], count, point)
                 if after is None:
                     break
@@ -315,8 +278,7 @@ class Refinement:
                     break
 
 
-def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: list[float],
-                lines: dict | None = None) -> CornerTuning:
+def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: list[float]) -> CornerTuning:
     """Every channel's span at one corner: sizing.evaluate's pieces, with each channel's fc as the target.
     The grid is one vectorised solve, the floor's fine spans and each channel's first span a second, and each
     further solve takes every channel still open four bisection steps on."""
@@ -337,18 +299,17 @@ def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: l
         raise TuneError(f"{corner}: tie {tie} leaves the {TOP_SPAN_V:g} V span outside the device tables "
                         f"({left_out or 'no span inside'})")
 
-    lines = lines or rail_lines(tie)
     pair = batch.PairStack.of([(n, p)])
 
     def solve(spans_v):
-        return solve_points(pair, tie, spans_v, ut, ctot, lines)
+        return solve_points(pair, tie, spans_v, ut, ctot)
 
     on_grid = solve(span_v)
-    fc = on_grid.fc_hz
+    fc = on_grid.fc
     if not (math.isfinite(fc[-1]) and fc[-1] > 0):
         raise TuneError(f"{corner}: no bias point at {TOP_SPAN_V:g} V: the top of the tuning is unknown")
     fc_top = float(fc[-1])
-    crossing = spans.headroom_floor(span_v, on_grid.headroom_ut, HEADROOM_UT)
+    crossing = spans.headroom_floor(span_v, on_grid.headroom, HEADROOM_UT)
     if crossing.note:
         notes.append(crossing.note)
     lo, hi = crossing.bracket_v
@@ -357,13 +318,13 @@ def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: l
     # each channel's first span guessed from the grid above the floor's bracket, solved with the fine spans
     k_hi = int(np.searchsorted(span_v, hi))
     guessed = np.zeros(len(fcs), dtype=bool)
-    if k_hi < len(span_v) and on_grid.found[k_hi]:
+    if k_hi < len(span_v) and on_grid.valid[k_hi]:
         guessed = (targets_hz > fc[k_hi]) & (targets_hz <= fc_top)
-        guess = fc_crossings(span_v, fc, hi, float(fc[k_hi]), targets_hz[guessed])
+        guess = spans.span_for_fcs(span_v, fc, hi, float(fc[k_hi]), targets_hz[guessed])
     else:
         guess = (np.zeros(0),) * 3
     solved = solve(np.concatenate([fine_v, guess[0]]))
-    fine = {float(solved.span_v[k]): solved.point(k) for k in range(len(fine_v))}
+    fine = {float(solved.span[k]): span_point(solved, k) for k in range(len(fine_v))}
     floor = sizing.refine_floor(lambda span: fine[span], crossing, lambda spans_v: [fine[s] for s in spans_v])
     if floor.fc_hz is None or floor.headroom_ut < HEADROOM_UT:
         notes.append(f"no span up to {TOP_SPAN_V:g} V gives {HEADROOM_UT:g} Ut on each device: every channel "
@@ -371,9 +332,9 @@ def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: l
         channels = [Channel(f, flag="below_floor") for f in fcs]
         return CornerTuning(corner, None, None, fc_top, channels, notes, ctot)
     band = (floor.fc_hz <= targets_hz) & (targets_hz <= fc_top)
-    first_v, lo_v, hi_v = fc_crossings(span_v, fc, floor.span_v, floor.fc_hz, targets_hz)
+    first_v, lo_v, hi_v = spans.span_for_fcs(span_v, fc, floor.span_v, floor.fc_hz, targets_hz)
     refinement = Refinement(targets_hz, floor)
-    first_guesses = dict(zip(np.flatnonzero(guessed), zip(*guess, range(len(fine_v), len(solved.span_v)))))
+    first_guesses = dict(zip(np.flatnonzero(guessed), zip(*guess, range(len(fine_v), len(solved.span)))))
     layout = []
     for k in np.flatnonzero(band):
         refinement.start(k, first_v[k], lo_v[k], hi_v[k])
@@ -398,9 +359,8 @@ def tune_corner(design: Design, tables: dict, corner: str, temp_c: float, fcs: l
 def tune(design: Design, tables: dict, fcs: list[float], corners=ch.CORNERS, progress=None) -> list[CornerTuning]:
     """Every corner's tuning; progress(done, total) after every PROGRESS_CORNERS corners and after the last."""
     out = []
-    lines = rail_lines(design.tie)
     for corner, _process, temp_c in corners:
-        out.append(tune_corner(design, tables, corner, temp_c, fcs, lines))
+        out.append(tune_corner(design, tables, corner, temp_c, fcs))
         if progress and (len(out) % PROGRESS_CORNERS == 0 or len(out) == len(corners)):
             progress(len(out), len(corners))
     return out

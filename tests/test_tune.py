@@ -22,7 +22,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from peak_range import characterise, laws, physics, sizing, spans, spice, tune
+from peak_range import batch, characterise, laws, physics, sizing, spans, spice, tune
 from peak_range.layout import primitives
 
 BANK = "tests/cases/bank_100.txt"
@@ -300,7 +300,7 @@ def test_the_crossings_in_arrays_are_span_for_fcs():
     floor_v, fc_floor = 0.2537, 10 ** (5 * 0.2537)
     targets = [fc_floor * 0.5, fc_floor, fc_floor * (1 + 1e-9), fc[25], fc[25] * (1 + 1e-12), fc[39] * 1.1,
                fc[69] * 1.2, fc[69] * 1.6, fc[69] * 1.9, fc[-1], fc[-1] * (1 + 1e-9), 1e300]
-    first, lo, hi = tune.fc_crossings(span_v, fc, floor_v, fc_floor, np.array(targets))
+    first, lo, hi = spans.span_for_fcs(span_v, fc, floor_v, fc_floor, np.array(targets))
     for k, target in enumerate(targets):
         want = spans.span_for_fc(span_v, fc, floor_v, fc_floor, target)
         assert first[k] == pytest.approx(want.span_v, rel=0, abs=1e-12), k
@@ -324,8 +324,8 @@ def made_up_solve(gaps_v=((0.52, 0.53), (0.6061, 0.6062)), jump_v=0.7):
     def many(spans_v):
         points = [one(float(span)) for span in spans_v]
         arrays = [np.array([np.nan if getattr(q, name) is None else getattr(q, name) for q in points])
-                  for name in tune.FIELDS]
-        return tune.Points(np.array(spans_v, dtype=float), *arrays, np.array([q.fc_hz is not None for q in points]))
+                  for name in ("vo_v", "i_n_a", "g_out_s", "fc_hz", "headroom_ut")]
+        return batch.Points(np.array(spans_v, dtype=float), *arrays, np.array([q.fc_hz is not None for q in points]))
     return one, many
 
 
