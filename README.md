@@ -29,7 +29,7 @@ or added a file in the tree (`git status --porcelain`, the files named).
 | xschem/ | gmc_integrator.sch, the schematic, drawn; make writes its netlist to build/netlist/ |
 | design/ | gmc_integrator.json, the design record that the layout reads (the study's winner, written by `peak-range size`) |
 | peak_range/layout/ | the klayout.db primitives (`mos`, `mimcap`, `guard_ring`), the block generator, the guard-ring check |
-| signoff/ | gmc_integrator.toml (the project's sign-off configuration), the locked specification gmc_integrator.limits.toml, and pending (open items) |
+| signoff/ | gmc_integrator.toml (the project's sign-off configuration), the locked specifications gmc_integrator.limits.toml and gmc_sos.limits.toml (the second-order section, not built yet), and pending (open items) |
 | tests/ | pytest tests; cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (deliberate test bugs, as patches) |
 | docs/ | review.md (the design review's findings and the test or run for each); attempts/ (design checks and study attempts) |
 | build/ | everything made; not committed |

@@ -23,7 +23,7 @@ issue where one is filed.
 | 13. The tenth-width nfet's row-5 entry can only crash | the row-5 entry written all the same, a listed miss while MN has fewer than ten fingers | the [[fault]] nfet_tenth_width_fc (fails = "spec:fc_prediction") is written; its copy cannot simulate (a tenth of 0.42 um), signoff counts no catch, and it stands on signoff/pending as gmc_integrator:faults:nfet_tenth_width_fc with that reason; the lvs entry catches the fault. mim_half_area (fails = "spec:fc_prediction") is caught (`signoff run`, 2026-12-24) | built; one listed miss |
 | 14. The sine bench's distortion formula read 141% | G X_in, DC as X_0/N, `linearize` before `wrdata`, a synthetic test | peak_range.sine.distortion_of compares the output with G X_in, takes DC as X_0/N less its value at A = 0 and every other harmonic as 2|X_k|/N; benches/sine.sp linearizes onto 1024 points a period before wrdata. tests/test_sine.py: a known 2% third harmonic, a DC shift, a 90-degree fundamental (reads 0; against G A it would read 141%), a waveform one sample short (fails), and a hand-made circuit through ngspice; at tt_27c the sine bench's 14.871 mV agrees with the dc bench's 14.872 mV (tests/test_benches.py::test_static_and_dynamic_2pct_inputs_agree_at_tt_27c) | built (issue 13) |
 | 15. Row 3 was named out of reach on a search too narrow | the search covers fingers, MP of 32 um and more, L to 20 um; attempts measured | the sizing searches 10206 candidates (three ties; Ln, Lp 0.35 to 20 um; MN to 16 um and MP to 32 um in fingers of 4 um; peak_range.sizing.search_space, tests/test_search.py::test_the_search_reaches_the_widths_and_lengths_the_issue_asks) and prints each device's I/I_spec and local kappa at the 1 kHz span; finger scaling held against ngspice (tests/test_fingers.py). Four row-3 attempts measured by the study at 15 corners all meet row 3; the best, row3_long_mn_short_mp, is the block, and signoff's dc bench measures its 2% input on the extracted block at 13.00 mV worst (ff_m20c, `signoff run` of 2026-12-24) | built; row 3 met |
-| 16. The second-order section attenuated at every frequency | unit pairs with damping 1/2 and feedback 3/4 (Q 1.0, DC gain 1, peak 1.155); rails centred on one level | not built yet: the second-order section is a later release (signoff/pending, brief:later:second_order_section); its specification is to be written and locked first | open, waits for the second-order section |
+| 16. The second-order section attenuated at every frequency | unit pairs with damping 1/2 and feedback 3/4 (Q 1.0, DC gain 1, peak 1.155); rails centred on one level | not built yet: the second-order section is a later release (signoff/pending, brief:later:second_order_section); its specification is locked (signoff/gmc_sos.limits.toml) | open, waits for the second-order section |
 | 17. CI would rewrite the committed datasheet on every run | every generated file made into build/ and compared; only a developer's target rewrites a committed copy; the tree check | `make datasheet` writes build/datasheet/ (the page, each plot's PNG and the CSV of its points); `make datasheet-check` (peak_range.datasheet_check) holds its figures to the committed docs/datasheet.md to a relative 1e-4, the run's name and date lines left out, the plots by their points; `make datasheet-update` alone rewrites docs/. `make check-generated` compares data/ by value (peak_range.generated, a relative 1e-5, an absolute floor per column that can be zero). .ci/run fails, naming the files, when `git status --porcelain` is not empty. tests/test_datasheet.py::test_a_figure_2e_4_apart_fails_and_is_named, test_another_date_or_run_name_alone_passes, test_a_missing_datasheet_fails, test_a_plot_is_judged_by_its_points; tests/test_generated.py::test_a_cell_2e_5_apart_fails_and_is_named, test_a_cell_5e_6_apart_matches, test_a_missing_row_fails, test_an_extra_column_fails, test_an_unparsable_cell_fails | built |
 | 18. Dropping candidates on any lost row empties the search | drop a candidate only when another beats it on every reachable row at every corner; an out-of-reach row never drops one | the sizing drops no candidate: it scores every one and writes the best. With the floor out of reach it picks by the rule of docs/design.md (every other binding row with the margin the tool's measured error needs, then the least worst floor) and falls back to the most rows met when none qualifies, saying so. tests/test_pick_rule.py::test_every_candidate_missing_the_out_of_reach_row_still_writes_the_best, test_with_none_qualifying_size_falls_back_to_rows_met_and_says_so, test_the_pick_is_the_least_worst_floor_of_those_that_qualify_in_both_orders, test_a_row_1e_9_short_of_its_margin_does_not_qualify_and_one_at_it_does, test_a_front_with_a_single_point. The search in arrays drops no candidate either. `size --fc 180 --c 1p` writes its best design and names the MiM whose C reaches 180 Hz at every corner at those sizes, and whether the top still reaches it: tests/test_sizing.py::test_a_floor_out_of_reach_still_writes_the_best_design_and_names_its_c, test_floor_c_takes_the_worst_corner_in_both_orders | built |
 | 19. A ladder of poly resistors cannot supply the channels' spans | a follower a tap or a low-impedance rail a group; the tap error from the summed Isum at fs 85 C | not built yet: the filter bank with shared bias is a later release (signoff/pending, brief:later:filter_bank). `peak-range tune` prints each channel's Isum per corner (the input of that budget) | open, waits for the bank |
