@@ -809,8 +809,8 @@ def _signed(value: float, digits: int = 5) -> str:
 
 
 def pin_rows(data: dict) -> list[list[str]]:
-    """IN, OUT, VP, VN, VNW, VSUB: what each is, its type and direction, the specification's range and the
-    tie the benches apply (benches/macros.inc)."""
+    """IN, OUT, VP, VN, VNW, VSUB: what each is, its type and direction, its allowed range and what the
+    tie's benches apply (benches/macros.inc)."""
     vdd_v = max(c.vdd_v for c in data["corners"])
     tie = data["design"]["tie"]
     spans_v = [data["ac"][c.name]["floor_span_v"] for c in data["corners"]]
@@ -828,12 +828,16 @@ def pin_rows(data: dict) -> list[list[str]]:
     if tie not in rails:
         raise DatasheetError(f"design record: body tie {tie!r}")
     vn, vp, vnw = rails[tie]
-    allowed = f"0 to {vdd}"
+    # VN only at the benches' value, because MN's body effect moves fc with it
+    # VNW no lower than the tie allows, because MP's source junction turns on past it
+    vn_allowed = "0 V (at VSUB)" if vn == "0" else vn
+    forward_v = laws.forward_bias_allowed_v(tie)
+    vnw_allowed = (f"VP - {_g(forward_v)} V" if forward_v > 0 else "VP") + f" to {vdd}"
     rows = {"IN": ["the gates of MN and MP", "signal", "input", "within VN to VP", "OUT (unity feedback)"],
             "OUT": ["the drains and CI's top plate", "signal", "output", "within VN to VP", "IN (unity feedback)"],
-            "VP": ["MP's source, the upper rail", "power", "input", allowed, vp],
-            "VN": ["MN's source, the lower rail", "ground", "input", allowed, vn],
-            "VNW": ["MP's n-well (n+ ring)", "power", "input", allowed, vnw],
+            "VP": ["MP's source, the upper rail", "power", "input", f"0 to {vdd}", vp],
+            "VN": ["MN's source, the lower rail", "ground", "input", vn_allowed, vn],
+            "VNW": ["MP's n-well (n+ ring)", "power", "input", vnw_allowed, vnw],
             "VSUB": ["the substrate: MN's body (p+ ring), CI's bottom plate", "ground", "input", "0", "0"]}
     ports = data["design"]["ports"]
     if sorted(ports) != sorted(rows):

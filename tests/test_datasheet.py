@@ -295,6 +295,17 @@ def test_the_pins_follow_the_tie(data):
     assert (fixed["VN"][-1], fixed["VNW"][-1], fixed["VSUB"][-1]) == ("0", "1.0 V", "0")
 
 
+def test_the_allowed_ranges_hold_vn_at_vsub_and_the_well_to_the_ties_forward_bias(data):
+    # the allowed range is the column before the benches' one
+    knee = {row[0]: row[-2] for row in datasheet.pin_rows(data)}
+    assert (knee["VP"], knee["VN"], knee["VNW"], knee["VSUB"]) == ("0 to 1.0 V", "0 V (at VSUB)",
+                                                                   "VP - 0.3 V to 1.0 V", "0")
+    fixed = {row[0]: row[-2] for row in datasheet.pin_rows(with_tie(data, "fixed_well"))}
+    assert (fixed["VN"], fixed["VNW"]) == ("0 V (at VSUB)", "VP to 1.0 V")
+    centred = {row[0]: row[-2] for row in datasheet.pin_rows(with_tie(data, "centred"))}
+    assert (centred["VN"], centred["VNW"]) == ("(1.0 V - span)/2", "VP to 1.0 V")
+
+
 def with_tie(data, tie, vdd_v=None):
     corners = data["corners"] if vdd_v is None else [dataclasses.replace(c, vdd_v=vdd_v) for c in data["corners"]]
     return dict(data, design=dict(data["design"], tie=tie), corners=corners)

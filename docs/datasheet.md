@@ -14,8 +14,8 @@ No rail or body is above 1.0 V (the specification). The last column is what the 
 | IN | the gates of MN and MP | signal | input | within VN to VP | OUT (unity feedback) |
 | OUT | the drains and CI's top plate | signal | output | within VN to VP | IN (unity feedback) |
 | VP | MP's source, the upper rail | power | input | 0 to 1.0 V | the rail span, from 0.2164 V (the least floor span) to 1.0 V |
-| VN | MN's source, the lower rail | ground | input | 0 to 1.0 V | 0 |
-| VNW | MP's n-well (n+ ring) | power | input | 0 to 1.0 V | 1.0 V up to a span of 0.55 V, then falling linearly to 0.7 V at a span of 1.0 V |
+| VN | MN's source, the lower rail | ground | input | 0 V (at VSUB) | 0 |
+| VNW | MP's n-well (n+ ring) | power | input | VP - 0.3 V to 1.0 V | 1.0 V up to a span of 0.55 V, then falling linearly to 0.7 V at a span of 1.0 V |
 | VSUB | the substrate: MN's body (p+ ring), CI's bottom plate | ground | input | 0 | 0 |
 
 ## The specification's rows

@@ -21,7 +21,7 @@ CI. Each names the test or run that shows it.
 | fault nfet_tenth_width through row 5 | its copy cannot simulate: a tenth of MN's one 0.42 um finger is under the kit's model floor, and signoff counts the crash as no catch; on signoff/pending as gmc_integrator:faults:nfet_tenth_width_fc. The lvs entry catches the fault | `signoff run` (faults) |
 | row 1's floor on the extracted block | 4073.2 Hz at fs_85c (worst) and 612.6 Hz at ff_85c, missed there; the stretch row's 20 Hz is missed at five corners. Out of reach (the locked row's `out_of_reach`); the block was re-picked for the least floor that keeps every other row (docs/design.md); signoff/pending keeps the row. The block before floored at 33.18 kHz | `signoff run` of 2026-12-24 |
 | the three attempts for row 1's floor | floor_long_pair_top_kept: floor 626.3 Hz worst (sf_85c), missed at 4 corners; floor_narrowest_pair: floor 220.7 Hz (fs_85c), missed at 1 corner, top 3861 Hz (ss_m20c), missed at 5; floor_centred_wide_mn: floor 729.2 Hz (sf_85c), missed at 4, top 10493 Hz, missed at 2, and row 5 28.9% (ff_85c), missed at 13 corners (the tool reads its fc 12 to 29% low, likely MN's gate capacitance taken at one operating point) | `make attempt-sims` (signoff sim ac at 15 corners), each attempt's measured_ac.csv |
-| the Verilog-A view against the transistor netlist | on the block (well_knee, MN 0.42/20 um, MP 4/16 um x2), 219 of 225 figures met at the 15 corners and five spans (floor, 0.4 V, 1 kHz, 0.8 V, 1.0 V); the bars are fc 5%, noise 0.5 dB, a2pct 5%. Every fc is met (worst +3.03%, fs_85c, 1.0 V). Four noise figures miss: +0.51 dB at 0.8 V at tt_m20c and sf_27c, -0.58 dB at fs_m20c's 1.0 V and fs_85c's 0.8 V. The view's white noise moves from 2 q I toward the gm-based form by r = gms Ut / I with one factor a corner sized at the 1 kHz span, and past that span the kit's channel noise moves faster (cold) or slower (fast nfet) than that weight. Two a2pct figures miss: +5.54% at ss_m20c's 0.4 V and -5.31% at fs_m20c's floor, cold weak inversion near the floor's edge of the ln I series, where its curvature is least certain. Each is a strict xfail | `make va-check` (run of 2026-12-24), tests/test_vacheck.py::test_a_listed_miss |
+| the Verilog-A view against the schematic netlist | on the block (well_knee, MN 0.42/20 um, MP 4/16 um x2), 219 of 225 figures met at the 15 corners and five spans (floor, 0.4 V, 1 kHz, 0.8 V, 1.0 V); the bars are fc 5%, noise 0.5 dB, a2pct 5%. Every fc is met (worst +3.03%, fs_85c, 1.0 V). The view and its check are of the schematic, without the layout's wiring capacitance, so the view's fc lies above the extracted block's at the same span. Four noise figures miss: +0.51 dB at 0.8 V at tt_m20c and sf_27c, -0.58 dB at fs_m20c's 1.0 V and fs_85c's 0.8 V. The view's white noise moves from 2 q I toward the gm-based form by r = gms Ut / I with one factor a corner sized at the 1 kHz span, and past that span the kit's channel noise moves faster (cold) or slower (fast nfet) than that weight. Two a2pct figures miss: +5.54% at ss_m20c's 0.4 V and -5.31% at fs_m20c's floor, cold weak inversion near the floor's edge of the ln I series, where its curvature is least certain. Each is a strict xfail | `make va-check` (run of 2026-12-24), tests/test_vacheck.py::test_a_listed_miss |
 | the kit's channel noise at the smallest currents | BSIM4's tnoimod 1 channel noise divides by IdovVds floored at 1e-9 S a finger, so below about 30 to 45 pA a finger ngspice's .noise falls as Id squared. At 25 of the check's 75 floor and 0.4 V points (the floor at every corner but ff_85c and fs_85c, and 0.4 V at every corner but tt_85c, ff_85c and fs_85c) a device is clamped and its channel noise lies under shot noise; there the view is held against a shot-noise hand calculation (the transistor's own spectrum with its two channel terms replaced by 2 q Isum through its own transfer), and the transistor's .noise is printed beside it. At tt_27c's floor the clamp's own hand calculation meets each device's .noise channel term within 1% | `make va-check` (run of 2026-12-24), tests/test_vacheck.py::test_the_clamp_hand_calculation_is_the_kits_noise |
 | bank tuning against ngspice at fs_85c | `make bench-tune` (run of 2026-12-24) picks, at each corner, channels between the tool's own floor and top there. On the block, tt_27c and ss_m20c compare five channels each within 1.3 mV. At fs_85c the tool reads fc 17% low at the floor span (3592 Hz against ngspice's 4312 Hz), so its spans lie 13.6 to 14.9 mV above ngspice's for channels 73 to 100, past the bench's 5 mV, and channel 64 (3748 Hz) is tuned by the tool and below ngspice's floor; the target exits 1 with these five misses. The cause is the node capacitance. At the floor span (0.4794 V) an ngspice .op of the schematic gives Vo 0.35595 V and g_out 3.3296e-8 S against the tool's 0.35592 V and 3.3319e-8 S, but the tool takes MP's cgg from data/device_caps.csv at one bias point, 448 fF, where MP in deep weak inversion (Vsg 0.123 V, Vsb 0.52 V) has 214 fF. With ngspice's capacitances g/(2 pi C) is 4256 Hz. The drain factor (gds 0.64 against 0.49 nS), the junction leakage (0.9 pA) and the well current (none below the knee) are each under 0.5% of g. Mending it needs a bias-dependent cgg table in the characterisation and the sizing. On the block before, fs_85c compared nothing (its floor lay above the bank) | `make bench-tune` (peak_range.tune bench), tests/test_tune.py::test_a_corner_where_nothing_is_compared_is_a_miss |
 | the bank tuning's speed against ngspice | the tool tunes a channel at a corner in 0.09 to 0.16 ms of CPU and ngspice's bisection in about 130 to 160 ms, so the ratio was 1480, 976 and 1640 over three runs of `make bench-tune` and `make bench-size` on 2026-12-24: one run lies under 1000. The CPU times of this machine move by a third from run to run; the bench times one run of each side | `make bench-tune`, `make bench-size` (runs of 2026-12-24), docs/benchmarks.md |

@@ -47,3 +47,9 @@ Each defect has a test that fails on a copy of the tree with the defect put back
 | the noise bench's test let a factor of 1.6 through | tests/test_benches.py::test_the_noise_bench_launches_once_and_prints_its_parts (within 10% of kT/(2 kappa C) over 1 Hz to 100 kHz plus the printed flicker part, the numbers in the test) | the noise scaled by sqrt(1.5) |
 | scipy's IntegrationWarning in the table quadrature | an error in pytest's configuration; tests/test_distortion.py::test_a_table_of_six_digits_integrates_without_a_warning | the uniform input's break points dropped |
 | import circles (benches with sine, distortion with ratios) | tests/test_bench_figures.py::test_the_sine_numbers_load_without_the_benches_and_neither_imports_the_other_in_a_function; tests/test_ratios.py::test_no_module_of_the_package_imports_itself_round_a_circle | an import put back inside a function |
+
+## Statements corrected
+
+| statement | correction |
+|---|---|
+| the pin table's VNW and VN ranges, 0 to 1.0 V; the Verilog-A view called the bank's | VNW from VP - 0.3 V, VN at VSUB (tests/test_datasheet.py::test_the_allowed_ranges_hold_vn_at_vsub_and_the_well_to_the_ties_forward_bias); the view and its check named as the schematic's |
