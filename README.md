@@ -133,12 +133,12 @@ row a channel: `channel`, `fc_hz`, and for every corner `<corner>_span_v`
 the design's tuning range at that corner, and then the other three are
 empty). Each span holds with VN at VSUB (the centred tie's VN is
 (1.0 V - span)/2), and raising VN at the same span raises fc through MN's
-body effect. `make bench-tune` tunes five channels of that bank again by ngspice
-bisection on the schematic at tt_27c, ss_m20c and fs_85c, picked at each
-corner between the tool's own floor and top there, and prints both spans and
-CPU times. A corner where no channel lies inside the tuning range compares
-nothing and fails the target: at fs_85c the block's floor lies above the
-whole bank (docs/misses.md).
+body effect. `make bench-tune` tunes five channels of that bank again by
+ngspice bisection on the schematic at tt_27c, ss_m20c and fs_85c, picked at
+each corner between the tool's own floor and top there, and prints both
+spans and CPU times. A corner where no channel lies inside the tuning range
+compares nothing and fails the target: at fs_85c the block's floor lies
+above the whole bank (docs/misses.md).
 
 Bad input (fc <= 0, an fc that no corner of any candidate reaches within the
 span of 1.0 V, C <= 0, a band upside down, an unknown kit such as nokit, an
@@ -194,19 +194,19 @@ sigma/mean against signoff's.
 - **LEF**: lef/gmc_integrator.lef, by Magic's `lef write` from the built GDS
   (views/write_lef.tcl; `make lef` builds build/lef/, `make lef-update`
   copies it to lef/). signoff's lef check and its [[rebuilt]] entry hold it.
-- **Verilog-A**: views/gmc_integrator.va, a behavioural view for
-  simulating a bank. The view and its check are of the schematic, without
-  the layout's wiring capacitance at IN and OUT, so the view's fc lies above
-  the extracted block's at the same span. Each device's current
-  is ln I of the characterisation's gate sweeps, a Chebyshev series in Vgs
-  at each of the seven Vsb points and a cubic spline between them, with the
-  drain factor (1 - exp(-Vds/Ut))(1 + lambda (Vds - 0.5 V)); so the sinh law
-  holds about Vo with the span's own kappa and Ib. The node capacitance is
-  the MiM plus cgg, cgd, cdg and cdd of both devices and their drain
-  junctions from the schematic netlist's .op at spans 0.15 to 1 V, linear
-  between them. The white noise is each device's channel noise, 2 q I in
-  weak inversion moving toward the gm-based form, with one factor a corner
-  sized from the transistor .noise at the 1 kHz span, plus flicker.
+- **Verilog-A**: views/gmc_integrator.va, a behavioural view for simulating
+  a bank. The view and its check are of the schematic, without the layout's
+  wiring capacitance at IN and OUT, so the view's fc lies above the
+  extracted block's at the same span. Each device's current is ln I of the
+  characterisation's gate sweeps, a Chebyshev series in Vgs at each of the
+  seven Vsb points and a cubic spline between them, with the drain factor
+  (1 - exp(-Vds/Ut))(1 + lambda (Vds - 0.5 V)); so the sinh law holds about
+  Vo with the span's own kappa and Ib. The node capacitance is the MiM plus
+  cgg, cgd, cdg and cdd of both devices and their drain junctions from the
+  schematic netlist's .op at spans 0.15 to 1 V, linear between them. The
+  white noise is each device's channel noise, 2 q I in weak inversion moving
+  toward the gm-based form, with one factor a corner sized from the
+  transistor .noise at the 1 kHz span, plus flicker.
   `python3 -m peak_range.vagen params` writes views/gmc_integrator_params.csv
   and `python3 -m peak_range.vagen va` the source; `make check-generated`
   remakes both and compares them. `make osdi` compiles it with OpenVAF into
